@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile  simulation and sign-off of lamband
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
+CORNER  ?= tt
+
+.PHONY: sim check test signoff circles clean
+
+# Benches at one corner, then the results table
+sim:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# What CI runs
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# Lb and Le from the noise and available-gain circles
+circles:
+	$(PYTHON) design/input_match.py
+
+clean:
+	rm -rf build

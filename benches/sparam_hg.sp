@@ -1,0 +1,4 @@
+* sparam_hg.sp  high-gain S-parameters, 0.1 to 30 GHz
+.param gain_select={vdd}
+.include benches/sparam.inc
+.end

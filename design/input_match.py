@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# input_match.py  choice of Lb and Le from noise and gain circles
+# ----------------------------------------------------------------------------
+"""Sweeps Le, finds Lb for each, and draws the Smith chart of the choice.
+
+Run from the project root: python3 design/input_match.py
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lamband import circles                   # noqa: E402
+from lamband.io import read_wrdata            # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "input_match"
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+BAND = (7.125e9, 8.4e9)
+CENTRE = 7.7e9
+LE_SWEEP = [145e-12, 170e-12, 195e-12, 225e-12, 260e-12, 300e-12]
+WORKERS = 4
+LB_SWEEP = np.arange(0.6e-9, 2.21e-9, 0.02e-9)
+
+CORNERS = {
+    "tt":      ("tt", "typ", 27,  1.5),
+    "ss_cold": ("ss", "wcs", -40, 1.425),
+    "ss_hot":  ("ss", "wcs", 125, 1.425),
+    "ff_cold": ("ff", "bcs", -40, 1.575),
+    "ff_hot":  ("ff", "bcs", 125, 1.575),
+}
+
+
+def header(corner):
+    process, passive, temp, vdd = CORNERS[corner]
+    models = MODELS / "models"
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{passive}\n.lib {models}/cornerCAP.lib cap_{passive}\n"
+            f".lib {models}/cornerHBT.lib hbt_{passive}\n.temp {temp}\n.param vdd={vdd}\n"
+            ".option method=gear reltol=1e-4 rshunt=1e11\n")
+
+
+# ============================================================================
+# ngspice
+# ============================================================================
+def ngspice(name, body, corner):
+    WORK.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
+    (WORK / ".spiceinit").write_text("\n".join(init) + "\n")
+    deck = WORK / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header(corner)}{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(WORK)))
+    log = done.stdout + done.stderr
+    (WORK / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*error", log):
+        raise SystemExit(f"ngspice failed on {deck}, see {name}.log")
+
+
+def includes(le):
+    # Le is swept by rewriting its line in a copy of the top level
+    text = (ROOT / "circuits/lna.spice").read_text()
+    text, count = re.subn(r"(?m)^(xle\s.*\bl=)\S+", rf"\g<1>{le * 1e12:.1f}p", text)
+    if count != 1:
+        raise SystemExit("circuits/lna.spice: no single Le line to sweep")
+    WORK.mkdir(parents=True, exist_ok=True)
+    swept = WORK / f"lna_le{le * 1e12:.0f}p.spice"
+    swept.write_text(text)
+    files = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice",
+             "circuits/lna_core.spice", "circuits/coils.spice", "circuits/input_network.spice",
+             "benches/fixture.spice"]
+    return "\n".join(f".include {ROOT / file}" for file in files) + f"\n.include {swept}\n"
+
+
+def core_two_port(le, gsel, corner):
+    """S-parameters and noise parameters of RFIN to RFOUT in one gain mode."""
+    name = f"core_{le * 1e12:.0f}p_{'hg' if gsel else 'lg'}_{corner}"
+    ngspice(name, includes(le) + f"""
+vdd     vdd   0            {{vdd}}
+xiref   iref               bench_iref
+ven     en_drive   0       {{vdd}}
+ren     en_drive   en      1k
+vgsel   gsel_drive 0       {'{vdd}' if gsel else 0}
+rgsel   gsel_drive gsel    1k
+vport1  rfin  0            dc 0 ac 1 portnum 1 z0 50
+vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
+xdut    rfin rfout vdd 0 iref en gsel  lna
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin 27 {BAND[0]} {BAND[1]} 1
+wrdata {name}.dat S_1_1 S_1_2 S_2_1 S_2_2 NFmin SOpt Rn
+.endc""", corner)
+    table = read_wrdata(WORK / f"{name}.dat")
+    s = np.stack([np.stack([table["S_1_1"], table["S_1_2"]], -1),
+                  np.stack([table["S_2_1"], table["S_2_2"]], -1)], -2)
+    return table["frequency"], s, table["NFmin"].real, table["SOpt"], table["Rn"].real
+
+
+def source_reflection(corner):
+    """Gamma_s at RFIN looking back through pad, bond wire and Lb, one column per Lb."""
+    lines = []
+    for index, lb in enumerate(LB_SWEEP):
+        lines += [f"xin{index} port{index} rfin{index} 0 input_network lb={lb:.4g}",
+                  f"rport{index} port{index} 0 50",
+                  f"itest{index} 0 rfin{index} dc 0 ac 1"]
+    names = " ".join(f"v(rfin{index})" for index in range(len(LB_SWEEP)))
+    ngspice(f"source_{corner}", includes(LE_SWEEP[0]) + "\n".join(lines) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 27 {BAND[0]} {BAND[1]}
+wrdata source_{corner}.dat {names}
+.endc""", corner)
+    table = read_wrdata(WORK / f"source_{corner}.dat")
+    z = np.stack([table[f"v(rfin{index})"] for index in range(len(LB_SWEEP))], -1)
+    return (z - 50) / (z + 50)
+
+
+# ============================================================================
+# Choice
+# ============================================================================
+def reflection_db(gamma_s, s):
+    """Mismatch at RFIN between the source and the two-port, each Lb a column."""
+    gamma_in = s[:, 0, 0][:, None]
+    return 20 * np.log10(np.abs(gamma_in - np.conj(gamma_s)) / np.abs(1 - gamma_in * gamma_s))
+
+
+def main():
+    with ThreadPoolExecutor(WORKERS) as pool:
+        gamma_s = dict(zip(CORNERS, pool.map(source_reflection, CORNERS)))
+        jobs = [(le, gsel, corner) for le in LE_SWEEP for gsel in (1, 0) for corner in CORNERS]
+        data = dict(zip(jobs, pool.map(lambda job: core_two_port(*job), jobs)))
+
+    rows = []
+    for le in LE_SWEEP:
+        worst = np.max([reflection_db(gamma_s[corner], data[le, gsel, corner][1]).max(0)
+                        for gsel in (1, 0) for corner in CORNERS], axis=0)
+        pick = int(worst.argmin())
+        frequency, s, nfmin, gamma_opt, rn = data[le, 1, "tt"]
+        offset = np.abs(gamma_opt - np.conj(s[:, 0, 0])).mean()
+        nf = max(circles.noise_figure_gamma_db(gamma_s[corner][:, pick], *data[le, 1, corner][2:]).max()
+                 for corner in CORNERS)
+        rows.append(dict(le=le, lb=LB_SWEEP[pick], offset=offset, nf=nf, s11=worst[pick], pick=pick))
+
+    print("Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  S11 max (dB)")
+    for row in rows:
+        print(f"{row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}  {row['nf']:14.2f}  {row['s11']:12.2f}")
+    print("NF and S11 are the worst over both modes (S11) and all five corners, at the RFIN plane.")
+
+    # the noise optimum and conj(S11) coincide best, among the choices that
+    # keep 2 dB of margin on the input match at every corner
+    usable = [row for row in rows if row["s11"] <= -10]
+    best = min(usable, key=lambda row: row["offset"]) if usable else min(rows, key=lambda row: row["s11"])
+    print(f"chosen: Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
+    draw(data[best["le"], 1, "tt"], gamma_s["tt"][:, best["pick"]], best["le"], best["lb"], "hg")
+
+
+# ============================================================================
+# Smith chart at the band centre
+# ============================================================================
+def draw(mode_data, gamma_s, le, lb, mode):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+
+    frequency, s, nfmin, gamma_opt, rn = mode_data
+    centre = int(np.abs(frequency - CENTRE).argmin())
+    figure, axes = plt.subplots(figsize=(6, 6))
+    skrf.plotting.smith(ax=axes, draw_labels=True, chart_type="z")
+    angle = np.linspace(0, 2 * np.pi, 361)
+
+    for step in (0.1, 0.25, 0.5, 1.0):
+        middle, radius = circles.noise_circle(nfmin[centre] + step, nfmin[centre], gamma_opt[centre], rn[centre])
+        curve = middle + radius * np.exp(1j * angle)
+        axes.plot(curve.real, curve.imag, color="tab:blue", lw=0.9)
+        axes.annotate(f"NF {nfmin[centre] + step:.2f}", (curve.real[90], curve.imag[90]), color="tab:blue", fontsize=7)
+
+    peak = circles.available_gain_db(s[centre], np.conj(s[centre, 0, 0]))
+    for step in (0.5, 1.0, 2.0):
+        middle, radius = circles.available_gain_circle(s[centre], peak - step)
+        curve = middle + radius * np.exp(1j * angle)
+        axes.plot(curve.real, curve.imag, color="tab:red", lw=0.9, ls="--")
+        axes.annotate(f"GA {peak - step:.1f}", (curve.real[270], curve.imag[270]), color="tab:red", fontsize=7)
+
+    axes.plot(gamma_opt.real, gamma_opt.imag, color="tab:blue", lw=2, label="noise optimum, 7.125 to 8.4 GHz")
+    axes.plot(np.conj(s[:, 0, 0]).real, np.conj(s[:, 0, 0]).imag, color="tab:red", lw=2, label="conj(S11), 7.125 to 8.4 GHz")
+    axes.plot(gamma_s.real, gamma_s.imag, color="black", lw=2, label="source through Lb, bond wire and pad")
+    axes.plot(gamma_s.real[centre], gamma_s.imag[centre], "ko")
+    axes.set_title(f"RFIN plane, {mode} mode, 7.7 GHz circles, Le {le * 1e12:.0f} pH, Lb {lb * 1e9:.2f} nH", fontsize=9)
+    axes.legend(loc="lower left", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "input_match.png", dpi=110)
+
+
+if __name__ == "__main__":
+    main()

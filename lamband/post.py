@@ -1,0 +1,394 @@
+"""Post-processing command line for the lamband testbenches.
+
+Run from the project root after a deck has written its files::
+
+    python3 -m lamband.post KIND [options]
+
+File names are taken relative to the run folder: the environment variable
+``SIGNOFF_DIR`` if set, else ``--dir``.  Figures are printed on stdout,
+one per line, as ``name = number``.  All figures of a call are computed
+before any is printed; on any error nothing is printed on stdout, a
+message goes to stderr and the exit status is 1 (2 for a bad command
+line).
+
+Kinds
+-----
+sparam   --file F.s2p --band F_LO F_HI [--freq 7.7e9] [--wide W.s2p ...]
+         -> s21_min_db, s11_max_db, mu_min (over every file), s21_<f>_db
+swing    --pattern swing_{index}.dat --levels L0,L1,... --vce NAME,...
+         [--tone 7.7e9] [--span 4e-9] [--out v(rfout)] [--vce-q1 vce_q1]
+         -> p1db_in_dbm, vce_max_v, vce_q1_min_v, gain_small_db
+step     --high HG.s2p --low LG.s2p [--freq 7.7e9]
+         -> step_db, s21_hg_<f>_db, s21_lg_<f>_db
+noise    --file N.dat --band F_LO F_HI [--rs 50] [--freq 7.7e9] [--t-source K]
+         -> nf_max_db, nf_<f>_db
+burst    --file T.dat --tone F --vin-peak V --wakes "E,END,MODE;..."
+         [--columns KEY=NAME,...] [--settle-span S] [--tol-db 1]
+         -> per wake: t_wake_ns, gain_hg_db or gain_lg_db, and when the
+            columns exist i_vdd_peak_ma, i_q2_emitter_peak_ma, vce_q1_min_v
+twotone  --file T.dat --f1 F1 --f2 F2 --pin-dbm P --start T0 --stop T1
+         [--columns out=NAME]
+         -> iip3_dbm
+
+``<f>`` is the frequency in GHz with ``g`` for the point: 7.7e9 -> ``7g7``.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import noise as _noise
+from . import settle as _settle
+from . import sparam as _sparam
+from . import swing as _swing
+from . import twotone as _twotone
+from .errors import MeasurementError
+from .io import read_s2p, read_wrdata, real_column
+
+__all__ = ["main", "freq_token", "format_figure", "parse_wakes", "parse_columns"]
+
+
+class UsageError(MeasurementError):
+    """A bad option value (reported like a measurement error, exit status 2)."""
+
+
+def freq_token(f: float) -> str:
+    """Name token for a frequency: 7.7e9 -> '7g7', 8e9 -> '8g', 7.125e9 -> '7g125'."""
+    s = f"{f / 1e9:.6g}"
+    if "e" in s:
+        raise UsageError(f"frequency {f:g} Hz cannot be named in GHz")
+    return s.replace(".", "g") if "." in s else s + "g"
+
+
+def format_figure(v: float) -> str:
+    """A plain float, 7 significant digits; raises on NaN/inf."""
+    v = float(v)
+    if not math.isfinite(v):
+        raise MeasurementError(f"figure is not finite ({v})")
+    s = f"{v:.7g}"
+    if s == "-0":
+        s = "0"
+    return s
+
+
+def parse_wakes(text: str):
+    """Parse "t_edge,t_end,mode;..." into a list of (t_edge, t_end, mode)."""
+    wakes = []
+    for part in text.split(";"):
+        part = part.strip()
+        if not part:
+            continue
+        fields = [x.strip() for x in part.split(",")]
+        if len(fields) != 3:
+            raise UsageError(f"wake {part!r}: expected t_edge,t_end,mode")
+        try:
+            t_edge, t_end = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise UsageError(f"wake {part!r}: times must be numbers") from None
+        mode = fields[2].lower()
+        if mode not in ("hg", "lg"):
+            raise UsageError(f"wake {part!r}: mode must be hg or lg, got {fields[2]!r}")
+        if not (math.isfinite(t_edge) and math.isfinite(t_end)) or not t_end > t_edge:
+            raise UsageError(f"wake {part!r}: t_end must come after t_edge")
+        wakes.append((t_edge, t_end, mode))
+    if not wakes:
+        raise UsageError("no wakes given")
+    return wakes
+
+
+def parse_columns(items, allowed):
+    """Parse ``KEY=NAME`` items (each may hold several, comma-separated).
+
+    A comma splits only where a known ``KEY=`` follows, so a vector name
+    such as ``v(a,b)`` survives.
+    """
+    out = {}
+    keys = "|".join(re.escape(k) for k in allowed)
+    for item in items or []:
+        for piece in re.split(rf",(?=\s*(?:{keys})\s*=)", item):
+            piece = piece.strip()
+            if not piece:
+                continue
+            if "=" not in piece:
+                raise UsageError(f"--columns {piece!r}: expected KEY=NAME")
+            k, name = (x.strip() for x in piece.split("=", 1))
+            if k not in allowed:
+                raise UsageError(f"--columns: unknown key {k!r}; known keys are {', '.join(allowed)}")
+            if not name:
+                raise UsageError(f"--columns {piece!r}: empty column name")
+            out[k] = name
+    return out
+
+
+def _run_dir(args) -> str:
+    env = os.environ.get("SIGNOFF_DIR", "").strip()
+    d = env or (args.dir or "")
+    if not d:
+        raise UsageError("no run folder: set SIGNOFF_DIR or pass --dir")
+    if not os.path.isdir(d):
+        raise UsageError(f"run folder does not exist: {d}")
+    if env and args.dir and os.path.realpath(args.dir) != os.path.realpath(env):
+        print(f"lamband.post: note: SIGNOFF_DIR={env} is used, --dir {args.dir} ignored", file=sys.stderr)
+    return d
+
+
+def _path(run_dir: str, name: str) -> str:
+    return os.path.join(run_dir, name)
+
+
+def _time_table(path: str):
+    tab = read_wrdata(path, min_rows=4)
+    scale = next(iter(tab))
+    if scale != "time":
+        raise MeasurementError(f"{path}: first column is {scale!r}, expected 'time' (a transient table)")
+    return tab
+
+
+# ---------------------------------------------------------------------------
+# kinds
+# ---------------------------------------------------------------------------
+
+
+def _kind_sparam(args, run_dir):
+    path = _path(run_dir, args.file)
+    tp = read_s2p(path)
+    f_lo, f_hi = args.band
+    tok = freq_token(args.freq)
+    return [
+        ("s21_min_db", _sparam.s21_min_db(tp, f_lo, f_hi)),
+        ("s11_max_db", _sparam.s11_max_db(tp, f_lo, f_hi)),
+        ("mu_min", min([_sparam.mu_min(tp)] + [_sparam.mu_min(read_s2p(_path(run_dir, name))) for name in args.wide or []])),
+        (f"s21_{tok}_db", _sparam.s21_db_at(tp, args.freq)),
+    ]
+
+
+def _kind_step(args, run_dir):
+    hg = read_s2p(_path(run_dir, args.high))
+    lg = read_s2p(_path(run_dir, args.low))
+    tok = freq_token(args.freq)
+    a = _sparam.s21_db_at(hg, args.freq)
+    b = _sparam.s21_db_at(lg, args.freq)
+    return [("step_db", a - b), (f"s21_hg_{tok}_db", a), (f"s21_lg_{tok}_db", b)]
+
+
+def _kind_noise(args, run_dir):
+    path = _path(run_dir, args.file)
+    tab = read_wrdata(path)
+    scale = next(iter(tab))
+    if scale != "frequency":
+        raise MeasurementError(f"{path}: first column is {scale!r}, expected 'frequency' (a .noise table)")
+    f = tab["frequency"]
+    inoise = real_column(tab, "inoise_spectrum", path)
+    f_lo, f_hi = args.band
+    tok = freq_token(args.freq)
+    kw = dict(rs=args.rs, t=_noise.T0, t_source=args.t_source)
+    return [
+        ("nf_max_db", _noise.nf_max_db(f, inoise, f_lo, f_hi, **kw)),
+        (f"nf_{tok}_db", _noise.nf_db_at(f, inoise, args.freq, **kw)),
+    ]
+
+
+_BURST_KEYS = ("out", "i_vdd", "i_q2e", "vce_q1")
+_BURST_DEFAULTS = {
+    "out": ["v(out)"],
+    "i_vdd": ["i(vdd)", "i_vdd", "vdd#branch"],
+    "i_q2e": ["i_q2e"],
+    "vce_q1": ["vce_q1"],
+}
+
+
+def _pick_columns(tab, path, given, keys, defaults, required):
+    """Map each key to a column: given ones must exist, defaults are optional."""
+    cols = {}
+    for key in keys:
+        if key in given:
+            name = given[key]
+            if name not in tab:
+                raise MeasurementError(
+                    f"{path}: no column {name!r} (asked for as {key}); columns are "
+                    f"{', '.join(repr(k) for k in tab)}"
+                )
+            cols[key] = name
+            continue
+        found = [n for n in defaults[key] if n in tab]
+        if len(found) > 1:
+            raise MeasurementError(
+                f"{path}: columns {', '.join(repr(n) for n in found)} could all be {key}; "
+                f"say which with --columns {key}=NAME"
+            )
+        if found:
+            cols[key] = found[0]
+        elif key in required:
+            raise MeasurementError(
+                f"{path}: no column {defaults[key][0]!r} for {key}; columns are "
+                f"{', '.join(repr(k) for k in tab)} (name it with --columns {key}=NAME)"
+            )
+    return cols
+
+
+def _window_values(t, y, t0, t1, what):
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasurementError(f"{what}: fewer than 2 samples in the wake window {t0:.6g}..{t1:.6g} s")
+    return y[sel]
+
+
+def _kind_burst(args, run_dir):
+    path = _path(run_dir, args.file)
+    wakes = parse_wakes(args.wakes)
+    given = parse_columns(args.columns, _BURST_KEYS)
+    tab = _time_table(path)
+    cols = _pick_columns(tab, path, given, _BURST_KEYS, _BURST_DEFAULTS, required=("out",))
+    t = tab["time"]
+    vout = real_column(tab, cols["out"], path)
+    if not (math.isfinite(args.vin_peak) and args.vin_peak > 0):
+        raise UsageError(f"--vin-peak must be > 0, got {args.vin_peak}")
+    figs = []
+    for n, (t_edge, t_end, mode) in enumerate(wakes, start=1):
+        try:
+            r = _settle.settling_time(t, vout, args.tone, t_edge, t_end, tol_db=args.tol_db,
+                                      settle_span=args.settle_span)
+        except MeasurementError as exc:
+            raise MeasurementError(f"wake {n} ({t_edge:.6g}..{t_end:.6g} s, {mode}): {exc}") from None
+        figs.append(("t_wake_ns", r.t_settle * 1e9))
+        figs.append((f"gain_{mode}_db", _settle.gain_db(r.level, args.vin_peak)))
+        if "i_vdd" in cols:
+            y = _window_values(t, real_column(tab, cols["i_vdd"], path), t_edge, t_end, cols["i_vdd"])
+            figs.append(("i_vdd_peak_ma", float(np.max(np.abs(y))) * 1e3))
+        if "i_q2e" in cols:
+            y = _window_values(t, real_column(tab, cols["i_q2e"], path), t_edge, t_end, cols["i_q2e"])
+            figs.append(("i_q2_emitter_peak_ma", float(np.max(y)) * 1e3))
+        if "vce_q1" in cols:
+            y = _window_values(t, real_column(tab, cols["vce_q1"], path), t_edge, t_end, cols["vce_q1"])
+            figs.append(("vce_q1_min_v", float(np.min(y))))
+    return figs
+
+
+def _kind_twotone(args, run_dir):
+    path = _path(run_dir, args.file)
+    given = parse_columns(args.columns, ("out",))
+    tab = _time_table(path)
+    cols = _pick_columns(tab, path, given, ("out",), {"out": ["v(out)"]}, required=("out",))
+    t = tab["time"]
+    v = real_column(tab, cols["out"], path)
+    r = _twotone.iip3(t, v, args.f1, args.f2, args.pin_dbm, args.start, args.stop)
+    return [("iip3_dbm", r.iip3_dbm)]
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # exit 2 with a clear message, as argparse does
+        self.print_usage(sys.stderr)
+        self.exit(2, f"lamband.post: error: {message}\n")
+
+
+def _build_parser():
+    p = _Parser(prog="python3 -m lamband.post", description=__doc__.split("\n\n")[0])
+    sub = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+
+    def common(sp):
+        sp.add_argument("--dir", help="run folder (used when SIGNOFF_DIR is not set)")
+
+    sp = sub.add_parser("sparam", help="S21/S11 over a band, mu_min over the file")
+    common(sp)
+    sp.add_argument("--file", required=True)
+    sp.add_argument("--band", nargs=2, type=float, required=True, metavar=("F_LO", "F_HI"))
+    sp.add_argument("--freq", type=float, default=7.7e9, help="spot frequency for s21_<f>_db (7.7e9)")
+    sp.add_argument("--wide", nargs="+", help="more sweeps that mu_min covers")
+
+    sp = sub.add_parser("step", help="gain step between high- and low-gain S21")
+    common(sp)
+    sp.add_argument("--high", required=True)
+    sp.add_argument("--low", required=True)
+    sp.add_argument("--freq", type=float, default=7.7e9)
+
+    sp = sub.add_parser("noise", help="NF from a .noise wrdata table")
+    common(sp)
+    sp.add_argument("--file", required=True)
+    sp.add_argument("--band", nargs=2, type=float, required=True, metavar=("F_LO", "F_HI"))
+    sp.add_argument("--rs", type=float, default=50.0)
+    sp.add_argument("--freq", type=float, default=7.7e9)
+    sp.add_argument("--t-source", type=float, default=None,
+                    help="noise temperature (K) the source resistor really had, if not 290 K")
+
+    sp = sub.add_parser("burst", help="wake-up time and tone gain per wake")
+    common(sp)
+    sp.add_argument("--file", required=True)
+    sp.add_argument("--tone", type=float, required=True)
+    sp.add_argument("--vin-peak", type=float, required=True)
+    sp.add_argument("--wakes", required=True, help='"t_edge,t_end,hg|lg;..."')
+    sp.add_argument("--columns", action="append", help="KEY=NAME,... keys: " + ", ".join(_BURST_KEYS))
+    sp.add_argument("--settle-span", type=float, default=None,
+                    help="span (s) at the end of each window for the settled level (last 10%%)")
+    sp.add_argument("--tol-db", type=float, default=1.0)
+
+    sp = sub.add_parser("twotone", help="IIP3 from a two-tone transient")
+    common(sp)
+    sp.add_argument("--file", required=True)
+    sp.add_argument("--f1", type=float, required=True)
+    sp.add_argument("--f2", type=float, required=True)
+    sp.add_argument("--pin-dbm", type=float, required=True)
+    sp.add_argument("--start", type=float, required=True)
+    sp.add_argument("--stop", type=float, required=True)
+    sp.add_argument("--columns", action="append", help="out=NAME")
+    sp = sub.add_parser("swing", help="input compression and HBT Vce with swing")
+    common(sp)
+    sp.add_argument("--pattern", required=True, help="file name with {index}")
+    sp.add_argument("--levels", required=True, help="available input levels in dBm, comma separated")
+    sp.add_argument("--tone", type=float, default=7.7e9)
+    sp.add_argument("--span", type=float, default=4e-9)
+    sp.add_argument("--out", default="v(rfout)")
+    sp.add_argument("--vce", required=True, help="columns of HBT Vce, comma separated")
+    sp.add_argument("--vce-q1", default="vce_q1")
+    return p
+
+
+def _kind_swing(args, run_dir):
+    levels = [float(word) for word in args.levels.split(",")]
+    files = [_path(run_dir, args.pattern.format(index=index)) for index in range(len(levels))]
+    p1db, vce_max, vce_q1, gains = _swing.measure(files, levels, args.tone, args.span, args.out,
+                                                  args.vce.split(","), [args.vce_q1])
+    return [("p1db_in_dbm", p1db), ("vce_max_v", vce_max), ("vce_q1_min_v", vce_q1), ("gain_small_db", gains[0])]
+
+
+_KINDS = {
+    "swing": _kind_swing,
+    "sparam": _kind_sparam,
+    "step": _kind_step,
+    "noise": _kind_noise,
+    "burst": _kind_burst,
+    "twotone": _kind_twotone,
+}
+
+
+def main(argv=None) -> int:
+    args = _build_parser().parse_args(argv)
+    try:
+        run_dir = _run_dir(args)
+        figs = _KINDS[args.kind](args, run_dir)
+        lines = [f"{name} = {format_figure(val)}" for name, val in figs]
+    except UsageError as exc:
+        print(f"lamband.post {args.kind}: error: {exc}", file=sys.stderr)
+        return 2
+    except MeasurementError as exc:
+        print(f"lamband.post {args.kind}: error: {exc}", file=sys.stderr)
+        return 1
+    if not lines:
+        print(f"lamband.post {args.kind}: error: no figures", file=sys.stderr)
+        return 1
+    sys.stdout.write("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+"""S-parameter figures: gain and match in dB, band extremes, stability.
+
+The S-matrix argument ``s`` of the stability functions is an array of
+shape (..., 2, 2) (``s[..., 1, 0]`` is S21), or a :class:`~lamband.io.TwoPort`.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+
+from . import band as _band
+from .errors import MeasurementError
+from .io import TwoPort
+
+__all__ = [
+    "db20",
+    "s21_db",
+    "s11_db",
+    "s21_min_db",
+    "s11_max_db",
+    "s21_db_at",
+    "delta",
+    "rollett_k",
+    "mu",
+    "mu_prime",
+    "stability",
+    "mu_min",
+    "gain_step_db",
+]
+
+
+def db20(x) -> np.ndarray:
+    """20*log10(|x|); raises on a zero magnitude rather than returning -inf."""
+    m = np.abs(np.asarray(x))
+    if np.any(m == 0) or not np.all(np.isfinite(m)):
+        raise MeasurementError("cannot take dB of a zero or non-finite magnitude")
+    return 20.0 * np.log10(m)
+
+
+def s21_db(tp: TwoPort) -> np.ndarray:
+    """|S21| in dB at every frequency of ``tp``."""
+    return db20(tp.s21)
+
+
+def s11_db(tp: TwoPort) -> np.ndarray:
+    """|S11| in dB at every frequency of ``tp``."""
+    return db20(tp.s11)
+
+
+def s21_min_db(tp: TwoPort, f_lo: float, f_hi: float, min_points: int = 3) -> float:
+    """Least |S21| in dB over [f_lo, f_hi] (edges interpolated in dB)."""
+    return _band.band_min(tp.f, s21_db(tp), f_lo, f_hi, min_points, what=tp.path or "S21")[0]
+
+
+def s11_max_db(tp: TwoPort, f_lo: float, f_hi: float, min_points: int = 3) -> float:
+    """Greatest |S11| in dB over [f_lo, f_hi] (edges interpolated in dB)."""
+    return _band.band_max(tp.f, s11_db(tp), f_lo, f_hi, min_points, what=tp.path or "S11")[0]
+
+
+def s21_db_at(tp: TwoPort, f0: float) -> float:
+    """|S21| in dB at ``f0``, interpolated linearly in dB between samples."""
+    return _band.value_at(tp.f, s21_db(tp), f0, what=tp.path or "S21")
+
+
+def gain_step_db(high: TwoPort, low: TwoPort, f0: float) -> float:
+    """S21 (dB) of ``high`` less S21 (dB) of ``low`` at ``f0``."""
+    return s21_db_at(high, f0) - s21_db_at(low, f0)
+
+
+def _smat(s) -> np.ndarray:
+    if isinstance(s, TwoPort):
+        s = s.s
+    s = np.asarray(s, dtype=complex)
+    if s.shape[-2:] != (2, 2):
+        raise MeasurementError(f"S-matrix must have shape (..., 2, 2), got {s.shape}")
+    return s
+
+
+def delta(s) -> np.ndarray:
+    """Determinant Delta = S11 S22 - S12 S21."""
+    s = _smat(s)
+    return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+
+
+def rollett_k(s) -> np.ndarray:
+    """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|).
+
+    Infinite for a unilateral two-port (S12 S21 = 0).
+    """
+    s = _smat(s)
+    num = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
+    den = 2 * abs(s[..., 0, 1] * s[..., 1, 0])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return num / den
+
+
+def mu(s) -> np.ndarray:
+    """Edwards-Sinsky load-side mu = (1-|S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|).
+
+    mu > 1 everywhere is necessary and sufficient for unconditional
+    stability; mu is the distance from the Smith chart centre to the
+    nearest load that makes |Gamma_in| = 1.  Negative when |S11| > 1.
+    """
+    s = _smat(s)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    num = 1 - abs(s11) ** 2
+    den = abs(s22 - delta(s) * np.conj(s11)) + abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return num / den
+
+
+def mu_prime(s) -> np.ndarray:
+    """Source-side mu' = (1-|S22|^2) / (|S11 - Delta conj(S22)| + |S12 S21|)."""
+    s = _smat(s)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    num = 1 - abs(s22) ** 2
+    den = abs(s11 - delta(s) * np.conj(s22)) + abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return num / den
+
+
+def stability(s) -> dict[str, np.ndarray]:
+    """All stability measures at once: keys ``mu``, ``mu_prime``, ``k``, ``delta_abs``."""
+    s = _smat(s)
+    return {
+        "mu": mu(s),
+        "mu_prime": mu_prime(s),
+        "k": rollett_k(s),
+        "delta_abs": abs(delta(s)),
+    }
+
+
+def mu_min(s) -> float:
+    """Least of mu and mu' over every point given (the whole file).
+
+    Raises if any mu or mu' is NaN (0/0, e.g. a lossless ideal match) or
+    if the least value is not finite.
+    """
+    s = _smat(s)
+    if s.ndim == 2:
+        s = s[None]
+    if s.shape[0] < 1:
+        raise MeasurementError("no S-parameter points")
+    m = np.concatenate([np.ravel(mu(s)), np.ravel(mu_prime(s))])
+    if np.any(np.isnan(m)):
+        raise MeasurementError("mu or mu' is undefined (0/0) at some point")
+    v = float(np.min(m))
+    if not np.isfinite(v):
+        raise MeasurementError("mu_min is not finite")
+    return v

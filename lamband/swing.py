@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# swing.py  input compression point and HBT voltages with swing
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from .errors import MeasurementError
+from .io import read_wrdata, real_column
+from .settle import tone_envelope
+
+
+def tone_level(t, v, f_tone, span):
+    """Mean tone amplitude over the last ``span`` seconds of a record."""
+    t_env, env = tone_envelope(t, v, f_tone, t[-1] - span, t[-1])
+    return float(env.mean())
+
+
+def compression_point(levels_dbm, gains_db, step_db=1.0):
+    """Input level where the gain has fallen ``step_db`` below that at the first level.
+
+    Returns None when the gain never falls that far over the levels given.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if len(levels) < 3 or len(gains) != len(levels) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("need at least three rising input levels, each with a gain")
+    if not np.all(np.isfinite(gains)):
+        raise MeasurementError("a gain is not a number")
+    drop = gains[0] - gains
+    beyond = np.nonzero(drop >= step_db)[0]
+    if not len(beyond):
+        return None
+    index = beyond[0]
+    share = (step_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+
+def measure(files, levels_dbm, f_tone, span, out, highs, lows):
+    """P1dB, the greatest Vce of ``highs`` and the least of ``lows`` up to compression."""
+    gains, vce_max, vce_low = [], [], []
+    for path, level in zip(files, levels_dbm):
+        table = read_wrdata(path)
+        t = real_column(table, "time", path)
+        v = real_column(table, out, path)
+        vin_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2
+        gains.append(20 * np.log10(tone_level(t, v, f_tone, span) / vin_peak))
+        last = t >= t[-1] - span
+        vce_max.append(max(real_column(table, name, path)[last].max() for name in highs))
+        vce_low.append(min(real_column(table, name, path)[last].min() for name in lows))
+    p1db = compression_point(levels_dbm, gains)
+    if p1db is None:
+        raise MeasurementError(f"no 1 dB compression up to {levels_dbm[-1]} dBm; raise the top level")
+    # every level up to the first one past compression counts
+    reach = int(np.searchsorted(levels_dbm, p1db)) + 1
+    return p1db, max(vce_max[:reach]), min(vce_low[:reach]), gains

@@ -1,0 +1,423 @@
+"""The post command line: figures, exact output format, run folder, failures."""
+
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from lamband.post import format_figure, freq_token, parse_columns, parse_wakes
+from lamband.errors import MeasurementError
+
+from conftest import CASES, figure_dict, figures
+
+BAND = ["--band", "7.125e9", "8.4e9"]
+F0 = 7.7e9
+T = 1 / F0
+
+
+def copy_cases(dst, *names):
+    for n in names:
+        shutil.copy(os.path.join(CASES, n), os.path.join(dst, n))
+    return str(dst)
+
+
+# ---------------------------------------------------------------- helpers
+
+
+def test_freq_token():
+    assert freq_token(7.7e9) == "7g7"
+    assert freq_token(8e9) == "8g"
+    assert freq_token(7.125e9) == "7g125"
+
+
+def test_format_figure_plain_and_never_nan():
+    assert format_figure(15.234) == "15.234"
+    assert format_figure(-2.0) == "-2"
+    assert float(format_figure(1.2345678e-3)) == pytest.approx(1.234568e-3)
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            format_figure(bad)
+
+
+def test_parse_wakes():
+    w = parse_wakes("1e-9, 3e-7, hg; 4e-7,7e-7,LG;")
+    assert w == [(1e-9, 3e-7, "hg"), (4e-7, 7e-7, "lg")]
+    for bad in ("1e-9,3e-7", "1e-9,3e-7,mid", "3e-7,1e-9,hg", "a,b,hg", ""):
+        with pytest.raises(MeasurementError):
+            parse_wakes(bad)
+
+
+def test_parse_columns_keeps_commas_inside_names():
+    cols = parse_columns(["out=v(a,b),i_vdd=i(vdd)", "vce_q1=v(c1,e1)"], ("out", "i_vdd", "vce_q1"))
+    assert cols == {"out": "v(a,b)", "i_vdd": "i(vdd)", "vce_q1": "v(c1,e1)"}
+    with pytest.raises(MeasurementError):
+        parse_columns(["bogus=v(x)"], ("out",))
+
+
+# ---------------------------------------------------------------- sparam / step
+
+
+@pytest.mark.parametrize("name", ["band_a.s2p", "band_b.s2p"])
+def test_sparam_kind(post, name):
+    status, out, err = post(["sparam", "--dir", CASES, "--file", name, *BAND])
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["s21_min_db", "s11_max_db", "mu_min", "s21_7g7_db"]
+    d = dict(figs)
+    assert d["s21_min_db"] == pytest.approx(15.0, abs=1e-4)
+    assert d["s11_max_db"] == pytest.approx(-9.0, abs=1e-4)
+    assert d["mu_min"] > 0
+    expect = 17.4 if name == "band_a.s2p" else 15.5 + 0.8 * (18 - 15.5)
+    assert d["s21_7g7_db"] == pytest.approx(expect, abs=1e-4)
+
+
+def test_sparam_kind_unstable(post):
+    status, out, err = post(["sparam", "--dir", CASES, "--file", "stab_unstable.s2p",
+                             "--band", "1e9", "3e9", "--freq", "2e9"])
+    assert status == 0, err
+    d = figure_dict(out)
+    assert d["mu_min"] == pytest.approx(-2.0, rel=1e-5)
+    assert "s21_2g_db" in d
+
+
+def test_step_kind(post):
+    status, out, err = post(["step", "--dir", CASES, "--high", "band_b.s2p", "--low", "band_a.s2p",
+                             "--freq", "7.5e9"])
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["step_db", "s21_hg_7g5_db", "s21_lg_7g5_db"]
+    d = dict(figs)
+    assert d["step_db"] == pytest.approx(0.5, abs=1e-4)
+    assert d["s21_hg_7g5_db"] == pytest.approx(15.5, abs=1e-4)
+    assert d["s21_lg_7g5_db"] == pytest.approx(15.0, abs=1e-4)
+
+
+def test_step_kind_default_frequency(post):
+    status, out, err = post(["step", "--dir", CASES, "--high", "band_a.s2p", "--low", "band_b.s2p"])
+    assert status == 0, err
+    d = figure_dict(out)
+    # 7.7 GHz: a 17.4 dB, b 15.5 + 0.8 * 2.5 = 17.5 dB
+    assert d["step_db"] == pytest.approx(-0.1, abs=1e-4)
+    assert set(d) == {"step_db", "s21_hg_7g7_db", "s21_lg_7g7_db"}
+
+
+# ---------------------------------------------------------------- noise
+
+
+@pytest.mark.parametrize("name", ["noise_a.dat", "noise_b.dat"])
+def test_noise_kind(post, name):
+    status, out, err = post(["noise", "--dir", CASES, "--file", name, *BAND, "--rs", "50"])
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["nf_max_db", "nf_7g7_db"]
+    assert dict(figs)["nf_max_db"] == pytest.approx(3.6, abs=1e-5)
+
+
+def test_noise_kind_rs(post):
+    status, out, _ = post(["noise", "--dir", CASES, "--file", "noise_rs75.dat", *BAND, "--rs", "75"])
+    assert status == 0
+    assert figure_dict(out)["nf_max_db"] == pytest.approx(2.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("deck, loss", [("pad3db_noise.cir", 3.0), ("pad6db_noise.cir", 6.0)])
+def test_noise_kind_on_ngspice_pads(tmp_path, ngspice, post, deck, loss):
+    ngspice(deck, tmp_path)
+    status, out, err = post(["noise", "--file", deck.replace(".cir", ".dat"), *BAND, "--rs", "50"],
+                            signoff_dir=tmp_path)
+    assert status == 0, err
+    d = figure_dict(out)
+    assert d["nf_max_db"] == pytest.approx(loss, abs=0.05)
+    assert d["nf_7g7_db"] == pytest.approx(loss, abs=0.05)
+
+
+def test_sparam_kind_on_ngspice_pad(tmp_path, ngspice, post):
+    ngspice("pad6db_sp.cir", tmp_path)
+    status, out, err = post(["sparam", "--file", "pad6db.s2p", *BAND], signoff_dir=tmp_path)
+    assert status == 0, err
+    d = figure_dict(out)
+    assert d["s21_min_db"] == pytest.approx(-6.0, abs=1e-3)
+    assert d["mu_min"] == pytest.approx(10 ** 0.6, rel=1e-4)
+
+
+# ---------------------------------------------------------------- burst
+
+
+def write_wrdata(path, names, cols):
+    with open(path, "w") as fh:
+        fh.write(" " + " ".join(f"{n:<15s}" for n in names) + "\n")
+        for row in zip(*cols):
+            fh.write(" " + " ".join(f"{v: .8e}" for v in row) + " \n")
+
+
+def bump(t, centre, width=2e-9):
+    return np.exp(-(((t - centre) / width) ** 2))
+
+
+def burst_columns(t, t_stop, edges, heights):
+    """Supply current, Q2 emitter current and Q1 Vce with one bump per wake.
+
+    Each wake w has a bump 5 ns after its edge, of relative height
+    heights[w]: an inrush on |i(vdd)| and i_q2e, a dip on vce_q1, so the
+    extremes sit inside the windows, not at their ends.
+    """
+    ivdd = -(4e-3 + 1e-3 * t / t_stop)
+    iq2 = 1e-3 + 2e-3 * t / t_stop
+    vce = 1.2 - 0.4 * t / t_stop
+    for e, h in zip(edges, heights):
+        b = bump(t, e + 5e-9)
+        ivdd = ivdd - 3e-3 * h * b
+        iq2 = iq2 + 2e-3 * h * b
+        vce = vce - 0.3 * h * b
+    return ivdd, iq2, vce
+
+
+def burst_file(path, taus, amps, edges, ends, extra=True, out_name="v(out)", heights=(1.0, 0.3)):
+    rng = np.random.default_rng(7)
+    t_stop = ends[-1]
+    steps = rng.uniform(T / 40, T / 20, int(t_stop / (T / 40)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.append(t[t < t_stop], t_stop)
+    env = np.zeros_like(t)
+    for tau, a, e, n in zip(taus, amps, edges, ends):
+        on = (t >= e) & (t < n)
+        env[on] = a * (1 - np.exp(-(t[on] - e) / tau))
+    v = env * np.sin(2 * np.pi * F0 * t) + 0.75
+    names, cols = ["time", out_name], [t, v]
+    if extra:
+        names += ["i(vdd)", "i_q2e", "vce_q1"]
+        cols += list(burst_columns(t, t_stop, edges, heights))
+    write_wrdata(path, names, cols)
+
+
+def k1(tau, window=None):
+    """Time to within 1 dB of the settled level for A (1 - exp(-t/tau)).
+
+    With a window, the settled level is the mean over its last 10 %, a
+    little below A when tau is not small against the window.
+    """
+    m = 1.0
+    if window is not None:
+        a, b = 0.9 * window, window
+        m = 1 - tau / (b - a) * (math.exp(-a / tau) - math.exp(-b / tau))
+    return tau * math.log(1 / (1 - m * 10 ** (-1 / 20)))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_burst_kind_each_wake_its_own_figures(tmp_path, post, order):
+    # two wakes of unequal times, bumps and gains, in both orders
+    taus = (10e-9, 30e-9)[:: 1 if order == 0 else -1]
+    heights = (1.0, 0.3)[:: 1 if order == 0 else -1]
+    edges, ends = (10e-9, 260e-9), (250e-9, 500e-9)
+    amps = (0.05, 0.004)
+    burst_file(tmp_path / "tran.dat", taus, amps, edges, ends, heights=heights)
+    wakes = f"{edges[0]},{ends[0]},hg;{edges[1]},{ends[1]},lg"
+    status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", wakes], signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figures(out)
+    names = [n for n, _ in figs]
+    assert names == ["t_wake_ns", "gain_hg_db", "i_vdd_peak_ma", "i_q2_emitter_peak_ma", "vce_q1_min_v",
+                     "t_wake_ns", "gain_lg_db", "i_vdd_peak_ma", "i_q2_emitter_peak_ma", "vce_q1_min_v"]
+    tw = [v for n, v in figs if n == "t_wake_ns"]
+    assert tw[0] == pytest.approx(k1(taus[0], 240e-9) * 1e9, abs=0.03)
+    assert tw[1] == pytest.approx(k1(taus[1], 240e-9) * 1e9, abs=0.03)
+    assert abs(tw[0] - tw[1]) > 40  # the two wakes really differ
+    d = [dict(figs[:5]), dict(figs[5:])]
+    assert d[0]["gain_hg_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
+    assert d[1]["gain_lg_db"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
+    # the column extremes, from the analytic columns on a fine grid of each window
+    for w in range(2):
+        tf = np.linspace(edges[w], ends[w], 400001)
+        ivdd, iq2, vce = burst_columns(tf, ends[-1], edges, heights)
+        assert d[w]["i_vdd_peak_ma"] == pytest.approx(np.max(np.abs(ivdd)) * 1e3, abs=1e-4)
+        assert d[w]["i_q2_emitter_peak_ma"] == pytest.approx(np.max(iq2) * 1e3, abs=1e-4)
+        assert d[w]["vce_q1_min_v"] == pytest.approx(np.min(vce), abs=1e-5)
+    # and they are the bumps, not the window ends
+    assert abs(d[0]["i_vdd_peak_ma"] - d[1]["i_vdd_peak_ma"]) > 1.0
+
+
+def test_burst_kind_settle_span_and_tolerance_options(tmp_path, post):
+    burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False)
+    base = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01, "--wakes", "10e-9,250e-9,hg"]
+    status, out, err = post(base + ["--settle-span", "1e-10"], signoff_dir=tmp_path)
+    assert status == 1 and out == "" and "too short" in err
+    status, out, err = post(base + ["--settle-span", "20e-9"], signoff_dir=tmp_path)
+    assert status == 0, err
+    assert figure_dict(out)["t_wake_ns"] == pytest.approx(k1(10e-9) * 1e9, abs=0.03)
+    status, out, err = post(base + ["--tol-db", "0.5"], signoff_dir=tmp_path)
+    assert status == 0, err
+    expect = 10e-9 * math.log(1 / (1 - 10 ** (-0.5 / 20))) * 1e9
+    assert figure_dict(out)["t_wake_ns"] == pytest.approx(expect, abs=0.03)
+
+
+def test_burst_kind_without_optional_columns(tmp_path, post):
+    burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False)
+    status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", "10e-9,250e-9,hg"], signoff_dir=tmp_path)
+    assert status == 0, err
+    assert [n for n, _ in figures(out)] == ["t_wake_ns", "gain_hg_db"]
+
+
+def test_burst_kind_requested_column_missing_fails(tmp_path, post):
+    burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False)
+    status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", "10e-9,250e-9,hg", "--columns", "i_vdd=i(vdd)"],
+                            signoff_dir=tmp_path)
+    assert status != 0 and out == ""
+    assert "i(vdd)" in err
+
+
+def test_burst_kind_column_mapping(tmp_path, post):
+    burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False,
+               out_name="v(x1.rfout)")
+    argv = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01, "--wakes", "10e-9,250e-9,hg"]
+    status, out, err = post(argv, signoff_dir=tmp_path)
+    assert status != 0 and "v(out)" in err and out == ""
+    status, out, err = post(argv + ["--columns", "out=v(x1.rfout)"], signoff_dir=tmp_path)
+    assert status == 0, err
+    assert figure_dict(out)["t_wake_ns"] == pytest.approx(k1(10e-9) * 1e9, abs=0.05)
+
+
+def test_burst_kind_absent_tone_fails_and_prints_nothing(tmp_path, post):
+    # wake 1 fine, wake 2 has no tone: nothing at all goes to stdout
+    burst_file(tmp_path / "tran.dat", (10e-9, 10e-9), (0.05, 0.0), (10e-9, 260e-9), (250e-9, 500e-9))
+    status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", "10e-9,250e-9,hg;260e-9,500e-9,lg"], signoff_dir=tmp_path)
+    assert status != 0
+    assert out == ""
+    assert "wake 2" in err and "tone absent" in err
+
+
+def test_burst_kind_on_ngspice(tmp_path, ngspice, post):
+    ngspice("burst_env.cir", tmp_path)
+    status, out, err = post(["burst", "--file", "burst_env.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", "20e-9,200e-9,hg;220e-9,400e-9,lg"], signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figures(out)
+    tw = [v for n, v in figs if n == "t_wake_ns"]
+    assert len(tw) == 2
+    assert tw[0] == pytest.approx(22.19, abs=0.05)
+    assert tw[1] == pytest.approx(55.24, abs=0.05)  # settled level 0.1 % below 20 mV, see test_settle
+    d1, d2 = dict(figs[:5]), dict(figs[5:])
+    assert d1["gain_hg_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
+    assert d2["gain_lg_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert d1["i_vdd_peak_ma"] == pytest.approx(6.5, abs=1e-3)
+    assert d2["i_vdd_peak_ma"] == pytest.approx(7.0, abs=1e-3)
+    assert d2["i_q2_emitter_peak_ma"] == pytest.approx(4.0, abs=1e-3)
+    assert d1["vce_q1_min_v"] == pytest.approx(0.95, abs=1e-3)
+
+
+# ---------------------------------------------------------------- twotone
+
+
+def test_twotone_kind(tmp_path, post):
+    t = np.arange(0, 260e-9, 1 / (7.71e9 * 25))
+    a, a1, aip3 = 1e-3, 10.0, 0.1
+    a3 = -4 / 3 * a1 / aip3**2
+    x = a * np.cos(2 * np.pi * 7.7e9 * t) + a * np.cos(2 * np.pi * 7.71e9 * t)
+    write_wrdata(tmp_path / "tt.dat", ["time", "v(out)"], [t, a1 * x + a3 * x**3])
+    status, out, err = post(["twotone", "--file", "tt.dat", "--f1", "7.7e9", "--f2", "7.71e9",
+                             "--pin-dbm", "-50", "--start", "50e-9", "--stop", "250e-9"],
+                            signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["iip3_dbm"]
+    assert figs[0][1] == pytest.approx(-10.0, abs=0.2)
+
+
+def test_twotone_kind_on_ngspice(tmp_path, ngspice, post):
+    ngspice("twotone_cubic.cir", tmp_path)
+    status, out, err = post(["twotone", "--file", "twotone_cubic.dat", "--f1", "7.7e9", "--f2", "7.71e9",
+                             "--pin-dbm", "-50", "--start", "50e-9", "--stop", "250e-9"],
+                            signoff_dir=tmp_path)
+    assert status == 0, err
+    assert figure_dict(out)["iip3_dbm"] == pytest.approx(-10.0, abs=0.2)
+
+
+# ---------------------------------------------------------------- failures
+
+
+BROKEN_S2P = ["does_not_exist.s2p", "empty.s2p", "garbled_number.s2p", "garbled_columns.s2p",
+              "no_option.s2p", "nan.s2p", "one_point.s2p", "truncated.s2p"]
+BROKEN_DAT = ["does_not_exist.dat", "empty.dat", "header_only.dat", "one_row.dat", "garbled_row.dat",
+              "garbled_token.dat", "nan.dat", "no_header.dat", "two_plots.dat"]
+
+
+@pytest.mark.parametrize("name", BROKEN_S2P + ["short_lo.s2p", "short_hi.s2p", "sparse.s2p"])
+def test_sparam_kind_fails_cleanly(post, name):
+    status, out, err = post(["sparam", "--dir", CASES, "--file", name, *BAND])
+    assert status == 1
+    assert out == ""
+    assert err.startswith("lamband.post sparam: error:") and name in err
+
+
+@pytest.mark.parametrize("name", BROKEN_S2P)
+def test_step_kind_fails_cleanly(post, name):
+    for argv in (["--high", name, "--low", "band_a.s2p"], ["--high", "band_a.s2p", "--low", name]):
+        status, out, err = post(["step", "--dir", CASES, *argv])
+        assert status == 1 and out == "" and name in err
+
+
+@pytest.mark.parametrize("name", BROKEN_DAT + ["noise_short.dat"])
+def test_noise_kind_fails_cleanly(post, name):
+    status, out, err = post(["noise", "--dir", CASES, "--file", name, *BAND])
+    assert status == 1
+    assert out == ""
+    assert err.startswith("lamband.post noise: error:")
+
+
+def test_noise_kind_wrong_table_fails(post):
+    status, out, err = post(["noise", "--dir", CASES, "--file", "names.dat", *BAND])
+    assert status == 1 and out == "" and "frequency" in err
+
+
+@pytest.mark.parametrize("name", BROKEN_DAT)
+def test_burst_and_twotone_fail_cleanly(post, name):
+    status, out, err = post(["burst", "--dir", CASES, "--file", name, "--tone", "7.7e9",
+                             "--vin-peak", "0.01", "--wakes", "0,1e-7,hg"])
+    assert status == 1 and out == "" and err.startswith("lamband.post burst: error:")
+    status, out, err = post(["twotone", "--dir", CASES, "--file", name, "--f1", "7.7e9", "--f2",
+                             "7.71e9", "--pin-dbm", "-30", "--start", "0", "--stop", "2e-7"])
+    assert status == 1 and out == "" and err.startswith("lamband.post twotone: error:")
+
+
+def test_run_folder_from_env_then_dir(tmp_path, post):
+    copy_cases(tmp_path, "band_a.s2p")
+    # SIGNOFF_DIR alone
+    status, out, _ = post(["sparam", "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path)
+    assert status == 0 and figure_dict(out)["s21_min_db"] == pytest.approx(15.0, abs=1e-4)
+    # --dir alone
+    status, out, _ = post(["sparam", "--dir", tmp_path, "--file", "band_a.s2p", *BAND])
+    assert status == 0
+    # SIGNOFF_DIR wins over --dir
+    other = tmp_path / "other"
+    other.mkdir()
+    status, out, err = post(["sparam", "--dir", other, "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path)
+    assert status == 0 and "ignored" in err
+    # neither: a clear error
+    status, out, err = post(["sparam", "--file", "band_a.s2p", *BAND])
+    assert status == 2 and out == "" and "SIGNOFF_DIR" in err
+    # a folder that does not exist
+    status, out, err = post(["sparam", "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path / "nope")
+    assert status == 2 and "does not exist" in err
+
+
+def test_bad_command_line_exits_2(post):
+    status, out, err = post(["sparam", "--dir", CASES, "--file", "band_a.s2p"])  # no --band
+    assert status == 2 and out == ""
+    status, out, err = post(["nonsense"])
+    assert status == 2
+
+
+def test_real_module_entry_point(post_subprocess, tmp_path):
+    """python3 -m lamband.post, as the benches run it, from the project root."""
+    copy_cases(tmp_path, "band_a.s2p", "empty.s2p")
+    rc, out, err = post_subprocess(["sparam", "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path)
+    assert rc == 0, err
+    assert figure_dict(out)["s21_min_db"] == pytest.approx(15.0, abs=1e-4)
+    rc, out, err = post_subprocess(["sparam", "--file", "empty.s2p", *BAND], signoff_dir=tmp_path)
+    assert rc == 1 and out == "" and "empty" in err
+    rc, out, err = post_subprocess(["sparam", "--file", "missing.s2p", *BAND], signoff_dir=tmp_path)
+    assert rc == 1 and out == "" and "not found" in err
