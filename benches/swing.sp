@@ -31,7 +31,7 @@ foreach gain 1 0
     set mode = lg
   end
   let index = 0
-  foreach level -40 -30 -25 -20 -16 -13 -10 -7 -4 -2 0
+  foreach level -40 -30 -24 -20 -18 -16 -14 -12 -10 -7 -4 0
     let emf = 2 * sqrt(2 * 50 * 1e-3 * 10^($level / 10))
     alter @vtone[sin] = [ 0 $&emf 7.7e9 ]
     tran 5p 12n 0 5p

@@ -17,11 +17,11 @@ xcore   base emit coll vdd gnd iref en gsel    lna_core
 * ============================================================================
 * Output tank and tap
 * ============================================================================
-xlout   vdd   coll  gnd    spiral      l=1.15n
-* 430 fF and 130 fF tap 50 ohm up to a 95 ohm tank, which keeps the
-* collector swing of Q2 at compression under 0.7 V
-xc1     coll  tap          cap_cmim    w=16.9u  l=16.9u
-xc2     tap   gnd          cap_cmim    w=9.15u  l=9.15u
+xlout   vdd   coll  gnd    spiral      l=0.97n
+* 790 fF and 70 fF tap 50 ohm up to a 60 ohm tank. A higher tank let Q2
+* swing past 1.6 V at the input compression point.
+xc1     coll  tap          cap_cmim    w=22.9u  l=22.9u
+xc2     tap   gnd          cap_cmim    w=6.8u   l=6.8u
 
 * Port loss keeps abs(S22) under 0.83 at every frequency, so mu stays above 1
 * at both ends of the sweep.

@@ -35,7 +35,7 @@ def compression_point(levels_dbm, gains_db, step_db=1.0):
 
 
 def measure(files, levels_dbm, f_tone, span, out, highs, lows):
-    """P1dB, the greatest Vce of ``highs`` and the least of ``lows`` up to compression."""
+    """P1dB, and the greatest Vce of ``highs`` and least of ``lows`` at P1dB."""
     gains, vce_max, vce_low = [], [], []
     for path, level in zip(files, levels_dbm):
         table = read_wrdata(path)
@@ -49,6 +49,9 @@ def measure(files, levels_dbm, f_tone, span, out, highs, lows):
     p1db = compression_point(levels_dbm, gains)
     if p1db is None:
         raise MeasurementError(f"no 1 dB compression up to {levels_dbm[-1]} dBm; raise the top level")
-    # every level up to the first one past compression counts
-    reach = int(np.searchsorted(levels_dbm, p1db)) + 1
-    return p1db, max(vce_max[:reach]), min(vce_low[:reach]), gains
+    return p1db, at_level(levels_dbm, vce_max, p1db), at_level(levels_dbm, vce_low, p1db), gains
+
+
+def at_level(levels_dbm, values, level):
+    """A per-level figure at ``level``, linear between the two levels around it."""
+    return float(np.interp(level, levels_dbm, values))

@@ -1,0 +1,137 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit existed, and the first cut of the
+schematic added findings of its own. The table below holds each failing case,
+its severity, the fix or the reason for none, and the bench or run that covers
+it. Rows DR-1 to DR-8 come from the review of the plan. Rows DR-9 onwards were
+found while the first cut was simulated, and change the architecture, so they
+are listed here for the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Every wake at tt and ss_hot. A bypass of Rb alone left the base of Q1
+       IB1 times Rb high, so Q1 tried to run 11 to 28 mA.
+     - The one-shot also bypasses the N times Rb resistor of Qref through a
+       switch of 1/30 width.
+     - ``burst`` prints the peak VDD current and the peak current per emitter
+       of Q2 in each wake.
+   * - DR-2
+     - high
+     - Single-emitter Q2 and Q3 ran 3 mA per emitter, left Q1 0.35 V at
+       ss_cold and moved the cascode node impedance between modes.
+     - Q2 and Q3 are 2 and 9 instances of Nx = 10. Lb and Le are chosen over
+       both modes.
+     - ``sparam_lg`` and ``gain_step`` at every corner, least Vce of Q1 in
+       ``burst`` and ``swing`` (project rows ``vce_q1_burst``,
+       ``vce_q1_swing``).
+   * - DR-3
+     - high
+     - ss_cold at 1.425 V. Switches in the DC bias path dropped IB1 and an NMOS
+       bypass could not lift the base.
+     - No switch between Qref and Rb. Cdec sits on a branch that carries no
+       DC current. Every switch at VREF level is a transmission gate.
+     - ``supply`` prints the emitter current of Q1 against 30 times IREF
+       (project row ``q1_bias``).
+   * - DR-4
+     - medium
+     - Cold start at ss_cold. The one-shot ended before IREF had charged Cdec,
+       and a short power-down did not re-arm it.
+     - The RC node is discharged while EN is low. The pulse is at least 1.3
+       times the ss_cold charge time.
+     - ``burst`` at every corner, with a 30 ns power-down.
+   * - DR-5
+     - medium
+     - The planned burst had no warm high-gain wake and only long
+       power-downs.
+     - Burst sequence of cold, warm and low-gain wakes with short and long
+       power-downs.
+     - ``burst`` itself.
+   * - DR-6
+     - medium
+     - mu tends to 1 at the sweep ends with a lossless output.
+     - rppd shunt of 500 ohm and series rppd of 10 ohm at RFOUT.
+     - ``sparam_hg`` and ``sparam_lg`` from 0.1 to 30 GHz, both ends included.
+   * - DR-7
+     - low
+     - Shunting IREF in power-down hid 200 uA from the power-down current.
+     - Series switch in the IREF path. Both figures count the IREF pin.
+     - ``supply`` prints ``i_off_ua`` as VDD plus IREF pin current.
+   * - DR-8
+     - low
+     - Le's series resistance dropped a voltage that Qref did not see.
+     - Qref's emitter carries 30 times the DC resistance of Le (23.6 ohm for
+       195 pH at a Q of 12).
+     - ``supply``, as DR-3.
+   * - DR-9
+     - high
+     - Warm wake at ss_hot with Cdec on VREF for all of EN. Cdec held VREF plus
+       the compensation drop, Qref shed the excess at each wake and Q1 reached
+       3.4 times its current. Wakes took up to 282 ns.
+     - The branch switch of Cdec closes only during the one-shot, so Cdec
+       holds the bypassed VREF that the next wake needs.
+     - ``burst`` peak currents and wake times at every corner.
+   * - DR-10
+     - high
+     - An rhigh compensation chain (-2300 ppm/K against +170 ppm/K of Rb) moved
+       Q1 by +31 % at ss_cold and -21 % at ff_hot.
+     - The chain is 30 rppd units equal to Rb, with a 24 fF MIM across it
+       against ringing, and a beta correction of 2.7 units.
+     - ``supply`` (``q1_bias``) at every corner.
+   * - DR-11
+     - high
+     - S11 at the HBT corners. Cje moves by 17 % and fT with it, so the input
+       reactance ran from -88 to -136 ohm and S11 reached -7.2 dB at ss_hot
+       and -7.8 dB in low gain at ff_cold with Lb and Le chosen at tt.
+     - A 600 ohm rppd shunt at RFIN lowers the input Q. Lb and Le are chosen
+       on the worst S11 over both modes and all five corners. The NF cost is
+       about 0.9 dB.
+     - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner;
+       ``design/input_match.py``.
+   * - DR-12
+     - high
+     - Swing at tt. A 140 ohm tank let Q2's collector swing 1.1 V above its
+       0.8 V operating point before the gain compressed, so Vce reached 1.89 V.
+     - The tap presents 60 ohm (Lout 0.97 nH, C1 790 fF, C2 70 fF), for
+       about 2 dB of S21.
+     - ``swing`` at every corner (row ``vce``).
+   * - DR-13
+     - medium
+     - Gain select while active at ss_cold. Closing the low-gain switch at
+       once let the cascode base charge the base decap of Q3 and pulled Q1 to
+       0.21 V.
+     - The low-gain switch closes late, after q3b has been filled from VDD
+       through 2.4 kohm.
+     - ``burst`` (GSEL change at 810 ns).
+   * - DR-14
+     - medium
+     - Gain step at tt of 13.6 dB. Q3's 1 pF base decap, divided by its small
+       RF beta, doubled Q3's emitter impedance.
+     - 4.5 pF on the base of Q3.
+     - ``gain_step`` at every corner and over 20 mismatch samples.
+
+2 Budgets
+=========
+
+The budgets of the plan were recomputed on the first cut at typical. Power is
+9.1 mW against the 16 mW limit (``supply``, schematic, tt). The input shunt of
+DR-11 spends part of the NF budget, so the high-gain NF is about 1.6 dB at
+typical and about 2 dB at the worst corner against the 4.0 dB limit
+(``design/input_match.py`` and ``noise_hg``, schematic).
