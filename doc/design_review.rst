@@ -101,8 +101,8 @@ are listed here for the same review.
        reactance ran from -88 to -136 ohm and S11 reached -7.2 dB at ss_hot
        and -7.8 dB in low gain at ff_cold with Lb and Le chosen at tt.
      - A 600 ohm rppd shunt at RFIN lowers the input Q. Lb and Le are chosen
-       on the worst S11 over both modes and all five corners. The NF cost is
-       about 0.9 dB.
+       on the worst S11 over both modes and all five corners. High-gain NF
+       becomes 1.9 dB at tt and 2.7 dB at ss_hot.
      - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner;
        ``design/input_match.py``.
    * - DR-12
@@ -130,8 +130,13 @@ are listed here for the same review.
 2 Budgets
 =========
 
-The budgets of the plan were recomputed on the first cut at typical. Power is
-9.1 mW against the 16 mW limit (``supply``, schematic, tt). The input shunt of
-DR-11 spends part of the NF budget, so the high-gain NF is about 1.6 dB at
-typical and about 2 dB at the worst corner against the 4.0 dB limit
-(``design/input_match.py`` and ``noise_hg``, schematic).
+The budgets of the plan were recomputed on the first cut, from the run
+``signoff run signoff/lna.toml`` on the schematic. Power is 9.19 mW against the
+16 mW limit (``supply``, tt). The input shunt of DR-11 spends part of the NF
+budget, so the high-gain NF is 1.93 dB at tt and 2.73 dB at ss_hot against the
+4.0 dB limit (``noise_hg``). The output retune of DR-12 spends about 2 dB of
+S21, which is 13.5 dB at ss_hot against the 12 dB limit (``sparam_hg``), so
+little margin is left for the extracted core. The wake-up budget of 150 ns at
+ss_cold is missed (173 ns there, 193 ns at ss_hot, from ``burst``), while the
+300 ns limit holds, because the one-shot must outlast the ss_cold charge time
+by 1.3 at its shortest corner and so runs longer at the slow corners.
