@@ -12,6 +12,10 @@ sim:
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+	@head -n 2 build/signoff/lna.sim.$(firstword $(BENCHES))/spec/table.md
+	@for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
+	done
 
 # What CI runs
 check: test signoff

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* fixture.spice  bench reference current and pin drivers
+* fixture.spice  bench reference current for IREF
 * ----------------------------------------------------------------------------
 
 * ============================================================================

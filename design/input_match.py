@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------------------
 # input_match.py  choice of Lb and Le from noise and gain circles
 # ----------------------------------------------------------------------------
-"""Sweeps Le, finds Lb for each, and draws the Smith chart of the choice.
-
-Run from the project root: python3 design/input_match.py
-"""
-
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -73,7 +69,11 @@ def includes(le):
         raise SystemExit("circuits/lna.spice: no single Le line to sweep")
     WORK.mkdir(parents=True, exist_ok=True)
     swept = WORK / f"lna_le{le * 1e12:.0f}p.spice"
-    swept.write_text(text)
+
+    # written aside and renamed, since parallel runs read the same file
+    partial = swept.with_suffix(f".{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, swept)
     files = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice",
              "circuits/lna_core.spice", "circuits/coils.spice", "circuits/input_network.spice",
              "benches/fixture.spice"]
@@ -151,16 +151,19 @@ def main():
                  for corner in CORNERS)
         rows.append(dict(le=le, lb=LB_SWEEP[pick], offset=offset, nf=nf, s11=worst[pick], pick=pick))
 
-    print("Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  S11 max (dB)")
+    lines = ["Written by design/input_match.py from schematic runs of ngspice.",
+             "Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  S11 max (dB)"]
     for row in rows:
-        print(f"{row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}  {row['nf']:14.2f}  {row['s11']:12.2f}")
-    print("NF and S11 are the worst over both modes (S11) and all five corners, at the RFIN plane.")
+        lines.append(f"{row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}  {row['nf']:14.2f}  {row['s11']:12.2f}")
+    lines.append("NF and S11 are the worst over both modes (S11) and all five corners, at the RFIN plane.")
 
     # the noise optimum and conj(S11) coincide best, among the choices that
     # keep 2 dB of margin on the input match at every corner
     usable = [row for row in rows if row["s11"] <= -10]
     best = min(usable, key=lambda row: row["offset"]) if usable else min(rows, key=lambda row: row["s11"])
-    print(f"chosen: Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
+    lines.append(f"chosen: Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
+    print("\n".join(lines))
+    (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
     draw(data[best["le"], 1, "tt"], gamma_s["tt"][:, best["pick"]], best["le"], best["lb"], "hg")
 
 
@@ -199,7 +202,7 @@ def draw(mode_data, gamma_s, le, lb, mode):
     axes.set_title(f"RFIN plane, {mode} mode, 7.7 GHz circles, Le {le * 1e12:.0f} pH, Lb {lb * 1e9:.2f} nH", fontsize=9)
     axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "input_match.png", dpi=110)
+    figure.savefig(ROOT / "doc" / "input_match.png", dpi=90)
 
 
 if __name__ == "__main__":

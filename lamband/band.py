@@ -1,14 +1,6 @@
-"""Band coverage and interpolation helpers shared by sparam and noise.
-
-Policy: a band [f_lo, f_hi] is inclusive.  The data must reach both edges
-(its lowest frequency at or below f_lo and its highest at or above f_hi,
-with a relative slack of ``REL_TOL`` for the digits ngspice prints) and
-hold at least ``min_points`` samples inside the band.  The values at the
-two edges are interpolated linearly in frequency (in whatever unit the
-caller passes, normally dB) and taken together with every sample inside
-the band, so a figure is never blind to the edges.
-"""
-
+# ----------------------------------------------------------------------------
+# band.py  band coverage checks and interpolation over frequency
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np
@@ -17,7 +9,7 @@ from .errors import BandError, MeasurementError
 
 __all__ = ["REL_TOL", "check_band", "band_values", "band_min", "band_max", "value_at"]
 
-#: relative slack on frequency comparisons (ngspice prints 7 to 9 digits)
+# Frequencies are compared with this slack, since ngspice prints 7 to 9 digits.
 REL_TOL = 1e-6
 
 
@@ -36,12 +28,17 @@ def _as_f_y(f, y):
 
 
 def check_band(f, f_lo: float, f_hi: float, min_points: int = 3, what: str = "data") -> None:
-    """Raise :class:`BandError` unless ``f`` covers [f_lo, f_hi] with enough points."""
+    """Raise :class:`BandError` unless ``f`` reaches both edges of the inclusive band.
+
+    The band must also hold at least ``min_points`` samples.
+    """
     f = np.asarray(f, dtype=float)
     if not (np.isfinite(f_lo) and np.isfinite(f_hi)) or not f_lo < f_hi:
         raise BandError(f"band must satisfy f_lo < f_hi, got [{f_lo:.6g}, {f_hi:.6g}] Hz")
     if len(f) == 0:
         raise BandError(f"{what}: no frequency points")
+
+    # both edges reached
     if f[0] > f_lo * (1 + REL_TOL):
         raise BandError(
             f"{what}: lowest frequency {f[0]:.6g} Hz is above the band edge {f_lo:.6g} Hz"
@@ -50,6 +47,8 @@ def check_band(f, f_lo: float, f_hi: float, min_points: int = 3, what: str = "da
         raise BandError(
             f"{what}: highest frequency {f[-1]:.6g} Hz is below the band edge {f_hi:.6g} Hz"
         )
+
+    # enough points inside
     inside = np.count_nonzero((f >= f_lo * (1 - REL_TOL)) & (f <= f_hi * (1 + REL_TOL)))
     if inside < min_points:
         raise BandError(
@@ -58,9 +57,11 @@ def check_band(f, f_lo: float, f_hi: float, min_points: int = 3, what: str = "da
 
 
 def band_values(f, y, f_lo: float, f_hi: float, min_points: int = 3, what: str = "data"):
-    """Return ``(fb, yb)``: the band edges (interpolated) and every sample inside.
+    """Return ``(fb, yb)``, the two band edges and every sample between them.
 
-    ``yb[0]`` is the value at f_lo, ``yb[-1]`` the value at f_hi.
+    The edge values are interpolated linearly in frequency and taken with the
+    inside samples, so an extreme that lies between the last sample and an
+    edge is not missed.
     """
     f, y = _as_f_y(f, y)
     check_band(f, f_lo, f_hi, min_points, what)
@@ -71,25 +72,21 @@ def band_values(f, y, f_lo: float, f_hi: float, min_points: int = 3, what: str =
 
 
 def band_min(f, y, f_lo, f_hi, min_points: int = 3, what: str = "data"):
-    """Least value over the band: ``(value, frequency_at_which)``."""
+    """Least value over the band and the frequency where it lies."""
     fb, yb = band_values(f, y, f_lo, f_hi, min_points, what)
     k = int(np.argmin(yb))
     return float(yb[k]), float(fb[k])
 
 
 def band_max(f, y, f_lo, f_hi, min_points: int = 3, what: str = "data"):
-    """Greatest value over the band: ``(value, frequency_at_which)``."""
+    """Greatest value over the band and the frequency where it lies."""
     fb, yb = band_values(f, y, f_lo, f_hi, min_points, what)
     k = int(np.argmax(yb))
     return float(yb[k]), float(fb[k])
 
 
 def value_at(f, y, f0: float, what: str = "data") -> float:
-    """Value at ``f0`` interpolated linearly in frequency.
-
-    ``f0`` must lie within the data (with ``REL_TOL`` slack); there is no
-    extrapolation.
-    """
+    """Value at ``f0`` interpolated linearly in frequency, never extrapolated."""
     f, y = _as_f_y(f, y)
     if not np.isfinite(f0):
         raise BandError(f"{what}: frequency must be finite, got {f0}")

@@ -1,23 +1,6 @@
-"""Smith-chart design helpers: noise circles, available-gain circles, GA and NF.
-
-Plain functions on numpy values (scalars or broadcastable arrays).  The
-S-matrix argument ``s`` has shape (..., 2, 2) with ``s[..., 1, 0]`` = S21,
-or is a :class:`~lamband.io.TwoPort`.  Reflection coefficients are
-complex numbers referred to ``z0``.
-
-Formulas (Gonzalez, *Microwave Transistor Amplifiers*, 2nd ed., ch. 3-4):
-
-* F(Gs) = Fmin + 4 (Rn/Z0) |Gs - Gopt|^2 / ((1 - |Gs|^2) |1 + Gopt|^2)
-* noise circle for F:  N = (F - Fmin) |1 + Gopt|^2 / (4 Rn/Z0),
-  centre Gopt / (1 + N), radius sqrt(N (N + 1 - |Gopt|^2)) / (1 + N)
-* GA(Gs) = |S21|^2 (1 - |Gs|^2) / (|1 - S11 Gs|^2 (1 - |Gout|^2)),
-  Gout = S22 + S12 S21 Gs / (1 - S11 Gs)
-* available-gain circle (source plane) for GA:  ga = GA / |S21|^2,
-  C1 = S11 - Delta conj(S22), D = 1 + ga (|S11|^2 - |Delta|^2),
-  centre ga conj(C1) / D,
-  radius sqrt(1 - 2 K |S12 S21| ga + |S12 S21|^2 ga^2) / |D|
-"""
-
+# ----------------------------------------------------------------------------
+# circles.py  noise and available-gain circles on the source plane
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np
@@ -39,14 +22,17 @@ __all__ = [
     "available_gain_circle",
 ]
 
+# Formulas follow Gonzalez, Microwave Transistor Amplifiers, 2nd ed.,
+# chapters 3 and 4. Reflection coefficients are referred to z0.
+
 
 def db_to_lin(x_db):
-    """Power ratio from dB: 10^(x/10)."""
+    """Power ratio from dB."""
     return 10.0 ** (np.asarray(x_db, dtype=float) / 10.0)
 
 
 def lin_to_db(x):
-    """dB from a power ratio: 10 log10(x)."""
+    """dB from a power ratio."""
     return 10.0 * np.log10(np.asarray(x, dtype=float))
 
 
@@ -73,11 +59,15 @@ def gamma_in(s, gamma_l):
     return s[..., 0, 0] + s[..., 0, 1] * s[..., 1, 0] * gl / (1 - s[..., 1, 1] * gl)
 
 
-def noise_factor_gamma(gamma_s, nfmin_db, gamma_opt, rn, z0: float = 50.0):
-    """Linear noise factor at source reflection ``gamma_s``.
+# ----------------------------------------------------------------------------
+# noise
+# ----------------------------------------------------------------------------
 
-    F = Fmin + 4 Rn/Z0 |Gs-Gopt|^2 / ((1-|Gs|^2) |1+Gopt|^2), Fmin from
-    ``nfmin_db`` (dB), ``rn`` in ohm.  |Gs| must be < 1.
+
+def noise_factor_gamma(gamma_s, nfmin_db, gamma_opt, rn, z0: float = 50.0):
+    """Linear noise factor at source reflection ``gamma_s``, with |gamma_s| < 1.
+
+    F = Fmin + 4 (Rn/Z0) |Gs - Gopt|^2 / ((1 - |Gs|^2) |1 + Gopt|^2)
     """
     gs = np.asarray(gamma_s, dtype=complex)
     go = np.asarray(gamma_opt, dtype=complex)
@@ -89,16 +79,15 @@ def noise_factor_gamma(gamma_s, nfmin_db, gamma_opt, rn, z0: float = 50.0):
 
 
 def noise_figure_gamma_db(gamma_s, nfmin_db, gamma_opt, rn, z0: float = 50.0):
-    """Noise figure (dB) at source reflection ``gamma_s``; see :func:`noise_factor_gamma`."""
+    """Noise figure in dB at source reflection ``gamma_s``."""
     return lin_to_db(noise_factor_gamma(gamma_s, nfmin_db, gamma_opt, rn, z0))
 
 
 def noise_circle(nf_db, nfmin_db, gamma_opt, rn, z0: float = 50.0):
-    """Centre and radius of the constant-NF circle for ``nf_db`` (dB).
+    """Complex centre and radius of the constant-NF circle for ``nf_db``.
 
-    Returns ``(centre, radius)``: complex centre and real radius on the
-    source-reflection plane.  Raises if ``nf_db`` is below ``nfmin_db``
-    (no such circle) or Rn is not positive.
+    N = (F - Fmin) |1 + Gopt|^2 / (4 Rn/Z0), centre Gopt / (1 + N),
+    radius sqrt(N (N + 1 - |Gopt|^2)) / (1 + N)
     """
     f = db_to_lin(nf_db)
     fmin = db_to_lin(nfmin_db)
@@ -108,14 +97,23 @@ def noise_circle(nf_db, nfmin_db, gamma_opt, rn, z0: float = 50.0):
         raise MeasurementError("Rn must be > 0")
     if np.any(f < fmin * (1 - 1e-12)):
         raise MeasurementError("NF below NFmin: no noise circle")
+
     n = np.maximum(f - fmin, 0.0) / (4 * rn / z0) * np.abs(1 + go) ** 2
     centre = go / (1 + n)
     radius = np.sqrt(n * (n + 1 - np.abs(go) ** 2)) / (1 + n)
     return centre, radius
 
 
+# ----------------------------------------------------------------------------
+# available gain
+# ----------------------------------------------------------------------------
+
+
 def available_gain(s, gamma_s):
-    """Available power gain GA (linear) with source reflection ``gamma_s``."""
+    """Linear available power gain with source reflection ``gamma_s``.
+
+    GA = |S21|^2 (1 - |Gs|^2) / (|1 - S11 Gs|^2 (1 - |Gout|^2))
+    """
     s = _smat(s)
     gs = np.asarray(gamma_s, dtype=complex)
     go = gamma_out(s, gs)
@@ -126,26 +124,32 @@ def available_gain(s, gamma_s):
 
 
 def available_gain_db(s, gamma_s):
-    """Available power gain GA in dB."""
+    """Available power gain in dB."""
     return lin_to_db(available_gain(s, gamma_s))
 
 
 def available_gain_circle(s, ga_db):
-    """Centre and radius of the constant-GA circle (source plane) for ``ga_db`` (dB).
+    """Complex centre and radius of the constant-GA circle on the source plane.
 
-    Returns ``(centre, radius)``.  Raises if the requested gain has no
-    circle (the radius would be imaginary: above the maximum available
-    gain of an unconditionally stable device).
+    With ga = GA / |S21|^2, C1 = S11 - Delta conj(S22) and
+    D = 1 + ga (|S11|^2 - |Delta|^2), the centre is ga conj(C1) / D and the
+    radius sqrt(1 - 2 K |S12 S21| ga + |S12 S21|^2 ga^2) / |D|. A gain above
+    the maximum available gain has no circle and raises.
     """
     s = _smat(s)
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
     d = delta(s)
+
+    # centre
     ga = db_to_lin(ga_db) / np.abs(s21) ** 2
     c1 = s11 - d * np.conj(s22)
     den = 1 + ga * (np.abs(s11) ** 2 - np.abs(d) ** 2)
     centre = ga * np.conj(c1) / den
+
+    # radius
     p = np.abs(s12 * s21)
-    # 2 K |S12 S21| written out, so a unilateral device (K infinite) works
+    # 2 K |S12 S21| is written out so that a unilateral device, with K
+    # infinite, still gives a circle.
     two_k_p = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(d) ** 2
     rad2 = 1 - two_k_p * ga + p**2 * ga**2
     if np.any(~(np.asarray(rad2) >= 0)):

@@ -1,10 +1,9 @@
-"""Exceptions raised by lamband.
+# ----------------------------------------------------------------------------
+# errors.py  exceptions raised by the measurement code
+# ----------------------------------------------------------------------------
 
-All of them derive from :class:`MeasurementError` (itself a ``ValueError``),
-which is what the command line catches to exit non-zero with a message.
-"""
-
-
+# No routine returns a zero or a default in place of a figure. It raises one
+# of these instead, and the command line exits non-zero with the message.
 class MeasurementError(ValueError):
     """A figure cannot be computed from the data given."""
 

@@ -1,17 +1,6 @@
-"""Readers for the files the ngspice testbenches write.
-
-Two formats are read, both strictly: anything unexpected raises
-:class:`~lamband.errors.DataFileError` naming the file and the line.
-
-* Touchstone 2-port files from ngspice's ``wrs2p`` (``# Hz S RI R 50``,
-  ``!`` comments, 9 columns: freq, S11, S21, S12, S22).  :func:`read_s2p`
-  is a reader of our own (RI, MA and DB formats, Hz/kHz/MHz/GHz) so that a
-  garbled line is an error rather than a skipped row;
-  :func:`to_skrf_network` hands the result to scikit-rf when wanted.
-* ``wrdata`` tables written with ``set wr_singlescale`` and
-  ``set wr_vecnames``: :func:`read_wrdata`.
-"""
-
+# ----------------------------------------------------------------------------
+# io.py  readers for ngspice Touchstone and wrdata files
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -61,28 +50,16 @@ def _parse_float(tok: str, path: str, lineno: int) -> float:
     return val
 
 
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 # Touchstone
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 
 _FREQ_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
 
 @dataclass(frozen=True)
 class TwoPort:
-    """S-parameters of a two-port.
-
-    Attributes
-    ----------
-    f : ndarray, shape (n,)
-        Frequencies in Hz, strictly increasing.
-    s : ndarray, shape (n, 2, 2), complex
-        ``s[:, i, j]`` is S_(i+1)(j+1); ``s[:, 1, 0]`` is S21.
-    z0 : float
-        Reference resistance in ohm.
-    path : str
-        The file the data came from ("" when built in memory).
-    """
+    """S-parameters of a two-port, with ``s[:, 1, 0]`` holding S21."""
 
     f: np.ndarray
     s: np.ndarray
@@ -109,6 +86,7 @@ class TwoPort:
 def _parse_option_line(line: str, path: str, lineno: int):
     toks = line[1:].split()
     unit, param, fmt, z0 = "ghz", "s", "ma", 50.0  # Touchstone v1 defaults
+
     i = 0
     seen_r = False
     while i < len(toks):
@@ -135,19 +113,18 @@ def _parse_option_line(line: str, path: str, lineno: int):
     return _FREQ_UNITS[unit], fmt, z0
 
 
+# The reader is our own rather than scikit-rf's, so that a garbled line
+# raises with its line number instead of being skipped.
 def read_s2p(path: str | os.PathLike, min_points: int = 2) -> TwoPort:
-    """Read a Touchstone v1 2-port file (as written by ngspice ``wrs2p``).
+    """Read a Touchstone v1 2-port file as written by ngspice ``wrs2p``.
 
-    Lines starting with ``!`` are comments; text after a ``!`` on a data
-    line is ignored.  Exactly one option line (``# ...``) must come before
-    the data.  Every data line must hold 9 numbers.  Frequencies must be
-    strictly increasing and there must be at least ``min_points`` of them.
-
-    Raises :class:`DataFileError` on a missing, empty or garbled file, on
-    NaN/inf values and on too few points.
+    Exactly one option line must come before the data, and every data line
+    must hold 9 numbers.
     """
     spath = os.fspath(path)
     text = _read_text(spath, "Touchstone")
+
+    # option line and rows
     option = None
     rows = []
     for lineno, raw in enumerate(text.splitlines(), start=1):
@@ -173,6 +150,8 @@ def read_s2p(path: str | os.PathLike, min_points: int = 2) -> TwoPort:
         raise DataFileError(f"{spath}: no '#' option line (not a Touchstone file)")
     if len(rows) < min_points:
         raise DataFileError(f"{spath}: {len(rows)} frequency point(s), need at least {min_points}")
+
+    # frequencies
     scale, fmt, z0 = option
     a = np.asarray(rows, dtype=float)
     f = a[:, 0] * scale
@@ -181,6 +160,8 @@ def read_s2p(path: str | os.PathLike, min_points: int = 2) -> TwoPort:
         raise DataFileError(f"{spath}: frequencies not strictly increasing near {f[k]:.6g} Hz")
     if np.any(f < 0):
         raise DataFileError(f"{spath}: negative frequency")
+
+    # complex values
     p, q = a[:, 1::2], a[:, 2::2]
     if fmt == "ri":
         v = p + 1j * q
@@ -188,7 +169,8 @@ def read_s2p(path: str | os.PathLike, min_points: int = 2) -> TwoPort:
         v = p * np.exp(1j * np.deg2rad(q))
     else:  # db
         v = 10.0 ** (p / 20.0) * np.exp(1j * np.deg2rad(q))
-    # Touchstone v1 2-port order: S11 S21 S12 S22
+
+    # Touchstone v1 writes S21 before S12.
     s = np.empty((len(f), 2, 2), dtype=complex)
     s[:, 0, 0] = v[:, 0]
     s[:, 1, 0] = v[:, 1]
@@ -199,37 +181,29 @@ def read_s2p(path: str | os.PathLike, min_points: int = 2) -> TwoPort:
 
 def to_skrf_network(tp: TwoPort):
     """Return a :class:`skrf.Network` holding the same data as ``tp``."""
-    import skrf  # imported here: only needed by callers who want it
+    import skrf  # optional dependency
 
     freq = skrf.Frequency.from_f(tp.f, unit="Hz")
     return skrf.Network(frequency=freq, s=tp.s, z0=tp.z0, name=os.path.basename(tp.path) or None)
 
 
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 # wrdata
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 
 
 def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndarray]:
-    """Read an ngspice ``wrdata`` table (``wr_singlescale`` + ``wr_vecnames``).
+    """Read an ngspice ``wrdata`` table into a dict from vector name to array.
 
-    The first line holds the column names, the rest whitespace-separated
-    numbers.  The first column is the scale (``time``, ``frequency``...).
-    A vector written as one column is returned as a real array; a complex
-    vector appears as two consecutive columns with the same name (real,
-    imaginary) and is returned as a complex array.
-
-    Returns a dict, in column order (the scale is the first key), from
-    vector name to array.
-
-    Strictness: a missing or empty file, a header that is numeric (no
-    ``wr_vecnames``), a name repeated apart from a real/imaginary pair (as
-    written without ``wr_singlescale``), a row with the wrong number of
-    columns or a non-number, NaN/inf, fewer than ``min_rows`` rows, or a
-    decreasing scale all raise :class:`DataFileError`.
+    The table must be written with ``set wr_singlescale`` and ``set
+    wr_vecnames``. The scale is the first key. ngspice writes a complex
+    vector as two neighbouring columns of the same name, which come back as
+    one complex array.
     """
     spath = os.fspath(path)
     text = _read_text(spath, "wrdata")
+
+    # header
     lines = [(i, ln) for i, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
     hdr_no, hdr = lines[0]
     names = hdr.split()
@@ -240,7 +214,8 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
     bad = [n for n in names if _is_number(n)]
     if bad:
         raise DataFileError(f"{spath}:{hdr_no}: header holds a number {bad[0]!r} (garbled header)")
-    # group consecutive equal names
+
+    # real and imaginary pairs
     groups: list[tuple[str, int, int]] = []  # (name, first column, width)
     for col, n in enumerate(names):
         if groups and groups[-1][0] == n:
@@ -248,6 +223,9 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
             groups[-1] = (name, first, width + 1)
         else:
             groups.append((n, col, 1))
+
+    # A name seen again apart from its pair means wr_singlescale was not
+    # set, and every vector then carries its own scale column.
     seen = set()
     for name, _, width in groups:
         if width > 2:
@@ -260,6 +238,8 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
         seen.add(name)
     if len(groups) < 2:
         raise DataFileError(f"{spath}:{hdr_no}: only a scale column, no vectors")
+
+    # rows
     ncol = len(names)
     body = lines[1:]
     toks_per_row = [ln.split() for _, ln in body]
@@ -270,7 +250,10 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
             )
     if len(body) < min_rows:
         raise DataFileError(f"{spath}: {len(body)} data row(s), need at least {min_rows}")
-    try:  # fast path; on any failure the slow path names the line
+
+    # All numbers are parsed at once. On any failure they are parsed again
+    # line by line, so that the error names the bad line.
+    try:
         a = np.array([tok for toks in toks_per_row for tok in toks], dtype=float).reshape(len(body), ncol)
         ok = bool(np.all(np.isfinite(a)))
     except ValueError:
@@ -280,12 +263,16 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
             [[_parse_float(t, spath, lineno) for t in toks] for (lineno, _), toks in zip(body, toks_per_row)],
             dtype=float,
         )
+
+    # vectors
     out: dict[str, np.ndarray] = {}
     for name, first, width in groups:
         if width == 1:
             out[name] = a[:, first].copy()
         else:
             out[name] = a[:, first] + 1j * a[:, first + 1]
+
+    # scale
     scale_name = groups[0][0]
     scale = out[scale_name]
     if np.iscomplexobj(scale):
@@ -293,6 +280,8 @@ def read_wrdata(path: str | os.PathLike, min_rows: int = 2) -> dict[str, np.ndar
             raise DataFileError(f"{spath}: scale {scale_name!r} has a non-zero imaginary part")
         scale = scale.real.copy()
         out[scale_name] = scale
+
+    # one plot per file
     if np.any(np.diff(scale) < 0):
         k = int(np.argmax(np.diff(scale) < 0))
         raise DataFileError(
@@ -311,11 +300,7 @@ def _is_number(tok: str) -> bool:
 
 
 def real_column(table: dict[str, np.ndarray], name: str, path: str = "") -> np.ndarray:
-    """Return column ``name`` of a :func:`read_wrdata` table as a real array.
-
-    A complex column is accepted only if its imaginary part is zero.  A
-    missing column raises :class:`DataFileError` listing what is there.
-    """
+    """Column ``name`` as a real array, refusing a non-zero imaginary part."""
     where = f"{path}: " if path else ""
     if name not in table:
         raise DataFileError(

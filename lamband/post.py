@@ -1,38 +1,6 @@
-"""Post-processing command line for the lamband testbenches.
-
-Run from the project root after a deck has written its files::
-
-    python3 -m lamband.post KIND [options]
-
-File names are taken relative to the run folder: the environment variable
-``SIGNOFF_DIR`` if set, else ``--dir``.  Figures are printed on stdout,
-one per line, as ``name = number``.  All figures of a call are computed
-before any is printed; on any error nothing is printed on stdout, a
-message goes to stderr and the exit status is 1 (2 for a bad command
-line).
-
-Kinds
------
-sparam   --file F.s2p --band F_LO F_HI [--freq 7.7e9] [--wide W.s2p ...]
-         -> s21_min_db, s11_max_db, mu_min (over every file), s21_<f>_db
-swing    --pattern swing_{index}.dat --levels L0,L1,... --vce NAME,...
-         [--tone 7.7e9] [--span 4e-9] [--out v(rfout)] [--vce-q1 vce_q1]
-         -> p1db_in_dbm, vce_max_v, vce_q1_min_v, gain_small_db
-step     --high HG.s2p --low LG.s2p [--freq 7.7e9]
-         -> step_db, s21_hg_<f>_db, s21_lg_<f>_db
-noise    --file N.dat --band F_LO F_HI [--rs 50] [--freq 7.7e9] [--t-source K]
-         -> nf_max_db, nf_<f>_db
-burst    --file T.dat --tone F --vin-peak V --wakes "E,END,MODE;..."
-         [--columns KEY=NAME,...] [--settle-span S] [--tol-db 1]
-         -> per wake: t_wake_ns, gain_hg_db or gain_lg_db, and when the
-            columns exist i_vdd_peak_ma, i_q2_emitter_peak_ma, vce_q1_min_v
-twotone  --file T.dat --f1 F1 --f2 F2 --pin-dbm P --start T0 --stop T1
-         [--columns out=NAME]
-         -> iip3_dbm
-
-``<f>`` is the frequency in GHz with ``g`` for the point: 7.7e9 -> ``7g7``.
-"""
-
+# ----------------------------------------------------------------------------
+# post.py  command line that prints testbench figures
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
@@ -55,11 +23,11 @@ __all__ = ["main", "freq_token", "format_figure", "parse_wakes", "parse_columns"
 
 
 class UsageError(MeasurementError):
-    """A bad option value (reported like a measurement error, exit status 2)."""
+    """A bad option value, reported like a measurement error but with status 2."""
 
 
 def freq_token(f: float) -> str:
-    """Name token for a frequency: 7.7e9 -> '7g7', 8e9 -> '8g', 7.125e9 -> '7g125'."""
+    """Frequency in GHz with ``g`` for the point, so 7.7e9 gives '7g7' and 8e9 gives '8g'."""
     s = f"{f / 1e9:.6g}"
     if "e" in s:
         raise UsageError(f"frequency {f:g} Hz cannot be named in GHz")
@@ -67,7 +35,7 @@ def freq_token(f: float) -> str:
 
 
 def format_figure(v: float) -> str:
-    """A plain float, 7 significant digits; raises on NaN/inf."""
+    """A plain float to 7 significant digits, refusing NaN and inf."""
     v = float(v)
     if not math.isfinite(v):
         raise MeasurementError(f"figure is not finite ({v})")
@@ -78,7 +46,7 @@ def format_figure(v: float) -> str:
 
 
 def parse_wakes(text: str):
-    """Parse "t_edge,t_end,mode;..." into a list of (t_edge, t_end, mode)."""
+    """List of (t_edge, t_end, mode) from "t_edge,t_end,mode;..."."""
     wakes = []
     for part in text.split(";"):
         part = part.strip()
@@ -103,10 +71,10 @@ def parse_wakes(text: str):
 
 
 def parse_columns(items, allowed):
-    """Parse ``KEY=NAME`` items (each may hold several, comma-separated).
+    """Dict from key to column name out of ``KEY=NAME`` items.
 
-    A comma splits only where a known ``KEY=`` follows, so a vector name
-    such as ``v(a,b)`` survives.
+    A comma splits only where a known ``KEY=`` follows, so that a vector
+    name such as ``v(a,b)`` stays whole.
     """
     out = {}
     keys = "|".join(re.escape(k) for k in allowed)
@@ -126,6 +94,8 @@ def parse_columns(items, allowed):
     return out
 
 
+# SIGNOFF_DIR wins over --dir. A --dir that differs from it is ignored with a
+# note on stderr.
 def _run_dir(args) -> str:
     env = os.environ.get("SIGNOFF_DIR", "").strip()
     d = env or (args.dir or "")
@@ -150,9 +120,17 @@ def _time_table(path: str):
     return tab
 
 
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 # kinds
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+
+
+def _kind_swing(args, run_dir):
+    levels = [float(word) for word in args.levels.split(",")]
+    files = [_path(run_dir, args.pattern.format(index=index)) for index in range(len(levels))]
+    p1db, vce_max, vce_q1, gains = _swing.measure(files, levels, args.tone, args.span, args.out,
+                                                  args.vce.split(","), [args.vce_q1])
+    return [("p1db_in_dbm", p1db), ("vce_max_v", vce_max), ("vce_q1_min_v", vce_q1), ("gain_small_db", gains[0])]
 
 
 def _kind_sparam(args, run_dir):
@@ -196,17 +174,23 @@ def _kind_noise(args, run_dir):
 
 _BURST_KEYS = ("out", "i_vdd", "i_q2e", "vce_q1")
 _BURST_DEFAULTS = {
-    "out": ["v(out)"],
-    "i_vdd": ["i(vdd)", "i_vdd", "vdd#branch"],
-    "i_q2e": ["i_q2e"],
+    "out":    ["v(out)"],
+    "i_vdd":  ["i(vdd)", "i_vdd", "vdd#branch"],
+    "i_q2e":  ["i_q2e"],
     "vce_q1": ["vce_q1"],
 }
 
 
 def _pick_columns(tab, path, given, keys, defaults, required):
-    """Map each key to a column: given ones must exist, defaults are optional."""
+    """Column name for each key.
+
+    A column named with --columns must exist. A default name is used only
+    when exactly one of its spellings is present.
+    """
     cols = {}
     for key in keys:
+
+        # named on the command line
         if key in given:
             name = given[key]
             if name not in tab:
@@ -216,6 +200,8 @@ def _pick_columns(tab, path, given, keys, defaults, required):
                 )
             cols[key] = name
             continue
+
+        # default spellings
         found = [n for n in defaults[key] if n in tab]
         if len(found) > 1:
             raise MeasurementError(
@@ -243,12 +229,16 @@ def _kind_burst(args, run_dir):
     path = _path(run_dir, args.file)
     wakes = parse_wakes(args.wakes)
     given = parse_columns(args.columns, _BURST_KEYS)
+
+    # table and columns
     tab = _time_table(path)
     cols = _pick_columns(tab, path, given, _BURST_KEYS, _BURST_DEFAULTS, required=("out",))
     t = tab["time"]
     vout = real_column(tab, cols["out"], path)
     if not (math.isfinite(args.vin_peak) and args.vin_peak > 0):
         raise UsageError(f"--vin-peak must be > 0, got {args.vin_peak}")
+
+    # figures per wake
     figs = []
     for n, (t_edge, t_end, mode) in enumerate(wakes, start=1):
         try:
@@ -258,6 +248,8 @@ def _kind_burst(args, run_dir):
             raise MeasurementError(f"wake {n} ({t_edge:.6g}..{t_end:.6g} s, {mode}): {exc}") from None
         figs.append(("t_wake_ns", r.t_settle * 1e9))
         figs.append((f"gain_{mode}_db", _settle.gain_db(r.level, args.vin_peak)))
+
+        # optional column extremes
         if "i_vdd" in cols:
             y = _window_values(t, real_column(tab, cols["i_vdd"], path), t_edge, t_end, cols["i_vdd"])
             figs.append(("i_vdd_peak_ma", float(np.max(np.abs(y))) * 1e3))
@@ -281,38 +273,51 @@ def _kind_twotone(args, run_dir):
     return [("iip3_dbm", r.iip3_dbm)]
 
 
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 # command line
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
 
 
 class _Parser(argparse.ArgumentParser):
-    def error(self, message):  # exit 2 with a clear message, as argparse does
+    def error(self, message):  # status 2, as in argparse
         self.print_usage(sys.stderr)
         self.exit(2, f"lamband.post: error: {message}\n")
 
 
 def _build_parser():
-    p = _Parser(prog="python3 -m lamband.post", description=__doc__.split("\n\n")[0])
+    p = _Parser(
+        prog="python3 -m lamband.post",
+        description="Post-processing command line for the lamband testbenches.",
+        epilog="Files are read from the folder in SIGNOFF_DIR, else from --dir. Figures go to "
+        "stdout as 'name = number' lines. The status is 1 when a figure cannot be computed "
+        "and 2 for a bad command line.",
+    )
     sub = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
 
     def common(sp):
         sp.add_argument("--dir", help="run folder (used when SIGNOFF_DIR is not set)")
 
-    sp = sub.add_parser("sparam", help="S21/S11 over a band, mu_min over the file")
+    # sparam
+    sp = sub.add_parser("sparam", help="S21/S11 over a band, mu_min over the file",
+                        description="Prints s21_min_db, s11_max_db, mu_min over every file "
+                        "and s21_<f>_db, with <f> the spot frequency in GHz and g for the point.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--band", nargs=2, type=float, required=True, metavar=("F_LO", "F_HI"))
     sp.add_argument("--freq", type=float, default=7.7e9, help="spot frequency for s21_<f>_db (7.7e9)")
     sp.add_argument("--wide", nargs="+", help="more sweeps that mu_min covers")
 
-    sp = sub.add_parser("step", help="gain step between high- and low-gain S21")
+    # step
+    sp = sub.add_parser("step", help="gain step between high- and low-gain S21",
+                        description="Prints step_db, s21_hg_<f>_db and s21_lg_<f>_db.")
     common(sp)
     sp.add_argument("--high", required=True)
     sp.add_argument("--low", required=True)
     sp.add_argument("--freq", type=float, default=7.7e9)
 
-    sp = sub.add_parser("noise", help="NF from a .noise wrdata table")
+    # noise
+    sp = sub.add_parser("noise", help="NF from a .noise wrdata table",
+                        description="Prints nf_max_db and nf_<f>_db.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--band", nargs=2, type=float, required=True, metavar=("F_LO", "F_HI"))
@@ -321,7 +326,11 @@ def _build_parser():
     sp.add_argument("--t-source", type=float, default=None,
                     help="noise temperature (K) the source resistor really had, if not 290 K")
 
-    sp = sub.add_parser("burst", help="wake-up time and tone gain per wake")
+    # burst
+    sp = sub.add_parser("burst", help="wake-up time and tone gain per wake",
+                        description="Prints t_wake_ns and gain_hg_db or gain_lg_db for each wake, "
+                        "then i_vdd_peak_ma, i_q2_emitter_peak_ma and vce_q1_min_v where those "
+                        "columns exist.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--tone", type=float, required=True)
@@ -332,7 +341,9 @@ def _build_parser():
                     help="span (s) at the end of each window for the settled level (last 10%%)")
     sp.add_argument("--tol-db", type=float, default=1.0)
 
-    sp = sub.add_parser("twotone", help="IIP3 from a two-tone transient")
+    # twotone
+    sp = sub.add_parser("twotone", help="IIP3 from a two-tone transient",
+                        description="Prints iip3_dbm.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--f1", type=float, required=True)
@@ -341,7 +352,10 @@ def _build_parser():
     sp.add_argument("--start", type=float, required=True)
     sp.add_argument("--stop", type=float, required=True)
     sp.add_argument("--columns", action="append", help="out=NAME")
-    sp = sub.add_parser("swing", help="input compression and HBT Vce with swing")
+
+    # swing
+    sp = sub.add_parser("swing", help="input compression and HBT Vce with swing",
+                        description="Prints p1db_in_dbm, vce_max_v, vce_q1_min_v and gain_small_db.")
     common(sp)
     sp.add_argument("--pattern", required=True, help="file name with {index}")
     sp.add_argument("--levels", required=True, help="available input levels in dBm, comma separated")
@@ -353,24 +367,18 @@ def _build_parser():
     return p
 
 
-def _kind_swing(args, run_dir):
-    levels = [float(word) for word in args.levels.split(",")]
-    files = [_path(run_dir, args.pattern.format(index=index)) for index in range(len(levels))]
-    p1db, vce_max, vce_q1, gains = _swing.measure(files, levels, args.tone, args.span, args.out,
-                                                  args.vce.split(","), [args.vce_q1])
-    return [("p1db_in_dbm", p1db), ("vce_max_v", vce_max), ("vce_q1_min_v", vce_q1), ("gain_small_db", gains[0])]
-
-
 _KINDS = {
-    "swing": _kind_swing,
-    "sparam": _kind_sparam,
-    "step": _kind_step,
-    "noise": _kind_noise,
-    "burst": _kind_burst,
+    "swing":   _kind_swing,
+    "sparam":  _kind_sparam,
+    "step":    _kind_step,
+    "noise":   _kind_noise,
+    "burst":   _kind_burst,
     "twotone": _kind_twotone,
 }
 
 
+# Every figure of a call is computed before any is printed, so that a call
+# that fails leaves stdout empty rather than half written.
 def main(argv=None) -> int:
     args = _build_parser().parse_args(argv)
     try:
@@ -383,6 +391,7 @@ def main(argv=None) -> int:
     except MeasurementError as exc:
         print(f"lamband.post {args.kind}: error: {exc}", file=sys.stderr)
         return 1
+
     if not lines:
         print(f"lamband.post {args.kind}: error: no figures", file=sys.stderr)
         return 1

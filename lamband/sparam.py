@@ -1,9 +1,6 @@
-"""S-parameter figures: gain and match in dB, band extremes, stability.
-
-The S-matrix argument ``s`` of the stability functions is an array of
-shape (..., 2, 2) (``s[..., 1, 0]`` is S21), or a :class:`~lamband.io.TwoPort`.
-"""
-
+# ----------------------------------------------------------------------------
+# sparam.py  gain, match and stability from S-parameters
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np
@@ -29,8 +26,13 @@ __all__ = [
 ]
 
 
+# ----------------------------------------------------------------------------
+# gain and match
+# ----------------------------------------------------------------------------
+
+
 def db20(x) -> np.ndarray:
-    """20*log10(|x|); raises on a zero magnitude rather than returning -inf."""
+    """Magnitude in dB, raising on a zero magnitude rather than returning -inf."""
     m = np.abs(np.asarray(x))
     if np.any(m == 0) or not np.all(np.isfinite(m)):
         raise MeasurementError("cannot take dB of a zero or non-finite magnitude")
@@ -38,22 +40,22 @@ def db20(x) -> np.ndarray:
 
 
 def s21_db(tp: TwoPort) -> np.ndarray:
-    """|S21| in dB at every frequency of ``tp``."""
+    """|S21| in dB at every frequency."""
     return db20(tp.s21)
 
 
 def s11_db(tp: TwoPort) -> np.ndarray:
-    """|S11| in dB at every frequency of ``tp``."""
+    """|S11| in dB at every frequency."""
     return db20(tp.s11)
 
 
 def s21_min_db(tp: TwoPort, f_lo: float, f_hi: float, min_points: int = 3) -> float:
-    """Least |S21| in dB over [f_lo, f_hi] (edges interpolated in dB)."""
+    """Least |S21| in dB over [f_lo, f_hi], edges interpolated in dB."""
     return _band.band_min(tp.f, s21_db(tp), f_lo, f_hi, min_points, what=tp.path or "S21")[0]
 
 
 def s11_max_db(tp: TwoPort, f_lo: float, f_hi: float, min_points: int = 3) -> float:
-    """Greatest |S11| in dB over [f_lo, f_hi] (edges interpolated in dB)."""
+    """Greatest |S11| in dB over [f_lo, f_hi], edges interpolated in dB."""
     return _band.band_max(tp.f, s11_db(tp), f_lo, f_hi, min_points, what=tp.path or "S11")[0]
 
 
@@ -67,6 +69,13 @@ def gain_step_db(high: TwoPort, low: TwoPort, f0: float) -> float:
     return s21_db_at(high, f0) - s21_db_at(low, f0)
 
 
+# ----------------------------------------------------------------------------
+# stability
+# ----------------------------------------------------------------------------
+
+
+# The S-matrix argument is an array of shape (..., 2, 2), with s[..., 1, 0]
+# holding S21, or a TwoPort.
 def _smat(s) -> np.ndarray:
     if isinstance(s, TwoPort):
         s = s.s
@@ -83,10 +92,7 @@ def delta(s) -> np.ndarray:
 
 
 def rollett_k(s) -> np.ndarray:
-    """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|).
-
-    Infinite for a unilateral two-port (S12 S21 = 0).
-    """
+    """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|), infinite when unilateral."""
     s = _smat(s)
     num = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
     den = 2 * abs(s[..., 0, 1] * s[..., 1, 0])
@@ -97,9 +103,8 @@ def rollett_k(s) -> np.ndarray:
 def mu(s) -> np.ndarray:
     """Edwards-Sinsky load-side mu = (1-|S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|).
 
-    mu > 1 everywhere is necessary and sufficient for unconditional
-    stability; mu is the distance from the Smith chart centre to the
-    nearest load that makes |Gamma_in| = 1.  Negative when |S11| > 1.
+    mu is the distance from the chart centre to the nearest load that makes
+    |Gamma_in| = 1. It goes negative when |S11| > 1 and is kept so.
     """
     s = _smat(s)
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
@@ -120,7 +125,7 @@ def mu_prime(s) -> np.ndarray:
 
 
 def stability(s) -> dict[str, np.ndarray]:
-    """All stability measures at once: keys ``mu``, ``mu_prime``, ``k``, ``delta_abs``."""
+    """mu, mu', K and |Delta| in one dict."""
     s = _smat(s)
     return {
         "mu": mu(s),
@@ -131,10 +136,9 @@ def stability(s) -> dict[str, np.ndarray]:
 
 
 def mu_min(s) -> float:
-    """Least of mu and mu' over every point given (the whole file).
+    """Least of mu and mu' over every point given, so over the whole file.
 
-    Raises if any mu or mu' is NaN (0/0, e.g. a lossless ideal match) or
-    if the least value is not finite.
+    A 0/0 at any point, as from a lossless ideal match, raises.
     """
     s = _smat(s)
     if s.ndim == 2:

@@ -25,6 +25,8 @@ def compression_point(levels_dbm, gains_db, step_db=1.0):
         raise MeasurementError("need at least three rising input levels, each with a gain")
     if not np.all(np.isfinite(gains)):
         raise MeasurementError("a gain is not a number")
+
+    # interpolated crossing
     drop = gains[0] - gains
     beyond = np.nonzero(drop >= step_db)[0]
     if not len(beyond):
@@ -36,16 +38,19 @@ def compression_point(levels_dbm, gains_db, step_db=1.0):
 
 def measure(files, levels_dbm, f_tone, span, out, highs, lows):
     """P1dB, and the greatest Vce of ``highs`` and least of ``lows`` at P1dB."""
+    # gain and Vce per level
     gains, vce_max, vce_low = [], [], []
     for path, level in zip(files, levels_dbm):
         table = read_wrdata(path)
         t = real_column(table, "time", path)
         v = real_column(table, out, path)
-        vin_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2
+        vin_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2  # half the source EMF
         gains.append(20 * np.log10(tone_level(t, v, f_tone, span) / vin_peak))
         last = t >= t[-1] - span
         vce_max.append(max(real_column(table, name, path)[last].max() for name in highs))
         vce_low.append(min(real_column(table, name, path)[last].min() for name in lows))
+
+    # figures at P1dB
     p1db = compression_point(levels_dbm, gains)
     if p1db is None:
         raise MeasurementError(f"no 1 dB compression up to {levels_dbm[-1]} dBm; raise the top level")

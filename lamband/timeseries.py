@@ -1,14 +1,6 @@
-"""Time-series helpers: validation and resampling onto a uniform grid.
-
-ngspice transient output has non-uniform steps (and may repeat a time
-point at a breakpoint), so every routine that integrates over periods or
-takes an FFT first resamples onto a uniform grid.  Resampling uses a cubic
-spline (error ~ (w h)^4 / 384 of the amplitude for step h, about -90 dB
-at 20 points per period), which keeps interpolation products far below
-the IM3 tones of a two-tone test; linear interpolation would leave
-spurs near -40 dBc at 20 points per period.
-"""
-
+# ----------------------------------------------------------------------------
+# timeseries.py  checks and uniform resampling of transients
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np
@@ -20,11 +12,9 @@ __all__ = ["clean_series", "max_step", "resample_uniform"]
 
 
 def clean_series(t, v, what: str = "signal"):
-    """Validate a time series and drop repeated time points.
+    """Checked copy of a time series with repeated time points dropped.
 
-    Requires 1-D arrays of equal length, at least 4 points, finite values,
-    and a non-decreasing time.  Where a time point repeats (ngspice does
-    this at breakpoints) the last sample is kept.
+    ngspice repeats a time point at a breakpoint. The later sample is kept.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v)
@@ -37,12 +27,16 @@ def clean_series(t, v, what: str = "signal"):
         raise MeasurementError(f"{what}: {len(t)} time point(s), too few")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError(f"{what}: NaN/inf in the data")
+
+    # time order
     dt = np.diff(t)
     if np.any(dt < 0):
         k = int(np.argmax(dt < 0))
         raise MeasurementError(f"{what}: time decreases at {t[k]:.6g} s")
+
+    # repeated points
     keep = np.ones(len(t), dtype=bool)
-    keep[:-1] = dt > 0  # of a repeated pair, keep the later sample
+    keep[:-1] = dt > 0  # later of a repeated pair
     return t[keep], v[keep]
 
 
@@ -57,10 +51,7 @@ def max_step(t, t0: float, t1: float) -> float:
 
 
 def resample_uniform(t, v, t0: float, dt: float, n: int) -> np.ndarray:
-    """Values at ``t0 + k*dt``, k = 0..n-1, by a cubic spline through (t, v).
-
-    The grid must lie within the data (no extrapolation).
-    """
+    """Values at ``t0 + k*dt`` for k below n, never extrapolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     tg = t0 + dt * np.arange(n)
@@ -69,10 +60,13 @@ def resample_uniform(t, v, t0: float, dt: float, n: int) -> np.ndarray:
         raise MeasurementError(
             f"resampling grid {tg[0]:.6g}..{tg[-1]:.6g} s leaves the data {t[0]:.6g}..{t[-1]:.6g} s"
         )
-    # only the part of the data around the grid is splined
+
+    # Resample with a cubic spline, whose error is about (w h)^4 / 384 of the
+    # amplitude, -90 dB at 20 points per period. Linear interpolation would
+    # leave spurs near -40 dBc there, above the IM3 tones of a two-tone test.
     i0 = max(int(np.searchsorted(t, tg[0], side="right")) - 3, 0)
     i1 = min(int(np.searchsorted(t, tg[-1], side="left")) + 3, len(t))
-    ts, vs = t[i0:i1], v[i0:i1]
+    ts, vs = t[i0:i1], v[i0:i1]  # data around the grid
     if len(ts) < 4:
         return np.interp(tg, ts, vs)
     cs = CubicSpline(ts, vs, bc_type="not-a-knot", extrapolate=True)

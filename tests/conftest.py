@@ -1,16 +1,6 @@
-"""Shared helpers for the lamband tests.
-
-* ``CASES``: tests/cases/, the inputs the project writes itself (see
-  tests/cases/make_cases.py for the generated ones, *.cir are decks).
-* ``ngspice(deck, tmp_path)``: runs ``ngspice -b`` on a deck from CASES
-  inside tmp_path and returns tmp_path (the deck writes its files there).
-* ``post(argv, ...)``: runs lamband.post.main in-process, returns
-  (status, stdout, stderr).
-* ``post_subprocess(argv, ...)``: the same through ``python3 -m lamband.post``.
-* ``figures(stdout)``: parses ``name = number`` lines into a list of pairs,
-  asserting the exact format.
-"""
-
+# ----------------------------------------------------------------------------
+# conftest.py  fixtures for ngspice runs and the command line
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -21,8 +11,8 @@ import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES   = os.path.join(ROOT, "tests", "cases")
 NGSPICE = shutil.which("ngspice") or "/usr/local/bin/ngspice"
 
 if ROOT not in sys.path:
@@ -32,7 +22,7 @@ _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?(?:e[-+][
 
 
 def figures(stdout: str):
-    """Parse stdout of lamband.post; every line must be exactly 'name = number'."""
+    """Pairs from lamband.post stdout, every line exactly 'name = number'."""
     out = []
     lines = stdout.splitlines()
     assert lines, "no figures printed"
@@ -44,7 +34,7 @@ def figures(stdout: str):
 
 
 def figure_dict(stdout: str):
-    """Like figures() but as a dict; fails on a repeated name."""
+    """Figures as a dict, failing on a repeated name."""
     pairs = figures(stdout)
     d = dict(pairs)
     assert len(d) == len(pairs), f"repeated names in {pairs}"
@@ -58,6 +48,8 @@ def cases():
 
 @pytest.fixture
 def ngspice():
+    """Run ngspice -b on a deck from tests/cases inside a folder, where it writes its files."""
+
     def run(deck: str, cwd) -> str:
         path = os.path.join(CASES, deck)
         proc = subprocess.run(
@@ -71,6 +63,7 @@ def ngspice():
 
 @pytest.fixture
 def post(monkeypatch, capsys):
+    """Run lamband.post in process and return status, stdout and stderr."""
     from lamband import post as _post
 
     def run(argv, signoff_dir=None):
@@ -91,6 +84,8 @@ def post(monkeypatch, capsys):
 
 @pytest.fixture
 def post_subprocess():
+    """Run python3 -m lamband.post from the project root as the benches do."""
+
     def run(argv, signoff_dir=None):
         env = dict(os.environ)
         env.pop("SIGNOFF_DIR", None)

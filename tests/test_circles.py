@@ -1,5 +1,6 @@
-"""Noise and available-gain circles, GA(Gamma_s) and NF(Gamma_s)."""
-
+# ----------------------------------------------------------------------------
+# test_circles.py  noise circles, gain circles, GA and NF
+# ----------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -13,7 +14,7 @@ def smat(s11, s21, s12, s22):
     return np.array([[s11, s12], [s21, s22]], dtype=complex)
 
 
-# a bilateral, unconditionally stable device with complex S (K > 1, |Delta| < 1)
+# unconditionally stable bilateral device
 S = smat(
     0.55 * np.exp(1j * np.deg2rad(-150)),
     2.8 * np.exp(1j * np.deg2rad(60)),
@@ -26,7 +27,9 @@ def on_circle(c, r, n=73):
     return c + r * np.exp(1j * np.linspace(0, 2 * np.pi, n, endpoint=False))
 
 
-# ---------------------------------------------------------------- noise
+# ----------------------------------------------------------------------------
+# noise
+# ----------------------------------------------------------------------------
 
 
 def test_nf_at_gamma_opt_is_nfmin():
@@ -35,17 +38,18 @@ def test_nf_at_gamma_opt_is_nfmin():
 
 
 def test_nf_hand_value():
-    # Gs = 0, Gopt = 0.5, Rn = 10, Z0 = 50: F = Fmin + 4*0.2*0.25 / (1 * 2.25)
+    # F = Fmin + 4 (10/50) 0.25 / 2.25 at Gs = 0 and Gopt = 0.5
     fmin = 10 ** 0.1
     f = circles.noise_factor_gamma(0.0, 1.0, 0.5, 10.0)
     assert float(f) == pytest.approx(fmin + 0.2 / 2.25, rel=1e-12)
-    # z0 is used: with Z0 = 25 the Rn/Z0 term doubles
+
+    # Rn/Z0 doubles at 25 ohm
     f25 = circles.noise_factor_gamma(0.0, 1.0, 0.5, 10.0, z0=25.0)
     assert float(f25) == pytest.approx(fmin + 0.4 / 2.25, rel=1e-12)
 
 
 def test_noise_circle_hand_value():
-    # Gopt = 0, Rn = Z0: N = (F - Fmin) / 4; F - Fmin = 0.4 -> N = 0.1
+    # N = (F - Fmin) / 4 = 0.1 with Gopt = 0 and Rn = Z0
     fmin_db = 1.0
     f_db = 10 * math.log10(10 ** 0.1 + 0.4)
     c, r = circles.noise_circle(f_db, fmin_db, 0.0, 50.0)
@@ -59,7 +63,8 @@ def test_points_on_the_noise_circle_have_that_nf(nf_db):
     c, r = circles.noise_circle(nf_db, nfmin, go, rn)
     nf = circles.noise_figure_gamma_db(on_circle(complex(c), float(r)), nfmin, go, rn)
     assert np.allclose(nf, nf_db, atol=1e-9)
-    # the centre lies on the line from 0 to Gopt, between them
+
+    # centre between 0 and Gopt
     assert np.angle(complex(c)) == pytest.approx(np.angle(go), abs=1e-12)
     assert abs(complex(c)) < abs(go)
 
@@ -68,6 +73,7 @@ def test_noise_circle_at_nfmin_is_a_point_and_below_fails():
     go = 0.3 + 0.2j
     c, r = circles.noise_circle(1.1, 1.1, go, 9.0)
     assert complex(c) == pytest.approx(go) and float(r) == pytest.approx(0.0, abs=1e-12)
+
     with pytest.raises(MeasurementError):
         circles.noise_circle(1.0, 1.1, go, 9.0)
 
@@ -78,20 +84,23 @@ def test_noise_circle_broadcasts():
     assert np.all(np.diff(r) > 0)  # higher NF, bigger circle
 
 
-# ---------------------------------------------------------------- available gain
+# ----------------------------------------------------------------------------
+# available gain
+# ----------------------------------------------------------------------------
 
 
 def test_available_gain_unilateral_hand_value():
-    # S12 = 0: GA(Gs = conj S11) = |S21|^2 / ((1-|S11|^2)(1-|S22|^2)) = 4 / 0.5625
+    # conjugate source match
     s = smat(0.5, 2.0, 0.0, 0.5)
     assert float(circles.available_gain(s, 0.5)) == pytest.approx(4 / 0.5625, rel=1e-12)
-    # Gs = 0: GA = |S21|^2 / (1 - |S22|^2) = 4 / 0.75
+
+    # matched source
     assert float(circles.available_gain(s, 0.0)) == pytest.approx(4 / 0.75, rel=1e-12)
     assert float(circles.available_gain_db(s, 0.0)) == pytest.approx(10 * math.log10(4 / 0.75), rel=1e-12)
 
 
 def test_available_gain_bilateral_hand_value():
-    # real S: S11=0.5 S21=2 S12=0.1 S22=0.3, Gs = 0.2
+    # real S, Gs = 0.2
     s = smat(0.5, 2.0, 0.1, 0.3)
     gout = 0.3 + 0.2 * 0.2 / (1 - 0.1)  # 0.344444
     ga = 4 * (1 - 0.04) / ((1 - 0.1) ** 2 * (1 - gout**2))
@@ -104,7 +113,8 @@ def test_points_on_the_gain_circle_have_that_gain(ga_db):
     c, r = circles.available_gain_circle(S, ga_db)
     g = circles.available_gain_db(S, on_circle(complex(c), float(r)))
     assert np.allclose(g, ga_db, atol=1e-9)
-    # inside the circle the gain is higher
+
+    # higher gain inside
     assert float(circles.available_gain_db(S, complex(c))) > ga_db
 
 
@@ -117,7 +127,7 @@ def test_gain_circle_unilateral():
 
 
 def test_gain_circle_above_maximum_fails():
-    s = smat(0.5, 2.0, 0.0, 0.5)  # GA max = 10 log10(4/0.5625) = 8.52 dB
+    s = smat(0.5, 2.0, 0.0, 0.5)  # GA at most 8.52 dB
     with pytest.raises(MeasurementError):
         circles.available_gain_circle(s, 9.0)
 
@@ -125,5 +135,6 @@ def test_gain_circle_above_maximum_fails():
 def test_unit_helpers():
     assert float(circles.db_to_lin(3.0)) == pytest.approx(10 ** 0.3)
     assert float(circles.lin_to_db(2.0)) == pytest.approx(10 * math.log10(2))
-    # Gamma_in with a matched load is S11
+
+    # matched load gives S11
     assert complex(circles.gamma_in(S, 0.0)) == pytest.approx(complex(S[0, 0]))

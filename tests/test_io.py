@@ -1,5 +1,6 @@
-"""Readers: ngspice Touchstone (wrs2p) and wrdata tables, good and broken."""
-
+# ----------------------------------------------------------------------------
+# test_io.py  Touchstone and wrdata readers, good and broken
+# ----------------------------------------------------------------------------
 import os
 
 import numpy as np
@@ -15,7 +16,9 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# ---------------------------------------------------------------- Touchstone
+# ----------------------------------------------------------------------------
+# Touchstone
+# ----------------------------------------------------------------------------
 
 
 def test_read_s2p_values_and_order():
@@ -23,7 +26,8 @@ def test_read_s2p_values_and_order():
     assert tp.z0 == 50.0
     assert tp.f.shape == (7,)
     assert tp.f[0] == 7.0e9 and tp.f[-1] == 8.5e9
-    # column order S11 S21 S12 S22: S21 is the big one, S12 = 0.01, S22 = 0.1
+
+    # S11 S21 S12 S22 order
     assert np.allclose(20 * np.log10(abs(tp.s21)), [18, 17, 15.0, 18, 15.5, 17, 18], atol=1e-5)
     assert np.allclose(tp.s12, 0.01)
     assert np.allclose(tp.s22, 0.1)
@@ -37,16 +41,21 @@ def test_read_s2p_agrees_with_skrf():
     ref = skrf.Network(case("stab_unstable.s2p"))
     assert np.allclose(ref.f, tp.f)
     assert np.allclose(ref.s, tp.s)
+
+    # and back
     net = to_skrf_network(tp)
     assert np.allclose(net.s, tp.s) and np.allclose(net.f, tp.f)
 
 
 def test_read_s2p_ma_and_db_formats(tmp_path):
+    # magnitude and angle
     p = tmp_path / "ma.s2p"
     p.write_text("# GHz S MA R 50\n1 0.5 90 2 180 0.1 0 0.3 -90\n2 0.5 0 2 0 0.1 0 0.3 0\n")
     tp = read_s2p(p)
     assert np.allclose(tp.f, [1e9, 2e9])
     assert np.isclose(tp.s11[0], 0.5j) and np.isclose(tp.s21[0], -2) and np.isclose(tp.s22[0], -0.3j)
+
+    # dB and angle
     p = tmp_path / "db.s2p"
     p.write_text("# MHz S DB R 75\n100 -6.0206 0 6.0206 0 -20 0 -10 0\n200 -6.0206 0 6.0206 0 -20 0 -10 0\n")
     tp = read_s2p(p)
@@ -74,7 +83,7 @@ def test_read_s2p_rejects(name, words):
     with pytest.raises(DataFileError) as exc:
         read_s2p(case(name))
     assert words in str(exc.value)
-    assert name in str(exc.value)  # the message names the file
+    assert name in str(exc.value)  # names the file
 
 
 def test_read_s2p_rejects_binary(tmp_path):
@@ -91,7 +100,9 @@ def test_read_s2p_rejects_non_s_parameters(tmp_path):
         read_s2p(p)
 
 
-# ---------------------------------------------------------------- wrdata
+# ----------------------------------------------------------------------------
+# wrdata
+# ----------------------------------------------------------------------------
 
 
 def test_read_wrdata_complex_columns():
@@ -102,6 +113,8 @@ def test_read_wrdata_complex_columns():
     assert np.iscomplexobj(d["S_1_1"])
     assert np.allclose(d["S_1_1"], [0.1 - 0.1j, 0.2 - 0.2j, 0.3 - 0.3j])
     assert np.allclose(d["SOpt"], [0.3 + 0.4j, 0.31 + 0.41j, 0.32 + 0.42j])
+
+    # real columns
     assert np.allclose(real_column(d, "NFmin"), [2.5, 2.6, 2.7])
     assert np.allclose(real_column(d, "Rn"), [20, 21, 22])
     with pytest.raises(DataFileError, match="non-zero imaginary"):
@@ -170,5 +183,5 @@ def test_read_wrdata_rejects_triple_name(tmp_path):
 
 
 def test_errors_are_value_errors():
-    # callers who catch ValueError (or MeasurementError) see every reader failure
+    # caught as ValueError too
     assert issubclass(DataFileError, MeasurementError) and issubclass(MeasurementError, ValueError)

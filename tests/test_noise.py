@@ -1,5 +1,6 @@
-"""Noise figure from ngspice .noise: analytic cases, band picks, resistive pads."""
-
+# ----------------------------------------------------------------------------
+# test_noise.py  noise figure from ngspice .noise results
+# ----------------------------------------------------------------------------
 import math
 import os
 
@@ -12,7 +13,7 @@ from lamband.io import read_wrdata, real_column
 
 from conftest import CASES
 
-K = 1.380649e-23
+K    = 1.380649e-23
 BAND = (7.125e9, 8.4e9)
 
 
@@ -21,37 +22,42 @@ def table(name, where=CASES):
     return d["frequency"], real_column(d, "inoise_spectrum")
 
 
-# ---------------------------------------------------------------- unit level
+# ----------------------------------------------------------------------------
+# unit level
+# ----------------------------------------------------------------------------
 
 
 def test_noiseless_two_port_is_zero_db():
-    # only Rs at 290 K: inoise^2 = 4 k T0 Rs -> F = 1 exactly
+    # Rs alone at 290 K
     v = math.sqrt(4 * K * 290 * 50)
     assert float(noise.noise_figure_db(v)) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_analytic_attenuator():
-    # a matched pad of loss L at T0 has F = L; its inoise^2 = L * 4 k T0 Rs
+    # pad NF equals its loss
     for loss_db, rs in ((3.0, 50.0), (6.0, 50.0), (10.0, 75.0)):
         v = math.sqrt(10 ** (loss_db / 10) * 4 * K * 290 * rs)
         assert float(noise.noise_figure_db(v, rs=rs)) == pytest.approx(loss_db, abs=1e-9)
 
 
 def test_rs_and_t_are_used():
-    v = math.sqrt(2 * 4 * K * 290 * 75)  # F = 2 with a 75 ohm source
+    # F = 2 from 75 ohm
+    v = math.sqrt(2 * 4 * K * 290 * 75)
     assert float(noise.noise_figure_db(v, rs=75)) == pytest.approx(10 * math.log10(2), abs=1e-9)
-    # taken as 50 ohm it reads 10 log10(3) = 4.77 dB
+
+    # read as 50 ohm
     assert float(noise.noise_figure_db(v, rs=50)) == pytest.approx(10 * math.log10(3), abs=1e-9)
-    # the reference temperature scales the same way
+
+    # reference temperature
     v = math.sqrt(2 * 4 * K * 300 * 50)
     assert float(noise.noise_figure_db(v, t=300.0)) == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
 def test_t_source_correction():
-    # Rs really at 317 K, the two-port adds (F-1) = 1 of T0 noise: inoise^2 = 4kRs(317 + 290)
+    # Rs at 317 K and a two-port of F = 2 give inoise^2 = 4 k Rs (317 + 290).
     v = math.sqrt(4 * K * 50 * (317.0 + 290.0))
     assert float(noise.noise_figure_db(v, t_source=317.0)) == pytest.approx(10 * math.log10(2), abs=1e-9)
-    assert float(noise.noise_figure_db(v)) > 3.2  # uncorrected it reads high
+    assert float(noise.noise_figure_db(v)) > 3.2  # uncorrected
 
 
 def test_array_in_array_out():
@@ -66,31 +72,34 @@ def test_bad_inoise_raises(bad):
 
 
 def test_noise_factor_below_one_raises():
-    # half the source's own noise: impossible, a bench error
+    # half the source's own noise
     v = math.sqrt(0.5 * 4 * K * 290 * 50)
     with pytest.raises(MeasurementError, match="below 1"):
         noise.noise_figure_db(v)
 
 
-# ---------------------------------------------------------------- band picks
+# ----------------------------------------------------------------------------
+# band picks
+# ----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("name", ["noise_a.dat", "noise_b.dat"])
 def test_nf_max_picks_the_greater_peak_in_either_order(name):
     f, v = table(name)
-    # peaks 3.6 and 3.4 dB, order swapped between the files
+    # peaks of 3.6 and 3.4 dB
     assert noise.nf_max_db(f, v, *BAND) == pytest.approx(3.6, abs=1e-6)
 
 
 def test_nf_at_7g7_interpolates():
     f, v = table("noise_a.dat")
-    # 7.7 GHz = 0.8 of 7.5 (3.6 dB) .. 7.75 (3.2 dB): 3.28 dB
+    # 7.7 GHz lies 0.8 of the way from 3.6 dB at 7.5 GHz to 3.2 dB at 7.75 GHz.
     assert noise.nf_db_at(f, v, 7.7e9) == pytest.approx(3.28, abs=1e-6)
 
 
 def test_nf_max_includes_the_band_edge():
     f, v = table("noise_edge.dat")
-    # 8.4 GHz = 0.6 of 8.25 (3.1 dB) .. 8.5 (6.1 dB): 4.9 dB; interior greatest is 3.2
+    # 8.4 GHz lies 0.6 of the way from 3.1 dB at 8.25 GHz to 6.1 dB at 8.5 GHz.
+    # Inside the band the greatest is 3.2 dB.
     assert noise.nf_max_db(f, v, *BAND) == pytest.approx(4.9, abs=1e-6)
 
 
@@ -107,7 +116,9 @@ def test_nf_rs75_table():
         10 * math.log10(10 ** 0.2 * 1.5), abs=1e-6)
 
 
-# ---------------------------------------------------------------- ngspice pads
+# ----------------------------------------------------------------------------
+# ngspice pads
+# ----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("deck, loss_db", [("pad3db_noise.cir", 3.0), ("pad6db_noise.cir", 6.0)])
@@ -121,25 +132,25 @@ def test_ngspice_pad_nf_equals_loss(tmp_path, ngspice, deck, loss_db):
 
 
 def test_ngspice_resistor_temp_quirk(tmp_path, ngspice):
-    """Characterises ngspice 45, not lamband: what a bench must write for 290 K.
+    """Pin down the ngspice resistor noise temperature the benches rely on.
 
-    ``temp=16.85`` on a plain resistor gives its thermal noise at
-    TNOM + 16.85 = 317 K (resistance is at 16.85 C, noise is not), while
-    ``dtemp=-10.15`` from a 27 C circuit gives 290 K.  If this test fails
-    after an ngspice upgrade the behaviour changed: re-check the decks.
+    ``temp=16.85`` gives thermal noise at TNOM + 16.85 = 317 K and
+    ``dtemp=-10.15`` from a 27 C circuit gives 290 K. A failure after an
+    ngspice upgrade means the decks need checking again.
     """
     ngspice("rs_temp_quirk.cir", tmp_path)
     for name, t_expect in (("rs_temp_param.dat", 317.0), ("rs_dtemp_param.dat", 290.0)):
         _, v = table(name, str(tmp_path))
         t_eff = v**2 / (4 * K * 50)
         assert np.all(np.abs(t_eff - t_expect) < 0.1), (name, t_eff)
-    # with t_source the 317 K source reads as a noiseless two-port (0 dB)
+
+    # 317 K source corrected
     _, v = table("rs_temp_param.dat", str(tmp_path))
     assert np.allclose(noise.noise_figure_db(v, t_source=317.0), 0.0, atol=1e-3)
 
 
 def test_bench_source_is_290_k_at_every_corner(tmp_path, ngspice):
-    # the noise bench writes temp=-10.15 on its source resistor
+    # temp=-10.15 as on the bench
     ngspice("rs_temp_bench.cir", tmp_path)
     for name in ("rs_bench_cold.dat", "rs_bench_typical.dat", "rs_bench_hot.dat"):
         _, v = table(name, str(tmp_path))

@@ -1,5 +1,6 @@
-"""The post command line: figures, exact output format, run folder, failures."""
-
+# ----------------------------------------------------------------------------
+# test_post.py  command line figures, format and failures
+# ----------------------------------------------------------------------------
 import math
 import os
 import shutil
@@ -13,8 +14,8 @@ from lamband.errors import MeasurementError
 from conftest import CASES, figure_dict, figures
 
 BAND = ["--band", "7.125e9", "8.4e9"]
-F0 = 7.7e9
-T = 1 / F0
+F0   = 7.7e9
+T    = 1 / F0
 
 
 def copy_cases(dst, *names):
@@ -23,7 +24,9 @@ def copy_cases(dst, *names):
     return str(dst)
 
 
-# ---------------------------------------------------------------- helpers
+# ----------------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------------
 
 
 def test_freq_token():
@@ -36,6 +39,8 @@ def test_format_figure_plain_and_never_nan():
     assert format_figure(15.234) == "15.234"
     assert format_figure(-2.0) == "-2"
     assert float(format_figure(1.2345678e-3)) == pytest.approx(1.234568e-3)
+
+    # never NaN
     for bad in (float("nan"), float("inf")):
         with pytest.raises(MeasurementError):
             format_figure(bad)
@@ -44,6 +49,8 @@ def test_format_figure_plain_and_never_nan():
 def test_parse_wakes():
     w = parse_wakes("1e-9, 3e-7, hg; 4e-7,7e-7,LG;")
     assert w == [(1e-9, 3e-7, "hg"), (4e-7, 7e-7, "lg")]
+
+    # refused
     for bad in ("1e-9,3e-7", "1e-9,3e-7,mid", "3e-7,1e-9,hg", "a,b,hg", ""):
         with pytest.raises(MeasurementError):
             parse_wakes(bad)
@@ -56,7 +63,9 @@ def test_parse_columns_keeps_commas_inside_names():
         parse_columns(["bogus=v(x)"], ("out",))
 
 
-# ---------------------------------------------------------------- sparam / step
+# ----------------------------------------------------------------------------
+# sparam / step
+# ----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("name", ["band_a.s2p", "band_b.s2p"])
@@ -98,12 +107,14 @@ def test_step_kind_default_frequency(post):
     status, out, err = post(["step", "--dir", CASES, "--high", "band_a.s2p", "--low", "band_b.s2p"])
     assert status == 0, err
     d = figure_dict(out)
-    # 7.7 GHz: a 17.4 dB, b 15.5 + 0.8 * 2.5 = 17.5 dB
+    # 17.4 dB against 15.5 + 0.8 * 2.5 dB at 7.7 GHz
     assert d["step_db"] == pytest.approx(-0.1, abs=1e-4)
     assert set(d) == {"step_db", "s21_hg_7g7_db", "s21_lg_7g7_db"}
 
 
-# ---------------------------------------------------------------- noise
+# ----------------------------------------------------------------------------
+# noise
+# ----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("name", ["noise_a.dat", "noise_b.dat"])
@@ -141,7 +152,9 @@ def test_sparam_kind_on_ngspice_pad(tmp_path, ngspice, post):
     assert d["mu_min"] == pytest.approx(10 ** 0.6, rel=1e-4)
 
 
-# ---------------------------------------------------------------- burst
+# ----------------------------------------------------------------------------
+# burst
+# ----------------------------------------------------------------------------
 
 
 def write_wrdata(path, names, cols):
@@ -158,9 +171,8 @@ def bump(t, centre, width=2e-9):
 def burst_columns(t, t_stop, edges, heights):
     """Supply current, Q2 emitter current and Q1 Vce with one bump per wake.
 
-    Each wake w has a bump 5 ns after its edge, of relative height
-    heights[w]: an inrush on |i(vdd)| and i_q2e, a dip on vce_q1, so the
-    extremes sit inside the windows, not at their ends.
+    The bump comes 5 ns after each edge, so that the extremes sit inside the
+    windows and not at their ends.
     """
     ivdd = -(4e-3 + 1e-3 * t / t_stop)
     iq2 = 1e-3 + 2e-3 * t / t_stop
@@ -194,8 +206,8 @@ def burst_file(path, taus, amps, edges, ends, extra=True, out_name="v(out)", hei
 def k1(tau, window=None):
     """Time to within 1 dB of the settled level for A (1 - exp(-t/tau)).
 
-    With a window, the settled level is the mean over its last 10 %, a
-    little below A when tau is not small against the window.
+    With a window the settled level is the mean over its last 10 %, a little
+    below A when tau is not small against the window.
     """
     m = 1.0
     if window is not None:
@@ -206,7 +218,7 @@ def k1(tau, window=None):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_burst_kind_each_wake_its_own_figures(tmp_path, post, order):
-    # two wakes of unequal times, bumps and gains, in both orders
+    # unequal wakes, both orders
     taus = (10e-9, 30e-9)[:: 1 if order == 0 else -1]
     heights = (1.0, 0.3)[:: 1 if order == 0 else -1]
     edges, ends = (10e-9, 260e-9), (250e-9, 500e-9)
@@ -220,32 +232,41 @@ def test_burst_kind_each_wake_its_own_figures(tmp_path, post, order):
     names = [n for n, _ in figs]
     assert names == ["t_wake_ns", "gain_hg_db", "i_vdd_peak_ma", "i_q2_emitter_peak_ma", "vce_q1_min_v",
                      "t_wake_ns", "gain_lg_db", "i_vdd_peak_ma", "i_q2_emitter_peak_ma", "vce_q1_min_v"]
+
+    # wake times
     tw = [v for n, v in figs if n == "t_wake_ns"]
     assert tw[0] == pytest.approx(k1(taus[0], 240e-9) * 1e9, abs=0.03)
     assert tw[1] == pytest.approx(k1(taus[1], 240e-9) * 1e9, abs=0.03)
     assert abs(tw[0] - tw[1]) > 40  # the two wakes really differ
+
+    # gains
     d = [dict(figs[:5]), dict(figs[5:])]
     assert d[0]["gain_hg_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
     assert d[1]["gain_lg_db"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
-    # the column extremes, from the analytic columns on a fine grid of each window
+
+    # column extremes on a fine grid
     for w in range(2):
         tf = np.linspace(edges[w], ends[w], 400001)
         ivdd, iq2, vce = burst_columns(tf, ends[-1], edges, heights)
         assert d[w]["i_vdd_peak_ma"] == pytest.approx(np.max(np.abs(ivdd)) * 1e3, abs=1e-4)
         assert d[w]["i_q2_emitter_peak_ma"] == pytest.approx(np.max(iq2) * 1e3, abs=1e-4)
         assert d[w]["vce_q1_min_v"] == pytest.approx(np.min(vce), abs=1e-5)
-    # and they are the bumps, not the window ends
+    # bumps, not window ends
     assert abs(d[0]["i_vdd_peak_ma"] - d[1]["i_vdd_peak_ma"]) > 1.0
 
 
 def test_burst_kind_settle_span_and_tolerance_options(tmp_path, post):
     burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False)
     base = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01, "--wakes", "10e-9,250e-9,hg"]
+
+    # settling span
     status, out, err = post(base + ["--settle-span", "1e-10"], signoff_dir=tmp_path)
     assert status == 1 and out == "" and "too short" in err
     status, out, err = post(base + ["--settle-span", "20e-9"], signoff_dir=tmp_path)
     assert status == 0, err
     assert figure_dict(out)["t_wake_ns"] == pytest.approx(k1(10e-9) * 1e9, abs=0.03)
+
+    # tolerance
     status, out, err = post(base + ["--tol-db", "0.5"], signoff_dir=tmp_path)
     assert status == 0, err
     expect = 10e-9 * math.log(1 / (1 - 10 ** (-0.5 / 20))) * 1e9
@@ -273,15 +294,19 @@ def test_burst_kind_column_mapping(tmp_path, post):
     burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False,
                out_name="v(x1.rfout)")
     argv = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01, "--wakes", "10e-9,250e-9,hg"]
+
+    # default name missing
     status, out, err = post(argv, signoff_dir=tmp_path)
     assert status != 0 and "v(out)" in err and out == ""
+
+    # named with --columns
     status, out, err = post(argv + ["--columns", "out=v(x1.rfout)"], signoff_dir=tmp_path)
     assert status == 0, err
     assert figure_dict(out)["t_wake_ns"] == pytest.approx(k1(10e-9) * 1e9, abs=0.05)
 
 
 def test_burst_kind_absent_tone_fails_and_prints_nothing(tmp_path, post):
-    # wake 1 fine, wake 2 has no tone: nothing at all goes to stdout
+    # A good first wake must not reach stdout when the second has no tone.
     burst_file(tmp_path / "tran.dat", (10e-9, 10e-9), (0.05, 0.0), (10e-9, 260e-9), (250e-9, 500e-9))
     status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
                              "--wakes", "10e-9,250e-9,hg;260e-9,500e-9,lg"], signoff_dir=tmp_path)
@@ -299,7 +324,10 @@ def test_burst_kind_on_ngspice(tmp_path, ngspice, post):
     tw = [v for n, v in figs if n == "t_wake_ns"]
     assert len(tw) == 2
     assert tw[0] == pytest.approx(22.19, abs=0.05)
-    assert tw[1] == pytest.approx(55.24, abs=0.05)  # settled level 0.1 % below 20 mV, see test_settle
+    # The settled level of wake 2 is 0.1 % below 20 mV, which moves its time.
+    assert tw[1] == pytest.approx(55.24, abs=0.05)
+
+    # gains and columns
     d1, d2 = dict(figs[:5]), dict(figs[5:])
     assert d1["gain_hg_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
     assert d2["gain_lg_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
@@ -309,10 +337,13 @@ def test_burst_kind_on_ngspice(tmp_path, ngspice, post):
     assert d1["vce_q1_min_v"] == pytest.approx(0.95, abs=1e-3)
 
 
-# ---------------------------------------------------------------- twotone
+# ----------------------------------------------------------------------------
+# twotone
+# ----------------------------------------------------------------------------
 
 
 def test_twotone_kind(tmp_path, post):
+    # cubic, intercept 0.1 V peak
     t = np.arange(0, 260e-9, 1 / (7.71e9 * 25))
     a, a1, aip3 = 1e-3, 10.0, 0.1
     a3 = -4 / 3 * a1 / aip3**2
@@ -336,7 +367,9 @@ def test_twotone_kind_on_ngspice(tmp_path, ngspice, post):
     assert figure_dict(out)["iip3_dbm"] == pytest.approx(-10.0, abs=0.2)
 
 
-# ---------------------------------------------------------------- failures
+# ----------------------------------------------------------------------------
+# failures
+# ----------------------------------------------------------------------------
 
 
 BROKEN_S2P = ["does_not_exist.s2p", "empty.s2p", "garbled_number.s2p", "garbled_columns.s2p",
@@ -396,10 +429,10 @@ def test_run_folder_from_env_then_dir(tmp_path, post):
     other.mkdir()
     status, out, err = post(["sparam", "--dir", other, "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path)
     assert status == 0 and "ignored" in err
-    # neither: a clear error
+    # neither
     status, out, err = post(["sparam", "--file", "band_a.s2p", *BAND])
     assert status == 2 and out == "" and "SIGNOFF_DIR" in err
-    # a folder that does not exist
+    # missing folder
     status, out, err = post(["sparam", "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path / "nope")
     assert status == 2 and "does not exist" in err
 
@@ -407,6 +440,8 @@ def test_run_folder_from_env_then_dir(tmp_path, post):
 def test_bad_command_line_exits_2(post):
     status, out, err = post(["sparam", "--dir", CASES, "--file", "band_a.s2p"])  # no --band
     assert status == 2 and out == ""
+
+    # unknown kind
     status, out, err = post(["nonsense"])
     assert status == 2
 
@@ -414,9 +449,13 @@ def test_bad_command_line_exits_2(post):
 def test_real_module_entry_point(post_subprocess, tmp_path):
     """python3 -m lamband.post, as the benches run it, from the project root."""
     copy_cases(tmp_path, "band_a.s2p", "empty.s2p")
+
+    # good file
     rc, out, err = post_subprocess(["sparam", "--file", "band_a.s2p", *BAND], signoff_dir=tmp_path)
     assert rc == 0, err
     assert figure_dict(out)["s21_min_db"] == pytest.approx(15.0, abs=1e-4)
+
+    # empty and missing files
     rc, out, err = post_subprocess(["sparam", "--file", "empty.s2p", *BAND], signoff_dir=tmp_path)
     assert rc == 1 and out == "" and "empty" in err
     rc, out, err = post_subprocess(["sparam", "--file", "missing.s2p", *BAND], signoff_dir=tmp_path)

@@ -1,5 +1,6 @@
-"""Wake-up time from a tone envelope: known envelopes, edges, failures."""
-
+# ----------------------------------------------------------------------------
+# test_settle.py  wake-up time from known tone envelopes
+# ----------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -10,13 +11,13 @@ from lamband import settle
 from lamband.errors import MeasurementError
 from lamband.io import read_wrdata
 
-F0 = 7.7e9
-T = 1 / F0
-K1DB = math.log(1 / (1 - 10 ** (-1 / 20)))  # 2.21937: 1 - exp(-t/tau) reaches -1 dB
+F0   = 7.7e9
+T    = 1 / F0
+K1DB = math.log(1 / (1 - 10 ** (-1 / 20)))  # 1 - exp(-t/tau) reaches -1 dB at 2.21937 tau
 
 
 def nonuniform_time(t_stop, seed=1, lo=1 / 40, hi=1 / 20):
-    """ngspice-like steps: random between T/40 and T/20."""
+    """Random steps between T/40 and T/20, as ngspice takes them."""
     rng = np.random.default_rng(seed)
     n = int(t_stop / (T * lo)) + 10
     steps = rng.uniform(lo * T, hi * T, n)
@@ -30,10 +31,7 @@ def tone(t, env, phase=0.3):
 
 
 def expected_crossing(env_fn, t_edge, t_end, span_frac=0.1, tol_db=1.0, n=200001):
-    """Last crossing of the analytic envelope out of the band (by brentq).
-
-    The settled level is the mean of the analytic envelope over the span.
-    """
+    """Last crossing of the analytic envelope out of the band around its span mean."""
     span = span_frac * (t_end - t_edge)
     ts = np.linspace(t_end - span, t_end, 20001)
     level = float(np.mean(env_fn(ts)))
@@ -57,7 +55,8 @@ def test_exponential_rise_known_time():
 
 
 def test_overshoot_that_decays():
-    # A (1 + b exp(-t/tau)): starts 6 dB high, inside +1 dB at tau ln(b / (10^(1/20) - 1))
+    # A (1 + b exp(-t/tau)) starts 6 dB high and comes inside +1 dB at
+    # tau ln(b / (10^(1/20) - 1)).
     A, b, tau = 0.03, 1.0, 15e-9
     t_end = 300e-9
     t = nonuniform_time(t_end, seed=2)
@@ -67,7 +66,7 @@ def test_overshoot_that_decays():
 
 
 def test_rise_with_ringing_overshoot_takes_the_last_crossing():
-    # a rise that overshoots by a decaying ring: crosses the band several times
+    # decaying ring on the rise
     A, tr, fr = 0.04, 40e-9, 50e6
     env_fn = lambda x: A * (1 - np.exp(-x / tr) * np.cos(2 * np.pi * fr * x))
     t_end = 400e-9
@@ -79,7 +78,7 @@ def test_rise_with_ringing_overshoot_takes_the_last_crossing():
 
 
 def test_edge_time_offset_is_subtracted_and_earlier_signal_ignored():
-    # a previous burst is decaying before the edge; the wake starts at 137 ns
+    # earlier burst still decaying
     A, tau, t_edge, t_end = 0.05, 20e-9, 137e-9, 537e-9
     t = nonuniform_time(t_end, seed=4)
     pre = np.where(t < t_edge, 0.2 * np.exp(-t / 30e-9), 0.0)
@@ -89,7 +88,8 @@ def test_edge_time_offset_is_subtracted_and_earlier_signal_ignored():
 
 
 def test_late_excursion_is_the_one_reported():
-    # settled by ~44 ns, then a 3 dB dip from 150 to 160 ns: the answer is its end
+    # Settled by about 44 ns, then a 3 dB dip from 150 to 160 ns whose end is the
+    # wake time.
     A, tau, t_end = 0.05, 20e-9, 400e-9
     t = nonuniform_time(t_end, seed=5)
 
@@ -113,7 +113,7 @@ def test_inside_from_the_edge_is_zero():
 
 
 def test_dc_and_harmonics_do_not_read_as_amplitude():
-    # a bias step at the edge plus a 2nd harmonic: only the tone's envelope counts
+    # bias step and 2nd harmonic
     A, tau, t_end = 0.05, 20e-9, 400e-9
     t = nonuniform_time(t_end, seed=7, lo=1 / 60, hi=1 / 30)
     env = A * (1 - np.exp(-t / tau))
@@ -123,12 +123,14 @@ def test_dc_and_harmonics_do_not_read_as_amplitude():
 
 
 def test_moving_bias_point_does_not_read_as_amplitude():
-    # a steady 10 mV tone on a DC ramp of 0.1 V/ns: a plain one-period lock-in
-    # would read the ramp as 2 s / w = 4 mV; the envelope must stay at 10 mV
+    # A plain one-period lock-in would read a DC ramp of 0.1 V/ns as 2 s / w,
+    # 4 mV. The envelope of this steady 10 mV tone must stay at 10 mV.
     t = nonuniform_time(100e-9, seed=16)
     v = tone(t, 0.01 + 0 * t) + 1e8 * t
     te, e = settle.tone_envelope(t, v, F0, 5e-9, 95e-9)
     assert np.allclose(e, 0.01, rtol=1e-4)
+
+    # inside from the edge
     r = settle.settling_time(t, v, F0, 5e-9, 95e-9)
     assert r.t_settle == 0.0
 
@@ -137,8 +139,12 @@ def test_custom_settle_span_and_tolerance():
     A, tau, t_end = 0.05, 20e-9, 400e-9
     t = nonuniform_time(t_end, seed=8)
     v = tone(t, A * (1 - np.exp(-t / tau)))
+
+    # settling span
     r = settle.settling_time(t, v, F0, 0.0, t_end, settle_span=20e-9)
     assert r.t_settle == pytest.approx(K1DB * tau, abs=0.03e-9)
+
+    # tolerance
     r = settle.settling_time(t, v, F0, 0.0, t_end, tol_db=0.5)
     assert r.t_settle == pytest.approx(tau * math.log(1 / (1 - 10 ** (-0.5 / 20))), abs=0.03e-9)
 
@@ -154,12 +160,15 @@ def test_envelope_of_a_steady_tone_is_flat_and_exact():
     t = nonuniform_time(20e-9, seed=9)
     te, e = settle.tone_envelope(t, tone(t, 0.1 + 0 * t) - 0.4, F0, 1e-9, 19e-9)
     assert np.allclose(e, 0.1, rtol=1e-4)
-    # each value spans two periods: the first is centred one period after the start
+
+    # first value one period in
     assert te[0] == pytest.approx(1e-9 + T, abs=T / 32)
     assert te[-1] <= 19e-9 - T + T / 32
 
 
-# ---------------------------------------------------------------- failures
+# ----------------------------------------------------------------------------
+# failures
+# ----------------------------------------------------------------------------
 
 
 def test_absent_tone_fails():
@@ -180,6 +189,8 @@ def test_window_too_short_fails():
     v = tone(t, 0.05 + 0 * t)
     with pytest.raises(MeasurementError, match="too short"):
         settle.settling_time(t, v, F0, 1e-9, 1e-9 + 10 * T)
+
+    # span too short
     with pytest.raises(MeasurementError, match="too short"):
         settle.settling_time(t, v, F0, 0.0, 19e-9, settle_span=2 * T)
 
@@ -196,8 +207,10 @@ def test_window_outside_data_fails():
     v = tone(t, 0.05 + 0 * t)
     with pytest.raises(MeasurementError, match="not inside the data"):
         settle.settling_time(t, v, F0, 10e-9, 150e-9)
+
+    # swapped edge and end
     with pytest.raises(MeasurementError):
-        settle.settling_time(t, v, F0, 50e-9, 40e-9)  # swapped edge and end
+        settle.settling_time(t, v, F0, 50e-9, 40e-9)
 
 
 def test_coarse_sampling_fails():
@@ -214,7 +227,9 @@ def test_nan_fails():
         settle.settling_time(t, v, F0, 0.0, 100e-9)
 
 
-# ---------------------------------------------------------------- ngspice
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
 
 
 def _mean_exp(a, b, tau):
@@ -229,7 +244,7 @@ def test_ngspice_burst_envelopes(tmp_path, ngspice):
     for (t_edge, t_end, A, tau) in ((20e-9, 200e-9, 0.05, 10e-9), (220e-9, 400e-9, 0.02, 25e-9)):
         r = settle.settling_time(t, v, F0, t_edge, t_end)
         w = t_end - t_edge
-        m = _mean_exp(0.9 * w, w, tau)  # the settled level is the mean over the last 10 %
+        m = _mean_exp(0.9 * w, w, tau)  # mean over the last 10 %
         assert r.level == pytest.approx(A * m, rel=2e-4)
         expect = tau * math.log(1 / (1 - m * 10 ** (-1 / 20)))
         assert r.t_settle == pytest.approx(expect, abs=0.03e-9)

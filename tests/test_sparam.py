@@ -1,5 +1,6 @@
-"""S-parameter figures: band extremes, spot S21, gain step, mu / mu' / K."""
-
+# ----------------------------------------------------------------------------
+# test_sparam.py  band extremes, spot gain, gain step, stability
+# ----------------------------------------------------------------------------
 import os
 
 import numpy as np
@@ -22,31 +23,37 @@ def smat(s11, s21, s12, s22):
     return np.array([[s11, s12], [s21, s22]], dtype=complex)
 
 
-# ---------------------------------------------------------------- band picks
+# ----------------------------------------------------------------------------
+# band picks
+# ----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("name", ["band_a.s2p", "band_b.s2p"])
 def test_s21_min_and_s11_max_pick_the_worst_in_either_order(name):
     tp = case(name)
-    # two unequal minima 15.0 and 15.5 dB (order swapped between files)
+    # minima 15.0 and 15.5 dB
     assert sparam.s21_min_db(tp, *BAND) == pytest.approx(15.0, abs=1e-4)
-    # two unequal maxima -9.0 and -9.5 dB
+
+    # maxima -9.0 and -9.5 dB
     assert sparam.s11_max_db(tp, *BAND) == pytest.approx(-9.0, abs=1e-4)
 
 
 def test_band_edges_are_included_low():
     tp = case("band_edge_lo.s2p")
-    # 7.125 GHz lies midway 7.0 (10 dB) .. 7.25 (20 dB): 15 dB; interior least is 18
+    # 7.125 GHz lies midway between 10 dB at 7.0 GHz and 20 dB at 7.25 GHz.
+    # The least inside the band is 18 dB.
     assert sparam.s21_min_db(tp, *BAND) == pytest.approx(15.0, abs=1e-4)
-    # S11 midway -2 .. -18: -10 dB; interior greatest is -16
+
+    # S11 lies midway between -2 and -18 dB. The greatest inside is -16 dB.
     assert sparam.s11_max_db(tp, *BAND) == pytest.approx(-10.0, abs=1e-4)
 
 
 def test_band_edges_are_included_high():
     tp = case("band_edge_hi.s2p")
-    # 8.4 GHz is 0.6 of 8.25 (20 dB) .. 8.5 (5 dB): 11 dB
+    # 8.4 GHz lies 0.6 of the way from 20 dB at 8.25 GHz to 5 dB at 8.5 GHz.
     assert sparam.s21_min_db(tp, *BAND) == pytest.approx(11.0, abs=1e-4)
-    # S11 -18 + 0.6 * (2 + 18) = -6 dB
+
+    # S11 = -18 + 0.6 * (2 + 18) dB
     assert sparam.s11_max_db(tp, *BAND) == pytest.approx(-6.0, abs=1e-4)
 
 
@@ -70,16 +77,18 @@ def test_swapped_band_fails():
 
 def test_s21_at_frequency_interpolates_in_db():
     tp = case("band_a.s2p")
-    # 7.7 GHz = 0.8 of 7.5 (15.0 dB) .. 7.75 (18 dB): 17.4 dB
+    # 7.7 GHz lies 0.8 of the way from 15.0 dB at 7.5 GHz to 18 dB at 7.75 GHz.
     assert sparam.s21_db_at(tp, 7.7e9) == pytest.approx(17.4, abs=1e-4)
     assert sparam.s21_db_at(tp, 7.5e9) == pytest.approx(15.0, abs=1e-4)
+
+    # no extrapolation
     with pytest.raises(BandError):
         sparam.s21_db_at(tp, 9e9)
 
 
 def test_gain_step_sign():
     a, b = case("band_a.s2p"), case("band_b.s2p")
-    # at 7.5 GHz: a is 15.0 dB, b is 15.5 dB
+    # 15.0 against 15.5 dB
     assert sparam.gain_step_db(b, a, 7.5e9) == pytest.approx(0.5, abs=1e-4)
     assert sparam.gain_step_db(a, b, 7.5e9) == pytest.approx(-0.5, abs=1e-4)
 
@@ -89,19 +98,21 @@ def test_db_of_zero_raises():
         sparam.db20(np.array([1.0, 0.0]))
 
 
-# ---------------------------------------------------------------- stability
+# ----------------------------------------------------------------------------
+# stability
+# ----------------------------------------------------------------------------
 
 
 def test_hand_computed_real_amplifier():
-    # S11=0.5 S21=2 S12=0.1 S22=0.3: Delta = 0.15 - 0.2 = -0.05
+    # Delta = 0.15 - 0.2
+    # K     = (1 - 0.25 - 0.09 + 0.0025) / (2 * 0.2)
+    # mu    = 0.75 / (|0.3 + 0.05*0.5| + 0.2)
+    # mu'   = 0.91 / (|0.5 + 0.05*0.3| + 0.2)
     s = smat(0.5, 2.0, 0.1, 0.3)
     st = sparam.stability(s)
     assert st["delta_abs"] == pytest.approx(0.05, abs=1e-12)
-    # K = (1 - 0.25 - 0.09 + 0.0025) / (2 * 0.2) = 1.65625
     assert st["k"] == pytest.approx(1.65625, rel=1e-12)
-    # mu = 0.75 / (|0.3 + 0.05*0.5| + 0.2) = 0.75 / 0.525
     assert st["mu"] == pytest.approx(0.75 / 0.525, rel=1e-12)
-    # mu' = 0.91 / (|0.5 + 0.05*0.3| + 0.2) = 0.91 / 0.715
     assert st["mu_prime"] == pytest.approx(0.91 / 0.715, rel=1e-12)
     assert sparam.mu_min(s) == pytest.approx(0.91 / 0.715, rel=1e-12)
 
@@ -115,7 +126,7 @@ def test_swapping_ports_swaps_mu_and_mu_prime():
 
 
 def test_matched_attenuator_closed_form():
-    # S11 = S22 = 0, S21 = S12 = a: mu = mu' = 1/a^2, K = (1 + a^4) / (2 a^2), |Delta| = a^2
+    # matched pad of gain a
     for loss_db in (3.0, 6.0, 10.0):
         a = 10 ** (-loss_db / 20)
         s = smat(0, a, a, 0)
@@ -126,15 +137,16 @@ def test_matched_attenuator_closed_form():
 
 
 def test_potentially_unstable_cases_have_mu_below_one():
-    # |S11| < 1 but strong feedback: S12 S21 = 1, Delta = 0.25 - 1 = -0.75
+    # strong feedback, |S11| below 1
     s = smat(0.5, 5.0, 0.2, 0.5)
-    # mu = 0.75 / (|0.5 + 0.75*0.5| + 1) = 0.4; K = (1 - 0.5 + 0.5625) / 2
+    # mu = 0.75 / (|0.5 + 0.75*0.5| + 1) and K = (1 - 0.5 + 0.5625) / 2
     assert sparam.mu(s) == pytest.approx(0.4, rel=1e-12)
     assert sparam.rollett_k(s) == pytest.approx(0.53125, rel=1e-12)
     assert sparam.mu_min(s) < 1
-    # |S11| > 1: mu is negative (the sign matters: not clipped, not abs'd)
+
+    # |S11| above 1 makes mu negative, and the sign must survive.
     s = smat(1.2, 2.0, 0.1, 0.5)
-    # Delta = 0.6 - 0.2 = 0.4; mu = (1 - 1.44) / (|0.5 - 0.4*1.2| + 0.2) = -0.44 / 0.22
+    # mu = (1 - 1.44) / (|0.5 - 0.4*1.2| + 0.2) with Delta = 0.4
     assert sparam.mu(s) == pytest.approx(-2.0, rel=1e-12)
     assert sparam.mu_min(s) == pytest.approx(-2.0, rel=1e-12)
 
@@ -159,7 +171,7 @@ def _mu_geometric(s11, s12, s21, s22):
 
 
 def test_complex_case_against_geometric_definition():
-    # complex values so that a dropped conjugate or a swapped index shows
+    # Complex values, so that a dropped conjugate or a swapped index shows.
     s11 = 0.6 * np.exp(1j * np.deg2rad(-135))
     s21 = 3.2 * np.exp(1j * np.deg2rad(70))
     s12 = 0.08 * np.exp(1j * np.deg2rad(40))
@@ -167,15 +179,18 @@ def test_complex_case_against_geometric_definition():
     s = smat(s11, s21, s12, s22)
     m = float(sparam.mu(s))
     mp = float(sparam.mu_prime(s))
+
+    # mu against the geometry
     assert m == pytest.approx(_mu_geometric(s11, s12, s21, s22), abs=2e-4)
-    # mu' is the same on the source side: swap the ports
+
+    # mu' with the ports swapped
     assert mp == pytest.approx(_mu_geometric(s22, s21, s12, s11), abs=2e-4)
     assert abs(m - mp) > 0.01  # the case tells mu from mu'
 
 
 def test_mu_min_from_file_first_and_last():
-    # least (0.91/0.715 = 1.272727) is mu' at the first point in one file,
-    # mu at the last point in the other; every other value is 1.36 or 1.43
+    # The least, 0.91/0.715, is mu' at the first point of one file and mu at
+    # the last point of the other. Every other value is 1.36 or 1.43.
     for name in ("stab_first.s2p", "stab_last.s2p"):
         assert sparam.mu_min(case(name)) == pytest.approx(0.91 / 0.715, rel=1e-6)
 
@@ -191,21 +206,27 @@ def test_mu_min_vectorised_matches_pointwise():
 
 
 def test_mu_min_undefined_raises():
-    # a lossless matched isolator-like two-port: S11 = S22 = 0, S12 S21 = 0 -> mu = 1/0
+    # all-zero S, mu = 1/0
     tp = TwoPort(f=np.array([1e9, 2e9]), s=np.zeros((2, 2, 2), dtype=complex))
     with pytest.raises(MeasurementError):
         sparam.mu_min(tp)
 
 
-# ---------------------------------------------------------------- ngspice
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
 
 
 def test_ngspice_pad_sparameters(tmp_path, ngspice):
     ngspice("pad6db_sp.cir", tmp_path)
     tp = read_s2p(tmp_path / "pad6db.s2p")
     assert tp.z0 == 50.0 and len(tp.f) == 27
+
+    # gain and match
     assert sparam.s21_min_db(tp, *BAND) == pytest.approx(-6.0, abs=1e-3)
     assert sparam.s11_max_db(tp, *BAND) < -60
+
+    # stability
     a2 = 10 ** (-6.0 / 10)
     assert sparam.mu_min(tp) == pytest.approx(1 / a2, rel=1e-4)
     assert float(np.min(sparam.rollett_k(tp))) == pytest.approx((1 + a2**2) / (2 * a2), rel=1e-4)

@@ -23,7 +23,7 @@ def write_record(path, amplitude, vce_high, vce_low):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-# compression by a hard limit on the output amplitude
+# tanh-limited output records
 def records(tmp_path, gain_db=20.0, limit=0.5):
     files = []
     for index, level in enumerate(LEVELS):
@@ -43,7 +43,7 @@ def test_compression_point_of_a_straight_line_fall():
 
 
 def test_compression_point_order_matters():
-    # rising levels only, so a sweep given backwards is refused
+    # backward sweep refused
     with pytest.raises(MeasurementError):
         swing.compression_point([0, -10, -20], [18, 19.5, 20])
 
@@ -53,7 +53,7 @@ def test_no_compression_is_none():
 
 
 def test_tanh_limit_known_p1db(tmp_path):
-    # tanh compresses by 1 dB where tanh(x)/x = 10^(-1/20), x = 0.6
+    # tanh(x)/x falls to 10^(-1/20) at x = 0.6.
     files = records(tmp_path)
     p1db, vce_max, vce_q1, gains = swing.measure(files, LEVELS, F0, 4e-9, "v(rfout)", ["vce_q2"], ["vce_q1"])
     x = 0.60143
@@ -62,7 +62,7 @@ def test_tanh_limit_known_p1db(tmp_path):
     assert p1db == pytest.approx(expected, abs=0.3)
     assert gains[0] == pytest.approx(20.0, abs=0.05)
 
-    # Vce is read at P1dB, between the two levels around it
+    # Vce at P1dB, interpolated
     below = max(level for level in LEVELS if level <= p1db)
     above = min(level for level in LEVELS if level > p1db)
     share = (p1db - below) / (above - below)

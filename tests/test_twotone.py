@@ -1,5 +1,6 @@
-"""IIP3 from a two-tone transient: a memoryless cubic of known intercept."""
-
+# ----------------------------------------------------------------------------
+# test_twotone.py  IIP3 of a memoryless cubic
+# ----------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -10,11 +11,11 @@ from lamband.errors import MeasurementError
 from lamband.io import read_wrdata
 
 F1, F2 = 7.7e9, 7.71e9
-A1, A3 = 10.0, None  # a3 follows from the intercept chosen per test
+A1, A3 = 10.0, None    # a3 set per test
 
 
 def a3_for(aip3, a1=A1):
-    """a3 < 0 (compressive) for an IIP3 amplitude aip3: aip3 = sqrt(4/3 |a1/a3|)."""
+    """Compressive a3 for the IIP3 amplitude aip3 = sqrt(4/3 |a1/a3|)."""
     return -4.0 / 3.0 * a1 / aip3**2
 
 
@@ -33,14 +34,14 @@ def cubic(x, a1, a3, a2=0.0, dc=0.0):
 
 
 def test_vpeak_dbm_round_trip():
-    assert twotone.vpeak_to_dbm(0.1) == pytest.approx(-10.0, abs=1e-12)  # 0.1 V peak in 50 ohm
+    assert twotone.vpeak_to_dbm(0.1) == pytest.approx(-10.0, abs=1e-12)  # in 50 ohm
     assert twotone.vpeak_to_dbm(np.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
     assert twotone.dbm_to_vpeak(-30.0) == pytest.approx(np.sqrt(2 * 50 * 1e-6), rel=1e-12)
 
 
 @pytest.mark.parametrize("uniform", [True, False])
 def test_known_iip3_cubic(uniform):
-    # IIP3 amplitude 0.1 V peak = -10 dBm; tones 30 dB below it
+    # tones 30 dB below IIP3
     aip3 = 0.1
     a3 = a3_for(aip3)
     iip3_dbm = float(twotone.vpeak_to_dbm(aip3))
@@ -51,7 +52,8 @@ def test_known_iip3_cubic(uniform):
     y = cubic(x, A1, a3, a2=2.0, dc=0.9)  # even order and DC make no IM3
     r = twotone.iip3(t, y, F1, F2, pin, 50e-9, 250e-9)
     assert r.iip3_dbm == pytest.approx(iip3_dbm, abs=0.2)
-    # tighter: the exact expectation with gain compression (9/4 a3 A^3 on each fundamental)
+
+    # The exact figure includes the 9/4 a3 A^3 compression of each fundamental.
     fund = A1 * a + 9 / 4 * a3 * a**3
     im3 = 3 / 4 * abs(a3) * a**3
     assert r.iip3_dbm == pytest.approx(pin + 10 * math.log10(abs(fund) / im3), abs=0.005)
@@ -71,19 +73,20 @@ def test_a_factor_of_two_in_a3_moves_iip3_by_3db():
 
 @pytest.mark.parametrize("order", ["f1_strong", "f2_strong"])
 def test_unequal_tones_pick_smaller_fundamental_and_larger_im3(order):
-    # tone amplitudes differ by 2x; IM3 at 2f1-f2 ~ a1^2 a2, at 2f2-f1 ~ a1 a2^2
+    # With tones 2 to 1 apart IM3 goes as a1^2 a2 at 2f1-f2 and as a1 a2^2 at 2f2-f1.
     aip3 = 0.1
     a3 = a3_for(aip3)
     big, small = 2e-3, 1e-3
     a_f1, a_f2 = (big, small) if order == "f1_strong" else (small, big)
     t = time_grid(260e-9)
     x = a_f1 * np.cos(2 * np.pi * F1 * t) + a_f2 * np.cos(2 * np.pi * F2 * t)
-    pin = -40.0  # any stated power: the figure is pin + (P_fund - P_IM3)/2
+    pin = -40.0  # any stated power
     r = twotone.iip3(t, cubic(x, A1, a3), F1, F2, pin, 50e-9, 250e-9)
     fund_small = A1 * small + a3 * (3 / 4 * small**3 + 3 / 2 * small * big**2)
     im3_big = 3 / 4 * abs(a3) * big**2 * small
     assert r.iip3_dbm == pytest.approx(pin + 10 * math.log10(abs(fund_small) / im3_big), abs=0.005)
-    # a picked-first or picked-last bug would be off by about 3 dB
+
+    # Picking the first or last tone instead would be off by about 3 dB.
     wrong = pin + 10 * math.log10(A1 * big / (3 / 4 * abs(a3) * big * small**2))
     assert abs(r.iip3_dbm - wrong) > 2.0
 
@@ -99,7 +102,7 @@ def test_tones_in_reverse_order_give_the_same():
 
 
 def test_window_is_cut_to_whole_spacing_periods():
-    # 230 ns offered: 2 spacing periods (200 ns) are used
+    # Of the 230 ns offered, two spacing periods or 200 ns are used.
     t = time_grid(300e-9)
     a = 1e-3
     x = a * np.cos(2 * np.pi * F1 * t) + a * np.cos(2 * np.pi * F2 * t)
@@ -109,7 +112,7 @@ def test_window_is_cut_to_whole_spacing_periods():
 
 
 def test_half_integer_tone_ratio_uses_an_even_number_of_periods():
-    # f1/df = 770.5: coherent only over an even number of spacing periods
+    # With f1/df = 770.5 only an even number of spacing periods is coherent.
     f1, f2 = 7.705e9, 7.715e9
     t = time_grid(460e-9)
     a = 1e-3
@@ -143,7 +146,7 @@ def test_window_shorter_than_a_spacing_period_fails():
 
 
 def test_one_spacing_period_is_not_enough():
-    # 50..170 ns holds one 100 ns spacing period: no empty bins to judge the floor by
+    # one spacing period only
     t = time_grid(260e-9)
     x = 1e-3 * np.cos(2 * np.pi * F1 * t) + 1e-3 * np.cos(2 * np.pi * F2 * t)
     with pytest.raises(MeasurementError, match="at least 2"):
@@ -178,6 +181,8 @@ def test_ngspice_two_tone_cubic(tmp_path, ngspice):
     assert np.min(np.diff(t)) < np.max(np.diff(t))  # ngspice's own, non-uniform steps
     r = twotone.iip3(t, v, F1, F2, -50.0, 50e-9, 250e-9)
     assert r.iip3_dbm == pytest.approx(-10.0, abs=0.2)
+
+    # with compression
     a, a3 = 1e-3, a3_for(0.1)
     expect = -50 + 10 * math.log10((A1 * a + 9 / 4 * a3 * a**3) / (3 / 4 * abs(a3) * a**3))
     assert r.iip3_dbm == pytest.approx(expect, abs=0.01)

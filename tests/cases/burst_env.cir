@@ -1,10 +1,4 @@
-* lamband test case: a 7.7 GHz tone with two known envelopes, as a burst bench would see it
-* (read by tests/test_settle.py).  No circuit: behavioural sources give exactly
-*   wake 1 (edge 20 ns, window to 200 ns, "hg"): 50 mV * (1 - exp(-(t-20n)/10n))
-*   wake 2 (edge 220 ns, window to 400 ns, "lg"): 20 mV * (1 - exp(-(t-220n)/25n))
-* so each wake settles to within 1 dB at tau*ln(1/(1-10^(-1/20))) = 2.21937 tau:
-* 22.194 ns and 55.484 ns.  Between the wakes the tone is off.
-* i_q2e, vce_q1 and the supply current are simple ramps for the column figures.
+* burst_env.cir  7.7 GHz tone with two known wake envelopes
 .param f0=7.7e9
 ben en 0 v = u(time-20n)*u(200n-time) + u(time-220n)
 bout out 0 v = sin(2*3.14159265358979*f0*time) *

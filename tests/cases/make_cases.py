@@ -1,25 +1,20 @@
 #!/usr/bin/env python3
-"""GENERATOR: writes the small Touchstone (*.s2p) and wrdata (*.dat) test
-inputs in this folder (tests/cases/).  The files are committed; rerun
-``python3 tests/cases/make_cases.py`` after changing this script.
-
-The hand-written ngspice decks (*.cir) beside it are not generated.
-
-Every file mimics what ngspice 45 writes: ``wrs2p`` (``# Hz S RI R 50``,
-``!`` comments, 9 columns) and ``wrdata`` with ``wr_singlescale`` and
-``wr_vecnames`` (a header of names, complex vectors as two columns with
-the same name).  The numbers each test expects are in the tests, derived
-by hand from the values set here.
-"""
-
+# ----------------------------------------------------------------------------
+# make_cases.py  writes the generated test inputs in tests/cases/
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
 import os
 
+# The Touchstone and wrdata files in this folder come from this script and
+# are committed, so rerun it after any change. Each file follows what
+# ngspice 45 writes with wrs2p, or with wrdata under wr_singlescale and
+# wr_vecnames. The *.cir decks beside them are not generated.
+
 HERE = os.path.dirname(os.path.abspath(__file__))
-K_B = 1.380649e-23
-T0 = 290.0
+K_B  = 1.380649e-23
+T0   = 290.0
 
 
 def _w(name: str, text: str) -> None:
@@ -28,7 +23,7 @@ def _w(name: str, text: str) -> None:
 
 
 def s2p_text(rows, title="lamband test case"):
-    """rows: (f_hz, s11, s21, s12, s22) with complex S."""
+    """Touchstone text from rows of (f_hz, s11, s21, s12, s22)."""
     out = [
         "!2-port S-parameter file",
         f"!Title: {title}",
@@ -58,7 +53,7 @@ def band_rows(f_ghz, s21_db, s11_db):
 
 
 def wrdata_text(names, columns):
-    """names: header tokens; columns: list of sequences, one per token."""
+    """wrdata text with one column per header name."""
     out = [" " + " ".join(f"{n:<15s}" for n in names)]
     for row in zip(*columns):
         out.append(" " + " ".join(f"{v: .8e}" for v in row) + " ")
@@ -73,46 +68,50 @@ def noise_table(f_ghz, nf_db, rs=50.0):
 
 
 def main():
-    # ---- band picks: S21 least / S11 greatest, two unequal extremes in both orders
+    # band picks
     f = [7.0, 7.25, 7.5, 7.75, 8.0, 8.25, 8.5]
-    # in-band samples 7.25..8.25; edges interpolate between 7.0/7.25 and 8.25/8.5
-    # order a: S21 minima 15.0 (7.5 GHz) and 15.5 (8.0 GHz); S11 maxima -9.0 (7.5) and -9.5 (8.0)
+
+    # extremes in order a
     _w("band_a.s2p", s2p_text(band_rows(f, [18, 17, 15.0, 18, 15.5, 17, 18],
                                         [-15, -14, -9.0, -15, -9.5, -14, -15]), "band order a"))
-    # order b: the same extremes swapped in position
+
+    # extremes in order b
     _w("band_b.s2p", s2p_text(band_rows(f, [18, 17, 15.5, 18, 15.0, 17, 18],
                                         [-15, -14, -9.5, -15, -9.0, -14, -15]), "band order b"))
-    # edges: the extreme sits outside the band; only the interpolated edge shows it.
-    # low edge 7.125 = midway 7.0..7.25: S21 (10+20)/2 = 15.0, S11 (-2-18)/2 = -10.0
+
+    # The extreme lies outside the band, so only the interpolated edge shows it.
     _w("band_edge_lo.s2p", s2p_text(band_rows(f, [10, 20, 19, 18, 19, 20, 20],
                                               [-2, -18, -17, -16, -17, -18, -18]), "low edge"))
-    # high edge 8.4 = 0.6 of the way 8.25..8.5: S21 20 + 0.6*(5-20) = 11.0, S11 -18 + 0.6*(8+18)... see test
     _w("band_edge_hi.s2p", s2p_text(band_rows(f, [20, 20, 19, 18, 19, 20, 5],
                                               [-18, -18, -17, -16, -17, -18, 2]), "high edge"))
-    # coverage: missing the low edge (starts at 7.2 GHz) and the high edge (stops at 8.3 GHz)
+
+    # low or high edge missing
     fl = [7.2, 7.5, 7.75, 8.0, 8.25, 8.5]
     _w("short_lo.s2p", s2p_text(band_rows(fl, [18] * 6, [-15] * 6), "short low"))
     fh = [7.0, 7.25, 7.5, 7.75, 8.0, 8.3]
     _w("short_hi.s2p", s2p_text(band_rows(fh, [18] * 6, [-15] * 6), "short high"))
-    # too few points inside the band (2), though both edges are covered
+
+    # two points inside
     _w("sparse.s2p", s2p_text(band_rows([7.0, 7.5, 8.0, 8.5], [18] * 4, [-15] * 4), "sparse"))
 
-    # ---- stability: hand-computed real S-parameters
-    # P: S11=0.5 S21=2 S12=0.1 S22=0.3 -> mu=0.75/0.525=1.428571, mu'=0.91/0.715=1.272727
-    # Q: S11=0.3 S22=0.5 (swapped)     -> mu=1.272727, mu'=1.428571
-    # R: S11=0.4 S21=2 S12=0.1 S22=0.4 -> Delta=0.16-0.2=-0.04, mu=mu'=0.84/(0.416+0.2)=1.363636
+    # stability, mu then mu'
+    #   P  1.428571  1.272727
+    #   Q  1.272727  1.428571
+    #   R  1.363636  1.363636
     P = (0.5, 2.0, 0.1, 0.3)
     Q = (0.3, 2.0, 0.1, 0.5)
     R = (0.4, 2.0, 0.1, 0.4)
     fr = [1e9, 2e9, 3e9]
-    # least (1.272727) is mu' at the first point, mu at the last point
+
+    # least value at either end
     _w("stab_first.s2p", s2p_text([(fr[0], *P), (fr[1], *R), (fr[2], *R)], "mu' least first"))
     _w("stab_last.s2p", s2p_text([(fr[0], *R), (fr[1], *R), (fr[2], *Q)], "mu least last"))
-    # potentially unstable at the middle point: S11=1.2 -> mu = -0.44/0.22 = -2.0
+
+    # unstable middle point
     U = (1.2, 2.0, 0.1, 0.5)
     _w("stab_unstable.s2p", s2p_text([(fr[0], *R), (fr[1], *U), (fr[2], *R)], "unstable"))
 
-    # ---- garbled / broken Touchstone
+    # broken Touchstone
     good = s2p_text(band_rows(f, [18] * 7, [-15] * 7), "good")
     lines = good.splitlines()
     _w("empty.s2p", "")
@@ -137,30 +136,37 @@ def main():
     _w("nonmonotonic.s2p", "\n".join(g) + "\n")
     _w("truncated.s2p", good[: good.index(lines[8]) + 40] + "\n")
 
-    # ---- wrdata: noise tables
+    # noise tables
     fn = [7.0, 7.25, 7.5, 7.75, 8.0, 8.25, 8.5]
-    # two unequal NF peaks: 3.6 dB and 3.4 dB, in both orders; 7.7 GHz interpolates 7.5..7.75
+
+    # NF peaks in both orders
     _w("noise_a.dat", noise_table(fn, [3.0, 3.1, 3.6, 3.2, 3.4, 3.1, 3.0]))
     _w("noise_b.dat", noise_table(fn, [3.0, 3.1, 3.4, 3.2, 3.6, 3.1, 3.0]))
-    # the greatest NF is at the interpolated high edge: 3.1 + 0.6*(6.1-3.1) = 4.9 dB
+
+    # greatest NF at band edge
     _w("noise_edge.dat", noise_table(fn, [3.0, 3.1, 3.2, 3.2, 3.2, 3.1, 6.1]))
+
+    # high edge missing
     _w("noise_short.dat", noise_table([7.0, 7.25, 7.5, 7.75, 8.0, 8.3], [3.0] * 6))
-    # a 75 ohm source: NF 2.0 dB flat (if Rs were taken as 50 it would read 3.76 dB)
+
+    # 75 ohm source
     _w("noise_rs75.dat", noise_table(fn, [2.0] * 7, rs=75.0))
 
-    # ---- wrdata: formats
-    # the .sp example header of the brief (complex vectors as two columns)
+    # complex vectors as column pairs
     fs = [7.0e9, 7.5e9, 8.0e9]
     _w("sp_table.dat", wrdata_text(
         ["frequency", "S_1_1", "S_1_1", "NFmin", "NFmin", "SOpt", "SOpt", "Rn", "Rn"],
         [fs, [0.1, 0.2, 0.3], [-0.1, -0.2, -0.3], [2.5, 2.6, 2.7], [0, 0, 0],
          [0.3, 0.31, 0.32], [0.4, 0.41, 0.42], [20.0, 21.0, 22.0], [0, 0, 0]]))
-    # names with parentheses, '#' and dots
+
+    # names with odd characters
     ts = [0.0, 1e-12, 2e-12, 3e-12]
     _w("names.dat", wrdata_text(
         ["time", "v(out)", "v(en)", "v1#branch", "x1.q1.vce", "i(vdd)"],
         [ts, [0.1, 0.2, 0.3, 0.4], [0, 0, 1.2, 1.2], [1e-3, 2e-3, 3e-3, 4e-3],
          [1.1, 1.0, 0.9, 1.0], [-1e-3, -2e-3, -3e-3, -2e-3]]))
+
+    # broken wrdata
     good_dat = noise_table(fn, [3.0] * 7)
     dl = good_dat.splitlines()
     _w("empty.dat", "")

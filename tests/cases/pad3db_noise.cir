@@ -1,11 +1,7 @@
-* lamband test case: 3 dB matched 50 ohm T pad, .noise with everything at 290 K
-* (read by tests/test_noise.py; expected NF = loss = 3.000 dB)
-*
-* Temperatures: the circuit runs at 27 C, and dtemp=-10.15 puts each pad
-* resistor and the source resistor at 16.85 C = 290 K.  The load is
-* noiseless (noisy=0).  Do NOT write temp=16.85 here: in ngspice 45 that
-* sets the resistance at 16.85 C but the thermal noise at TNOM + 16.85 K
-* = 317 K (see rs_temp_quirk.cir and test_ngspice_resistor_temp_quirk).
+* pad3db_noise.cir  3 dB matched 50 ohm T pad for .noise
+* dtemp=-10.15 from the 27 C circuit puts every resistor at 290 K. Do not
+* write temp=16.85 here, since ngspice 45 then sets the resistance at 16.85 C
+* but the thermal noise at TNOM + 16.85 K, which is 317 K.
 .options temp=27 tnom=27
 vs src 0 dc 0 ac 1
 rs src in 50 dtemp=-10.15

@@ -1,6 +1,5 @@
-* lamband test case: 6 dB matched 50 ohm pi pad, .noise with everything at 290 K
-* (read by tests/test_noise.py; expected NF = loss = 6.000 dB)
-* dtemp=-10.15 from the 27 C circuit temperature gives 290 K; see pad3db_noise.cir.
+* pad6db_noise.cir  6 dB matched 50 ohm pi pad for .noise
+* dtemp=-10.15 from the 27 C circuit puts every resistor at 290 K.
 .options temp=27 tnom=27
 vs src 0 dc 0 ac 1
 rs src in 50 dtemp=-10.15

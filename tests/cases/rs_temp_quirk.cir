@@ -1,8 +1,7 @@
-* lamband test case: what noise temperature does ngspice 45 give a resistor
-* with the instance parameter temp=16.85 (meant: 290 K)?  Measured: 317 K,
-* i.e. TNOM + 16.85, while dtemp=-10.15 gives 290 K.  (tests/test_noise.py)
-* Each source resistor is the only noisy part of its circuit, so
-* inoise^2 = 4 k T Rs gives its noise temperature T.
+* rs_temp_quirk.cir  resistor noise temperature under temp and dtemp
+* ngspice 45 gives temp=16.85 a noise temperature of TNOM + 16.85 K, which is
+* 317 K, while dtemp=-10.15 gives 290 K. Each source resistor is the only noisy
+* part of its circuit, so inoise^2 = 4 k T Rs gives its noise temperature.
 .options temp=27 tnom=27
 vs src 0 dc 0 ac 1
 rs src out 50 temp=16.85

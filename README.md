@@ -7,7 +7,7 @@ lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver
 The signal path and the bias are shown below. Everything inside the dashed box is the core `lna_core`, which is the part that will be drawn.
 
 ```
- 50 ohm   Lb 0.90 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
+ 50 ohm   Lb 0.92 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
  port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --+--|-- Lout 0.97 nH -- VDD
                                             |                  |  | emitter             Q3 9 x Nx=10 | |   C1 790 fF -- RFOUT
                                             600 ohm            |  Le 195 pH            (to VDD, LG)  |     C2 70 fF, 10/500 ohm
@@ -61,7 +61,7 @@ The model row is open because the Verilog-A model is not built yet. `signoff/pen
 
 `design/input_match.py` (`make circles`) simulates the core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps Le, and for each Le finds the Lb with the smallest worst S11 over both gain modes and all five corners, then keeps the Le whose noise optimum lies closest to the conjugate of S11 among those with 2 dB of margin on S11. The Smith chart in `doc/input_match.png` shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
 
-At typical alone the noise optimum and the conjugate match nearly coincide for Le near 190 pH, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. The chosen source point (Le 195 pH, Lb 0.90 nH) lies between the two, and the high-gain NF is 1.9 dB at typical and 2.7 dB at ss_hot.
+Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.9 dB at typical and 2.7 dB at ss_hot.
 
 ![Source plane at 7.7 GHz](doc/input_match.png)
 
