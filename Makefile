@@ -4,11 +4,16 @@
 PYTHON  ?= python3
 BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
 CORNER  ?= tt
+PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: sim check test signoff circles clean
+.PHONY: deps sim check test signoff circles clean
+
+# Python packages of the measurement code
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # Benches at one corner, then the results table
-sim:
+sim: deps
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -18,7 +23,7 @@ sim:
 	done
 
 # What CI runs
-check: test signoff
+check: deps test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +35,7 @@ signoff:
 	done; exit $$status
 
 # Lb and Le from the noise and available-gain circles
-circles:
+circles: deps
 	$(PYTHON) design/input_match.py
 
 clean:

@@ -9,7 +9,11 @@
 * ============================================================================
 * 31 x 31 um, 1.4 pF, small beside the base impedance yet within Cdec / 8
 xcin    rfin  base         cap_cmim    w=31u    l=31u
+* Le and Lb from the worst S11 over both modes and every corner
 xle     emit  gnd   gnd    spiral      l=195p
+
+* 600 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
+* corners, for 1.1 dB of NF at tt
 xrin    rfin  gnd   gnd    rppd        w=1u     l=2.1u
 
 xcore   base emit coll vdd gnd iref en gsel    lna_core

@@ -102,7 +102,7 @@ are listed here for the same review.
        and -7.8 dB in low gain at ff_cold with Lb and Le chosen at tt.
      - A 600 ohm rppd shunt at RFIN lowers the input Q. Lb and Le are chosen
        on the worst S11 over both modes and all five corners. High-gain NF
-       becomes 1.9 dB at tt and 2.7 dB at ss_hot.
+       at tt rises from 0.8 dB to 1.9 dB, and is 2.7 dB at ss_hot.
      - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner;
        ``design/input_match.py``.
    * - DR-12

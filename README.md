@@ -37,11 +37,11 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 
 | Row | Limit | Worst figure | Where | Typical |
 |-----|-------|--------------|-------|---------|
-| High-gain S21, 7.125 to 8.4 GHz | 12 dB or more | 13.5 dB | ss_hot | 16.0 dB |
-| High-gain NF, 7.125 to 8.4 GHz | 4.0 dB or less | 2.73 dB | ss_hot | 1.93 dB |
-| High-gain S11 | -8 dB or less | -11.1 dB | ff_cold | -14.7 dB |
-| Low-gain S11 | -8 dB or less | -9.8 dB | ff_cold | -13.0 dB |
-| Gain step at 7.7 GHz | 12 to 18 dB | 14.2 dB | ss_hot | 14.4 dB |
+| High-gain S21, 7.125 to 8.4 GHz | 12 dB or more | 13.5 dB | ss_hot | 15.9 dB |
+| High-gain NF, 7.125 to 8.4 GHz | 4.0 dB or less | 2.76 dB | ss_hot | 1.95 dB |
+| High-gain S11 | -8 dB or less | -10.8 dB | ss_hot | -15.2 dB |
+| Low-gain S11 | -8 dB or less | -10.1 dB | ff_cold | -13.4 dB |
+| Gain step at 7.7 GHz | 12 to 18 dB | 14.1 dB | ss_hot | 14.4 dB |
 | Gain step, 20 mismatch samples | 12 to 18 dB | 13.3 dB | tt | |
 | High-gain S21, 20 mismatch samples | 12 dB or more | 15.5 dB | tt | |
 | mu, 0.1 to 30 GHz, both modes | above 1 | 1.0048 | every corner | 1.0048 |
@@ -50,18 +50,18 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Active power, both modes | 16 mW or less | 9.19 mW | tt | 9.19 mW |
 | Greatest HBT Vce with swing, both modes | 1.6 V or less | 1.57 V | ff_cold | 1.24 V |
 | Least Vce of Q1, burst and swing | 0.4 V or more | 0.42 V | ss_cold | 0.56 V |
-| Q1 current against 30 times IREF | within 20 % | 4.2 % | ss_hot | 2.3 % |
+| Q1 emitter current against 30 times IREF | within 20 % | 4.2 % | ss_hot | 2.5 % |
 | Power-down current (stretch) | 1 uA or less | 0.31 uA | ff_hot | |
 | High-gain IIP3 (stretch) | -12 dBm or better | -6.3 dBm | tt | -6.3 dBm |
 | Model S21 against the transistors | within 0.5 dB | not measured | | |
 
-The model row is open because the Verilog-A model is not built yet. `signoff/pending` lists it with every other open item, and CI prints that list.
+The least stability factor of both modes is the source-side mu' near 27 GHz, where the input is nearly lossless (abs(S11) is 0.995) and mu' tends to 1/abs(S11). The load-side mu is 1.44 there. The model row is open because the Verilog-A model is not built yet. `signoff/pending` lists it with every other open item, and CI prints that list.
 
 ## 4 Choice of Lb and Le
 
 `design/input_match.py` (`make circles`) simulates the core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps Le, and for each Le finds the Lb with the smallest worst S11 over both gain modes and all five corners, then keeps the Le whose noise optimum lies closest to the conjugate of S11 among those with 2 dB of margin on S11. The Smith chart in `doc/input_match.png` shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
 
-Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.9 dB at typical and 2.7 dB at ss_hot.
+Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. At typical it raises the high-gain NF from 0.8 dB to 1.9 dB (`signoff sim signoff/lna.toml noise_hg --corner tt` on the schematic, without and with the shunt). The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.95 dB at typical and 2.76 dB at ss_hot.
 
 ![Source plane at 7.7 GHz](doc/input_match.png)
 
@@ -74,7 +74,7 @@ Two commands set up and check the design on a fresh machine with the kit under `
 | `make sim` | runs every bench at one corner (`CORNER=tt` by default) and prints its figures |
 | `make check` | what CI runs: the pytest cases of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 
-`make circles` repeats the choice of Lb and Le. `.ci/run` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest), prints `signoff/pending` and runs `make check`.
+Both first install the Python packages of the measurement code (numpy, scipy, scikit-rf, matplotlib, pytest) with pip. `make circles` repeats the choice of Lb and Le. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on every machine, and ngspice 45 with the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
