@@ -39,7 +39,8 @@ foreach gain 1 0
     let vce_q2 = v(xdut.coll) - v(xdut.xcore.xcascode.casc)
     let vce_q3 = v(vdd) - v(xdut.xcore.xcascode.casc)
     let vce_ref = v(xdut.xcore.vref)
-    wrdata swing_{$mode}_{$&index}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref
+    let pin_dbm = 0 * time + $level
+    wrdata swing_{$mode}_{$&index}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
     let index = index + 1
   end
 end

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,22 +26,20 @@ LE_SWEEP = [145e-12, 170e-12, 195e-12, 225e-12, 260e-12, 300e-12]
 WORKERS = 4
 LB_SWEEP = np.arange(0.6e-9, 2.21e-9, 0.02e-9)
 
-CORNERS = {
-    "tt":      ("tt", "typ", 27,  1.5),
-    "ss_cold": ("ss", "wcs", -40, 1.425),
-    "ss_hot":  ("ss", "wcs", 125, 1.425),
-    "ff_cold": ("ff", "bcs", -40, 1.575),
-    "ff_hot":  ("ff", "bcs", 125, 1.575),
-}
+# corners and simulator options as the sign-off runs them
+CORNERS = {corner["name"]: corner for corner in
+           tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())["corner"]}
+OPTIONS = tomllib.loads((ROOT / "signoff/lna.toml").read_text())["spice"]["options"]
 
 
-def header(corner):
-    process, passive, temp, vdd = CORNERS[corner]
+def header(name):
+    corner = CORNERS[name]
     models = MODELS / "models"
-    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n"
-            f".lib {models}/cornerRES.lib res_{passive}\n.lib {models}/cornerCAP.lib cap_{passive}\n"
-            f".lib {models}/cornerHBT.lib hbt_{passive}\n.temp {temp}\n.param vdd={vdd}\n"
-            ".option method=gear reltol=1e-4 rshunt=1e11\n")
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib {models}/cornerMOShv.lib mos_{corner['process']}"]
+    lines += [f".lib {models}/corner{part.upper()}.lib {part}_{corner.get(part, 'typ')}" for part in ("res", "cap", "hbt")]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".option {OPTIONS}"]
+    return "\n".join(lines) + "\n"
 
 
 # ============================================================================

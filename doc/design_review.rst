@@ -12,9 +12,11 @@ Design review
 The plan was reviewed before any circuit existed, and the first cut of the
 schematic added findings of its own. The table below holds each failing case,
 its severity, the fix or the reason for none, and the bench or run that covers
-it. Rows DR-1 to DR-8 come from the review of the plan. Rows DR-9 onwards were
-found while the first cut was simulated, and change the architecture, so they
-are listed here for the same review.
+it. Rows DR-1 to DR-8 come from the review of the plan, and their figures are
+first-order estimates worked by hand from the kit's model cards. Rows DR-9
+onwards were found while the first cut was simulated on the schematic, with
+figures from runs of the bench named in their last column, and change the
+architecture, so they are listed here for the same review.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +104,7 @@ are listed here for the same review.
        and -7.8 dB in low gain at ff_cold with Lb and Le chosen at tt.
      - A 600 ohm rppd shunt at RFIN lowers the input Q. Lb and Le are chosen
        on the worst S11 over both modes and all five corners. High-gain NF
-       at tt rises from 0.8 dB to 1.9 dB, and is 2.7 dB at ss_hot.
+       at tt rises from 0.8 dB to 1.95 dB, and is 2.76 dB at ss_hot.
      - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner;
        ``design/input_match.py``.
    * - DR-12
@@ -133,7 +135,7 @@ are listed here for the same review.
 The budgets of the plan were recomputed on the first cut, from the run
 ``signoff run signoff/lna.toml`` on the schematic. Power is 9.19 mW against the
 16 mW limit (``supply``, tt). The input shunt of DR-11 spends part of the NF
-budget, so the high-gain NF is 1.93 dB at tt and 2.73 dB at ss_hot against the
+budget, so the high-gain NF is 1.95 dB at tt and 2.76 dB at ss_hot against the
 4.0 dB limit (``noise_hg``). The output retune of DR-12 spends about 2 dB of
 S21, which is 13.5 dB at ss_hot against the 12 dB limit (``sparam_hg``), so
 little margin is left for the extracted core. The wake-up budget of 150 ns at

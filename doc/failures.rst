@@ -7,7 +7,10 @@ Design failures
 ================
 
 Each note gives what failed, its cause and the fix. Figures are from the
-schematic.
+schematic, from ``signoff sim signoff/lna.toml BENCH`` runs of the bench that
+each note names, on the revision where the failure was met. Notes 3 to 6 come
+from transient runs of the bias and control blocks around the cascode, timed
+on Q1's collector current.
 
 1 Bench reference current three times too high
 ==============================================

@@ -44,6 +44,10 @@ def measure(files, levels_dbm, f_tone, span, out, highs, lows):
         table = read_wrdata(path)
         t = real_column(table, "time", path)
         v = real_column(table, out, path)
+
+        # the deck states the level it applied, so a level list out of step fails
+        if not np.allclose(real_column(table, "pin_dbm", path), level, atol=1e-6):
+            raise MeasurementError(f"{path}: the deck applied {real_column(table, 'pin_dbm', path)[0]:g} dBm, not {level:g} dBm")
         vin_peak = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2  # half the source EMF
         gains.append(20 * np.log10(tone_level(t, v, f_tone, span) / vin_peak))
         last = t >= t[-1] - span

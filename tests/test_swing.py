@@ -11,12 +11,13 @@ F0 = 7.7e9
 LEVELS = [-40, -30, -25, -20, -16, -13, -10, -7, -4, -2, 0]
 
 
-def write_record(path, amplitude, vce_high, vce_low):
+def write_record(path, amplitude, vce_high, vce_low, level):
     t = np.arange(0, 12e-9, 1 / (F0 * 40))
     phase = 2 * np.pi * F0 * t
     columns = {"v(rfout)": amplitude * np.sin(phase),
                "vce_q1": 0.6 - (0.6 - vce_low) * np.sin(phase),
-               "vce_q2": 0.8 + (vce_high - 0.8) * np.sin(phase)}
+               "vce_q2": 0.8 + (vce_high - 0.8) * np.sin(phase),
+               "pin_dbm": 0 * t + level}
     with open(path, "w") as handle:
         handle.write("time " + " ".join(columns) + "\n")
         for row in zip(t, *columns.values()):
@@ -31,7 +32,7 @@ def records(tmp_path, gain_db=20.0, limit=0.5):
         linear = vin * 10 ** (gain_db / 20)
         amplitude = limit * np.tanh(linear / limit)
         path = tmp_path / f"swing_{index}.dat"
-        write_record(path, amplitude, 0.8 + amplitude, 0.6 - amplitude / 4)
+        write_record(path, amplitude, 0.8 + amplitude, 0.6 - amplitude / 4, level)
         files.append(path)
     return files
 
@@ -102,3 +103,10 @@ def test_worst_vce_in_either_column_order(tmp_path):
     backward = swing.measure(files, LEVELS, F0, 4e-9, "v(rfout)", ["vce_q2", "vce_q1"], ["vce_q1", "vce_q2"])
     assert forward[1] == backward[1] > 1.0
     assert forward[2] == backward[2] < 0.6
+
+
+def test_level_list_out_of_step_fails(tmp_path):
+    files = records(tmp_path)
+    shifted = LEVELS[:3] + [level + 1 for level in LEVELS[3:]]
+    with pytest.raises(MeasurementError):
+        swing.measure(files, shifted, F0, 4e-9, "v(rfout)", ["vce_q2"], ["vce_q1"])

@@ -61,7 +61,7 @@ The least stability factor of both modes is the source-side mu' near 27 GHz, whe
 
 `design/input_match.py` (`make circles`) simulates the core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps Le, and for each Le finds the Lb with the smallest worst S11 over both gain modes and all five corners, then keeps the Le whose noise optimum lies closest to the conjugate of S11 among those with 2 dB of margin on S11. The Smith chart in `doc/input_match.png` shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
 
-Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. At typical it raises the high-gain NF from 0.8 dB to 1.9 dB (`signoff sim signoff/lna.toml noise_hg --corner tt` on the schematic, without and with the shunt). The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.95 dB at typical and 2.76 dB at ss_hot.
+Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH (`make circles` without the shunt), but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. At typical it raises the high-gain NF from 0.8 dB to 1.95 dB (`signoff sim signoff/lna.toml noise_hg --corner tt` on the schematic, without and with the shunt). The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.95 dB at typical and 2.76 dB at ss_hot.
 
 ![Source plane at 7.7 GHz](doc/input_match.png)
 
