@@ -4,16 +4,16 @@
 PYTHON  ?= python3
 BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
 CORNER  ?= tt
-PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
-.PHONY: deps sim check test signoff circles clean
+.PHONY: deps sim check test gds rules signoff crossings circles clean
 
 # Python packages of the measurement code
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # Benches at one corner, then the results table
-sim: deps
+sim: deps gds
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -23,10 +23,18 @@ sim: deps
 	done
 
 # What CI runs
-check: deps test signoff
+check: deps test gds rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Layout of the drawn core, and its picture with PNG=1
+gds:
+	klayout -b -r layout/lna_core.py $(if $(PNG),-rd png=1)
+
+# LU.b and wide-metal spacing, measured on the drawn core
+rules: gds
+	$(PYTHON) -m lamband.rules build/gds/lna_core.gds lna_core
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \
@@ -34,9 +42,15 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Lb and Le from the noise and available-gain circles
-circles: deps
-	$(PYTHON) design/input_match.py
+# Shortest benches at the crossing corners, outside CI
+crossings: deps gds
+	signoff run crossings/crossings.toml -j 2
+
+# Input shunt, Lb and Le from the noise and available-gain circles of the
+# extracted core
+circles: deps gds
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) design/input_match.py build/extracted/lna_core.spice
 
 clean:
 	rm -rf build

@@ -7,11 +7,12 @@
 * ============================================================================
 * Supply, bias and pins
 * ============================================================================
-* Power-down until 300 ns, high gain until 700 ns, then low gain.
+* Power-down until 300 ns, high gain until 700 ns, low gain until 900 ns,
+* then power-down again with GSEL left low.
 vdd     vdd   0            {vdd}
 xiref   iref_source        bench_iref
 viref   iref_source iref   0
-ven     en_drive   0       pwl(0 0 300n 0 300.1n {vdd})
+ven     en_drive   0       pwl(0 0 300n 0 300.1n {vdd} 900n {vdd} 900.1n 0)
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       pwl(0 {vdd} 700n {vdd} 700.1n 0)
 rgsel   gsel_drive gsel    1k
@@ -22,10 +23,13 @@ xdut    rfin rfout vdd 0 iref en gsel  lna
 rport2  rfout 0            50
 
 .save i(vdd) i(viref) v(vdd) @l.xdut.xle.lcoil[i]
-.tran 0.2n 900n
+.tran 0.2n 1900n
 
 * i(vdd) is negative for current drawn from the supply. Each figure is
-* printed once for each gain mode and judged at its worse.
+* printed once for each gain mode, or each power-down, and judged at its
+* worse. The second power-down is read from 900 ns after EN falls, because
+* the held nodes settle slowly. At ff_hot the current is then within about
+* 1 % of its value 4 us after the edge.
 .control
 run
 let ie1 = @l.xdut.xle.lcoil[i]
@@ -38,8 +42,12 @@ meas tran ie1_high   avg ie1      from=600n to=700n
 meas tran ivdd_low   avg i(vdd)   from=800n to=900n
 meas tran iref_low   avg i(viref) from=800n to=900n
 meas tran ie1_low    avg ie1      from=800n to=900n
+meas tran ivdd_hold  avg i(vdd)   from=1800n to=1900n
+meas tran iref_hold  avg i(viref) from=1800n to=1900n
 
 let i_off_ua = (-ivdd_off + iref_off) * 1e6
+print i_off_ua
+let i_off_ua = (-ivdd_hold + iref_hold) * 1e6
 print i_off_ua
 let p_active_mw = supply * (-ivdd_high + iref_high) * 1e3
 print p_active_mw

@@ -116,16 +116,4 @@ xprc1     vref     enb      bypassq  vdd   sg13_lv_pmos  w=0.6u   l=0.13u       
 xnrc2     bypassq  fast     qbase    gnd   sg13_lv_nmos  w=0.3u   l=0.13u         as=0.09p  ad=0.09p  ps=1.2u   pd=1.2u
 xprc2     bypassq  fastb    qbase    vdd   sg13_lv_pmos  w=0.6u   l=0.13u         as=0.18p  ad=0.18p  ps=1.8u   pd=1.8u
 
-* estimated wire loads
-xwvref    vref     gnd                     cparasitic    c=20f
-xwstore   store    gnd                     cparasitic    c=15f
-xwbranch  branch   gnd                     cparasitic    c=5f
-xwqbase   qbase    gnd                     cparasitic    c=3f
-xwcomp    comp     gnd                     cparasitic    c=3f
-xwbypass  bypass   gnd                     cparasitic    c=5f
-xwbypassq bypassq  gnd                     cparasitic    c=3f
-xwramp    ramp     gnd                     cparasitic    c=5f
-xwfast    fast     gnd                     cparasitic    c=5f
-xwfastb   fastb    gnd                     cparasitic    c=5f
-
 .ends bias

@@ -33,12 +33,4 @@ xccb   cb   gnd            cap_cmim w=36u l=36u
 * step reaches 14.5 dB rather than 13.6 dB
 xcq3   q3b  gnd            cap_cmim w=55u l=55u
 
-* estimated wire loads
-xwbase base gnd            cparasitic c=12f
-xwemit emit gnd            cparasitic c=8f
-xwcasc casc gnd            cparasitic c=15f
-xwout  out  gnd            cparasitic c=15f
-xwcb   cb   gnd            cparasitic c=10f
-xwq3b  q3b  gnd            cparasitic c=10f
-
 .ends cascode

@@ -51,12 +51,4 @@ xpcb      q3b      lowgate  cb       vdd   sg13_lv_pmos  w=30u    l=0.2u   ng=6 
 xpfill    fill     gselp    vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xrfill    fill     q3b      gnd            rppd          w=0.5u   l=4.6u
 
-* estimated wire loads
-xwenp     enp      gnd                     cparasitic    c=15f
-xwenb     enb      gnd                     cparasitic    c=15f
-xwiref    iref     gnd                     cparasitic    c=20f
-xwgselb   gselb    gnd                     cparasitic    c=5f
-xwgselp   gselp    gnd                     cparasitic    c=5f
-xwlowgate lowgate  gnd                     cparasitic    c=5f
-
 .ends control

@@ -22,6 +22,7 @@ __all__ = [
     "mu_prime",
     "stability",
     "mu_min",
+    "mu_gain_min",
     "gain_step_db",
 ]
 
@@ -151,4 +152,46 @@ def mu_min(s) -> float:
     v = float(np.min(m))
     if not np.isfinite(v):
         raise MeasurementError("mu_min is not finite")
+    return v
+
+
+# Each sweep is judged on its own, so a gap between two files never makes a
+# crossing. A crossing adds the point where S21 passes 0 dB, with mu taken
+# linearly in frequency there, so a least mu at the edge of the gain is kept.
+def mu_gain_min(sweeps) -> float:
+    """Least of mu and mu' over the frequencies where |S21| is above 0 dB.
+
+    ``sweeps`` is a TwoPort or a list of them. Raises when no frequency of any
+    sweep has gain.
+    """
+    if isinstance(sweeps, TwoPort):
+        sweeps = [sweeps]
+    values = []
+    for tp in sweeps:
+        what = tp.path or "S-parameters"
+        f = np.asarray(tp.f, dtype=float)
+        if len(f) < 1:
+            raise MeasurementError(f"{what}: no S-parameter points")
+        if np.any(np.diff(f) <= 0):
+            raise MeasurementError(f"{what}: frequencies must be strictly increasing")
+
+        # per point
+        s = _smat(tp)
+        m = np.minimum(mu(s), mu_prime(s))
+        if np.any(np.isnan(m)):
+            raise MeasurementError(f"{what}: mu or mu' is undefined (0/0) at some point")
+        gain = s21_db(tp)
+        above = gain > 0
+        values.extend(m[above])
+
+        # 0 dB crossings
+        for k in np.flatnonzero(above[:-1] != above[1:]):
+            t = gain[k] / (gain[k] - gain[k + 1])
+            values.append(m[k] + t * (m[k + 1] - m[k]))
+
+    if not values:
+        raise MeasurementError("no frequency where |S21| is above 0 dB, so mu_gain_min is undefined")
+    v = float(np.min(values))
+    if not np.isfinite(v):
+        raise MeasurementError("mu_gain_min is not finite")
     return v

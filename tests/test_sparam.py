@@ -230,3 +230,92 @@ def test_ngspice_pad_sparameters(tmp_path, ngspice):
     a2 = 10 ** (-6.0 / 10)
     assert sparam.mu_min(tp) == pytest.approx(1 / a2, rel=1e-4)
     assert float(np.min(sparam.rollett_k(tp))) == pytest.approx((1 + a2**2) / (2 * a2), rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# stability where there is gain
+# ----------------------------------------------------------------------------
+
+
+def matched_sweep(f, gain_db, mu_values):
+    # S11 = S22 = 0 makes mu = mu' = 1 / |S12 S21|, so S12 sets mu at each point.
+    a = 10 ** (np.asarray(gain_db, dtype=float) / 20)
+    s = np.zeros((len(f), 2, 2), dtype=complex)
+    s[:, 1, 0] = a
+    s[:, 0, 1] = 1 / (np.asarray(mu_values, dtype=float) * a)
+    return TwoPort(f=np.asarray(f, dtype=float), s=s)
+
+
+F5    = [1e9, 2e9, 3e9, 4e9, 5e9]
+GAIN5 = [-6.0, -1.0, 3.0, 6.0, 2.0]
+MU5   = [0.5, 0.8, 1.3, 1.2, 1.4]
+
+
+def test_matched_sweep_has_the_mu_it_was_built_for():
+    tp = matched_sweep(F5, GAIN5, MU5)
+    assert sparam.mu(tp.s) == pytest.approx(MU5, rel=1e-12)
+    assert sparam.mu_prime(tp.s) == pytest.approx(MU5, rel=1e-12)
+    assert sparam.s21_db(tp) == pytest.approx(GAIN5, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_mu_gain_min_takes_the_crossing(order):
+    gain, mus = list(GAIN5), list(MU5)
+    if order == "falling":
+        gain, mus = gain[::-1], mus[::-1]
+    tp = matched_sweep(F5, gain, mus)
+
+    # S21 passes 0 dB a quarter of the way from -1 dB to 3 dB, where mu is
+    # 0.8 + 0.25 * (1.3 - 0.8). The points without gain (0.5, 0.8) are left out.
+    assert sparam.mu_gain_min(tp) == pytest.approx(0.925, rel=1e-12)
+    assert sparam.mu_min(tp) == pytest.approx(0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("mus, least", [([1.3, 1.2, 1.4], 1.2), ([1.2, 1.3, 1.4], 1.2), ([1.4, 1.3, 1.2], 1.2)])
+def test_mu_gain_min_picks_the_least_point_in_any_order(mus, least):
+    tp = matched_sweep(F5[:3], [3.0, 6.0, 2.0], mus)
+    assert sparam.mu_gain_min(tp) == pytest.approx(least, rel=1e-12)
+
+
+def test_mu_gain_min_over_sweeps_in_either_order():
+    a = matched_sweep(F5[:3], [3.0, 6.0, 2.0], [1.3, 1.25, 1.4])
+    b = matched_sweep(F5[3:], [4.0, 5.0], [1.1, 1.6])
+    assert sparam.mu_gain_min([a, b]) == pytest.approx(1.1, rel=1e-12)
+    assert sparam.mu_gain_min([b, a]) == pytest.approx(1.1, rel=1e-12)
+
+
+def test_mu_gain_min_includes_mu_prime():
+    # The hand-computed amplifier above has 6 dB of gain and mu' below mu.
+    s = smat(0.5, 2.0, 0.1, 0.3)
+    tp = TwoPort(f=np.array([1e9, 2e9]), s=np.array([s, s]))
+    assert sparam.mu_gain_min(tp) == pytest.approx(0.91 / 0.715, rel=1e-12)
+
+
+def test_mu_gain_min_ignores_a_gap_between_sweeps():
+    # No gain in a, gain in b: a crossing across the gap would give 0.9.
+    a = matched_sweep([1e9, 2e9], [-3.0, -1.0], [0.5, 0.6])
+    b = matched_sweep([3e9, 4e9], [1.0, 4.0], [1.2, 1.3])
+    assert sparam.mu_gain_min([a, b]) == pytest.approx(1.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [[-6.0, -1.0, -3.0], [0.0, 0.0, 0.0]])
+def test_mu_gain_min_without_gain_fails(gain):
+    tp = matched_sweep(F5[:3], gain, [1.2, 1.3, 1.4])
+    with pytest.raises(MeasurementError, match="above 0 dB"):
+        sparam.mu_gain_min(tp)
+    with pytest.raises(MeasurementError):
+        sparam.mu_gain_min([])
+
+
+def test_mu_gain_min_garbled_sweeps_fail():
+    # unordered frequencies
+    tp = matched_sweep([1e9, 3e9, 2e9], [3.0, 6.0, 2.0], [1.3, 1.2, 1.4])
+    with pytest.raises(MeasurementError, match="increasing"):
+        sparam.mu_gain_min(tp)
+
+    # 0/0 at a point with gain, from a lossless input and no feedback
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = 1.0
+    s[:, 1, 0] = 2.0
+    with pytest.raises(MeasurementError, match="undefined"):
+        sparam.mu_gain_min(TwoPort(f=np.array([1e9, 2e9]), s=s))

@@ -1,0 +1,555 @@
+# ----------------------------------------------------------------------------
+# lna_core.py  layout of the drawn LNA core
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [ROOT, os.path.join(KLAYOUT, "python"),
+                os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+GDS = os.path.join(ROOT, "build", "gds", "lna_core.gds")
+PNG = os.path.join(ROOT, "doc", "lna_core.png")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+
+# ============================================================================
+# Layers and rules
+# ============================================================================
+LAYER = {name: layout.layer(number, 0) for name, number in [
+    ("activ", 1), ("poly", 5), ("cont", 6), ("m1", 8), ("via1", 19), ("m2", 10),
+    ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67),
+    ("topvia1", 125), ("tm1", 126), ("nwell", 31)]}
+LABEL = layout.layer(30, 25)
+
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+CUT      = 0.19
+PAD      = 0.40
+STUB     = 0.30
+TRACK    = 0.30
+SPACE    = 0.60
+GUTTER   = 20.0
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cuts(layer, x0, y0, x1, y1, margin=0.1):
+    """Fill a box with a grid of vias."""
+    pitch = CUT + 0.22
+    nx = max(1, int((x1 - x0 - 2 * margin + 0.22) / pitch))
+    ny = max(1, int((y1 - y0 - 2 * margin + 0.22) / pitch))
+    cx0 = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    cy0 = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = cx0 + i * pitch, cy0 + j * pitch
+            box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def stack(x, y, low, high, width=PAD):
+    """Vias from metal `low` up to metal `high` at one point, with pads."""
+    half = max(width, PAD) / 2
+    for level in range(low, high):
+        box(METALS[level - 1], x - half, y - PAD / 2, x + half, y + PAD / 2)
+        box(METALS[level], x - half, y - PAD / 2, x + half, y + PAD / 2)
+        cuts(VIAS[level - 1], x - half, y - PAD / 2, x + half, y + PAD / 2, margin=0.1)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) if not isinstance(value, int) else value
+                                                 for key, value in params.items()})
+    if cell is None:
+        raise SystemExit(f"lna_core.py: PCell {name} did not load")
+    return cell
+
+
+def shapes_of(cell, layer):
+    found = set()
+    for shape in cell.shapes(LAYER[layer]).each():
+        if not shape.is_text():
+            found.add((round(shape.dbox.left, 3), round(shape.dbox.bottom, 3),
+                       round(shape.dbox.right, 3), round(shape.dbox.top, 3)))
+    return sorted(found)
+
+
+# ============================================================================
+# Pins and channels
+# ============================================================================
+# A pin is brought to a horizontal Metal3 track of its net in the channel
+# above or below its band: on Metal2 from the band below, on Metal4 from the
+# band above. Nets that reach several channels get a Metal4 trunk in the
+# gutter on the left.
+pins = []
+
+
+def pin(net, channel, x, y, width=STUB, from_below=True):
+    pins.append((net, channel, x, y, width, from_below))
+
+
+class Placed:
+    def __init__(self, x, y, mirror=False):
+        self.trans = pya.DCplxTrans(1, 0, mirror, x, y)
+
+    def at(self, x, y):
+        point = self.trans * pya.DPoint(x, y)
+        return point.x, point.y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        box(layer, ax, ay, bx, by)
+
+
+def place(cell, x, y, mirror=False):
+    spot = Placed(x, y, mirror)
+    top.insert(pya.DCellInstArray(cell.cell_index(), spot.trans))
+    return spot
+
+
+# ============================================================================
+# Devices
+# ============================================================================
+def hbt(nx, x, y, coll, base, emit, below, above, coll_stubs, emit_straps):
+    """npn13G2, collector up to `above`, base and emitter down to `below`."""
+    cell = pcell("npn13G2", Nx=nx)
+    spot = place(cell, x, y)
+    length = (nx - 1) * 1.85
+    bar_top = 1.25 if nx == 1 else 1.46
+    # collector bar tapped only under its stubs, away from the emitter strip
+    for cx, width in coll_stubs:
+        spot.rect("m2", cx - width / 2, 1.02, cx + width / 2, bar_top)
+        ax, ay = spot.at(cx - width / 2, 1.02)
+        bx, by = spot.at(cx + width / 2, bar_top)
+        cuts("via1", ax, ay, bx, by, margin=0.0)
+        px, py = spot.at(cx, bar_top)
+        pin(coll, above, px, py, width, True)
+
+    # base bar, one tap beyond its left end
+    spot.rect("m1", -1.9, -1.26, -0.975, -1.02)
+    spot.rect("m1", -1.9, -1.34, -1.3, -0.94)
+    px, py = spot.at(-1.6, -1.14)
+    stack(px, py, 1, 4)
+    pin(base, below, px, py, STUB, False)
+
+    # emitter strip up to Metal4 straps
+    spot.rect("m3", -0.5 if nx == 1 else 0.0, -0.45, 0.5 if nx == 1 else length, 0.45)
+    ax, ay = spot.at(-0.5 if nx == 1 else 0.0, -0.45)
+    bx, by = spot.at(0.5 if nx == 1 else length, 0.45)
+    cuts("via2", ax, ay, bx, by)
+    for cx, width in emit_straps:
+        ax, ay = spot.at(cx - width / 2, -0.45)
+        bx, by = spot.at(cx + width / 2, 0.45)
+        cuts("via3", ax, ay, bx, by)
+        box("m4", ax, ay, bx, by)
+        px, py = spot.at(cx, 0.0)
+        pin(emit, below, px, py, width, False)
+
+
+def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to, mirror=False):
+    """MOS with a poly gate bar, source strips tied on Metal1, drain strips on Metal2."""
+    cell = pcell(kind, w=w, l=l, ng=str(ng))
+    spot = place(cell, x, y, mirror)
+    strips = shapes_of(cell, "m1")
+    fingers = shapes_of(cell, "poly")
+    low = min(s[1] for s in strips)
+    high = max(s[3] for s in strips)
+    fy0 = min(f[1] for f in fingers)
+
+    # gate bar and contact
+    gx0 = fingers[0][0] - 0.75
+    spot.rect("poly", gx0, fy0 - 0.33, fingers[-1][2], fy0 + 0.01)
+    spot.rect("poly", gx0, fy0 - 0.6, gx0 + 0.44, fy0 + 0.01)
+    gx, gy = gx0 + 0.22, fy0 - 0.38
+    spot.rect("cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+    spot.rect("m1", gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
+    px, py = spot.at(gx, gy)
+    stack(px, py, 1, 2)
+    pin_to(gate, gate_to, px, py)
+
+    # source strips up to a Metal1 bus
+    sources = strips[0::2]
+    for s in sources:
+        spot.rect("m1", s[0], high, s[2], high + 0.45)
+    spot.rect("m1", sources[0][0] - 0.1, high + 0.45, sources[-1][2], high + 0.75)
+    sx, sy = (sources[0][0] + sources[0][2]) / 2, high + 0.6
+    px, py = spot.at(sx, sy)
+    stack(px, py, 1, 2)
+    pin_to(source, source_to, px, py)
+
+    # drain strips down to a Metal2 bus
+    drains = strips[1::2]
+    dy = (low - 0.35 + high) / 2
+    for s in drains:
+        cx = (s[0] + s[2]) / 2
+        spot.rect("m1", s[0], low - 0.35, s[2], high)
+        spot.rect("m1", cx - 0.105, dy - 0.145, cx + 0.105, dy + 0.145)
+        ax, ay = spot.at(cx - CUT / 2, dy - CUT / 2)
+        bx, by = spot.at(cx + CUT / 2, dy + CUT / 2)
+        box("via1", ax, ay, bx, by)
+    dx = (drains[-1][0] + drains[-1][2]) / 2
+    spot.rect("m2", (drains[0][0] + drains[0][2]) / 2 - 0.2, dy - 0.18, dx + 0.2, dy + 0.18)
+    px, py = spot.at(dx, dy)
+    pin_to(drain, drain_to, px, py)
+    return cell.dbbox().width()
+
+
+def pin_to(net, target, x, y):
+    """target is (channel, True when the channel lies above the device)."""
+    channel, upward = target
+    if upward:
+        pin(net, channel, x, y, STUB, True)
+    else:
+        stack(x, y, 2, 4)
+        pin(net, channel, x, y, STUB, False)
+
+
+def resistor(x, y, w, l, bottom_net, top_net, below, above, pin_bottom=True, pin_top=True):
+    cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+    spot = place(cell, x, y)
+    heads = shapes_of(cell, "m1")
+    (b0, b1, b2, b3), (t0, t1, t2, t3) = heads[0], heads[-1]
+    ends = {"bottom": ((b0 + b2) / 2, (b1 + b3) / 2), "top": ((t0 + t2) / 2, (t1 + t3) / 2)}
+    if pin_bottom:
+        px, py = spot.at(*ends["bottom"])
+        stack(px, py, 1, 4, width=min(w, 2.0))
+        pin(bottom_net, below, px, py, STUB, False)
+    if pin_top:
+        px, py = spot.at(*ends["top"])
+        stack(px, py, 1, 2, width=min(w, 2.0))
+        pin(top_net, above, px, py, STUB, True)
+    return {end: spot.at(*point) for end, point in ends.items()}
+
+
+def mim(x, y, side, plate, bottom, below):
+    """cap_cmim, both plates tapped on its lower edge down to Metal4."""
+    cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    place(cell, x, y)
+    xt, xb = x + 1.5, x + side - 0.5
+    box("tm1", xt - 1.0, y - 4.4, xt + 1.0, y + 2.0)
+    box("topvia1", xt - 0.21, y - 3.9, xt + 0.21, y - 3.48)
+    box("m5", xt - 0.5, y - 5.2, xt + 0.5, y - 3.3)
+    box("m5", xb - 0.5, y - 5.2, xb + 0.5, y - 0.6)
+    for cx, net in [(xt, plate), (xb, bottom)]:
+        box("via4", cx - CUT / 2, y - 4.8 - CUT / 2, cx + CUT / 2, y - 4.8 + CUT / 2)
+        box("m4", cx - PAD / 2, y - 5.0, cx + PAD / 2, y - 4.6)
+        pin(net, below, cx, y - 4.8, STUB, False)
+
+
+# ============================================================================
+# Channels, bottom to top: (net, track width, tie strip under the track)
+# ============================================================================
+# A track with no net is a spacer that keeps RF and bias nets apart.
+CHANNELS = [
+    [("gnd", 1.0, "ptap1"), ("qemit", TRACK, None), ("qbase", TRACK, None), ("", 0.6, None),
+     ("base", TRACK, None), ("", 0.6, None), ("emit", 3.0, None)],
+    [("gnd", 1.0, "ptap1"), ("vref", TRACK, None), ("cb", 0.6, None), ("q3b", 0.6, None),
+     ("", 0.6, None), ("casc", 2.0, None)],
+    [("gnd", 1.0, "ptap1"), ("coll", 2.0, None), ("vdd", 2.0, None), ("comp", TRACK, None),
+     ("bypass", TRACK, None), ("bypassq", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
+     ("", 0.6, None), ("store", TRACK, None), ("q3b", TRACK, None), ("branch", TRACK, None),
+     ("ramp", TRACK, None), ("lowgate", TRACK, None)],
+    [("gnd", 1.0, "ptap1"), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
+     ("", 0.6, None), ("base", TRACK, None), ("", 0.6, None), ("iref", TRACK, None), ("en", TRACK, None),
+     ("enb", TRACK, None), ("enp", TRACK, None), ("gsel", TRACK, None), ("gselb", TRACK, None),
+     ("gselp", TRACK, None), ("lowgate", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None),
+     ("fill", TRACK, None), ("branch", TRACK, None), ("ramp", TRACK, None),
+     ("stage1", TRACK, None), ("stage2", TRACK, None), ("fast", TRACK, None), ("fastb", TRACK, None),
+     ("bypass", TRACK, None), ("bypassq", TRACK, None)],
+    [("vdd", 1.0, "ntap1"), ("gnd", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
+     ("store", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None), ("bypass", TRACK, None),
+     ("bypassq", TRACK, None), ("branch", TRACK, None)],
+]
+
+BAND_HEIGHT = [10.0, 10.0, 38.0, 9.0, 0.0]
+track_y = []
+channel_span = []
+y = 0.0
+for tracks in CHANNELS:
+    start = y
+    y += SPACE
+    rows = {}
+    for net, width, tie in tracks:
+        if net:
+            rows[net] = y + width / 2
+        y += width + SPACE
+    track_y.append(rows)
+    channel_span.append((start, y))
+    y += BAND_HEIGHT[len(channel_span) - 1]
+
+# ============================================================================
+# Bands
+# ============================================================================
+X0 = GUTTER + 4.0
+PITCH = 23.4 + 1.2
+
+# band 1: Q1 with Qref among its instances, and Qref's emitter resistor
+base_y = channel_span[0][1] + 4.5
+emit_straps = [(1.5 + 6.8 * i, 1.0) for i in range(3)]
+casc_stubs = [(1.0 + 7.6 * i, 1.0) for i in range(3)]
+x = X0 + 3.4
+for device in ["q1a", "q1b", "qref", "q1c"]:
+    if device == "qref":
+        hbt(1, x, base_y, "vref", "qbase", "qemit", 0, 1, [(0.0, STUB)], [(0.0, 0.6)])
+        x += 8.0
+    else:
+        hbt(10, x, base_y, "casc", "base", "emit", 0, 1, casc_stubs, emit_straps)
+        x += PITCH
+resistor(x + 2.0, base_y - 1.0, 20, 1.55, "qemit", "gnd", 0, 1)
+row1_end = x + 24.0
+
+# band 2: Q2 and Q3 interleaved about the centre
+row2_y = channel_span[1][1] + 4.5
+order = ["q3", "q3", "q3", "q3", "q2", "q3", "q2", "q3", "q3", "q3", "q3"]
+x = X0 + 3.4
+for device in order:
+    coll = "coll" if device == "q2" else "vdd"
+    base = "cb" if device == "q2" else "q3b"
+    hbt(10, x, row2_y, coll, base, "casc", 1, 2, casc_stubs, emit_straps)
+    x += PITCH
+row2_end = x
+
+# band 3: resistor array, the one-shot resistor, small resistors, NMOS row
+res_y = channel_span[2][1] + 3.0
+UNIT = 1.5
+x = X0 + 2.0
+array = [("gnd", "gnd", 33)] + [("vref", "base", 33)]
+chain = ["vref"] + [f"comp{i:02d}" for i in range(1, 30)] + ["comp"]
+for index in range(30):
+    first, second = chain[index], chain[index + 1]
+    array.append((first, second, 33) if index % 2 == 0 else (second, first, 33))
+array += [("comp", "beta1", 29.665), ("beta2", "beta1", 29.665), ("beta2", "qbase", 29.665), ("gnd", "gnd", 33)]
+EXTERNAL = ("vref", "base", "comp", "qbase", "gnd")
+ends = []
+for bottom_net, top_net, length in array:
+    dummy = bottom_net == top_net
+    heads = resistor(x, res_y, 0.5, length, bottom_net, top_net, 2, 3,
+                     pin_bottom=bottom_net in EXTERNAL, pin_top=top_net in EXTERNAL and not dummy)
+    if dummy:
+        box("m1", x + 0.02, heads["bottom"][1], x + 0.48, heads["top"][1])
+    ends.append((bottom_net, top_net, heads))
+    x += UNIT
+for left, right in zip(ends, ends[1:]):
+    for side, which in (("bottom", 0), ("top", 1)):
+        if left[which] == right[which] and left[which] not in ("gnd",):
+            lx, ly = left[2][side]
+            rx, ry = right[2][side]
+            box("m1", lx - 0.2, min(ly, ry) - 0.15, rx + 0.2, max(ly, ry) + 0.15)
+
+# one-shot resistor, 192 um as six series units
+x += 3.0
+ros_nets = ["enp", "ros1", "ros2", "ros3", "ros4", "ros5", "ramp"]
+ros_ends = []
+for index in range(6):
+    a, b = ros_nets[index], ros_nets[index + 1]
+    bottom_net, top_net = (b, a) if index % 2 == 0 else (a, b)
+    heads = resistor(x, res_y, 0.5, 32, bottom_net, top_net, 2, 3, pin_bottom=False,
+                     pin_top=top_net in ("enp", "ramp"))
+    ros_ends.append((bottom_net, top_net, heads))
+    x += UNIT
+for left, right in zip(ros_ends, ros_ends[1:]):
+    for side, which in (("bottom", 0), ("top", 1)):
+        if left[which] == right[which]:
+            lx, ly = left[2][side]
+            rx, ry = right[2][side]
+            box("m1", lx - 0.2, ly - 0.15, rx + 0.2, ry + 0.15)
+
+x += 3.0
+mim(x, res_y + 5.2, 4, "vref", "comp", 2)
+x += 8.0
+resistor(x, res_y + 20.0, 1, 1.6, "vdd", "cb", 2, 3)
+x += 4.0
+resistor(x, res_y + 20.0, 0.5, 4.6, "q3b", "fill", 2, 3)
+x += 4.0
+
+# NMOS row, mirrored so that gates and drains face the channel above
+NMOS = [
+    ("nrb1", 9, 0.13, 30, "bypass", "enp", "vref"),
+    ("nrb2", 9, 0.13, 30, "base", "fast", "bypass"),
+    ("nrc1", 0.3, 0.13, 1, "bypassq", "enp", "vref"),
+    ("nrc2", 0.3, 0.13, 1, "qbase", "fast", "bypassq"),
+    ("npull", 0.5, 0.13, 1, "base", "enb", "gnd"),
+    ("nen1", 1, 0.13, 1, "enb", "en", "gnd"),
+    ("nen2", 1, 0.13, 1, "enp", "enb", "gnd"),
+    ("niref", 2, 0.13, 1, "iref", "enp", "vref"),
+    ("ngsel1", 0.5, 0.13, 1, "gselb", "gsel", "gnd"),
+    ("ngsel2", 1, 0.13, 1, "gselp", "gselb", "gnd"),
+    ("nlow", 0.15, 3, 1, "lowgate", "gselb", "gnd"),
+    ("nhigh", 1, 0.13, 1, "q3b", "gselp", "gnd"),
+    ("ndec1", 4, 0.13, 1, "vref", "enp", "branch"),
+    ("ndec2", 4, 0.13, 1, "branch", "fast", "store"),
+    ("narm", 1, 0.13, 1, "ramp", "enb", "gnd"),
+    ("nstage1", 0.3, 0.13, 1, "stage1", "ramp", "gnd"),
+    ("nstage2", 0.3, 0.13, 1, "stage2", "stage1", "gnd"),
+    ("nfast", 0.5, 0.13, 1, "fast", "stage2", "gnd"),
+    ("nfastb", 0.5, 0.13, 1, "fastb", "fast", "gnd"),
+]
+PMOS = [
+    ("prb1", 18, 0.13, 30, "bypass", "enb", "vref"),
+    ("prb2", 18, 0.13, 30, "base", "fastb", "bypass"),
+    ("prc1", 0.6, 0.13, 1, "bypassq", "enb", "vref"),
+    ("prc2", 0.6, 0.13, 1, "qbase", "fastb", "bypassq"),
+    ("pen1", 2, 0.13, 1, "enb", "en", "vdd"),
+    ("pen2", 2, 0.13, 1, "enp", "enb", "vdd"),
+    ("piref", 10, 0.2, 2, "iref", "enb", "vref"),
+    ("pgsel1", 1, 0.13, 1, "gselb", "gsel", "vdd"),
+    ("pgsel2", 0.15, 1, 1, "gselp", "gselb", "vdd"),
+    ("plow", 1, 0.13, 1, "lowgate", "gselb", "vdd"),
+    ("pcb", 30, 0.2, 6, "q3b", "lowgate", "cb"),
+    ("pfill", 0.5, 0.13, 1, "fill", "gselp", "vdd"),
+    ("pdec1", 24, 0.13, 5, "vref", "enb", "branch"),
+    ("pdec2", 24, 0.13, 5, "branch", "fastb", "store"),
+    ("pstage1", 0.6, 0.13, 1, "stage1", "ramp", "vdd"),
+    ("pstage2", 0.6, 0.13, 1, "stage2", "stage1", "vdd"),
+    ("pfast", 1, 0.13, 1, "fast", "stage2", "vdd"),
+    ("pfastb", 1, 0.13, 1, "fastb", "fast", "vdd"),
+]
+nmos_top = channel_span[3][0] - 2.0
+mos_x0 = x
+for name, w, l, ng, drain, gate, source in NMOS:
+    width = mos("nmos", x + 1.0, nmos_top, f"{w}u", f"{l}u", ng, drain, gate, source,
+                (3, True), (3, True), (2, False), mirror=True)
+    x += width + 2.2
+band3_end = x
+
+# band 4: PMOS row in one well
+pmos_y = channel_span[3][1] + 2.0
+x = mos_x0
+for name, w, l, ng, drain, gate, source in PMOS:
+    width = mos("pmos", x + 1.0, pmos_y, f"{w}u", f"{l}u", ng, drain, gate, source,
+                (3, False), (3, False), (4, True))
+    x += width + 2.2
+pmos_end = x
+well_top = track_y[4]["vdd"] + 0.5 + 1.2
+box("nwell", mos_x0 - 0.5, pmos_y - 1.6, pmos_end + 0.5, well_top)
+
+# MIMs of the one-shot and the low-gain delay, beside the MOS rows
+x = max(band3_end, pmos_end) + 4.0
+for side, plate, bottom in [(36.5, "ramp", "gnd"), (20, "lowgate", "gnd")]:
+    mim(x, res_y + 3.5, side, plate, bottom, 2)
+    x += side + 6.0
+
+# band 5: decoupling MIMs, plates tapped down into the last channel
+mim_y = channel_span[4][1] + 7.0
+x = X0
+for side, plate, bottom in [(70, "store", "gnd"), (70, "store", "gnd"), (55, "q3b", "gnd"), (36, "cb", "gnd")]:
+    mim(x, mim_y, side, plate, bottom, 4)
+    x += side + 6.0
+
+# substrate ring of the HBT rows, columns between the channel strips
+for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1), (row2_end - 2.5, 1, 2)]:
+    y0 = track_y[low]["gnd"] + 0.89
+    y1 = track_y[high]["gnd"] - 0.89
+    place(pcell("ptap1", w="0.78u", l=f"{y1 - y0:.2f}u"), column_x, y0)
+    box("m1", column_x + 0.23, y0 - 0.6, column_x + 0.55, y1 + 0.6)
+
+# ============================================================================
+# Tracks, stubs, trunks and ties
+# ============================================================================
+PORTS = ["base", "emit", "coll", "vdd", "gnd", "iref", "en", "gsel"]
+WIDE = {"vdd": 2.0, "gnd": 2.0}
+span = {}
+for net, channel, px, py, width, from_below in pins:
+    if net not in track_y[channel]:
+        raise SystemExit(f"lna_core.py: channel {channel} has no track for {net}")
+    ty = track_y[channel][net]
+    if from_below:
+        box("m2", px - width / 2, py - 0.2, px + width / 2, ty + 0.15)
+        cuts("via2", px - width / 2, ty - 0.15, px + width / 2, ty + 0.15, margin=0.05)
+    else:
+        box("m4", px - width / 2, ty - 0.15, px + width / 2, py + 0.2)
+        cuts("via3", px - width / 2, ty - 0.15, px + width / 2, ty + 0.15, margin=0.05)
+    low, high = span.get((channel, net), (px, px))
+    span[(channel, net)] = (min(low, px - width / 2), max(high, px + width / 2))
+
+tie_end = [row1_end + 2.0, row2_end, row2_end, max(band3_end, pmos_end) + 1.0]
+ties = []
+for channel, tracks in enumerate(CHANNELS):
+    net, width, tie = tracks[0]
+    if tie == "ptap1":
+        ties.append((channel, net, tie, GUTTER + 1.0, tie_end[channel], 0.78))
+    else:
+        ties.append((channel, net, tie, mos_x0 + 1.0, pmos_end - 1.0, 1.0))
+    low, high = span.get((channel, net), (ties[-1][3], ties[-1][4]))
+    span[(channel, net)] = (min(low, ties[-1][3]), max(high, ties[-1][4]))
+
+channels_of = {}
+for channel, net in span:
+    channels_of.setdefault(net, []).append(channel)
+trunk_x = {}
+x = 2.0
+# base, the RF input, takes the trunk nearest the devices
+for net in sorted(channels_of, key=lambda n: (n == "base", -len(channels_of[n]), n)):
+    if len(channels_of[net]) > 1 or net in ("vdd", "gnd"):
+        width = WIDE.get(net, TRACK)
+        trunk_x[net] = x + width / 2
+        x += width + SPACE
+if x > GUTTER:
+    raise SystemExit(f"lna_core.py: trunks need {x:.1f} um of gutter")
+
+for (channel, net), (low, high) in span.items():
+    tracks = dict((n, w) for n, w, tie in CHANNELS[channel])
+    ty, width = track_y[channel][net], tracks[net]
+    if net in trunk_x:
+        low = min(low, trunk_x[net] - WIDE.get(net, TRACK) / 2)
+    box("m3", low - 0.1, ty - width / 2, high + 0.1, ty + width / 2)
+for net, tx in trunk_x.items():
+    rows = [track_y[c][net] for c in channels_of[net]]
+    width = WIDE.get(net, TRACK)
+    box("m4", tx - width / 2, min(rows) - 0.5, tx + width / 2, max(rows) + 0.5)
+    for ty in rows:
+        cuts("via3", tx - width / 2, ty - 0.15, tx + width / 2, ty + 0.15, margin=0.05)
+
+# substrate and well ties under the lowest track of each channel
+for channel, net, tie, x_start, x_end, kind_width in ties:
+    width = CHANNELS[channel][0][1]
+    ty = track_y[channel][net]
+    strip = pcell(tie, w=f"{x_end - x_start:.2f}u", l=f"{kind_width}u")
+    place(strip, x_start, ty - kind_width / 2)
+    crossing = [px for n, c, px, py, w, below in pins if c == channel and below]
+    tx = x_start + 1.0
+    while tx < x_end - 1.0:
+        if all(abs(tx - px) > 1.0 for px in crossing):
+            stack(tx, ty, 1, 3)
+        tx += 4.0
+
+# ============================================================================
+# Labels
+# ============================================================================
+INNER = ["casc", "vref", "fast"]
+done = set()
+for (channel, net), (low, high) in sorted(span.items()):
+    if net in done or (net not in PORTS and net not in INNER):
+        continue
+    done.add(net)
+    ty = track_y[channel][net]
+    top.shapes(LABEL).insert(pya.DText(net, high - 0.2, ty))
+
+# ============================================================================
+# Output
+# ============================================================================
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+bbox = top.dbbox()
+print(f"lna_core: {bbox.width():.1f} um x {bbox.height():.1f} um, {GDS}")
+
+# klayout -rd png=1 defines png
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(GDS)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 1200, 900)
+
+from lamband import rules  # noqa: E402
+
+print("\n".join(rules.measure(layout, top)))
