@@ -8,13 +8,14 @@
 * Sequence
 * ============================================================================
 * Supply up with Cdec empty, cold high-gain wake at 20 ns, 30 ns power-down
-* (shorter than the one-shot), warm high-gain wake at 430 ns, low gain from
-* 810 ns, 300 ns power-down from 900 ns, low-gain wake at 1200 ns.
+* (shorter than the one-shot), warm high-gain wake at 370 ns, low gain from
+* 690 ns, 240 ns power-down from 760 ns, low-gain wake at 1000 ns. Each wake
+* has 320 ns, over 100 ns more than the slowest wake, for its settled level.
 vdd     vdd   0            pwl(0 0 5n {vdd})
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 400n {vdd} 400.1n 0 430n 0 430.1n {vdd} 900n {vdd} 900.1n 0 1200n 0 1200.1n {vdd})
+ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 340n {vdd} 340.1n 0 370n 0 370.1n {vdd} 760n {vdd} 760.1n 0 1000n 0 1000.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 810n {vdd} 810.1n 0)
+vgsel   gsel_drive 0       pwl(0 {vdd} 690n {vdd} 690.1n 0)
 rgsel   gsel_drive gsel    1k
 
 * ============================================================================
@@ -26,8 +27,11 @@ xin     port1 rfin  0      input_network
 xdut    rfin rfout vdd 0 iref en gsel  lna
 rload   rfout 0            50
 
-.save v(rfout) i(vdd) v(xdut.xcore.xcascode.casc) v(xdut.emit) @l.xdut.xlout.lcoil[i]
-.tran 8p 1580n 0 8p
+* The core comes back flat from extraction, so its inner nets are probed by
+* their flattened names (xcascode_casc, xbias_fast), which are labelled.
+.save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
+* 13 points a period of the tone, which the lock-in of the post resolves
+.tran 10p 1320n 0 10p
 
 .control
 set wr_singlescale
@@ -35,7 +39,7 @@ set wr_vecnames
 run
 let i_vdd  = -i(vdd)
 let i_q2e  = @l.xdut.xlout.lcoil[i] / 20
-let vce_q1 = v(xdut.xcore.xcascode.casc) - v(xdut.emit)
-wrdata tran.dat v(rfout) i_vdd i_q2e vce_q1
+let vce_q1 = v(xdut.xcore.xcascode_casc) - v(xdut.emit)
+wrdata tran.dat v(rfout) i_vdd i_q2e vce_q1 v(xdut.xcore.xbias_fast)
 .endc
 .end

@@ -11,16 +11,43 @@ ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
 
-vtone   tone  0            sin(0 1m 7.7e9)
+* ============================================================================
+* Input levels
+* ============================================================================
+* The available power steps up in one transient, so every level starts from
+* the bias that the level below it left. The base bias under drive settles
+* with a time constant of about 11 ns (Rb and Cin, then the Qref loop), so a
+* hold of 30 ns leaves the Vce figures within a few mV of settled. The post
+* reads the last 4 ns window of each hold and the one before it. The top
+* level lies 5 dB or more above the compression point at every corner.
+.param hold = 30n
+.param ramp = 0.4n
+.param step = {hold + ramp}
+bpin    pin   0            v = pwl(time,
++ {0*step},  -40,  {0*step + hold},  -40,
++ {1*step},  -24,  {1*step + hold},  -24,
++ {2*step},  -21,  {2*step + hold},  -21,
++ {3*step},  -19,  {3*step + hold},  -19,
++ {4*step},  -17,  {4*step + hold},  -17,
++ {5*step},  -15,  {5*step + hold},  -15,
++ {6*step},  -13,  {6*step + hold},  -13,
++ {7*step},  -11,  {7*step + hold},  -11,
++ {8*step},   -9,  {8*step + hold},   -9)
+
+* EMF of the 50 ohm source, twice the peak of the available wave
+btone   tone  0            v = 2 * sqrt(0.1 * pow(10, v(pin) / 10)) * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
 xdut    rfin rfout vdd 0 iref en gsel  lna
 rload   rfout 0            50
 
-.save v(rfout) v(vdd) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode.casc) v(xdut.xcore.vref)
+* flattened names of the extracted core
+.save v(pin) v(rfout) v(vdd) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
+.tran 5p {9*step - ramp} 0 5p
 
-* Steps of available input power from -40 to 0 dBm in each gain mode. The
-* EMF is twice the peak of the available wave into 50 ohm.
+* ============================================================================
+* Both gain modes
+* ============================================================================
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,19 +57,13 @@ foreach gain 1 0
     alter vgsel dc=0
     set mode = lg
   end
-  let index = 0
-  foreach level -40 -30 -24 -20 -18 -16 -14 -12 -10 -7 -4 0
-    let emf = 2 * sqrt(2 * 50 * 1e-3 * 10^($level / 10))
-    alter @vtone[sin] = [ 0 $&emf 7.7e9 ]
-    tran 5p 12n 0 5p
-    let vce_q1 = v(xdut.xcore.xcascode.casc) - v(xdut.emit)
-    let vce_q2 = v(xdut.coll) - v(xdut.xcore.xcascode.casc)
-    let vce_q3 = v(vdd) - v(xdut.xcore.xcascode.casc)
-    let vce_ref = v(xdut.xcore.vref)
-    let pin_dbm = 0 * time + $level
-    wrdata swing_{$mode}_{$&index}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
-    let index = index + 1
-  end
+  run
+  let vce_q1  = v(xdut.xcore.xcascode_casc) - v(xdut.emit)
+  let vce_q2  = v(xdut.coll) - v(xdut.xcore.xcascode_casc)
+  let vce_q3  = v(vdd) - v(xdut.xcore.xcascode_casc)
+  let vce_ref = v(xdut.xcore.vref)
+  let pin_dbm = v(pin)
+  wrdata swing_{$mode}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
 end
 .endc
 .end

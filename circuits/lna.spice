@@ -9,11 +9,13 @@
 * ============================================================================
 * 31 x 31 um, 1.4 pF, small beside the base impedance yet within Cdec / 8
 xcin    rfin  base         cap_cmim    w=31u    l=31u
-* Le and Lb from the worst S11 over both modes and every corner
-xle     emit  gnd   gnd    spiral      l=195p
+* Le, Lb and the input shunt from the extracted core, for the least NF that
+* holds S11 at -9 dB over both modes and every corner
+xle     emit  gnd   gnd    spiral      l=170p
 
-* 600 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
-* corners, for 1.1 dB of NF at tt
+* 610 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
+* corners. A larger shunt needs a larger Le to hold the match, which costs
+* more NF and S21 than the shunt saves.
 xrin    rfin  gnd   gnd    rppd        w=1u     l=2.1u
 
 xcore   base emit coll vdd gnd iref en gsel    lna_core
@@ -21,15 +23,22 @@ xcore   base emit coll vdd gnd iref en gsel    lna_core
 * ============================================================================
 * Output tank and tap
 * ============================================================================
+* 0.97 nH resonates with the tap and the collector near 7.7 GHz
 xlout   vdd   coll  gnd    spiral      l=0.97n
-* 790 fF and 70 fF tap 50 ohm up to a 60 ohm tank. A higher tank let Q2
-* swing past 1.6 V at the input compression point.
-xc1     coll  tap          cap_cmim    w=22.9u  l=22.9u
-xc2     tap   gnd          cap_cmim    w=6.8u   l=6.8u
 
-* Port loss keeps abs(S22) under 0.83 at every frequency, so mu stays above 1
+* The tap raises the 55 ohm port load to a tank of 86 ohm at ss_hot and
+* 90 ohm at ff_cold, the most for which Q2 stays under 1.55 V at input
+* compression. It gives 1 dB more S21 at ss_hot than a 68 ohm tank.
+* 634 fF, centres the band at ss_hot
+xc1     coll  tap          cap_cmim    w=20.5u  l=20.5u
+* 152 fF, sets the tap ratio
+xc2     tap   gnd          cap_cmim    w=10u    l=10u
+
+* Port loss keeps abs(S22) under 0.84 at every frequency, so mu stays above 1
 * at both ends of the sweep.
+* 10 ohm in series
 xrser   tap   rfout gnd    rppd        w=20u    l=0.5u
+* 500 ohm to ground
 xrsh    rfout gnd   gnd    rppd        w=2u     l=3.6u
 
 * ============================================================================

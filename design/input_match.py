@@ -22,9 +22,17 @@ WORK = ROOT / "build" / "input_match"
 MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 BAND = (7.125e9, 8.4e9)
 CENTRE = 7.7e9
-LE_SWEEP = [145e-12, 170e-12, 195e-12, 225e-12, 260e-12, 300e-12]
-WORKERS = 4
+LE_SWEEP = [155e-12, 170e-12, 195e-12, 225e-12, 260e-12]
 LB_SWEEP = np.arange(0.6e-9, 2.21e-9, 0.02e-9)
+WORKERS = 4
+
+# lengths of the 1 um wide rppd input shunt, with 0 for no shunt
+SHUNT_SWEEP = [1.75e-6, 2.1e-6, 2.45e-6, 2.8e-6, 3.5e-6, 4.5e-6, 0.0]
+S11_TARGET = -9.0
+NF_TIE = 0.05
+SCHEMATIC = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice",
+             "circuits/lna_core.spice"]
+CORE = SCHEMATIC
 
 # corners and simulator options as the sign-off runs them
 CORNERS = {corner["name"]: corner for corner in
@@ -49,7 +57,10 @@ def ngspice(name, body, corner):
     WORK.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
-    (WORK / ".spiceinit").write_text("\n".join(init) + "\n")
+    # written aside and renamed, since every worker reads it at start-up
+    partial = WORK / f".spiceinit.{threading.get_ident()}"
+    partial.write_text("\n".join(init) + "\n")
+    os.replace(partial, WORK / ".spiceinit")
     deck = WORK / f"{name}.sp"
     deck.write_text(f"* {name}\n{header(corner)}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True, text=True,
@@ -60,29 +71,38 @@ def ngspice(name, body, corner):
         raise SystemExit(f"ngspice failed on {deck}, see {name}.log")
 
 
-def includes(le):
-    # Le is swept by rewriting its line in a copy of the top level
+def tag(le, shunt):
+    return f"le{le * 1e12:.0f}p_rin{shunt * 1e7:.0f}"
+
+
+def includes(le, shunt):
+    # Le and the input shunt are swept by rewriting their lines in a copy of
+    # the top level
     text = (ROOT / "circuits/lna.spice").read_text()
     text, count = re.subn(r"(?m)^(xle\s.*\bl=)\S+", rf"\g<1>{le * 1e12:.1f}p", text)
     if count != 1:
         raise SystemExit("circuits/lna.spice: no single Le line to sweep")
+    replacement = rf"\g<1>{shunt * 1e6:.2f}u" if shunt else "* no input shunt"
+    pattern = r"(?m)^(xrin\s.*\bl=)\S+" if shunt else r"(?m)^xrin\s.*$"
+    text, count = re.subn(pattern, replacement, text)
+    if count != 1:
+        raise SystemExit("circuits/lna.spice: no single input shunt line to sweep")
     WORK.mkdir(parents=True, exist_ok=True)
-    swept = WORK / f"lna_le{le * 1e12:.0f}p.spice"
+    swept = WORK / f"lna_{tag(le, shunt)}.spice"
 
     # written aside and renamed, since parallel runs read the same file
     partial = swept.with_suffix(f".{threading.get_ident()}")
     partial.write_text(text)
     os.replace(partial, swept)
-    files = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice",
-             "circuits/lna_core.spice", "circuits/coils.spice", "circuits/input_network.spice",
-             "benches/fixture.spice"]
-    return "\n".join(f".include {ROOT / file}" for file in files) + f"\n.include {swept}\n"
+    files = [ROOT / file for file in CORE] + [ROOT / "circuits/coils.spice",
+             ROOT / "circuits/input_network.spice", ROOT / "benches/fixture.spice"]
+    return "\n".join(f".include {file}" for file in files) + f"\n.include {swept}\n"
 
 
-def core_two_port(le, gsel, corner):
+def core_two_port(le, shunt, gsel, corner):
     """S-parameters and noise parameters of RFIN to RFOUT in one gain mode."""
-    name = f"core_{le * 1e12:.0f}p_{'hg' if gsel else 'lg'}_{corner}"
-    ngspice(name, includes(le) + f"""
+    name = f"core_{tag(le, shunt)}_{'hg' if gsel else 'lg'}_{corner}"
+    ngspice(name, includes(le, shunt) + f"""
 vdd     vdd   0            {{vdd}}
 xiref   iref               bench_iref
 ven     en_drive   0       {{vdd}}
@@ -112,7 +132,7 @@ def source_reflection(corner):
                   f"rport{index} port{index} 0 50",
                   f"itest{index} 0 rfin{index} dc 0 ac 1"]
     names = " ".join(f"v(rfin{index})" for index in range(len(LB_SWEEP)))
-    ngspice(f"source_{corner}", includes(LE_SWEEP[0]) + "\n".join(lines) + f"""
+    ngspice(f"source_{corner}", includes(LE_SWEEP[0], SHUNT_SWEEP[0]) + "\n".join(lines) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -133,43 +153,95 @@ def reflection_db(gamma_s, s):
     return 20 * np.log10(np.abs(gamma_in - np.conj(gamma_s)) / np.abs(1 - gamma_in * gamma_s))
 
 
+def shunt_ohms():
+    """Resistance of each shunt length at tt, from a DC run."""
+    lines = [f"xr{index} n{index} 0 0 rppd w=1u l={shunt * 1e6:.2f}u\nv{index} n{index} 0 1"
+             for index, shunt in enumerate(SHUNT_SWEEP) if shunt]
+    names = " ".join(f"i(v{index})" for index, shunt in enumerate(SHUNT_SWEEP) if shunt)
+    ngspice("shunt_tt", "\n".join(lines) + f"""
+.control
+op
+print {names} > shunt_tt.txt
+.endc""", "tt")
+    values = [float(value) for value in re.findall(r"=\s*(\S+)", (WORK / "shunt_tt.txt").read_text())]
+    if len(values) != len(names.split()):
+        raise SystemExit("shunt_tt.txt: wrong number of currents")
+    ohms = iter(-1 / value for value in values)
+    return [next(ohms) if shunt else float("inf") for shunt in SHUNT_SWEEP]
+
+
+def transducer_gain_db(gamma_s, s):
+    """Gain from the source through Lb into the two-port, loaded by 50 ohm."""
+    s11, s21 = s[:, 0, 0], s[:, 1, 0]
+    return 10 * np.log10(np.abs(s21) ** 2 * (1 - np.abs(gamma_s) ** 2) / np.abs(1 - s11 * gamma_s) ** 2)
+
+
 def main():
+    global CORE
+    source = "extracted core" if len(sys.argv) > 1 else "schematic"
+    CORE = sys.argv[1:] or SCHEMATIC
+
     with ThreadPoolExecutor(WORKERS) as pool:
         gamma_s = dict(zip(CORNERS, pool.map(source_reflection, CORNERS)))
-        jobs = [(le, gsel, corner) for le in LE_SWEEP for gsel in (1, 0) for corner in CORNERS]
+        jobs = [(le, shunt, gsel, corner) for shunt in SHUNT_SWEEP for le in LE_SWEEP
+                for gsel in (1, 0) for corner in CORNERS]
         data = dict(zip(jobs, pool.map(lambda job: core_two_port(*job), jobs)))
+    ohms = shunt_ohms()
 
     rows = []
-    for le in LE_SWEEP:
-        worst = np.max([reflection_db(gamma_s[corner], data[le, gsel, corner][1]).max(0)
-                        for gsel in (1, 0) for corner in CORNERS], axis=0)
-        pick = int(worst.argmin())
-        frequency, s, nfmin, gamma_opt, rn = data[le, 1, "tt"]
-        offset = np.abs(gamma_opt - np.conj(s[:, 0, 0])).mean()
-        nf = max(circles.noise_figure_gamma_db(gamma_s[corner][:, pick], *data[le, 1, corner][2:]).max()
-                 for corner in CORNERS)
-        rows.append(dict(le=le, lb=LB_SWEEP[pick], offset=offset, nf=nf, s11=worst[pick], pick=pick))
+    for shunt, resistance in zip(SHUNT_SWEEP, ohms):
+        for le in LE_SWEEP:
+            worst = np.max([reflection_db(gamma_s[corner], data[le, shunt, gsel, corner][1]).max(0)
+                            for gsel in (1, 0) for corner in CORNERS], axis=0)
+            pick = int(worst.argmin())
+            frequency, s, nfmin, gamma_opt, rn = data[le, shunt, 1, "tt"]
+            offset = np.abs(gamma_opt - np.conj(s[:, 0, 0])).mean()
+            nf = {corner: circles.noise_figure_gamma_db(gamma_s[corner][:, pick],
+                                                        *data[le, shunt, 1, corner][2:]).max()
+                  for corner in CORNERS}
+            gain = min(transducer_gain_db(gamma_s[corner][:, pick], data[le, shunt, 1, corner][1]).min()
+                       for corner in CORNERS)
+            rows.append(dict(shunt=shunt, ohms=resistance, le=le, lb=LB_SWEEP[pick], offset=offset,
+                             nf=max(nf.values()), nf_ss_hot=nf["ss_hot"], s11=worst[pick], gain=gain,
+                             pick=pick))
 
-    lines = ["Written by design/input_match.py from schematic runs of ngspice.",
-             "Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  S11 max (dB)"]
+    lines = [f"Written by design/input_match.py from ngspice runs of the {source}.",
+             "shunt (ohm)  Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  NF ss_hot hg (dB)  S11 max (dB)"
+             "  GT min hg (dB)"]
     for row in rows:
-        lines.append(f"{row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}  {row['nf']:14.2f}  {row['s11']:12.2f}")
-    lines.append("NF and S11 are the worst over both modes (S11) and all five corners, at the RFIN plane.")
+        shown = f"{row['ohms']:11.0f}" if np.isfinite(row["ohms"]) else f"{'none':>11}"
+        lines.append(f"{shown}  {row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}"
+                     f"  {row['nf']:14.2f}  {row['nf_ss_hot']:17.2f}  {row['s11']:12.2f}  {row['gain']:14.2f}")
+    lines += ["NF is the worst over all five corners (and at ss_hot), S11 the worst over both modes "
+              "and all five corners, at the RFIN plane. Lb is the best for the worst S11 at each Le.",
+              "GT is the least transducer gain in high gain over the band and all five corners, from RFIN.",
+              "NF comes from the two-port noise parameters and the source through Lb, bond wire and pad, "
+                 "so it leaves out the loss of Lb and the bond wire (about 0.2 dB)."]
 
-    # the noise optimum and conj(S11) coincide best, among the choices that
-    # keep 2 dB of margin on the input match at every corner
-    usable = [row for row in rows if row["s11"] <= -10]
-    best = min(usable, key=lambda row: row["offset"]) if usable else min(rows, key=lambda row: row["s11"])
-    lines.append(f"chosen: Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
+    # The least worst-case NF among the choices that hold the match target,
+    # and of those within NF_TIE the most gain.
+    # A larger shunt needs a larger Le to hold S11, and Le then costs more NF
+    # and S21 than the shunt saves, so the largest shunt is not the best.
+    usable = [row for row in rows if row["s11"] <= S11_TARGET]
+    if not usable:
+        raise SystemExit(f"no shunt, Le and Lb hold S11 at {S11_TARGET} dB")
+    least = min(row["nf"] for row in usable)
+    best = max((row for row in usable if row["nf"] <= least + NF_TIE), key=lambda row: row["gain"])
+    largest = max(usable, key=lambda row: (row["ohms"], -row["nf"]))
+    lines.append(f"largest shunt holding {S11_TARGET:g} dB: {largest['ohms']:.0f} ohm with Le = "
+                 f"{largest['le'] * 1e12:.0f} pH, NF {largest['nf']:.2f} dB, GT {largest['gain']:.2f} dB")
+    shown = f"{best['ohms']:.0f} ohm (l = {best['shunt'] * 1e6:.2f} um)" if best["shunt"] else "none"
+    lines.append(f"chosen: shunt {shown}, Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
     print("\n".join(lines))
     (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
-    draw(data[best["le"], 1, "tt"], gamma_s["tt"][:, best["pick"]], best["le"], best["lb"], "hg")
+    draw(data[best["le"], best["shunt"], 1, "tt"], gamma_s["tt"][:, best["pick"]], best["le"], best["lb"],
+         "hg", source)
 
 
 # ============================================================================
 # Smith chart at the band centre
 # ============================================================================
-def draw(mode_data, gamma_s, le, lb, mode):
+def draw(mode_data, gamma_s, le, lb, mode, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -198,7 +270,8 @@ def draw(mode_data, gamma_s, le, lb, mode):
     axes.plot(np.conj(s[:, 0, 0]).real, np.conj(s[:, 0, 0]).imag, color="tab:red", lw=2, label="conj(S11), 7.125 to 8.4 GHz")
     axes.plot(gamma_s.real, gamma_s.imag, color="black", lw=2, label="source through Lb, bond wire and pad")
     axes.plot(gamma_s.real[centre], gamma_s.imag[centre], "ko")
-    axes.set_title(f"RFIN plane, {mode} mode, 7.7 GHz circles, Le {le * 1e12:.0f} pH, Lb {lb * 1e9:.2f} nH", fontsize=9)
+    axes.set_title(f"RFIN plane, {mode} mode, {source}, 7.7 GHz circles, Le {le * 1e12:.0f} pH, Lb {lb * 1e9:.2f} nH",
+                   fontsize=9)
     axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "input_match.png", dpi=90)

@@ -16,7 +16,10 @@ it. Rows DR-1 to DR-8 come from the review of the plan, and their figures are
 first-order estimates worked by hand from the kit's model cards. Rows DR-9
 onwards were found while the first cut was simulated on the schematic, with
 figures from runs of the bench named in their last column, and change the
-architecture, so they are listed here for the same review.
+architecture, so they are listed here for the same review. Rows DR-15 to DR-19
+come from the review of the first cut, which worked its cases on copies of the
+first-cut netlists at all five corners. Their fixes were then built and run on
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +131,53 @@ architecture, so they are listed here for the same review.
        RF beta, doubled Q3's emitter impedance.
      - 4.5 pF on the base of Q3.
      - ``gain_step`` at every corner and over 20 mismatch samples.
+   * - DR-15
+     - high
+     - S11 without the input shunt. With Lb and Le chosen again over both
+       modes and five corners the best worst-case S11 was -7.3 dB on the
+       schematic, and -6.4 dB on the extracted core.
+     - The shunt stays. ``make circles`` sweeps shunt, Le and Lb on the
+       extracted core and takes the least NF that holds S11 at -9 dB in both
+       modes at every corner: 610 ohm, Le 170 pH, Lb 0.72 nH. A larger shunt
+       needs a larger Le, which costs more NF and S21 than it saves. The
+       trade table is ``doc/input_match.txt``.
+     - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner on the
+       extracted core; ``make circles``.
+   * - DR-16
+     - medium
+     - Every wake lasts as long as the one-shot. The bypass loads the RF base,
+       so the tone sits 1.2 to 2.5 dB low during the pulse, and at ss_hot it
+       dips 1.66 dB after the pulse while VREF takes up the compensation drop.
+     - No circuit change. The wake stays near 200 ns, with 100 ns of margin
+       to the 300 ns limit.
+     - ``burst`` prints, for each wake, the tone level in the pulse
+       (``tone_in_pulse_db``) and the least level in the 40 ns after it
+       (``tone_after_pulse_db``), both against the settled level.
+   * - DR-17
+     - medium
+     - ``swing`` read Vce 12 ns after an operating point, before the base
+       bias had settled under the large signal, so the 60 ohm tank was chosen
+       on a figure 0.19 V too high and gave up S21.
+     - Each input level is held 30 ns in one transient, and the movement of
+       the figures between the last two 4 ns windows is judged. The tap was
+       chosen again: 86 ohm at ss_hot and 90 ohm at ff_cold.
+     - ``swing`` at every corner (rows ``vce``, ``vce_q1_swing``,
+       ``vce_settled``).
+   * - DR-18
+     - low
+     - ``supply`` measured the power-down current only from a cold start, so
+       the leakage of the nodes that power-down holds was never exercised.
+     - A second power-down follows both gain modes, and both currents are
+       printed under one name.
+     - ``supply`` at ff_hot (stretch row ``powerdown``).
+   * - DR-19
+     - low
+     - mu is 1.0048 near 27 GHz at every corner in both modes, set by the
+       self-resonance of Lb where the input network is nearly lossless, so
+       the row says nothing about the core.
+     - None needed. The S-parameter benches also print the least mu where
+       abs(S21) is above 0 dB (``mu_gain_min``).
+     - ``sparam_hg`` and ``sparam_lg`` at every corner.
 
 2 Budgets
 =========

@@ -6,11 +6,13 @@
 Design failures
 ================
 
-Each note gives what failed, its cause and the fix. Figures are from the
-schematic, from ``signoff sim signoff/lna.toml BENCH`` runs of the bench that
-each note names, on the revision where the failure was met. Notes 3 to 6 come
-from transient runs of the bias and control blocks around the cascode, timed
-on Q1's collector current.
+Each note gives what failed, its cause and the fix. Figures of notes 1 to 13
+are from the schematic, from ``signoff sim signoff/lna.toml BENCH`` runs of the
+bench that each note names, on the revision where the failure was met. Notes 3
+to 6 come from transient runs of the bias and control blocks around the
+cascode, timed on Q1's collector current. Notes 14 to 18 come from the
+extracted core, from ``signoff run signoff/lna_core.toml``, ``make circles``
+and ``signoff sim`` runs on the revision where each was met.
 
 1 Bench reference current three times too high
 ==============================================
@@ -100,3 +102,84 @@ not 290 K (the instance temperature plus TNOM in kelvin). A resistive pad read
 3.39 dB for a 3 dB loss. The noise bench writes ``temp=-10.15`` on its source
 resistor, which gives 290 K at every corner, and ``tests/test_noise.py`` holds
 both cases.
+
+11 Swing read before the bias settled
+=====================================
+
+``swing`` read Vce 12 ns after an operating point, before the base bias had
+settled under drive, which it does with a time constant of about 11 ns (Rb and
+Cin, then the Qref loop). The first-cut tank then read 1.57 V at ff_cold, but
+1.385 V once settled. The bench now runs one transient for each gain mode with
+every input level held 30 ns, and prints how far the Vce figures moved between
+the last two 4 ns windows of each level (row ``vce_settled``, 10 mV). A top
+level of -6 dBm, far above compression, still moved 7 to 9.5 mV, so the levels
+stop at -9 dBm, about 6 dB above the input compression point of every corner
+(DR-17).
+
+12 Tank above 90 ohm overstressed Q2
+====================================
+
+With the settled ``swing`` bench the tap was chosen again. Q2's swing at the
+compression point grows by about 6.4 mV for each ohm of tank. A 97 ohm tank
+gave 1.585 V at ff_cold and a 143 ohm tank 1.88 V. The tap is now 634 fF and
+152 fF, a tank of 86 ohm at ss_hot and 90 ohm at ff_cold, with 1.535 V at
+ff_cold on the schematic and 1 dB more S21 at ss_hot than the first cut.
+
+13 Burst post refused the one-shot pulse
+========================================
+
+The first burst run with the pulse figures stopped with "pulse already high at
+20 ns". The one-shot output idles high through power-down, because its ramp is
+held empty, so the pulse has no rising edge inside the wake. A pulse that is
+high at the enable edge is now taken to begin there.
+
+14 MIM top plate left open
+==========================
+
+LVS found the top plate of the 20 um low-gain delay MIM as a net of its own.
+At that size the cmim PCell draws its TopMetal1 plate 0.55 um inside the MIM
+edge, while at 10 um it overhangs by 0.04 um, so a TopMetal1 tab that stopped
+0.5 um inside the edge missed the plate. The tab now runs 2 um into the plate.
+
+15 Cascode node and base capacitance
+====================================
+
+On the first placement the cascode node had 184 fF of wiring and the base of
+Q1 78 fF, and the extracted core missed S11 at ss_hot (-7.79 dB). The collector
+bars are now tapped only under their stubs, so no Metal2 runs beside the
+emitter strips, the cascode track runs next to the Q2 and Q3 row, and each
+device has three straps rather than five. The base track also coupled 20 fF to
+the base of Qref, its neighbour, so spacer tracks now separate base and vref,
+the base takes the gutter column nearest the devices, and the bypass gates and
+base pull-down come first in the MOS rows. The cascode node fell to 118 fF and
+the base to 47 fF, and the high-gain NF at ss_hot from 3.04 to 2.90 dB, before
+the input was chosen again (note 16).
+
+16 Input match chosen on the largest shunt
+==========================================
+
+On the extracted core the largest input shunt that holds S11 at -9 dB over both
+modes and every corner is 789 ohm, but only with Le of 225 pH. Le then costs
+more than the shunt saves: 1.93 dB of NF against 1.91 dB, and 13.96 dB of
+transducer gain against 14.82 dB, for 610 ohm with Le of 170 pH. ``make
+circles`` therefore takes the least NF among the choices that hold -9 dB, and
+the most gain among those within 0.05 dB of it. Le is 170 pH, Lb 0.72 nH, and
+the emitter resistor of Qref follows Le (20.6 ohm).
+
+17 Circle runs lost their device models
+=======================================
+
+A sweep of 350 runs on four workers stopped on one deck with "Unknown model
+type pspnqs103va". Every worker rewrote the shared ``.spiceinit`` as it
+started, so one read it half written and loaded no OSDI model. It is now
+written aside and renamed into place.
+
+18 Burst three times slower on the extracted core
+=================================================
+
+The burst on the extracted core took 23.7 minutes at tt against 7.4 on the
+schematic. Extraction splits each multi-finger MOS into its fingers (167 MOS
+instances against 38) and adds 585 capacitors. A run with the KLU solver had
+not finished after 20 minutes, so it was not kept. The
+sequence is now 1320 ns, with 320 ns for each wake, and the time step is 10 ps,
+13 points a period of the tone.

@@ -126,22 +126,33 @@ def _time_table(path: str):
 
 
 def _kind_swing(args, run_dir):
-    levels = [float(word) for word in args.levels.split(",")]
-    files = [_path(run_dir, args.pattern.format(index=index)) for index in range(len(levels))]
-    p1db, vce_max, vce_q1, gains = _swing.measure(files, levels, args.tone, args.span, args.out,
-                                                  args.vce.split(","), [args.vce_q1])
-    return [("p1db_in_dbm", p1db), ("vce_max_v", vce_max), ("vce_q1_min_v", vce_q1), ("gain_small_db", gains[0])]
+    try:
+        levels = [float(word) for word in args.levels.split(",")]
+    except ValueError:
+        raise UsageError(f"--levels {args.levels!r}: expected numbers in dBm, comma separated") from None
+    r = _swing.measure(_path(run_dir, args.file), levels, args.tone, args.window, args.out,
+                       args.vce.split(","), [args.vce_q1])
+    return [
+        ("p1db_in_dbm",   r.p1db),
+        ("vce_max_v",     r.vce_max),
+        ("vce_q1_min_v",  r.vce_min),
+        ("gain_small_db", r.gains[0]),
+        ("vce_drift_mv",  max(r.drift) * 1e3),
+        ("gain_drift_db", max(r.gain_drift)),
+    ]
 
 
 def _kind_sparam(args, run_dir):
     path = _path(run_dir, args.file)
     tp = read_s2p(path)
+    sweeps = [tp] + [read_s2p(_path(run_dir, name)) for name in args.wide or []]
     f_lo, f_hi = args.band
     tok = freq_token(args.freq)
     return [
         ("s21_min_db", _sparam.s21_min_db(tp, f_lo, f_hi)),
         ("s11_max_db", _sparam.s11_max_db(tp, f_lo, f_hi)),
-        ("mu_min", min([_sparam.mu_min(tp)] + [_sparam.mu_min(read_s2p(_path(run_dir, name))) for name in args.wide or []])),
+        ("mu_min", min(_sparam.mu_min(sweep) for sweep in sweeps)),
+        ("mu_gain_min", _sparam.mu_gain_min(sweeps)),
         (f"s21_{tok}_db", _sparam.s21_db_at(tp, args.freq)),
     ]
 
@@ -172,12 +183,13 @@ def _kind_noise(args, run_dir):
     ]
 
 
-_BURST_KEYS = ("out", "i_vdd", "i_q2e", "vce_q1")
+_BURST_KEYS = ("out", "i_vdd", "i_q2e", "vce_q1", "pulse")
 _BURST_DEFAULTS = {
     "out":    ["v(out)"],
     "i_vdd":  ["i(vdd)", "i_vdd", "vdd#branch"],
     "i_q2e":  ["i_q2e"],
     "vce_q1": ["vce_q1"],
+    "pulse":  ["pulse"],
 }
 
 
@@ -259,6 +271,20 @@ def _kind_burst(args, run_dir):
         if "vce_q1" in cols:
             y = _window_values(t, real_column(tab, cols["vce_q1"], path), t_edge, t_end, cols["vce_q1"])
             figs.append(("vce_q1_min_v", float(np.min(y))))
+
+        # tone through and after the fast-charge pulse
+        if "pulse" in cols:
+            try:
+                t_rise, t_fall = _settle.pulse_edges(t, real_column(tab, cols["pulse"], path), t_edge, t_end)
+                if t_fall - t_rise < args.pulse_span:
+                    raise MeasurementError(f"pulse of {(t_fall - t_rise) * 1e9:.4g} ns is shorter than --pulse-span")
+                in_pulse = _settle.level_db(r, t_fall - args.pulse_span, t_fall)
+                after = _settle.least_level_db(r, t_fall, t_fall + args.after_pulse)
+            except MeasurementError as exc:
+                raise MeasurementError(f"wake {n} ({t_edge:.6g}..{t_end:.6g} s, {mode}): {exc}") from None
+            figs.append(("pulse_ns", (t_fall - t_rise) * 1e9))
+            figs.append(("tone_in_pulse_db", in_pulse))
+            figs.append(("tone_after_pulse_db", after))
     return figs
 
 
@@ -299,7 +325,8 @@ def _build_parser():
 
     # sparam
     sp = sub.add_parser("sparam", help="S21/S11 over a band, mu_min over the file",
-                        description="Prints s21_min_db, s11_max_db, mu_min over every file "
+                        description="Prints s21_min_db, s11_max_db, mu_min over every file, "
+                        "mu_gain_min over the frequencies of every file where |S21| is above 0 dB, "
                         "and s21_<f>_db, with <f> the spot frequency in GHz and g for the point.")
     common(sp)
     sp.add_argument("--file", required=True)
@@ -330,7 +357,9 @@ def _build_parser():
     sp = sub.add_parser("burst", help="wake-up time and tone gain per wake",
                         description="Prints t_wake_ns and gain_hg_db or gain_lg_db for each wake, "
                         "then i_vdd_peak_ma, i_q2_emitter_peak_ma and vce_q1_min_v where those "
-                        "columns exist.")
+                        "columns exist. With a pulse column it adds pulse_ns, tone_in_pulse_db and "
+                        "tone_after_pulse_db, the tone against its settled level over the end of the "
+                        "pulse and at its least after the pulse.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--tone", type=float, required=True)
@@ -340,6 +369,10 @@ def _build_parser():
     sp.add_argument("--settle-span", type=float, default=None,
                     help="span (s) at the end of each window for the settled level (last 10%%)")
     sp.add_argument("--tol-db", type=float, default=1.0)
+    sp.add_argument("--pulse-span", type=float, default=20e-9,
+                    help="span (s) at the end of the pulse for tone_in_pulse_db (20 ns)")
+    sp.add_argument("--after-pulse", type=float, default=40e-9,
+                    help="span (s) after the pulse for tone_after_pulse_db (40 ns)")
 
     # twotone
     sp = sub.add_parser("twotone", help="IIP3 from a two-tone transient",
@@ -355,12 +388,15 @@ def _build_parser():
 
     # swing
     sp = sub.add_parser("swing", help="input compression and HBT Vce with swing",
-                        description="Prints p1db_in_dbm, vce_max_v, vce_q1_min_v and gain_small_db.")
+                        description="Prints p1db_in_dbm, vce_max_v, vce_q1_min_v, gain_small_db, and "
+                        "vce_drift_mv and gain_drift_db, the greatest change between the last two windows "
+                        "of any level.")
     common(sp)
-    sp.add_argument("--pattern", required=True, help="file name with {index}")
+    sp.add_argument("--file", required=True, help="transient with a pin_dbm column")
     sp.add_argument("--levels", required=True, help="available input levels in dBm, comma separated")
     sp.add_argument("--tone", type=float, default=7.7e9)
-    sp.add_argument("--span", type=float, default=4e-9)
+    sp.add_argument("--window", type=float, default=4e-9,
+                    help="window (s) at the end of each hold, and the one before it for the drift")
     sp.add_argument("--out", default="v(rfout)")
     sp.add_argument("--vce", required=True, help="columns of HBT Vce, comma separated")
     sp.add_argument("--vce-q1", default="vce_q1")

@@ -17,6 +17,9 @@ __all__ = [
     "settling_time",
     "max_span_spread_db",
     "gain_db",
+    "pulse_edges",
+    "level_db",
+    "least_level_db",
 ]
 
 # lower limits
@@ -220,3 +223,69 @@ def gain_db(level: float, vin_peak: float) -> float:
     if not (np.isfinite(level) and level > 0):
         raise MeasurementError(f"output amplitude must be > 0, got {level}")
     return float(20.0 * np.log10(level / vin_peak))
+
+
+def pulse_edges(t, y, t_start: float, t_stop: float, min_swing: float = 0.1):
+    """Rise and fall of the first pulse of ``y`` in [t_start, t_stop], at half its swing there.
+
+    A pulse already high at ``t_start`` rises there. The one-shot output
+    idles high through power-down and falls once the enable has charged
+    its ramp, so its pulse starts at the enable edge.
+    """
+    t, y = clean_series(t, y, "pulse")
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasurementError(f"pulse: fewer than 4 samples in {t_start:.6g}..{t_stop:.6g} s")
+    t, y = t[inside], y[inside]
+    low, high = float(np.min(y)), float(np.max(y))
+    if high - low < min_swing:
+        raise MeasurementError(f"no pulse in {t_start:.6g}..{t_stop:.6g} s: the swing is {high - low:.3g}")
+    half = 0.5 * (low + high)
+
+    # half-swing crossings
+    above = y > half
+    if above[0]:
+        k, t_rise = 0, float(t[0])
+    else:
+        k = int(np.flatnonzero(~above[:-1] & above[1:])[0])
+        t_rise = _crossing(t, y, k, half)
+    falling = np.flatnonzero(above[k:-1] & ~above[k + 1 :])
+    if not len(falling):
+        raise MeasurementError(f"the pulse from {t_rise:.6g} s does not end before {t_stop:.6g} s")
+    t_fall = _crossing(t, y, k + int(falling[0]), half)
+    return t_rise, t_fall
+
+
+def _crossing(t, y, k, level):
+    return float(t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k]))
+
+
+def _envelope_in(result: SettleResult, t_start: float, t_stop: float, what: str):
+    step = result.t_env[1] - result.t_env[0]
+    if t_start < result.t_env[0] - step or t_stop > result.t_env[-1] + step:
+        raise MeasurementError(
+            f"{what}: {t_start:.6g}..{t_stop:.6g} s is not inside the envelope "
+            f"{result.t_env[0]:.6g}..{result.t_env[-1]:.6g} s"
+        )
+    inside = (result.t_env >= t_start) & (result.t_env <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(
+            f"{what}: the envelope holds fewer than 2 values in {t_start:.6g}..{t_stop:.6g} s"
+        )
+    return result.env[inside]
+
+
+def level_db(result: SettleResult, t_start: float, t_stop: float) -> float:
+    """Mean envelope over [t_start, t_stop] against the settled level, dB."""
+    env = _envelope_in(result, t_start, t_stop, "mean level")
+    if not np.mean(env) > 0:
+        raise MeasurementError(f"the tone vanishes in {t_start:.6g}..{t_stop:.6g} s")
+    return float(20.0 * np.log10(np.mean(env) / result.level))
+
+
+def least_level_db(result: SettleResult, t_start: float, t_stop: float) -> float:
+    """Least envelope over [t_start, t_stop] against the settled level, dB."""
+    env = _envelope_in(result, t_start, t_stop, "least level")
+    if not np.min(env) > 0:
+        raise MeasurementError(f"the tone vanishes in {t_start:.6g}..{t_stop:.6g} s")
+    return float(20.0 * np.log10(np.min(env) / result.level))

@@ -73,11 +73,14 @@ def test_sparam_kind(post, name):
     status, out, err = post(["sparam", "--dir", CASES, "--file", name, *BAND])
     assert status == 0, err
     figs = figures(out)
-    assert [n for n, _ in figs] == ["s21_min_db", "s11_max_db", "mu_min", "s21_7g7_db"]
+    assert [n for n, _ in figs] == ["s21_min_db", "s11_max_db", "mu_min", "mu_gain_min", "s21_7g7_db"]
     d = dict(figs)
     assert d["s21_min_db"] == pytest.approx(15.0, abs=1e-4)
     assert d["s11_max_db"] == pytest.approx(-9.0, abs=1e-4)
     assert d["mu_min"] > 0
+
+    # gain at every point
+    assert d["mu_gain_min"] == pytest.approx(d["mu_min"], rel=1e-6)
     expect = 17.4 if name == "band_a.s2p" else 15.5 + 0.8 * (18 - 15.5)
     assert d["s21_7g7_db"] == pytest.approx(expect, abs=1e-4)
 
@@ -88,7 +91,33 @@ def test_sparam_kind_unstable(post):
     assert status == 0, err
     d = figure_dict(out)
     assert d["mu_min"] == pytest.approx(-2.0, rel=1e-5)
+    assert d["mu_gain_min"] == pytest.approx(-2.0, rel=1e-5)
     assert "s21_2g_db" in d
+
+
+def write_s2p(path, f, gain_db, mu_values):
+    # S11 = S22 = 0, so mu = mu' = 1 / |S12 S21|
+    rows = ["# Hz S RI R 50"]
+    for freq, gain, m in zip(f, gain_db, mu_values):
+        a = 10 ** (gain / 20)
+        rows.append(f"{freq:.6e} 0 0 {a:.9e} 0 {1 / (m * a):.9e} 0 0 0")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("wide", [["wide.s2p", "top.s2p"], ["top.s2p", "wide.s2p"]])
+def test_sparam_kind_mu_gain_min_over_every_file(tmp_path, post, wide):
+    copy_cases(tmp_path, "band_a.s2p")
+    write_s2p(tmp_path / "top.s2p", [29.9e9, 30e9], [1.0, 1.0], [1.2, 1.15])
+
+    # S21 falls through 0 dB at 22.5 GHz, where mu is 1.1. The 0.6 beyond
+    # it has no gain.
+    write_s2p(tmp_path / "wide.s2p", [1e9, 20e9, 25e9, 30e9], [20.0, 2.0, -2.0, -8.0], [1.5, 1.2, 1.0, 0.6])
+
+    status, out, err = post(["sparam", "--file", "band_a.s2p", *BAND, "--wide", *wide], signoff_dir=tmp_path)
+    assert status == 0, err
+    d = figure_dict(out)
+    assert d["mu_min"] == pytest.approx(0.6, rel=1e-6)
+    assert d["mu_gain_min"] == pytest.approx(1.1, rel=1e-6)
 
 
 def test_step_kind(post):
@@ -144,12 +173,12 @@ def test_noise_kind_on_ngspice_pads(tmp_path, ngspice, post, deck, loss):
 
 
 def test_sparam_kind_on_ngspice_pad(tmp_path, ngspice, post):
+    # A pad has no frequency of gain, so mu_gain_min fails the call and
+    # nothing is printed. Its other figures are checked in test_sparam.py.
     ngspice("pad6db_sp.cir", tmp_path)
     status, out, err = post(["sparam", "--file", "pad6db.s2p", *BAND], signoff_dir=tmp_path)
-    assert status == 0, err
-    d = figure_dict(out)
-    assert d["s21_min_db"] == pytest.approx(-6.0, abs=1e-3)
-    assert d["mu_min"] == pytest.approx(10 ** 0.6, rel=1e-4)
+    assert status == 1 and out == ""
+    assert "above 0 dB" in err
 
 
 # ----------------------------------------------------------------------------
@@ -335,6 +364,77 @@ def test_burst_kind_on_ngspice(tmp_path, ngspice, post):
     assert d2["i_vdd_peak_ma"] == pytest.approx(7.0, abs=1e-3)
     assert d2["i_q2_emitter_peak_ma"] == pytest.approx(4.0, abs=1e-3)
     assert d1["vce_q1_min_v"] == pytest.approx(0.95, abs=1e-3)
+
+
+def pulse_burst_file(path, wakes):
+    """Wakes of (edge, end, pulse rise, pulse fall, level in pulse, least level after it)."""
+    rng = np.random.default_rng(5)
+    t_stop = wakes[-1][1]
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(T / 40, T / 20, int(t_stop / (T / 40)) + 10))))
+    t = np.append(t[t < t_stop], t_stop)
+    env, fast = np.zeros_like(t), np.zeros_like(t)
+    for edge, end, rise, fall, in_pulse, least in wakes:
+        on = (t >= edge) & (t < end)
+        gain = np.where(t < fall, in_pulse, 1.0) - (1 - least) * (t >= fall) * bump(t, fall + 10e-9, 4e-9)
+        env[on] = 0.05 * (1 - np.exp(-(t[on] - edge) / 2e-9)) * gain[on]
+        fast += 1.5 * np.clip(np.minimum(t - rise, fall - t) / 0.1e-9 + 0.5, 0.0, 1.0)
+    write_wrdata(path, ["time", "v(out)", "v(x1.fast)"], [t, env * np.sin(2 * np.pi * F0 * t) + 0.75, fast])
+
+
+def test_burst_kind_pulse_figures(tmp_path, post):
+    # The second pulse is high from 250 ns, through power-down, as the one-shot idles
+    wakes = ((10e-9, 250e-9, 12e-9, 112e-9, 0.8, 0.7), (260e-9, 500e-9, 250e-9, 342e-9, 0.9, 0.5))
+    pulse_burst_file(tmp_path / "tran.dat", wakes)
+    argv = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+            "--wakes", "10e-9,250e-9,hg;260e-9,500e-9,lg", "--columns", "pulse=v(x1.fast)"]
+    status, out, err = post(argv, signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["t_wake_ns", "gain_hg_db", "pulse_ns", "tone_in_pulse_db", "tone_after_pulse_db",
+                                    "t_wake_ns", "gain_lg_db", "pulse_ns", "tone_in_pulse_db", "tone_after_pulse_db"]
+    for wake, values in zip(wakes, (dict(figs[:5]), dict(figs[5:]))):
+        edge, _, rise, fall, in_pulse, least = wake
+        assert values["pulse_ns"] == pytest.approx((fall - max(rise, edge)) * 1e9, abs=0.01)
+        assert values["tone_in_pulse_db"] == pytest.approx(20 * math.log10(in_pulse), abs=0.01)
+        assert values["tone_after_pulse_db"] == pytest.approx(20 * math.log10(least), abs=0.02)
+
+    # a span longer than the 82 ns pulse of wake 2
+    status, out, err = post(argv + ["--pulse-span", "90e-9"], signoff_dir=tmp_path)
+    assert status == 1 and out == "" and "wake 2" in err and "shorter" in err
+
+
+def test_burst_kind_pulse_missing_fails(tmp_path, post):
+    burst_file(tmp_path / "tran.dat", (10e-9,), (0.05,), (10e-9,), (250e-9,), extra=False)
+    status, out, err = post(["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01,
+                             "--wakes", "10e-9,250e-9,hg", "--columns", "pulse=v(x1.fast)"],
+                            signoff_dir=tmp_path)
+    assert status == 1 and out == "" and "v(x1.fast)" in err
+
+
+# ----------------------------------------------------------------------------
+# swing
+# ----------------------------------------------------------------------------
+
+
+def test_swing_kind(tmp_path, post):
+    from test_swing import LEVELS, drift_of, sweep
+
+    sweep(tmp_path / "swing_hg.dat", decay={"vce_q3": 0.3, "vce_q1": 0.1})
+    argv = ["swing", "--file", "swing_hg.dat", "--levels=" + ",".join(str(level) for level in LEVELS),
+            "--vce", "vce_q1,vce_q2,vce_q3"]
+    status, out, err = post(argv, signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figure_dict(out)
+    assert list(figs) == ["p1db_in_dbm", "vce_max_v", "vce_q1_min_v", "gain_small_db", "vce_drift_mv", "gain_drift_db"]
+    assert figs["gain_small_db"] == pytest.approx(20.0, abs=0.02)
+    assert figs["vce_drift_mv"] == pytest.approx(drift_of(0.3) * 1e3, abs=0.2)
+    assert figs["gain_drift_db"] < 0.01
+
+    # levels out of step with the deck, and not numbers
+    status, out, err = post(argv[:3] + ["--levels=-40,-30"] + argv[4:], signoff_dir=tmp_path)
+    assert status == 1 and out == "" and "held" in err
+    status, out, err = post(argv[:3] + ["--levels=-40,high"] + argv[4:], signoff_dir=tmp_path)
+    assert status == 2 and out == ""
 
 
 # ----------------------------------------------------------------------------

@@ -9,15 +9,12 @@ import pytest
 
 from conftest import ROOT
 from lamband import rules
-from lamband.rules import RuleError
+from lamband.rules import ACTIV, CONT, NWELL, PSD, RuleError
 
-ACTIV  = (1, 0)
-CONT   = (6, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-TOP2   = (134, 0)
+LAYERS = {name: layer for name, layer, rules_of_layer in rules.WIDE_RULES}
+METAL1 = LAYERS["Metal1"]
+METAL2 = LAYERS["Metal2"]
+TOP2   = LAYERS["TopMetal2"]
 
 
 def new_layout():

@@ -228,6 +228,64 @@ def test_nan_fails():
 
 
 # ----------------------------------------------------------------------------
+# fast-charge pulse
+# ----------------------------------------------------------------------------
+EDGE, RISE, FALL, END = 10e-9, 12e-9, 160e-9, 400e-9
+
+
+def pulse_wave(t, rise=RISE, fall=FALL, high=1.5):
+    return high * np.clip(np.minimum(t - rise, fall - t) / 0.1e-9 + 0.5, 0.0, 1.0)
+
+
+def pulse_record(dips=((10e-9, 0.3), (25e-9, 0.2))):
+    """Tone at 0.8 of its level through the pulse, then dips of given depth after it."""
+    t = nonuniform_time(END)
+    rise = 1 - np.exp(-np.clip(t - EDGE, 0, None) / 2e-9)
+    gain = np.where(t < FALL, 0.8, 1.0)
+    for delay, depth in dips:
+        gain = gain - depth * (t >= FALL) * np.exp(-(((t - FALL - delay) / 4e-9) ** 2))
+    return t, tone(t, 0.05 * rise * gain)
+
+
+def test_pulse_edges_at_half_swing():
+    t = nonuniform_time(END)
+    t_rise, t_fall = settle.pulse_edges(t, pulse_wave(t), EDGE, END)
+    assert t_rise == pytest.approx(RISE, abs=2e-12)
+    assert t_fall == pytest.approx(FALL, abs=2e-12)
+
+    # the first pulse of two
+    two = pulse_wave(t) + pulse_wave(t, 250e-9, 300e-9)
+    assert settle.pulse_edges(t, two, EDGE, END)[1] == pytest.approx(FALL, abs=2e-12)
+
+    # high from the window start, as the one-shot idles
+    t_rise, t_fall = settle.pulse_edges(t, pulse_wave(t), 50e-9, END)
+    assert t_rise == pytest.approx(50e-9, abs=T) and t_fall == pytest.approx(FALL, abs=2e-12)
+
+
+def test_pulse_edges_fail():
+    t = nonuniform_time(END)
+    with pytest.raises(MeasurementError, match="no pulse"):
+        settle.pulse_edges(t, 0 * t + 1.5, EDGE, END)
+    with pytest.raises(MeasurementError, match="does not end"):
+        settle.pulse_edges(t, pulse_wave(t), EDGE, 100e-9)
+
+
+@pytest.mark.parametrize("dips", [((10e-9, 0.3), (25e-9, 0.2)), ((10e-9, 0.2), (25e-9, 0.3))])
+def test_levels_in_and_after_the_pulse(dips):
+    t, v = pulse_record(dips)
+    r = settle.settling_time(t, v, F0, EDGE, END)
+    assert r.level == pytest.approx(0.05, rel=1e-4)
+
+    # 0.8 through the pulse, the deeper dip after it
+    assert settle.level_db(r, FALL - 20e-9, FALL) == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert settle.least_level_db(r, FALL, FALL + 40e-9) == pytest.approx(20 * math.log10(0.7), abs=0.02)
+
+    # a span past the envelope fails
+    with pytest.raises(MeasurementError, match="not inside"):
+        settle.least_level_db(r, FALL, END + 40e-9)
+
+
+# ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
 
