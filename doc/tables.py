@@ -8,7 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE = {"layout": "extracted core", "schematic": "schematic"}
+# signoff names the netlist of a cell simulated from its configured layout
+# "configured", and the cell's own extraction "layout"
+SOURCE = {"layout": "extracted core", "configured": "extracted core", "schematic": "schematic"}
 
 
 def limits(config):
@@ -69,8 +71,8 @@ def readme(config, path):
             continue
         low = worst(spec, found)
         typical = [record for record in found if record["where"] == "tt"]
-        shown = f"{float(typical[0]['value']):.4g}" if typical and len(found) > 1 else ""
-        print(f"| {label} | {limit_text(spec)} | {float(low['value']):.4g} {low['unit']} | "
+        shown = f"{float(worst(spec, typical)['value']):.5g}" if typical and len(found) > len(typical) else ""
+        print(f"| {label} | {limit_text(spec)} | {float(low['value']):.5g} {low['unit']} | "
               f"{low['where']} | {SOURCE.get(low['netlist'], low['netlist'])} | {shown} |")
 
 
@@ -92,7 +94,7 @@ def corners(config, path):
         print(f"   * - {spec.get('about', row)} ({spec.get('unit', '')})".replace(" ()", ""))
         print(f"     - {limit_text(spec)}")
         for name in names:
-            print(f"     - {float(found[name]['value']):.4g}" if name in found else "     - ")
+            print(f"     - {float(found[name]['value']):.5g}" if name in found else "     - ")
 
 
 def main():

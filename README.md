@@ -1,16 +1,16 @@
 # lamband
 
-lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP SG13G2. The radio powers it only for each ranging burst, so it wakes from power-down in under 200 ns and then holds its gain, noise figure and match. An npn13G2 cascode with inductive emitter degeneration sets the noise and the input match, a current-steering pair gives a 14 dB gain step, and a diode-connected reference with a self-timed fast-charge path sets the bias.
+lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP SG13G2. The radio powers it only for each ranging burst, so it wakes from power-down in under 200 ns and then holds its gain, noise figure and match. An npn13G2 cascode with inductive emitter degeneration sets the noise and the input match, a current-steering pair gives a 14 dB gain step, and a diode-connected reference with a self-timed fast-charge path sets the bias. The core is drawn by a KLayout script from the kit's PCells and is simulated from its extracted layout.
 
 ## 1 Block diagram
 
-The signal path and the bias are shown below. Everything inside the dashed box is the core `lna_core`, which is the part that will be drawn.
+The signal path and the bias are shown below. Everything inside the dashed box is the drawn core `lna_core`.
 
 ```
- 50 ohm   Lb 0.92 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
+ 50 ohm   Lb 0.72 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
  port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --+--|-- Lout 0.97 nH -- VDD
-                                            |                  |  | emitter             Q3 9 x Nx=10 | |   C1 790 fF -- RFOUT
-                                            600 ohm            |  Le 195 pH            (to VDD, LG)  |     C2 70 fF, 10/500 ohm
+                                            |                  |  | emitter             Q3 9 x Nx=10 | |   C1 634 fF -- RFOUT
+                                            610 ohm            |  Le 170 pH            (to VDD, LG)  |     C2 152 fF, 10/500 ohm
                                             to GND             |  Rb 17 kohm <- VREF <- Qref <- IREF |
                                                                |  one-shot bypass, Cdec 14.7 pF    |
                                                                |  power-down and gain-select switches
@@ -33,52 +33,81 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. Every figure comes from the run `signoff run signoff/lna.toml` of this revision, on the schematic with estimated wire loads. The core is not drawn yet, so no figure comes from an extracted core.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of this revision, whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
 
-| Row | Limit | Worst figure | Where | Typical |
-|-----|-------|--------------|-------|---------|
-| High-gain S21, 7.125 to 8.4 GHz | 12 dB or more | 13.5 dB | ss_hot | 15.9 dB |
-| High-gain NF, 7.125 to 8.4 GHz | 4.0 dB or less | 2.76 dB | ss_hot | 1.95 dB |
-| High-gain S11 | -8 dB or less | -10.8 dB | ss_hot | -15.2 dB |
-| Low-gain S11 | -8 dB or less | -10.1 dB | ff_cold | -13.4 dB |
-| Gain step at 7.7 GHz | 12 to 18 dB | 14.1 dB | ss_hot | 14.4 dB |
-| Gain step, 20 mismatch samples | 12 to 18 dB | 13.3 dB | tt | |
-| High-gain S21, 20 mismatch samples | 12 dB or more | 15.5 dB | tt | |
-| mu, 0.1 to 30 GHz, both modes | above 1 | 1.0048 | every corner | 1.0048 |
-| Wake-up, every wake of the burst | 300 ns or less | 193 ns | ss_hot | 144 ns |
-| Tone gain of the whole circuit, high gain | 12 dB or more | 13.6 dB | ss_hot | 15.9 dB |
-| Active power, both modes | 16 mW or less | 9.19 mW | tt | 9.19 mW |
-| Greatest HBT Vce with swing, both modes | 1.6 V or less | 1.57 V | ff_cold | 1.24 V |
-| Least Vce of Q1, burst and swing | 0.4 V or more | 0.42 V | ss_cold | 0.56 V |
-| Q1 emitter current against 30 times IREF | within 20 % | 4.2 % | ss_hot | 2.5 % |
-| Power-down current (stretch) | 1 uA or less | 0.31 uA | ff_hot | |
-| High-gain IIP3 (stretch) | -12 dBm or better | -6.3 dBm | tt | -6.3 dBm |
-| Model S21 against the transistors | within 0.5 dB | not measured | | |
+| Row | Limit | Worst figure | Where | Source | Typical |
+|-----|-------|--------------|-------|--------|---------|
+| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 14.704 dB | ss_hot | extracted core | 17.107 |
+| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.5915 dB | ss_hot | extracted core | 1.7719 |
+| High-gain S11, greatest across the band | -8 dB or less | -10.086 dB | ss_hot | extracted core | -11.843 |
+| Low-gain S11, greatest across the band | -8 dB or less | -9.3163 dB | ff_cold | extracted core | -10.919 |
+| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.166 dB | ss_hot | extracted core | 14.436 |
+| High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0049  | ff_cold | extracted core | 1.0049 |
+| Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ff_cold | extracted core | 1.0049 |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.65 ns | ss_hot | extracted core | 166.04 |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.101 dB | tt | extracted core |  |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 14.72 dB | ss_hot | extracted core | 17.101 |
+| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.4716 mW | tt | extracted core |  |
+| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5112 V | ff_cold | extracted core | 1.2768 |
+| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.916 dB | tt sample 3 | extracted core |  |
+| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 16.906 dB | tt sample 15 | extracted core |  |
+| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | not measured | | | |
+| Supply current with enable low (stretch) | 1 uA or less | 0.30852 uA | ff_hot | extracted core |  |
+| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -6.9428 dBm | tt | extracted core |  |
+| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51276 V | ss_cold | extracted core | 0.66012 |
+| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.44748 V | ss_cold | extracted core | 0.58602 |
+| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.6145 mV | ss_cold | extracted core | 4.6028 |
+| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.2167 % | ss_cold | extracted core | 5.9179 |
+| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5915 dB | ss_hot | extracted core | 1.7719 |
 
-The least stability factor of both modes is the source-side mu' near 27 GHz, where the input is nearly lossless (abs(S11) is 0.995) and mu' tends to 1/abs(S11). The load-side mu is 1.44 there. The model row is open because the Verilog-A model is not built yet. `signoff/pending` lists it with every other open item, and CI prints that list.
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.094 in high gain and 1.713 in low gain, both at ff_cold (`mu_gain_min` of the same run). The model row is open because the Verilog-A model is not built yet, and `signoff/pending` lists it with the fault that comes with the model. CI prints that list.
 
-## 4 Choice of Lb and Le
+## 4 Choice of the input shunt, Lb and Le
 
-`design/input_match.py` (`make circles`) simulates the core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps Le, and for each Le finds the Lb with the smallest worst S11 over both gain modes and all five corners, then keeps the Le whose noise optimum lies closest to the conjugate of S11 among those with 2 dB of margin on S11. The Smith chart in `doc/input_match.png` shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
+`design/input_match.py` (`make circles`) simulates the extracted core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps the rppd input shunt and Le, and for each pair finds the Lb with the smallest worst S11 over both gain modes and all five corners. Among the choices that hold S11 at -9 dB it keeps the least worst-case NF, and of those within 0.05 dB the most gain. The trade table is `doc/input_match.txt`.
 
-Without the input shunt the noise optimum and the conjugate match came closest, 0.15 apart in reflection coefficient at typical, for Le of 170 to 195 pH (`make circles` without the shunt), but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and S11 then reached -7.2 dB at ss_hot. A 600 ohm rppd shunt at RFIN lowers the input Q, so the match holds at every corner, at the cost of moving the noise optimum away from the match. At typical it raises the high-gain NF from 0.8 dB to 1.95 dB (`signoff sim signoff/lna.toml noise_hg --corner tt` on the schematic, without and with the shunt). The chosen source point (Le 195 pH, Lb 0.92 nH) lies between the two, and the high-gain NF is 1.95 dB at typical and 2.76 dB at ss_hot.
+Without the shunt the noise optimum and the conjugate match lie 0.15 apart in reflection coefficient, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and the best worst-case S11 is -6.4 dB on the extracted core. The shunt lowers the input Q so the match holds at every corner, at the cost of NF. A larger shunt needs a larger Le to hold -9 dB, and Le then costs more NF and gain than the shunt saves: the largest shunt that holds -9 dB, 789 ohm with Le of 225 pH, gives 1.93 dB of NF and 13.96 dB of gain, against 1.91 dB and 14.82 dB for the chosen 610 ohm with Le of 170 pH and Lb of 0.72 nH (`make circles`, NF from the noise parameters at RFIN, without the loss of Lb). The Smith chart shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
 
 ![Source plane at 7.7 GHz](doc/input_match.png)
 
-## 5 Use
+## 5 Layout of the core
 
-Two commands set up and check the design on a fresh machine with the kit under `$PDK_ROOT`:
+`layout/lna_core.py` (`make gds`) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side. Substrate ties ring both HBT rows. The core measures 296.2 um by 219.0 um, 64,868 um² (`make gds` and the `lna_core.area_um2` figure of `signoff run signoff/lna_core.toml`), and its wiring adds 1.17 pF, of which 118 fF sit on the cascode node and 47 fF on the base of Q1. The GDS is built into `build/` and never committed.
+
+The script also measures two kit rules on its own geometry with `lamband/rules.py` (`make rules`, which fails on a miss): the largest distance from N+ outside a well to a contacted substrate tie (LU.b, 20 um or less) and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. The figures of `make gds` on this revision are listed below. The measurement samples N+ on a 0.1 um grid and at every vertex, and holds the rule to the figure plus 0.07 um.
+
+| Rule | Limit | Figure |
+|------|-------|--------|
+| LU.b, N+ outside a well to a substrate tie | 20 um or less | 6.71 um |
+| Metal1 wider than 0.3 um, run above 1 um | 0.22 um or more | 1.15 um |
+| Metal2 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.47 um |
+| Metal3 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
+| Metal4 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
+| Metal5 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.00 um |
+| Metal5 wider than 10 um, run above 10 um | 0.6 um or more | 4.80 um |
+| Metal1 to Metal4 wider than 10 um | 0.6 um or more | no such line |
+| TopMetal2 wider than 5 um, run above 50 um | 5 um or more | no such line |
+
+![Layout of lna_core](doc/lna_core.png)
+
+## 6 Use
+
+The commands below set up and check the design on a fresh machine with the kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---------|--------------|
 | `make sim` | runs every bench at one corner (`CORNER=tt` by default) and prints its figures |
-| `make check` | what CI runs: the pytest cases of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+| `make check` | what CI runs: the pytest cases, the layout and its kit-rule figures, then `signoff run` whole on each configuration in `signoff/` |
+| `make gds` | draws the core into `build/gds/lna_core.gds`, and with `PNG=1` writes `doc/lna_core.png` |
+| `make rules` | measures LU.b and the wide-metal spacing of the drawn core |
+| `make circles` | repeats the choice of the input shunt, Lb and Le on the extracted core |
+| `make crossings` | runs the short benches at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Both first install the Python packages of the measurement code (numpy, scipy, scikit-rf, matplotlib, pytest) with pip. `make circles` repeats the choice of Lb and Le. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`.
 
-The project needs `signoff`, the sign-off command installed on every machine, and ngspice 45 with the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-## 6 Files
+## 7 Files
 
 The files of the design are listed below.
 
@@ -87,11 +116,15 @@ The files of the design are listed below.
 | `circuits/cascode.spice` | Q1, the cascode Q2 and the steering device Q3 |
 | `circuits/bias.spice` | Qref, Rb and its compensation, Cdec, the one-shot and the fast-charge bypass |
 | `circuits/control.spice` | enable and gain-select inverters, IREF switch, base pull-down, gain-select switches |
-| `circuits/lna_core.spice` | the core, to be drawn |
+| `circuits/lna_core.spice` | the drawn core |
 | `circuits/lna.spice` | core, Le, Lout, Cin, C1, C2, input shunt and output loss |
 | `circuits/coils.spice` | lumped spiral, board inductor and bond wire |
 | `circuits/input_network.spice` | Lb, bond wire and pad |
+| `layout/lna_core.py` | KLayout script of the core |
 | `benches/` | ngspice decks of each row, and the bench mirror for IREF |
-| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles |
-| `signoff/lna.toml` | sign-off configuration, with the locked limits included |
-| `doc/` | design review, design failures, input match |
+| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles, kit rules |
+| `signoff/lna.toml` | sign-off of every row, with the locked limits included |
+| `signoff/lna_core.toml` | sign-off of the drawn core: DRC, LVS, extraction and its NF row |
+| `crossings/crossings.toml` | the crossing corners, outside CI |
+| `tests/cases/faults/` | planted faults, each a patch applied to a copy |
+| `doc/` | design review, design failures, crossings, input match, layout |
