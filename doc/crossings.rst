@@ -73,7 +73,7 @@ gate overdrive at low supply, so the whole-circuit rows of the burst
 (function, wake-up and least Vce of Q1) have their least margin there. The
 figures that grow with supply (Vce with swing, power-down current) are judged
 at 1.575 V on the ff sign-off corners, and active power is stated at tt.
-Section 4 reruns the short testbenches at 1.575 V to check the choice.
+Section 5 reruns the short testbenches of the first cut at 1.575 V to check the choice.
 
 2 Benches and rows
 ==================
@@ -136,10 +136,131 @@ stretch rows here and gate nothing.
      - Least Vce of Q1 through the burst
      - 0.4 V or more
 
-3 Results
-=========
+3 Results on the extracted core
+===============================
 
-The figures come from the schematic with its estimated wire loads, at commit
+The crossings were run again on the drawn core, with the output tap and the
+input shunt, Lb and Le chosen on it, by ``signoff run crossings/crossings.toml
+-j 4`` (the command of ``make crossings`` with four simulations at a time) at
+commit 127c074. Every testbench simulates the core from its extracted layout.
+The verdict was SIGNOFF PASS, with all 9 binding rows and both stretch rows
+met, in 49 minutes while other runs shared the machine.
+
+The table below gives each row's worst figure at each corner, over both gain
+modes and every wake. It was printed by ``python3 doc/tables.py corners
+crossings/crossings.toml build/signoff/crossings/spec/values.csv`` from that
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - passive_wcs_ff_cold
+     - passive_wcs_ff_hot
+     - passive_bcs_ss_cold
+     - passive_bcs_ss_hot
+   * - High-gain S21, least across 7.125 to 8.4 GHz (dB)
+     - 12 dB or more
+     - 17.463
+     - 16.358
+     - 18.584
+     - 16.778
+     - 17.138
+     - 14.711
+   * - High-gain S11, greatest across the band (dB)
+     - -8 dB or less
+     - -12.009
+     - -11.319
+     - -9.99
+     - -10.604
+     - -12.862
+     - -12.087
+   * - High-gain stability factor mu, least from 0.1 to 30 GHz
+     - 1 or more
+     - 1.0049
+     - 1.0049
+     - 1.0049
+     - 1.0049
+     - 1.0049
+     - 1.0049
+   * - High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band (dB)
+     - 4 dB or less
+     - 1.4572
+     - 2.2643
+     - 1.2058
+     - 2.0738
+     - 1.5882
+     - 2.7518
+   * - High-gain S21 less low-gain S21 at 7.7 GHz (dB)
+     - 12 to 18 dB
+     - 14.332
+     - 14.517
+     - 14.606
+     - 14.504
+     - 14.361
+     - 14.161
+   * - Supply current with enable low (uA)
+     - 1 uA or less
+     - 0.0061858
+     - 0.39555
+     - 0.012477
+     - 0.39513
+     - 0.0061625
+     - 0.055153
+   * - Emitter current of Q1 against N times IREF, both modes (%)
+     - 20 % or less
+     - 7.2167
+     - 6.4941
+     - 10.287
+     - 8.0591
+     - 4.8806
+     - 2.4116
+   * - Active supply power with the bias reference current included, both modes (mW)
+     - 16 mW or less
+     - 9.0349
+     - 9.2069
+     - 9.5199
+     - 9.3049
+     - 8.8928
+     - 7.7058
+   * - From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst (ns)
+     - 300 ns or less
+     - 197.54
+     - 141.36
+     - 181.89
+     - 208.1
+     - 125.57
+     - 142.99
+   * - Transient tone gain at 7.7 GHz in high gain, whole circuit from enable (dB)
+     - 12 dB or more
+     - 17.409
+     - 16.494
+     - 18.554
+     - 16.759
+     - 17.145
+     - 14.695
+   * - Least collector-emitter voltage of Q1 through the burst, the model's floor (V)
+     - 0.4 V or more
+     - 0.54526
+     - 0.7516
+     - 0.57356
+     - 0.75288
+     - 0.53972
+     - 0.71243
+
+No block stops working at a crossing and no row is missed. The least margins
+are again at passive_bcs_ss_hot, where high-gain S21 is 14.7 dB. The longest
+wake is 208 ns, at passive_wcs_ff_hot, where the one-shot's rppd and MIM sit at
+their wcs models. The Q1 bias error reaches 10.3 % at passive_wcs_ff_cold,
+against 7.2 % on the sign-off corners, and keeps half of its 20 % row.
+
+4 Results on the first cut
+==========================
+
+The figures of this section come from the schematic with its estimated wire loads, at commit
 7577928 (the first cut), because the core is not yet drawn at that commit. They
 were made by ``signoff run crossings/crossings.toml -j 2``, the command of
 ``make crossings``, in a clean clone of that commit with the crossing
@@ -319,8 +440,8 @@ at these corners. The IREF pin current in power-down is 0.24 uA at
 ff_hot_low against 0.02 uA at 1.575 V, and it makes up about half of the
 power-down figure at both hot ff corners.
 
-4 Supply check
-==============
+5 Supply check on the first cut
+===============================
 
 The short testbenches were run again at 1.575 V on the same clone, by
 ``signoff sim crossings/crossings.toml sparam_hg noise_hg gain_step supply``
@@ -394,7 +515,7 @@ is harder for S11 (by 0.2 dB at passive_wcs_ff_cold), for the Q1 bias error
 (by 0.4 points there) and for active power. Every such difference is small
 beside its margin, and no verdict changes, so the burst runs at 1.425 V alone.
 
-5 Power-down after an active phase, mu where there is gain
+6 Power-down after an active phase, mu where there is gain
 ==========================================================
 
 The ``supply`` testbench also reads the power-down current after an active
@@ -403,7 +524,7 @@ S-parameter testbenches print ``mu_gain_min``, the least mu where abs(S21) is
 above 0 dB. Both were run on the same design (commit 7577928) by
 ``signoff sim crossings/crossings.toml supply sparam_hg -j 2``, with the
 testbench and measurement code that print these figures. The other figures of
-that run equal those of Section 3.
+that run equal those of Section 4.
 
 .. list-table::
    :header-rows: 1

@@ -192,3 +192,14 @@ little margin is left for the extracted core. The wake-up budget of 150 ns at
 ss_cold is missed (173 ns there, 193 ns at ss_hot, from ``burst``), while the
 300 ns limit holds, because the one-shot must outlast the ss_cold charge time
 by 1.3 at its shortest corner and so runs longer at the slow corners.
+
+The budgets were recomputed again on the extracted core, from the runs
+``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` of
+the revision that draws it. Extraction adds 1.17 pF of wiring, 118 fF of it on
+the cascode node and 47 fF on the base of Q1. With the tap chosen again
+(DR-17) and the input chosen on the extracted core (DR-15), high-gain S21 is
+14.7 dB at ss_hot against the 14 dB target, the high-gain NF 2.59 dB at ss_hot
+against 2.9 dB, the worst S11 -9.3 dB (low gain, ff_cold) against -9 dB, and
+the greatest Vce 1.51 V at ff_cold against 1.55 V. The longest wake is 208 ns
+at ss_hot, slightly over the 200 ns budget and well inside the 300 ns limit,
+because the extracted one-shot runs 189 ns there. Power is 9.47 mW at tt.
