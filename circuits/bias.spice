@@ -104,13 +104,17 @@ xpfastb   fastb    fast     vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u       
 * fast-charge bypass
 * ----------------------------------------------------------------------------
 
-* Rb bypass, 30 fingers of the unit below, 0.4 kohm, 16 fF on the base
-xnrb1     vref     enp      bypass   gnd   sg13_lv_nmos  w=9u     l=0.13u  ng=30  as=2.7p   ad=2.7p   ps=18.6u  pd=18.6u
-xprb1     vref     enb      bypass   vdd   sg13_lv_pmos  w=18u    l=0.13u  ng=30  as=5.4p   ad=5.4p   ps=36.6u  pd=36.6u
-xnrb2     bypass   fast     base     gnd   sg13_lv_nmos  w=9u     l=0.13u  ng=30  as=2.7p   ad=2.7p   ps=18.6u  pd=18.6u
-xprb2     bypass   fastb    base     vdd   sg13_lv_pmos  w=18u    l=0.13u  ng=30  as=5.4p   ad=5.4p   ps=36.6u  pd=36.6u
+* Rb bypass, 0.4 kohm, 16 fF on the base; 30 times the width of the unit below,
+* drawn as 4 fingers (2.25 and 4.5 um): the drop across it is IB1 times 0.4 kohm,
+* under 10 mV, so the few per cent that narrow-width effects move the 1:30 ratio
+* shift Q1's base by a fraction of a mV, and 4 fingers instead of 30 keep the
+* extracted core at about 60 MOS instances for the transient benches
+xnrb1     vref     enp      bypass   gnd   sg13_lv_nmos  w=9u     l=0.13u  ng=4   as=2.7p   ad=2.7p   ps=18.6u  pd=18.6u
+xprb1     vref     enb      bypass   vdd   sg13_lv_pmos  w=18u    l=0.13u  ng=4   as=5.4p   ad=5.4p   ps=36.6u  pd=36.6u
+xnrb2     bypass   fast     base     gnd   sg13_lv_nmos  w=9u     l=0.13u  ng=4   as=2.7p   ad=2.7p   ps=18.6u  pd=18.6u
+xprb2     bypass   fastb    base     vdd   sg13_lv_pmos  w=18u    l=0.13u  ng=4   as=5.4p   ad=5.4p   ps=36.6u  pd=36.6u
 
-* compensation bypass, one unit, 1/30 of the Rb bypass
+* compensation bypass, one unit, 1/30 of the Rb bypass's width
 xnrc1     vref     enp      bypassq  gnd   sg13_lv_nmos  w=0.3u   l=0.13u         as=0.09p  ad=0.09p  ps=1.2u   pd=1.2u
 xprc1     vref     enb      bypassq  vdd   sg13_lv_pmos  w=0.6u   l=0.13u         as=0.18p  ad=0.18p  ps=1.8u   pd=1.8u
 xnrc2     bypassq  fast     qbase    gnd   sg13_lv_nmos  w=0.3u   l=0.13u         as=0.09p  ad=0.09p  ps=1.2u   pd=1.2u

@@ -372,8 +372,8 @@ x += 4.0
 
 # NMOS row, mirrored so that gates and drains face the channel above
 NMOS = [
-    ("nrb1", 9, 0.13, 30, "bypass", "enp", "vref"),
-    ("nrb2", 9, 0.13, 30, "base", "fast", "bypass"),
+    ("nrb1", 9, 0.13, 4, "bypass", "enp", "vref"),
+    ("nrb2", 9, 0.13, 4, "base", "fast", "bypass"),
     ("nrc1", 0.3, 0.13, 1, "bypassq", "enp", "vref"),
     ("nrc2", 0.3, 0.13, 1, "qbase", "fast", "bypassq"),
     ("npull", 0.5, 0.13, 1, "base", "enb", "gnd"),
@@ -393,8 +393,8 @@ NMOS = [
     ("nfastb", 0.5, 0.13, 1, "fastb", "fast", "gnd"),
 ]
 PMOS = [
-    ("prb1", 18, 0.13, 30, "bypass", "enb", "vref"),
-    ("prb2", 18, 0.13, 30, "base", "fastb", "bypass"),
+    ("prb1", 18, 0.13, 4, "bypass", "enb", "vref"),
+    ("prb2", 18, 0.13, 4, "base", "fastb", "bypass"),
     ("prc1", 0.6, 0.13, 1, "bypassq", "enb", "vref"),
     ("prc2", 0.6, 0.13, 1, "qbase", "fastb", "bypassq"),
     ("pen1", 2, 0.13, 1, "enb", "en", "vdd"),
