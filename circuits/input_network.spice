@@ -2,7 +2,7 @@
 * input_network.spice  application input between 50 ohm port and RFIN
 * ----------------------------------------------------------------------------
 
-.subckt input_network port rfin gnd lb=0.72n
+.subckt input_network port rfin gnd lb=0.70n
 xlb     port  board        board_coil  l={lb}
 xbond   board rfin         bondwire    l=500p
 xpad    rfin  gnd          cparasitic  c=60f

@@ -11,7 +11,7 @@
 xcin    rfin  base         cap_cmim    w=31u    l=31u
 * Le, Lb and the input shunt from the extracted core, for the least NF that
 * holds S11 at -9 dB over both modes and every corner
-xle     emit  gnd   gnd    spiral      l=170p
+xle     emit  gnd   gnd    spiral      l=155p
 
 * 610 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
 * corners. A larger shunt needs a larger Le to hold the match, which costs
