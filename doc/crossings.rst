@@ -139,17 +139,19 @@ stretch rows here and gate nothing.
 3 Results on the extracted core
 ===============================
 
-The crossings were run again on the drawn core, with the output tap and the
-input shunt, Lb and Le chosen on it, by ``signoff run crossings/crossings.toml
--j 4`` (the command of ``make crossings`` with four simulations at a time) at
-commit 127c074. Every testbench simulates the core from its extracted layout.
-The verdict was SIGNOFF PASS, with all 9 binding rows and both stretch rows
-met, in 49 minutes while other runs shared the machine.
+The crossings were run again on the drawn core, with each gate of the Rb
+bypass drawn as four fingers and the input shunt, Lb and Le chosen on that
+core, by ``signoff run crossings/crossings.toml -j 6`` (the command of ``make
+crossings`` with six simulations at a time) at commit 6928b4a. Every testbench
+simulates the core from its extracted layout. The verdict was SIGNOFF PASS,
+with all 9 binding rows and both stretch rows met, in 539 s on 8 cores.
 
 The table below gives each row's worst figure at each corner, over both gain
-modes and every wake. It was printed by ``python3 doc/tables.py corners
-crossings/crossings.toml build/signoff/crossings/spec/values.csv`` from that
-run.
+modes, every wake and both power-down phases. It was printed by ``python3
+doc/tables.py corners crossings/crossings.toml
+build/signoff/crossings/spec/values.csv`` from that run. An earlier version of
+that script printed the last value of a corner rather than its worst; the
+table of the previous run (commit 127c074) came from it and has been replaced.
 
 .. list-table::
    :header-rows: 1
@@ -164,98 +166,102 @@ run.
      - passive_bcs_ss_hot
    * - High-gain S21, least across 7.125 to 8.4 GHz (dB)
      - 12 dB or more
-     - 17.463
-     - 16.358
-     - 18.584
-     - 16.778
-     - 17.138
-     - 14.711
+     - 17.895
+     - 16.73
+     - 19.057
+     - 17.146
+     - 17.568
+     - 15.023
    * - High-gain S11, greatest across the band (dB)
      - -8 dB or less
-     - -12.009
-     - -11.319
-     - -9.99
-     - -10.604
-     - -12.862
-     - -12.087
+     - -11.97
+     - -11.071
+     - -10.059
+     - -10.385
+     - -12.805
+     - -11.928
    * - High-gain stability factor mu, least from 0.1 to 30 GHz
      - 1 or more
+     - 1.0048
      - 1.0049
      - 1.0049
+     - 1.0048
      - 1.0049
-     - 1.0049
-     - 1.0049
-     - 1.0049
+     - 1.0048
    * - High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band (dB)
      - 4 dB or less
-     - 1.4572
-     - 2.2643
-     - 1.2058
-     - 2.0738
-     - 1.5882
-     - 2.7518
+     - 1.4305
+     - 2.227
+     - 1.1823
+     - 2.0374
+     - 1.5607
+     - 2.7085
    * - High-gain S21 less low-gain S21 at 7.7 GHz (dB)
      - 12 to 18 dB
-     - 14.332
-     - 14.517
-     - 14.606
-     - 14.504
-     - 14.361
-     - 14.161
+     - 14.319
+     - 14.515
+     - 14.598
+     - 14.502
+     - 14.349
+     - 14.157
    * - Supply current with enable low (uA)
      - 1 uA or less
-     - 0.0061858
-     - 0.39555
-     - 0.012477
-     - 0.39513
-     - 0.0061625
-     - 0.055153
+     - 0.0054948
+     - 0.50438
+     - 0.012884
+     - 0.50388
+     - 0.0054812
+     - 0.056464
    * - Emitter current of Q1 against N times IREF, both modes (%)
      - 20 % or less
-     - 7.2167
-     - 6.4941
-     - 10.287
-     - 8.0591
-     - 4.8806
-     - 2.4116
+     - 7.0822
+     - 6.4488
+     - 9.9962
+     - 7.9816
+     - 4.8087
+     - 4.8334
    * - Active supply power with the bias reference current included, both modes (mW)
      - 16 mW or less
-     - 9.0349
-     - 9.2069
-     - 9.5199
-     - 9.3049
-     - 8.8928
-     - 7.7058
+     - 9.0251
+     - 9.2036
+     - 9.496
+     - 9.2991
+     - 8.8876
+     - 7.7062
    * - From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst (ns)
      - 300 ns or less
-     - 197.54
-     - 141.36
-     - 181.89
-     - 208.1
-     - 125.57
-     - 142.99
+     - 197.68
+     - 141.1
+     - 181.5
+     - 207.66
+     - 125.2
+     - 142.22
    * - Transient tone gain at 7.7 GHz in high gain, whole circuit from enable (dB)
      - 12 dB or more
-     - 17.409
-     - 16.494
-     - 18.554
-     - 16.759
-     - 17.145
-     - 14.695
+     - 17.842
+     - 16.885
+     - 19.033
+     - 17.146
+     - 17.582
+     - 15.027
    * - Least collector-emitter voltage of Q1 through the burst, the model's floor (V)
      - 0.4 V or more
-     - 0.54526
-     - 0.7516
-     - 0.57356
-     - 0.75288
-     - 0.53972
-     - 0.71243
+     - 0.51277
+     - 0.68773
+     - 0.53603
+     - 0.68707
+     - 0.50608
+     - 0.65446
 
-No block stops working at a crossing and no row is missed. The least margins
-are again at passive_bcs_ss_hot, where high-gain S21 is 14.7 dB. The longest
+No block stops working at a crossing and no row is missed. The least margin
+is again at passive_bcs_ss_hot, where high-gain S21 is 15.0 dB. The longest
 wake is 208 ns, at passive_wcs_ff_hot, where the one-shot's rppd and MIM sit at
-their wcs models. The Q1 bias error reaches 10.3 % at passive_wcs_ff_cold,
-against 7.2 % on the sign-off corners, and keeps half of its 20 % row.
+their wcs models. The Q1 bias error reaches 10.0 % at passive_wcs_ff_cold,
+against 7.1 % on the sign-off corners, and keeps half of its 20 % row. The
+power-down current reaches 0.50 uA at the two fast, hot corners, from the
+power-down from a cold start, against 0.31 uA at ff_hot at 1.5 V; its row
+is a stretch row of 1 uA. The least Vce of Q1 through the burst is 0.51 V at
+passive_bcs_ss_cold.
 
 4 Results on the first cut
 ==========================

@@ -135,11 +135,12 @@ the extracted core.
      - high
      - S11 without the input shunt. With Lb and Le chosen again over both
        modes and five corners the best worst-case S11 was -7.3 dB on the
-       schematic, and -6.4 dB on the extracted core.
+       schematic, and -6.7 dB on the extracted core.
      - The shunt stays. ``make circles`` sweeps shunt, Le and Lb on the
        extracted core and takes the least NF that holds S11 at -9 dB in both
-       modes at every corner: 610 ohm, Le 170 pH, Lb 0.72 nH. A larger shunt
-       needs a larger Le, which costs more NF and S21 than it saves. The
+       modes at every corner, and within 0.05 dB of it the most gain: 610 ohm,
+       Le 155 pH, Lb 0.70 nH. The largest shunt that holds -9 dB, 789 ohm,
+       needs Le of 195 pH and gives 0.03 dB less NF for 0.6 dB less gain. The
        trade table is ``doc/input_match.txt``.
      - ``sparam_hg``, ``sparam_lg`` and ``noise_hg`` at every corner on the
        extracted core; ``make circles``.
@@ -195,11 +196,13 @@ by 1.3 at its shortest corner and so runs longer at the slow corners.
 
 The budgets were recomputed again on the extracted core, from the runs
 ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` of
-the revision that draws it. Extraction adds 1.17 pF of wiring, 118 fF of it on
-the cascode node and 47 fF on the base of Q1. With the tap chosen again
-(DR-17) and the input chosen on the extracted core (DR-15), high-gain S21 is
-14.7 dB at ss_hot against the 14 dB target, the high-gain NF 2.59 dB at ss_hot
-against 2.9 dB, the worst S11 -9.3 dB (low gain, ff_cold) against -9 dB, and
-the greatest Vce 1.51 V at ff_cold against 1.55 V. The longest wake is 208 ns
-at ss_hot, slightly over the 200 ns budget and well inside the 300 ns limit,
-because the extracted one-shot runs 189 ns there. Power is 9.47 mW at tt.
+commit 6928b4a, which draws each gate of the Rb bypass as four fingers and
+takes the input chosen on that core. Extraction adds 1.11 pF of wiring, 118 fF
+of it on the cascode node and 41 fF on the base of Q1. With the tap chosen
+again (DR-17) and the input chosen on the extracted core (DR-15), high-gain S21
+is 15.0 dB at ss_hot against the 14 dB target, the high-gain NF 2.55 dB at
+ss_hot against 2.9 dB, the worst S11 -9.36 dB (low gain, ff_cold) against
+-9 dB, and the greatest Vce 1.51 V at ff_cold against 1.55 V. The longest wake
+is 207 ns at ss_hot, slightly over the 200 ns budget and well inside the
+300 ns limit, because the extracted one-shot runs 189 ns there. Power is
+9.46 mW at tt.

@@ -183,3 +183,34 @@ instances against 38) and adds 585 capacitors. A run with the KLU solver had
 not finished after 20 minutes, so it was not kept. The
 sequence is now 1320 ns, with 320 ns for each wake, and the time step is 10 ps,
 13 points a period of the tone.
+
+19 Whole sign-off over its time on the extracted core
+=====================================================
+
+With the burst shortened (note 18), ``signoff run signoff/lna.toml`` on the
+extracted core still took 42.5 minutes on 8 cores, more than the 30 minutes
+that CI may take, and the burst and the swing took 21 minutes each at tt. A
+120 ns cut of the burst deck of that tt run, run by ngspice alone, took 100 s
+on the extracted core, 101 s with its 585 capacitors removed, 29 s on the
+schematic and 41 s with the fingers of each extracted MOS merged back into one
+instance. The time went into the PSP evaluations of the split fingers, and
+120 of the 167 MOS instances were the four gates of the Rb bypass, drawn as
+30 fingers of 0.3 and 0.6 um so that each finger matched the compensation
+bypass. The drop across that bypass is under 10 mV, so matching by total
+width is enough: each gate is now four fingers of the same total width (63
+MOS instances, 65 s for the cut). A reltol of 1e-3 would have run three times
+faster, but it put the high-gain tone gain of the burst 0.9 dB low at tt
+(16.27 against 17.14 dB), so the tolerance stays at 1e-4. The three long
+transients are now listed first in ``signoff/lna.toml`` so that they start
+first. ``make signoff`` then took 18.1 minutes on 8 cores (commit 3b2a3f8).
+
+20 Input choice moved with the four-finger bypass
+=================================================
+
+With the Rb bypass drawn as four fingers (note 19) the base of Q1 carries
+41 fF of wiring and diffusion instead of 47 fF, and ``make circles`` on that
+core (commit 3b2a3f8) no longer took the design's Le of 170 pH and Lb of
+0.72 nH: 610 ohm with Le of 155 pH now held -9.18 dB, where it had missed by
+0.05 dB, and gives 0.3 dB more gain. Le is now 155 pH and Lb 0.70 nH, the
+emitter resistor of Qref follows Le (18.7 ohm, 1.17 um long), and ``make
+circles`` run again on that design (commit 6928b4a) keeps the same choice.

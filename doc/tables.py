@@ -88,13 +88,17 @@ def corners(config, path):
     for name in names:
         print(f"     - {name}")
     for row, spec in rows.items():
-        found = {record["where"]: record for record in records if record["row"] == row}
+        found = {}
+        for record in records:
+            if record["row"] == row:
+                found.setdefault(record["where"], []).append(record)
         if not found:
             continue
         print(f"   * - {spec.get('about', row)} ({spec.get('unit', '')})".replace(" ()", ""))
         print(f"     - {limit_text(spec)}")
         for name in names:
-            print(f"     - {float(found[name]['value']):.5g}" if name in found else "     - ")
+            # the worst of the values printed at this corner (modes, wakes, phases)
+            print(f"     - {float(worst(spec, found[name])['value']):.5g}" if name in found else "     - ")
 
 
 def main():

@@ -7,10 +7,10 @@ lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver
 The signal path and the bias are shown below. Everything inside the dashed box is the drawn core `lna_core`.
 
 ```
- 50 ohm   Lb 0.72 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
+ 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
  port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --+--|-- Lout 0.97 nH -- VDD
                                             |                  |  | emitter             Q3 9 x Nx=10 | |   C1 634 fF -- RFOUT
-                                            610 ohm            |  Le 170 pH            (to VDD, LG)  |     C2 152 fF, 10/500 ohm
+                                            610 ohm            |  Le 155 pH            (to VDD, LG)  |     C2 152 fF, 10/500 ohm
                                             to GND             |  Rb 17 kohm <- VREF <- Qref <- IREF |
                                                                |  one-shot bypass, Cdec 14.7 pF    |
                                                                |  power-down and gain-select switches
@@ -33,46 +33,46 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of this revision, whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of commit 6928b4a (later commits change comments and documents only), whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
-| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 14.704 dB | ss_hot | extracted core | 17.107 |
-| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.5915 dB | ss_hot | extracted core | 1.7719 |
-| High-gain S11, greatest across the band | -8 dB or less | -10.086 dB | ss_hot | extracted core | -11.843 |
-| Low-gain S11, greatest across the band | -8 dB or less | -9.3163 dB | ff_cold | extracted core | -10.919 |
-| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.166 dB | ss_hot | extracted core | 14.436 |
-| High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0049  | ff_cold | extracted core | 1.0049 |
-| Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ff_cold | extracted core | 1.0049 |
-| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.65 ns | ss_hot | extracted core | 166.04 |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.101 dB | tt | extracted core |  |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 14.72 dB | ss_hot | extracted core | 17.101 |
-| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.4716 mW | tt | extracted core |  |
-| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5112 V | ff_cold | extracted core | 1.2768 |
-| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.916 dB | tt sample 3 | extracted core |  |
-| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 16.906 dB | tt sample 15 | extracted core |  |
+| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 15.032 dB | ss_hot | extracted core | 17.513 |
+| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
+| High-gain S11, greatest across the band | -8 dB or less | -9.9878 dB | ss_hot | extracted core | -11.713 |
+| Low-gain S11, greatest across the band | -8 dB or less | -9.3582 dB | ff_cold | extracted core | -10.844 |
+| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.162 dB | ss_hot | extracted core | 14.43 |
+| High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_cold | extracted core | 1.0049 |
+| Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_cold | extracted core | 1.0049 |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 206.68 ns | ss_hot | extracted core | 165.65 |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.519 dB | tt | extracted core |  |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 15.043 dB | ss_hot | extracted core | 17.519 |
+| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.4647 mW | tt | extracted core |  |
+| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5125 V | ff_cold | extracted core | 1.2783 |
+| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.555 dB | tt sample 4 | extracted core |  |
+| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 17.403 dB | tt sample 12 | extracted core |  |
 | Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | not measured | | | |
-| Supply current with enable low (stretch) | 1 uA or less | 0.30852 uA | ff_hot | extracted core |  |
-| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -6.9428 dBm | tt | extracted core |  |
-| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51276 V | ss_cold | extracted core | 0.66012 |
-| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.44748 V | ss_cold | extracted core | 0.58602 |
-| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.6145 mV | ss_cold | extracted core | 4.6028 |
-| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.2167 % | ss_cold | extracted core | 5.9179 |
-| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5915 dB | ss_hot | extracted core | 1.7719 |
+| Supply current with enable low (stretch) | 1 uA or less | 0.31356 uA | ff_hot | extracted core |  |
+| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -7.4938 dBm | tt | extracted core |  |
+| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51277 V | ss_cold | extracted core | 0.6601 |
+| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.45143 V | ss_cold | extracted core | 0.58982 |
+| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.9484 mV | ss_cold | extracted core | 5.3741 |
+| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.0822 % | ss_cold | extracted core | 5.8278 |
+| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
 
-The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.094 in high gain and 1.713 in low gain, both at ff_cold (`mu_gain_min` of the same run). The model row is open because the Verilog-A model is not built yet, and `signoff/pending` lists it with the fault that comes with the model. CI prints that list.
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The model row is open because the Verilog-A model is not built yet, and `signoff/pending` lists it with the fault that comes with the model. CI prints that list.
 
 ## 4 Choice of the input shunt, Lb and Le
 
 `design/input_match.py` (`make circles`) simulates the extracted core from RFIN to RFOUT with ngspice `.sp` and `donoise`, which gives NFmin, the optimum source point and Rn, and computes the source point that Lb, the bond wire and the pad present at RFIN. It sweeps the rppd input shunt and Le, and for each pair finds the Lb with the smallest worst S11 over both gain modes and all five corners. Among the choices that hold S11 at -9 dB it keeps the least worst-case NF, and of those within 0.05 dB the most gain. The trade table is `doc/input_match.txt`.
 
-Without the shunt the noise optimum and the conjugate match lie 0.15 apart in reflection coefficient, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and the best worst-case S11 is -6.4 dB on the extracted core. The shunt lowers the input Q so the match holds at every corner, at the cost of NF. A larger shunt needs a larger Le to hold -9 dB, and Le then costs more NF and gain than the shunt saves: the largest shunt that holds -9 dB, 789 ohm with Le of 225 pH, gives 1.93 dB of NF and 13.96 dB of gain, against 1.91 dB and 14.82 dB for the chosen 610 ohm with Le of 170 pH and Lb of 0.72 nH (`make circles`, NF from the noise parameters at RFIN, without the loss of Lb). The Smith chart shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
+Without the shunt the noise optimum and the conjugate match lie 0.15 apart in reflection coefficient, but the base-emitter capacitance of Q1 moves by 17 % over the HBT corners and the best worst-case S11 is -6.7 dB on the extracted core. The shunt lowers the input Q so the match holds at every corner, at the cost of NF. A larger shunt needs a larger Le to hold -9 dB, and Le costs gain: the largest shunt that holds -9 dB, 789 ohm with Le of 195 pH, gives 1.85 dB of NF and 14.53 dB of gain, against 1.88 dB and 15.14 dB for the chosen 610 ohm with Le of 155 pH and Lb of 0.70 nH, so 0.03 dB of NF would cost 0.6 dB of gain (`make circles` at commit 6928b4a, NF from the noise parameters at RFIN, without the loss of Lb). The Smith chart shows the noise circles and available-gain circles of the high-gain mode at 7.7 GHz with the chosen source point.
 
 ![Source plane at 7.7 GHz](doc/input_match.png)
 
 ## 5 Layout of the core
 
-`layout/lna_core.py` (`make gds`) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side. Substrate ties ring both HBT rows. The core measures 296.2 um by 219.0 um, 64,868 um² (`make gds` and the `lna_core.area_um2` figure of `signoff run signoff/lna_core.toml`), and its wiring adds 1.17 pF, of which 118 fF sit on the cascode node and 47 fF on the base of Q1. The GDS is built into `build/` and never committed.
+`layout/lna_core.py` (`make gds`) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Substrate ties ring both HBT rows. The core measures 296.2 um by 219.0 um, 64,868 um² (`make gds` and the `lna_core.area_um2` figure of `signoff run signoff/lna_core.toml`), and its wiring adds 1.11 pF, of which 118 fF sit on the cascode node and 41 fF on the base of Q1 (the `lna_core.wiring_fF` figure, and the capacitors on each net in `build/extracted/lna_core.spice` of `signoff extract`). The GDS is built into `build/` and never committed.
 
 The script also measures two kit rules on its own geometry with `lamband/rules.py` (`make rules`, which fails on a miss): the largest distance from N+ outside a well to a contacted substrate tie (LU.b, 20 um or less) and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. The figures of `make gds` on this revision are listed below. The measurement samples N+ on a 0.1 um grid and at every vertex, and holds the rule to the figure plus 0.07 um.
 
@@ -103,7 +103,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make circles` | repeats the choice of the input shunt, Lb and Le on the extracted core |
 | `make crossings` | runs the short benches at the crossing corners, outside CI (`doc/crossings.rst`) |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
