@@ -220,8 +220,8 @@ def main():
 
     # The least worst-case NF among the choices that hold the match target,
     # and of those within NF_TIE the most gain.
-    # A larger shunt needs a larger Le to hold S11, and Le then costs more NF
-    # and S21 than the shunt saves, so the largest shunt is not the best.
+    # A larger shunt needs a larger Le to hold S11, and Le costs gain, so the
+    # largest shunt that holds S11 is printed beside the choice, not taken.
     usable = [row for row in rows if row["s11"] <= S11_TARGET]
     if not usable:
         raise SystemExit(f"no shunt, Le and Lb hold S11 at {S11_TARGET} dB")

@@ -11,6 +11,7 @@ from .errors import MeasurementError
 from .io import read_wrdata, real_column
 from .settle import tone_envelope
 from .timeseries import clean_series
+from .twotone import dbm_to_vpeak
 
 # least hold, in windows
 MIN_WINDOWS = 2
@@ -57,7 +58,7 @@ def at_level(levels_dbm, values, level):
 
 def source_peak(level_dbm):
     """Peak of the tone at the port for an available power into 50 ohm, half the source EMF."""
-    return np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) / 2
+    return dbm_to_vpeak(level_dbm)
 
 
 def level_holds(t, pin_dbm, min_span):

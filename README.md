@@ -80,7 +80,7 @@ The script also measures two kit rules on its own geometry with `lamband/rules.p
 |------|-------|--------|
 | LU.b, N+ outside a well to a substrate tie | 20 um or less | 6.71 um |
 | Metal1 wider than 0.3 um, run above 1 um | 0.22 um or more | 1.15 um |
-| Metal2 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.47 um |
+| Metal2 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.33 um |
 | Metal3 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
 | Metal4 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
 | Metal5 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.00 um |
