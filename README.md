@@ -33,7 +33,7 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of commit 6928b4a (later commits change comments and documents only), whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of commit 6928b4a (later commits change comments, documents, and the swing post only in how it computes the port peak, which gives the same figures on the tt swing run of that commit), whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
