@@ -6,7 +6,7 @@ BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
 CORNER  ?= tt
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
-.PHONY: deps sim check test gds rules signoff crossings circles clean
+.PHONY: deps sim check test gds model rules signoff crossings circles records datasheet clean
 
 # Python packages of the measurement code
 deps:
@@ -23,7 +23,7 @@ sim: deps gds
 	done
 
 # What CI runs
-check: deps test gds rules signoff
+check: deps test gds model rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,14 @@ test:
 # Layout of the drawn core, and its picture with PNG=1
 gds:
 	klayout -b -r layout/lna_core.py $(if $(PNG),-rd png=1)
+
+# Behavioural model, compiled by OpenVAF. The model bench compiles its own
+# copy in each run folder.
+model: build/lna.osdi
+
+build/lna.osdi: model/lna.va
+	mkdir -p build
+	openvaf model/lna.va -o $@
 
 # LU.b and wide-metal spacing, measured on the drawn core
 rules: gds
@@ -51,6 +59,16 @@ crossings: deps gds
 circles: deps gds
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) design/input_match.py build/extracted/lna_core.spice
+
+# Long records on the model: the model bench fits each corner, then
+# compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz
+records: deps gds model
+	signoff sim signoff/lna.toml model -j 5
+	$(PYTHON) model/records.py build/signoff/lna.sim.model/spec/model
+
+# Datasheet tables and plots from the last sign-off run and the records
+datasheet: deps
+	$(PYTHON) doc/datasheet.py build/signoff/lna doc/model_records.csv
 
 clean:
 	rm -rf build

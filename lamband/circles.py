@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import numpy as np
+import skrf
 
 from .errors import MeasurementError
 from .io import TwoPort
@@ -84,24 +85,45 @@ def noise_figure_gamma_db(gamma_s, nfmin_db, gamma_opt, rn, z0: float = 50.0):
 
 
 def noise_circle(nf_db, nfmin_db, gamma_opt, rn, z0: float = 50.0):
-    """Complex centre and radius of the constant-NF circle for ``nf_db``.
+    """Complex centre and radius of the constant-NF circle for ``nf_db``, from scikit-rf.
 
-    N = (F - Fmin) |1 + Gopt|^2 / (4 Rn/Z0), centre Gopt / (1 + N),
-    radius sqrt(N (N + 1 - |Gopt|^2)) / (1 + N)
+    scikit-rf draws the circle of a network that carries the noise
+    parameters, centre Gopt / (1 + N) with N = (F - Fmin) |1 + Gopt|^2 / (4 Rn/Z0).
+    The centre is the mean of its points and the radius their distance from it.
     """
     f = db_to_lin(nf_db)
     fmin = db_to_lin(nfmin_db)
-    go = np.asarray(gamma_opt, dtype=complex)
     rn = np.asarray(rn, dtype=float)
     if np.any(rn <= 0):
         raise MeasurementError("Rn must be > 0")
     if np.any(f < fmin * (1 - 1e-12)):
         raise MeasurementError("NF below NFmin: no noise circle")
 
-    n = np.maximum(f - fmin, 0.0) / (4 * rn / z0) * np.abs(1 + go) ** 2
-    centre = go / (1 + n)
-    radius = np.sqrt(n * (n + 1 - np.abs(go) ** 2)) / (1 + n)
-    return centre, radius
+    # one network point a circle
+    nf_b, nfmin_b, go_b, rn_b = np.broadcast_arrays(
+        np.asarray(nf_db, dtype=float), np.asarray(nfmin_db, dtype=float),
+        np.asarray(gamma_opt, dtype=complex), rn)
+    shape = nf_b.shape
+    nf_b, nfmin_b, go_b, rn_b = (np.ravel(a) for a in (nf_b, nfmin_b, go_b, rn_b))
+    centre = np.empty(len(nf_b), complex)
+    radius = np.empty(len(nf_b))
+    for k in range(len(nf_b)):
+        freq = skrf.Frequency.from_f([1.0], unit="Hz")
+        net = skrf.Network(frequency=freq, s=np.zeros((1, 2, 2)), z0=z0)
+        net.set_noise_a(freq, nfmin_db=nfmin_b[k], gamma_opt=go_b[k], rn=rn_b[k])
+        # at NF = NFmin the circle is a point, which scikit-rf gives as NaN
+        if nf_b[k] <= nfmin_b[k]:
+            centre[k], radius[k] = go_b[k], 0.0
+            continue
+        points = net.nf_circle(nf=float(nf_b[k]), npoints=361)[:, 0]
+        # the locus closes on its first point, which would weigh the mean
+        if abs(points[-1] - points[0]) < 1e-12:
+            points = points[:-1]
+        centre[k] = np.mean(points)
+        radius[k] = float(np.mean(np.abs(points - centre[k])))
+    if shape == ():
+        return complex(centre[0]), float(radius[0])
+    return centre.reshape(shape), radius.reshape(shape)
 
 
 # ----------------------------------------------------------------------------

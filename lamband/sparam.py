@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import numpy as np
+import skrf
 
 from . import band as _band
 from .errors import MeasurementError
@@ -17,6 +18,7 @@ __all__ = [
     "s11_max_db",
     "s21_db_at",
     "delta",
+    "network",
     "rollett_k",
     "mu",
     "mu_prime",
@@ -92,13 +94,23 @@ def delta(s) -> np.ndarray:
     return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
 
 
-def rollett_k(s) -> np.ndarray:
-    """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|), infinite when unilateral."""
+def network(s, z0: float = 50.0) -> skrf.Network:
+    """scikit-rf network of S-matrices already read and checked by lamband.io.
+
+    The points are numbered 1 Hz, 2 Hz and so on where only the matrices matter.
+    """
     s = _smat(s)
-    num = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
-    den = 2 * abs(s[..., 0, 1] * s[..., 1, 0])
+    flat = s.reshape(-1, 2, 2)
+    freq = skrf.Frequency.from_f(np.arange(1, len(flat) + 1, dtype=float), unit="Hz")
+    return skrf.Network(frequency=freq, s=flat, z0=z0)
+
+
+def rollett_k(s) -> np.ndarray:
+    """Rollett K from scikit-rf, infinite when unilateral."""
+    s = _smat(s)
     with np.errstate(divide="ignore", invalid="ignore"):
-        return num / den
+        k = network(s).stability
+    return np.asarray(k, dtype=float).reshape(s.shape[:-2])
 
 
 def mu(s) -> np.ndarray:

@@ -11,7 +11,8 @@ import numpy as np
 from .errors import MeasurementError
 from .timeseries import clean_series, max_step, resample_uniform
 
-__all__ = ["TwoToneResult", "vpeak_to_dbm", "dbm_to_vpeak", "coherent_record", "iip3_dbm", "iip3"]
+__all__ = ["TwoToneResult", "vpeak_to_dbm", "dbm_to_vpeak", "coherent_record", "iip3_dbm", "iip3",
+           "DriftResult", "iip3_drifting"]
 
 # lower limits
 MIN_POINTS_PER_CYCLE  = 10   # per highest-product cycle
@@ -168,3 +169,96 @@ def iip3(t, v, f1: float, f2: float, pin_dbm: float, start: float, stop: float,
 def iip3_dbm(t, v, f1: float, f2: float, pin_dbm: float, start: float, stop: float) -> float:
     """IIP3 in dBm alone."""
     return iip3(t, v, f1, f2, pin_dbm, start, stop).iip3_dbm
+
+
+# ----------------------------------------------------------------------------
+# short records with a moving bias
+# ----------------------------------------------------------------------------
+
+MIN_IM3_OVER_ERROR_DB = 20.0  # IM3 over its standard error, dB
+
+
+@dataclass(frozen=True)
+class DriftResult:
+    """Outcome of :func:`iip3_drifting`, amplitudes at the middle of the record."""
+    iip3_dbm: float
+    a_f1: float
+    a_f2: float
+    a_im3_low: float
+    a_im3_high: float
+    error_im3: float   # standard error of the larger product
+    residual: float    # rms of what the fit leaves
+
+
+# A record of a few ns after the tones start still sees the bias move, so
+# the tones and their products drift in amplitude and leak into the FFT bins
+# beside them. Here every tone and product of order two and three gets an
+# amplitude that is linear in time, the mean a quadratic, and all are fitted
+# by least squares. The products are read at the middle of the record.
+def iip3_drifting(t, v, f1: float, f2: float, pin_dbm: float, start: float, stop: float,
+                  samples_per_cycle: int = 20) -> DriftResult:
+    """IIP3 in dBm from a short two-tone record whose tones drift slowly."""
+    t, v = clean_series(t, v, "two-tone transient")
+    df = abs(f2 - f1)
+    if not (np.isfinite(f1) and np.isfinite(f2) and f1 > 0 and f2 > 0 and df > 0):
+        raise MeasurementError(f"tones must be positive and distinct, got f1={f1}, f2={f2}")
+    if not np.isfinite(pin_dbm):
+        raise MeasurementError(f"pin_dbm must be finite, got {pin_dbm}")
+    if not stop > start:
+        raise MeasurementError(f"record stop {stop:.6g} s must come after start {start:.6g} s")
+    if (stop - start) * df < 2:
+        raise MeasurementError(
+            f"the record holds {(stop - start) * df:.3g} periods of the tone spacing; at least 2 are needed"
+        )
+    slack = 1e-6 * (stop - start)
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasurementError(f"record {start:.6g}..{stop:.6g} s is not inside the data {t[0]:.6g}..{t[-1]:.6g} s")
+
+    # tones and products
+    lo, hi = min(f1, f2), max(f1, f2)
+    freqs = [f1, f2, 2 * lo - hi, 2 * hi - lo, df, 2 * df, 2 * f1, 2 * f2, f1 + f2,
+             3 * lo - 2 * hi, 3 * hi - 2 * lo]
+    f_top = max(freqs)
+    h = max_step(t, start, stop)
+    if h > 1.0 / (MIN_POINTS_PER_CYCLE * f_top) * (1 + 1e-6):
+        raise MeasurementError(
+            f"transient too coarse: a step of {h:.3g} s in the record, need at most "
+            f"{1.0 / (MIN_POINTS_PER_CYCLE * f_top):.3g} s"
+        )
+
+    # least squares
+    n = int(np.ceil((stop - start) * f_top * samples_per_cycle))
+    dt = (stop - start) / n
+    ts = start + dt * np.arange(n)
+    y = resample_uniform(t, v, max(start, t[0]), dt, n)
+    x = (ts - 0.5 * (start + stop)) / (stop - start)
+    columns = [np.ones(n), x, x**2]
+    for f in freqs:
+        c, s = np.cos(2 * np.pi * f * ts), np.sin(2 * np.pi * f * ts)
+        columns += [c, s, x * c, x * s]
+    a = np.column_stack(columns)
+    coef, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < a.shape[1]:
+        raise MeasurementError("the tones and products cannot be told apart in this record")
+    resid = y - a @ coef
+    var = float(np.sum(resid**2)) / (n - a.shape[1])
+    cov = var * np.linalg.inv(a.T @ a)
+
+    def amplitude(k):
+        i = 3 + 4 * k
+        return float(np.hypot(coef[i], coef[i + 1])), float(np.sqrt(0.5 * (cov[i, i] + cov[i + 1, i + 1])))
+
+    (a1, _), (a2, _), (al, el), (ah, eh) = (amplitude(k) for k in range(4))
+    a_fund = min(a1, a2)
+    a_im3, error = (al, el) if al >= ah else (ah, eh)
+    if not a_fund > 0:
+        raise MeasurementError("tone missing: a fundamental is zero")
+    if not a_im3 > error * 10 ** (MIN_IM3_OVER_ERROR_DB / 20.0):
+        raise MeasurementError(
+            f"IM3 not resolved: {a_im3:.3g} is not {MIN_IM3_OVER_ERROR_DB:g} dB above its "
+            f"standard error {error:.3g}"
+        )
+    return DriftResult(
+        iip3_dbm=float(pin_dbm + 10.0 * np.log10(a_fund / a_im3)), a_f1=a1, a_f2=a2,
+        a_im3_low=al, a_im3_high=ah, error_im3=error, residual=float(np.sqrt(var)),
+    )

@@ -138,3 +138,12 @@ def test_unit_helpers():
 
     # matched load gives S11
     assert complex(circles.gamma_in(S, 0.0)) == pytest.approx(complex(S[0, 0]))
+
+
+def test_noise_circle_from_scikit_rf_matches_the_written_formula():
+    go, nfmin, rn = 0.3 - 0.4j, 1.2, 14.0
+    for nf_db in (1.3, 2.0, 4.0):
+        n = (10 ** (nf_db / 10) - 10 ** (nfmin / 10)) / (4 * rn / 50) * abs(1 + go) ** 2
+        c, r = circles.noise_circle(nf_db, nfmin, go, rn)
+        assert c == pytest.approx(go / (1 + n), abs=1e-9)
+        assert r == pytest.approx(np.sqrt(n * (n + 1 - abs(go) ** 2)) / (1 + n), abs=1e-9)

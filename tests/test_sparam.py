@@ -319,3 +319,11 @@ def test_mu_gain_min_garbled_sweeps_fail():
     s[:, 1, 0] = 2.0
     with pytest.raises(MeasurementError, match="undefined"):
         sparam.mu_gain_min(TwoPort(f=np.array([1e9, 2e9]), s=s))
+
+
+def test_k_from_scikit_rf_matches_the_written_formula():
+    rng = np.random.default_rng(5)
+    s = 0.6 * (rng.normal(size=(50, 2, 2)) + 1j * rng.normal(size=(50, 2, 2)))
+    d = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = (1 - abs(s[:, 0, 0]) ** 2 - abs(s[:, 1, 1]) ** 2 + abs(d) ** 2) / (2 * abs(s[:, 0, 1] * s[:, 1, 0]))
+    assert np.allclose(sparam.rollett_k(s), k, rtol=1e-12)

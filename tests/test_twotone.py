@@ -186,3 +186,68 @@ def test_ngspice_two_tone_cubic(tmp_path, ngspice):
     a, a3 = 1e-3, a3_for(0.1)
     expect = -50 + 10 * math.log10((A1 * a + 9 / 4 * a3 * a**3) / (3 / 4 * abs(a3) * a**3))
     assert r.iip3_dbm == pytest.approx(expect, abs=0.01)
+
+
+# ============================================================================
+# Short records with drifting tones
+# ============================================================================
+G1, G2 = 7.7e9, 8.05e9
+
+
+def drifting_record(im3=1e-3, drift=0.05, t_stop=11e-9, seed=2):
+    """Tones of 0.1 V that fall by ``drift`` over the record, products of ``im3``, a ramping mean."""
+    t = time_grid(t_stop, uniform=False, seed=seed)
+    x = (t - 7e-9) / 8e-9
+    fund = 0.1 * (1 - drift * x)
+    v = 0.02 + 0.003 * x
+    v = v + fund * np.cos(2 * np.pi * G1 * t + 0.3) + fund * np.cos(2 * np.pi * G2 * t - 1.1)
+    v = v + im3 * np.cos(2 * np.pi * (2 * G1 - G2) * t + 0.7)
+    v = v + 0.8 * im3 * np.cos(2 * np.pi * (2 * G2 - G1) * t + 2.0)
+    v = v + 2e-3 * np.cos(2 * np.pi * (G2 - G1) * t)
+    return t, v
+
+
+def test_drifting_record_known_intercept():
+    # at the middle of the record the tones are 0.1 V and the larger product 1 mV
+    t, v = drifting_record()
+    r = twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 11e-9)
+    assert r.a_f1 == pytest.approx(0.1, rel=1e-4)
+    assert r.a_im3_low == pytest.approx(1e-3, rel=1e-3)
+    assert r.a_im3_high == pytest.approx(0.8e-3, rel=1e-3)
+    assert r.iip3_dbm == pytest.approx(-25.0 + 20.0, abs=0.01)
+
+
+def test_drifting_record_products_twice_as_large():
+    t, v = drifting_record(im3=2e-3)
+    r = twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 11e-9)
+    assert r.iip3_dbm == pytest.approx(-25.0 + 20.0 - 10 * math.log10(2), abs=0.01)
+
+
+def test_drifting_record_fft_reading_misses_the_products():
+    # The FFT reading sees the drifting tones leak over the products.
+    t, v = drifting_record(im3=2e-4, drift=0.2)
+    with pytest.raises(MeasurementError, match="IM3 not resolved"):
+        twotone.iip3(t, v, G1, G2, -25.0, 5e-9, 5e-9 + 2 / (G2 - G1))
+    r = twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 11e-9)
+    assert r.iip3_dbm == pytest.approx(-25.0 + 10 * math.log10(0.1 / 2e-4), abs=0.05)
+
+
+def test_drifting_record_without_products_fails():
+    t, v = drifting_record(im3=0.0)
+    rng = np.random.default_rng(4)
+    v = v + 1e-4 * rng.normal(size=len(v))
+    with pytest.raises(MeasurementError, match="IM3 not resolved"):
+        twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 11e-9)
+
+
+def test_drifting_record_too_short_fails():
+    t, v = drifting_record()
+    with pytest.raises(MeasurementError, match="periods of the tone spacing"):
+        twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 8e-9)
+
+
+def test_drifting_record_nan_fails():
+    t, v = drifting_record()
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        twotone.iip3_drifting(t, v, G1, G2, -25.0, 3e-9, 11e-9)

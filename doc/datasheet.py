@@ -1,0 +1,434 @@
+# ----------------------------------------------------------------------------
+# datasheet.py  datasheet tables and plots from a sign-off run
+# ----------------------------------------------------------------------------
+import argparse
+import csv
+import datetime
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lamband import noise, settle, sparam  # noqa: E402
+from lamband.io import read_s2p, read_wrdata, real_column  # noqa: E402
+from lamband.rules import measure_file  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+MODES = {"hg": "high gain", "lg": "low gain"}
+BAND = (7.125e9, 8.4e9)
+LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+
+
+# ============================================================================
+# Sign-off run
+# ============================================================================
+def printed(folder):
+    """Figures printed in one run folder, in order, by name."""
+    found = {}
+    for name in ("run.log", "post.log", "command.log"):
+        path = folder / name
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            match = LINE.match(line)
+            if match:
+                found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+class Run:
+    def __init__(self, folder):
+        self.spec = folder / "spec"
+        if not (self.spec / "values.csv").is_file():
+            raise SystemExit(f"{folder}: no spec/values.csv, run make signoff first")
+        self.values = list(csv.DictReader(open(self.spec / "values.csv", newline="")))
+        self.report = json.loads((folder / "report.json").read_text())
+        self.stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime,
+                                                     datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    def figure(self, bench, corner, name, index=None, pick=max):
+        folder = self.spec / bench / corner
+        values = printed(folder).get(name)
+        if not values:
+            raise SystemExit(f"{folder}: no figure {name}")
+        return values[index] if index is not None else pick(values)
+
+    def sweep(self, bench, corner, name="band.s2p"):
+        return read_s2p(self.spec / bench / corner / name)
+
+
+def s22_max_db(tp):
+    inside = (tp.f >= BAND[0]) & (tp.f <= BAND[1])
+    return float(np.max(20 * np.log10(np.abs(tp.s[inside, 1, 1]))))
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+def table(intro, header, rows, widths=None):
+    out = [intro, "", ".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(w) for w in widths))
+    out.append("")
+    for row in [header] + rows:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}" for cell in row[1:]]
+    return out + [""]
+
+
+def number(value, digits=2):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def mode_rows(run, mode):
+    sp = f"sparam_{mode}"
+    rows = []
+
+    def row(label, unit, source, values, digits=2):
+        rows.append([label, unit] + [number(v, digits) for v in values] + [source])
+
+    row("S21, least in the band", "dB", "extracted core, sparam",
+        [run.figure(sp, c, "s21_min_db") for c in CORNERS])
+    row("S21 at 7.7 GHz", "dB", "extracted core, sparam",
+        [run.figure(sp, c, "s21_7g7_db") for c in CORNERS])
+    if mode == "hg":
+        row("NF, greatest in the band", "dB", "extracted core, noise_hg",
+            [run.figure("noise_hg", c, "nf_max_db") for c in CORNERS])
+    else:
+        row("NF, greatest in the band", "dB", "extracted core, model bench",
+            [run.figure("model", c, "nf_lg_max_transistor_db") for c in CORNERS])
+    row("S11, greatest in the band", "dB", "extracted core, sparam",
+        [run.figure(sp, c, "s11_max_db") for c in CORNERS])
+    row("S22, greatest in the band", "dB", "extracted core, sparam",
+        [s22_max_db(run.sweep(sp, c)) for c in CORNERS])
+    row("mu, least from 0.1 to 30 GHz", "", "extracted core, sparam",
+        [run.figure(sp, c, "mu_min") for c in CORNERS], 3)
+    index = 0 if mode == "hg" else 1
+    row("Input 1 dB compression", "dBm", "extracted core, swing",
+        [run.figure("swing", c, "p1db_in_dbm", index) for c in CORNERS], 1)
+    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", "extracted core, model bench",
+        [run.figure("model", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
+    if mode == "hg":
+        tt = run.figure("linearity", "tt", "iip3_dbm")
+        rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1), "", "", "", "",
+                     "extracted core, linearity"])
+    wakes = [0, 1] if mode == "hg" else [2]
+    row("Wake-up, -40 dBm tone within 1 dB", "ns", "extracted core, burst",
+        [max(run.figure("burst", c, "t_wake_ns", k) for k in wakes) for c in CORNERS], 0)
+    row("Active power, IREF included", "mW", "extracted core, supply",
+        [run.figure("supply", c, "p_active_mw", index) for c in CORNERS])
+    row("Greatest HBT Vce at input compression", "V", "extracted core, swing",
+        [run.figure("swing", c, "vce_max_v", index) for c in CORNERS])
+    return rows
+
+
+def model_rows(run):
+    rows = []
+    for mode in MODES:
+        for label, name, unit, digits in [
+            ("S21 at 7.7 GHz", "s21_{m}_db", "dB", 2),
+            ("NF, greatest in the band", "nf_{m}_max_db", "dB", 2),
+            ("S11, greatest in the band", "s11_{m}_max_db", "dB", 2),
+            ("IIP3, tones 350 MHz apart", "iip3_{m}_dbm", "dBm", 1),
+        ]:
+            model = [run.figure("model", c, name.format(m=mode)) for c in CORNERS]
+            xtor = [run.figure("model", c, name.format(m=mode).replace("_db", "_transistor_db")
+                               .replace("_dbm", "_transistor_dbm")) for c in CORNERS]
+            rows.append([f"{label}, {MODES[mode]}", unit]
+                        + [f"{number(a, digits)} ({number(b, digits)})" for a, b in zip(model, xtor)])
+    rows.append(["Gain step at 7.7 GHz", "dB"] + [number(run.figure("model", c, "step_db")) for c in CORNERS])
+    rows.append(["Wake-up time constant", "ns"] + [number(run.figure("model", c, "tau_wake_ns"), 1)
+                                                  for c in CORNERS])
+    rows.append(["Wake-up, -40 dBm tone within 1 dB", "ns"]
+                + [f"{number(run.figure('model', c, 't_wake_ns'), 0)} "
+                   f"({number(run.figure('model', c, 't_wake_transistor_ns'), 0)})" for c in CORNERS])
+    rows.append(["S21 error at 7.7 GHz, worse mode", "dB"]
+                + [number(run.figure("model", c, "s21_error_db"), 3) for c in CORNERS])
+    return rows
+
+
+def read_records(path):
+    rows, head = [], []
+    with open(path, newline="") as handle:
+        lines = handle.read().splitlines()
+    head = [line[2:] for line in lines if line.startswith("# ")]
+    body = [line for line in lines if not line.startswith("#")]
+    for record in csv.DictReader(body):
+        rows.append(record)
+    if not rows:
+        raise SystemExit(f"{path}: no records")
+    return head, rows
+
+
+def record(rows, corner, mode, figure, at=""):
+    for r in rows:
+        if r["corner"] == corner and r["mode"] == mode and r["figure"] == figure and (
+                at == "" or math.isclose(float(r["at"]), at)):
+            return float(r["value"])
+    return None
+
+
+def record_rows(rows):
+    out = []
+    for mode in MODES:
+        for f in (6.0e9, 7.125e9, 8.4e9, 9.5e9):
+            out.append([f"S21 at {f / 1e9:g} GHz, {MODES[mode]}", "dB"]
+                       + [number(record(rows, c, mode, "s21_db", f)) for c in CORNERS])
+        for f in (6.0e9, 9.5e9):
+            out.append([f"NF at {f / 1e9:g} GHz, {MODES[mode]}", "dB"]
+                       + [number(record(rows, c, mode, "nf_db", f)) for c in CORNERS])
+        out.append([f"Input 1 dB compression, {MODES[mode]}", "dBm"]
+                   + [number(record(rows, c, mode, "p1db_in_dbm"), 1) for c in CORNERS])
+        for level in (-30.0, -15.0):
+            out.append([f"IIP3 at {level:g} dBm a tone, {MODES[mode]}", "dBm"]
+                       + [number(record(rows, c, mode, "iip3_dbm", level), 1) for c in CORNERS])
+    return out
+
+
+# ============================================================================
+# Plots
+# ============================================================================
+def plots(run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = dict(zip(CORNERS, ["k", "tab:blue", "tab:red", "tab:cyan", "tab:orange"]))
+
+    # S21 and S11
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        for mode, style in (("hg", "-"), ("lg", "--")):
+            tp = run.sweep(f"sparam_{mode}", corner)
+            axes[0].plot(tp.f / 1e9, sparam.s21_db(tp), style, color=colours[corner],
+                         label=corner if mode == "hg" else None)
+            axes[1].plot(tp.f / 1e9, sparam.s11_db(tp), style, color=colours[corner])
+    axes[0].set_ylabel("S21 (dB)")
+    axes[1].set_ylabel("S11 (dB)")
+    for ax in axes:
+        ax.set_xlabel("frequency (GHz), high gain solid, low gain dashed")
+        ax.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "sparam.png", dpi=80)
+    plt.close(fig)
+
+    # NF
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        tab = read_wrdata(run.spec / "noise_hg" / corner / "noise.dat")
+        nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
+        ax.plot(tab["frequency"] / 1e9, nf, color=colours[corner], label=corner)
+        tab = read_wrdata(run.spec / "model" / corner / "xtor_noise_lg.dat")
+        nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
+        inside = (tab["frequency"] >= 7.1e9) & (tab["frequency"] <= 8.45e9)
+        ax.plot(tab["frequency"][inside] / 1e9, nf[inside], "--", color=colours[corner])
+    ax.set_xlabel("frequency (GHz), high gain solid, low gain dashed")
+    ax.set_ylabel("NF (dB)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "noise.png", dpi=80)
+    plt.close(fig)
+
+    # burst envelope
+    tab = read_wrdata(run.spec / "burst" / "tt" / "tran.dat", min_rows=4)
+    t_env, env = settle.tone_envelope(tab["time"], real_column(tab, "v(rfout)"), 7.7e9, 0.0,
+                                      float(tab["time"][-1]), samples_per_period=13)
+    step = max(1, len(t_env) // 4000)
+    fig, ax = plt.subplots(figsize=(8, 2.8))
+    ax.plot(t_env[::step] * 1e9, 1e3 * env[::step], color="k")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("RFOUT tone (mV peak)")
+    ax.set_title("burst at tt: cold, warm and low-gain wakes", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "burst.png", dpi=80)
+    plt.close(fig)
+
+
+# ============================================================================
+# Document
+# ============================================================================
+def main():
+    parser = argparse.ArgumentParser(description="doc/datasheet.rst from a sign-off run and the model records.")
+    parser.add_argument("run", help="folder of the run of signoff/lna.toml, build/signoff/lna")
+    parser.add_argument("records", help="doc/model_records.csv")
+    parser.add_argument("--core", default="build/signoff/lna_core", help="folder of the run of signoff/lna_core.toml")
+    parser.add_argument("--gds", default="build/gds/lna_core.gds")
+    parser.add_argument("--commit", help="commit of the sign-off run (default: HEAD)")
+    args = parser.parse_args()
+
+    run = Run(ROOT / args.run)
+    core = json.loads((ROOT / args.core / "report.json").read_text())
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                           capture_output=True, text=True).stdout.strip()
+    head, records = read_records(ROOT / args.records)
+    rules, _ = measure_file(str(ROOT / args.gds), "lna_core")
+    rule = {line.split()[0]: line.split()[1] for line in rules[1:-1]}
+    signoff_run = f"``make signoff`` at commit {commit} ({run.stamp}, lna {run.report['verdict']}, " \
+                  f"lna_core {core['verdict']})"
+    record_run = head[0].replace("model records, written by ", "") if head else "unknown"
+    record_failures = [line[len("failed: "):] for line in head if line.startswith("failed: ")]
+
+    out = [
+        ".. ---------------------------------------------------------------------------",
+        ".. datasheet.rst  written by doc/datasheet.py, do not edit",
+        ".. ---------------------------------------------------------------------------",
+        "",
+        "=================================",
+        "lamband UWB low-noise amplifier",
+        "=================================",
+        "",
+        "1 Description",
+        "=============",
+        "",
+        "lamband is a duty-cycled low-noise amplifier with two gain modes for the",
+        "UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP",
+        "SG13G2. An npn13G2 cascode with inductive emitter degeneration sets the",
+        "noise and the 50 ohm input match. A current-steering pair, 2 against 9",
+        "emitter units, gives the gain step. A diode-connected reference fed from",
+        "IREF biases the input device through an rppd resistor, which a self-timed",
+        "fast-charge path bypasses at enable. Power-down switches cut the bias and",
+        "hold the DC-blocked nodes.",
+        "",
+        f"Figures of the extracted core come from {signoff_run}. The drawn core is",
+        "simulated from its layout with capacitance extracted, and the coils, Cin,",
+        "the input shunt and the output tap around it are the schematic's lumped",
+        f"parts. Model figures come from the Verilog-A model, fitted by the model",
+        "bench at each corner of that run, and the longer model records from",
+        f"{record_run}.",
+        "",
+        "::",
+        "",
+        " 50 ohm   Lb 0.70 nH   bond wire   pad          Cin 1.4 pF   +----------- lna_core ------------+",
+        " port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --||--- | Q1 3 x Nx=10 -- Q2 2 x Nx=10 --+-|-- Lout 0.97 nH -- VDD",
+        "                                            |                | emitter        Q3 9 x Nx=10    | |  C1 634 fF -- RFOUT",
+        "                                            610 ohm          | Le 155 pH      (to VDD, LG)    |    C2 152 fF, 10/500 ohm",
+        "                                            to GND           | Rb <- VREF <- Qref <- IREF      |",
+        "                                                             | one-shot bypass, Cdec 14.7 pF   |",
+        "                                                             | power-down, gain-select switches|",
+        "                                                             +---------------------------------+",
+        "",
+        "2 Pins",
+        "======",
+        "",
+    ]
+    out += table("The IP has seven pins. Logic levels are 0 V and VDD.",
+                 ["Pin", "Kind", "Description"],
+                 [["RFIN", "RF in", "Chip side of the bond wire, DC blocked by Cin"],
+                  ["RFOUT", "RF out", "Capacitive tap of the output tank, 50 ohm"],
+                  ["VDD", "supply", "1.425 to 1.575 V"],
+                  ["GND", "ground", "Substrate and emitter return"],
+                  ["IREF", "bias", "200 uA into the pin from a PMOS mirror"],
+                  ["EN", "input", "1 is active, 0 is power-down"],
+                  ["GSEL", "input", "1 is high gain, 0 is low gain"]], [10, 10, 60])
+    out += ["3 Operating conditions", "======================", ""]
+    out += table("Every figure holds for the conditions below. The five corners move the MOS "
+                 "process, the rppd and MIM models and the HBT model together.",
+                 ["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives and HBT"],
+                 [["tt", "tt", "1.5", "27", "typical"],
+                  ["ss_cold", "ss", "1.425", "-40", "wcs"],
+                  ["ss_hot", "ss", "1.425", "125", "wcs"],
+                  ["ff_cold", "ff", "1.575", "-40", "bcs"],
+                  ["ff_hot", "ff", "1.575", "125", "bcs"]])
+    out += ["The source is a 50 ohm port through Lb (0.70 nH, Q of 40), a 500 pH bond wire",
+            "and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror",
+            "on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.", ""]
+
+    number_of = 4
+    for mode, name in MODES.items():
+        title = f"{number_of} {name.capitalize()}"
+        out += [title, "=" * len(title), ""]
+        out += table(f"The {name} figures at each corner are listed below.",
+                     ["Figure", "Unit"] + CORNERS + ["Source and bench"], mode_rows(run, mode),
+                     [28, 6, 8, 8, 8, 8, 8, 22])
+        number_of += 1
+
+    title = f"{number_of} Gain step, power-down and mismatch"
+    out += [title, "=" * len(title), ""]
+    steps = [run.figure("gain_step", c, "step_db") for c in CORNERS]
+    off = [run.figure("supply", c, "i_off_ua") for c in CORNERS]
+    mismatch = [float(r["value"]) for r in run.values if r["row"] == "gain_step_mismatch"]
+    out += table("The gain step and the power-down current do not depend on the mode.",
+                 ["Figure", "Unit"] + CORNERS + ["Source and bench"],
+                 [["Gain step at 7.7 GHz", "dB"] + [number(v) for v in steps] + ["extracted core, gain_step"],
+                  ["Power-down current, IREF included", "uA"] + [number(v, 3) for v in off]
+                  + ["extracted core, supply"]], [28, 6, 8, 8, 8, 8, 8, 22])
+    out += [f"Over 20 fixed-seed mismatch samples at tt the gain step lies between "
+            f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (extracted core, gain_step).", ""]
+    number_of += 1
+
+    title = f"{number_of} Behavioural model"
+    out += [title, "=" * len(title), ""]
+    out += ["The Verilog-A model ``model/lna.va`` is compiled by OpenVAF. At each corner the",
+            "model bench fits its input network, transconductance, output tank, reverse",
+            "coupling, three noise sources, tanh limit and wake-up time constant to short",
+            "runs of the extracted core, then runs the model in the same decks. The",
+            "two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that",
+            "lets the tones drift while the base bias moves, so the model's IIP3 is that",
+            "of a wide spacing. The linearity bench, with tones 10 MHz apart, gives a lower",
+            "IIP3 at tt, because the products at the beat frequency meet the high",
+            "impedance of the base bias network. The model has a single pole of wake-up,",
+            "while the circuit is held low for the fast-charge pulse and then rises, so",
+            "only the time to within 1 dB is matched.", ""]
+    out += table("Model figures are listed below, with the extracted core's from the same "
+                 "bench in brackets.", ["Figure", "Unit"] + CORNERS, model_rows(run),
+                 [30, 6, 12, 12, 12, 12, 12])
+
+    number_of += 1
+    title = f"{number_of} Model records"
+    out += [title, "=" * len(title), ""]
+    out += table("Records too long for CI come from the model at each corner, by ``make records``. "
+                 "Compression is read from one tone at 7.7 GHz and IIP3 from two tones 350 MHz "
+                 "apart.", ["Figure", "Unit"] + CORNERS, record_rows(records), [30, 6, 9, 9, 9, 9, 9])
+    if record_failures:
+        out += ["The records list these failures:", ""] + [f"* {line}" for line in record_failures] + [""]
+    else:
+        out += ["The records list no failure.", ""]
+    out += [".. image:: model_compression.png", ""]
+
+    number_of += 1
+    title = f"{number_of} Layout"
+    out += [title, "=" * len(title), ""]
+    out += table("The drawn core and the two kit rules measured on it by ``lamband.rules`` are "
+                 "listed below.", ["Figure", "Value", "Rule"],
+                 [["Core area", f"{core['figures']['lna_core.area_um2']:,.0f} um2", ""],
+                  ["Extracted wiring capacitance", f"{core['figures']['lna_core.wiring_fF']:,.0f} fF", ""],
+                  ["LU.b, farthest N+ point from a substrate tie", f"{rule['lu_b_distance_um']} um",
+                   "20 um or less"],
+                  ["Least space beside a wide Metal1 line", f"{rule['wide_space_metal1_0p3_um']} um",
+                   "0.22 um or more"],
+                  ["Least space beside a wide Metal2 line", f"{rule['wide_space_metal2_0p39_um']} um",
+                   "0.24 um or more"],
+                  ["Least space beside a Metal5 line over 10 um", f"{rule['wide_space_metal5_10p0_um']} um",
+                   "0.6 um or more"]], [40, 20, 20])
+    out += ["The area and wiring come from the run of ``signoff/lna_core.toml`` in the same",
+            "``make signoff``, and the rule figures from the GDS of that commit.", "",
+            ".. image:: lna_core.png", ""]
+
+    number_of += 1
+    title = f"{number_of} Curves"
+    out += [title, "=" * len(title), ""]
+    out += ["S21 and S11 of the extracted core across the band in both modes at every corner",
+            "(sparam benches):", "", ".. image:: sparam.png", "",
+            "NF of the extracted core, high gain from noise_hg and low gain from the model",
+            "bench's transistor run:", "", ".. image:: noise.png", "",
+            "Tone at RFOUT through the burst at tt (extracted core, burst):", "",
+            ".. image:: burst.png", ""]
+
+    (ROOT / "doc" / "datasheet.rst").write_text("\n".join(out))
+    plots(run)
+    print("doc/datasheet.rst written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------------
+# fit.py  behavioural model parameters from transistor runs
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import skrf
+from scipy.optimize import brentq, least_squares, nnls
+
+from .errors import MeasurementError
+
+__all__ = [
+    "INPUT_KEYS",
+    "OUTPUT_KEYS",
+    "NOISE_KEYS",
+    "s_to_y",
+    "input_admittance",
+    "output_admittance",
+    "output_transfer",
+    "forward_admittance",
+    "reverse_transfer",
+    "reverse_admittance",
+    "feedback_admittance",
+    "model_y",
+    "fit_reverse",
+    "fit_two_port",
+    "fit_input",
+    "fit_output",
+    "fit_gm",
+    "fit_noise",
+    "wake_tau",
+    "scale_v_lim",
+]
+
+INPUT_KEYS  = ("g_in", "c_in", "r_in", "l_in", "c_pi")
+OUTPUT_KEYS = ("g_t", "c_t", "l_t", "c_1", "c_2", "r_ser", "r_sh")
+NOISE_KEYS  = ("sv_in", "si_pi", "si_t")
+
+# starting points, near the drawn circuit
+INPUT_START  = (1.5e-3, 100e-15, 100.0, 0.2e-9, 0.25e-12)
+OUTPUT_START = (3e-3, 200e-15, 0.8e-9, 0.65e-12, 0.12e-12, 10.0, 600.0)
+
+# A fit whose rms error, relative to the admittance, is above this fails.
+MAX_RELATIVE_RMS = 0.02
+MIN_POINTS       = 8
+
+
+def _check_sweep(f, y, what: str):
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.ndim != 1 or y.shape != f.shape:
+        raise MeasurementError(f"{what}: frequency and data differ in shape ({f.shape} and {y.shape})")
+    if len(f) < MIN_POINTS:
+        raise MeasurementError(f"{what}: {len(f)} points, need at least {MIN_POINTS}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{what}: data hold NaN or inf")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasurementError(f"{what}: frequencies must be positive and rising")
+    if np.any(y == 0):
+        raise MeasurementError(f"{what}: an admittance is exactly zero")
+    return f, y
+
+
+def s_to_y(s, z0: float = 50.0) -> np.ndarray:
+    """Admittance matrices, shape (n, 2, 2), of S-parameters on ``z0``."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2):
+        raise MeasurementError(f"S-parameters must have shape (n, 2, 2), got {s.shape}")
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError("S-parameters hold NaN or inf")
+    return skrf.network.s2y(s, z0)
+
+
+# ============================================================================
+# Networks of the model
+# ============================================================================
+def input_admittance(p: dict, f) -> np.ndarray:
+    """Shunt g_in and c_in at RFIN beside the series r_in, l_in and c_pi."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    series = p["r_in"] + 1j * w * p["l_in"] + 1 / (1j * w * p["c_pi"])
+    return p["g_in"] + 1j * w * p["c_in"] + 1 / series
+
+
+def input_transfer(p: dict, f) -> np.ndarray:
+    """Voltage on c_pi per volt at RFIN."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    zc = 1 / (1j * w * p["c_pi"])
+    return zc / (p["r_in"] + 1j * w * p["l_in"] + zc)
+
+
+def _tank(p: dict, w):
+    return p["g_t"] + 1j * w * p["c_t"] + 1 / (1j * w * p["l_t"])
+
+
+def output_admittance(p: dict, f) -> np.ndarray:
+    """RFOUT admittance of the tank, the c_1 and c_2 tap and the port resistors."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    z_tap = 1 / (1j * w * p["c_2"] + 1 / (1 / (1j * w * p["c_1"]) + 1 / _tank(p, w)))
+    return 1 / (p["r_ser"] + z_tap) + 1 / p["r_sh"]
+
+
+def output_transfer(p: dict, f) -> np.ndarray:
+    """Current into a short at RFOUT per ampere drawn from the tank node."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    y_branch = 1 / (1 / (1j * w * p["c_1"]) + 1 / (1j * w * p["c_2"] + 1 / p["r_ser"]))
+    to_tap = y_branch / (_tank(p, w) + y_branch)
+    return to_tap * (1 / p["r_ser"]) / (1j * w * p["c_2"] + 1 / p["r_ser"])
+
+
+# ============================================================================
+# Fits
+# ============================================================================
+def _fit_network(f, y, keys, start, model, what: str) -> dict:
+    f, y = _check_sweep(f, y, what)
+    scale = np.abs(y)
+
+    def residual(log_p):
+        err = (model(dict(zip(keys, np.exp(log_p))), f) - y) / scale
+        return np.concatenate([err.real, err.imag])
+
+    # The log of each value keeps every element positive.
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="lm",
+                               max_nfev=4000)
+    rms = float(np.sqrt(np.mean(result.fun**2))) if np.all(np.isfinite(result.fun)) else math.inf
+    if not (result.success and rms <= MAX_RELATIVE_RMS):
+        raise MeasurementError(
+            f"{what}: the fit misses by {rms:.3g} rms relative to the data "
+            f"(at most {MAX_RELATIVE_RMS:g}): {result.message}"
+        )
+    p = dict(zip(keys, (float(v) for v in np.exp(result.x))))
+    p[f"{what}_rms"] = rms
+    return p
+
+
+def forward_admittance(p_in: dict, p_out: dict, gm: float, f) -> np.ndarray:
+    """Y21 of the model, gm on c_pi into the tank."""
+    return gm * input_transfer(p_in, f) * output_transfer(p_out, f)
+
+
+def reverse_transfer(p_out: dict, f) -> np.ndarray:
+    """Tank voltage per volt at RFOUT with RFIN shorted."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    z_tank = 1 / _tank(p_out, w)
+    z_c1 = 1 / (1j * w * p_out["c_1"])
+    z_tap = 1 / (1j * w * p_out["c_2"] + 1 / (z_c1 + z_tank))
+    return z_tap / (p_out["r_ser"] + z_tap) * z_tank / (z_c1 + z_tank)
+
+
+def reverse_admittance(p_out: dict, c_f: float, f) -> np.ndarray:
+    """Y12 of the model, c_f from the tank voltage into RFIN."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    return -1j * w * c_f * reverse_transfer(p_out, f)
+
+
+def feedback_admittance(p_in: dict, p_out: dict, gm: float, c_f: float, f) -> np.ndarray:
+    """What the reverse path adds to Y11 with RFOUT shorted."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    y_branch = 1 / (1 / (1j * w * p_out["c_1"]) + 1 / (1j * w * p_out["c_2"] + 1 / p_out["r_ser"]))
+    v_tank = -gm * input_transfer(p_in, f) / (_tank(p_out, w) + y_branch)
+    return -1j * w * c_f * v_tank
+
+
+def model_y(p: dict, f) -> np.ndarray:
+    """Admittance matrices of the model, from one mode's parameters without their prefix."""
+    y = np.zeros((len(f), 2, 2), complex)
+    y[:, 0, 0] = input_admittance(p, f) + feedback_admittance(p, p, p["gm"], p["c_f"], f)
+    y[:, 0, 1] = reverse_admittance(p, p["c_f"], f)
+    y[:, 1, 0] = forward_admittance(p, p, p["gm"], f)
+    y[:, 1, 1] = output_admittance(p, f)
+    return y
+
+
+def fit_reverse(f, y12, p_out: dict) -> float:
+    """Coupling c_f from the tank into RFIN that best gives Y12."""
+    f, y12 = _check_sweep(f, y12, "y12")
+    a = reverse_admittance(p_out, 1.0, f)
+    c_f = float(np.real(np.vdot(a, y12)) / np.real(np.vdot(a, a)))
+    if not (math.isfinite(c_f) and c_f >= 0):
+        raise MeasurementError(f"y12: the reverse coupling {c_f:.3g} F is not a capacitance")
+    return c_f
+
+
+def fit_two_port(f, y, f_ref: float, rounds: int = 8) -> dict:
+    """Every small-signal parameter of one mode from the amplifier's Y-matrices.
+
+    Y22 gives the output, Y12 the reverse coupling, and Y11 less what that
+    coupling adds gives the input, with gm from Y21 at ``f_ref``. The input
+    and gm depend on each other through the coupling, so they are fitted in
+    turn a few times.
+    """
+    y = np.asarray(y, dtype=complex)
+    p = fit_output(f, y[:, 1, 1])
+    p["c_f"] = fit_reverse(f, y[:, 0, 1], p)
+    feedback = np.zeros(len(f), complex)
+    for _ in range(rounds):
+        p.update(fit_input(f, y[:, 0, 0] - feedback))
+        p["gm"], p["y21_spread_db"] = fit_gm(f, y[:, 1, 0], p, p, f_ref)
+        feedback = feedback_admittance(p, p, p["gm"], p["c_f"], f)
+    return p
+
+
+def fit_input(f, y11) -> dict:
+    """Input network from the amplifier's Y11 with RFOUT shorted."""
+    return _fit_network(f, y11, INPUT_KEYS, INPUT_START, input_admittance, "y11")
+
+
+def fit_output(f, y22) -> dict:
+    """Output network from the amplifier's Y22 with RFIN shorted."""
+    return _fit_network(f, y22, OUTPUT_KEYS, OUTPUT_START, output_admittance, "y22")
+
+
+def fit_gm(f, y21, p_in: dict, p_out: dict, f_ref: float) -> tuple[float, float]:
+    """Transconductance on c_pi that matches abs(Y21) at ``f_ref``.
+
+    Returns gm and the largest error of abs(Y21) in dB over the sweep.
+    """
+    f, y21 = _check_sweep(f, y21, "y21")
+    if not f[0] <= f_ref <= f[-1]:
+        raise MeasurementError(f"y21: {f_ref:g} Hz is outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    shape = np.abs(forward_admittance(p_in, p_out, 1.0, f))
+    ratio = np.abs(y21) / shape
+    gm = float(np.interp(f_ref, f, ratio))
+    if not (math.isfinite(gm) and gm > 0):
+        raise MeasurementError(f"y21: transconductance {gm} is not positive")
+    spread = float(np.max(np.abs(20 * np.log10(ratio / gm))))
+    return gm, spread
+
+
+def fit_noise(target, units) -> tuple[np.ndarray, float]:
+    """Non-negative weights of unit noise sources that give ``target``.
+
+    ``target`` is the transistor noise factor less the model's with its
+    sources off, one value a frequency. Each column of ``units`` is that
+    excess with one source at unit strength. Returns the weights and the
+    largest error relative to the transistor excess.
+    """
+    b = np.asarray(target, dtype=float)
+    a = np.asarray(units, dtype=float)
+    if a.ndim != 2 or b.ndim != 1 or a.shape[0] != b.shape[0]:
+        raise MeasurementError(f"noise fit: {a.shape} units against {b.shape} targets")
+    if a.shape[0] < a.shape[1]:
+        raise MeasurementError(f"noise fit: {a.shape[0]} frequencies for {a.shape[1]} sources")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasurementError("noise fit: data hold NaN or inf")
+    if np.any(b <= 0):
+        raise MeasurementError("noise fit: the transistors are no noisier than the model's own losses")
+    if np.any(a < 0):
+        raise MeasurementError("noise fit: a unit source lowers the noise")
+
+    # relative error at each frequency
+    weights, _ = nnls(a / b[:, None], np.ones_like(b))
+    error = float(np.max(np.abs(a @ weights / b - 1)))
+    if not np.any(weights > 0):
+        raise MeasurementError("noise fit: no source takes a weight")
+    return weights, error
+
+
+def wake_tau(t_wake: float, tol_db: float = 1.0, settle_at: float | None = None) -> float:
+    """First-order time constant whose gain comes within ``tol_db`` of its settled value at ``t_wake``.
+
+    The settled value is the final gain, or, with ``settle_at``, the gain at
+    that time after the edge, where a measurement with a finite window takes
+    its settled level.
+    """
+    if not (math.isfinite(t_wake) and t_wake > 0):
+        raise MeasurementError(f"wake time must be > 0, got {t_wake}")
+    if not tol_db > 0:
+        raise MeasurementError(f"tol_db must be > 0, got {tol_db}")
+    band = 10 ** (-tol_db / 20)
+    if settle_at is None:
+        return float(t_wake / math.log(1 / (1 - band)))
+    if not (math.isfinite(settle_at) and settle_at * band > t_wake):
+        raise MeasurementError(
+            f"no first-order wake settles within {tol_db:g} dB at {t_wake:.4g} s "
+            f"against its level at {settle_at:.4g} s"
+        )
+
+    def miss(tau):
+        return (1 - math.exp(-t_wake / tau)) - band * (1 - math.exp(-settle_at / tau))
+
+    return float(brentq(miss, t_wake / 100, 10 * settle_at, xtol=1e-15, rtol=1e-12))
+
+
+def scale_v_lim(v_trial: float, iip3_target_dbm: float, iip3_trial_dbm: float) -> float:
+    """tanh limit that moves the model's IIP3 from its trial value onto the target.
+
+    The third-order term of v_lim tanh(v / v_lim) is -v^3 / (3 v_lim^2), so
+    the intercept amplitude is 2 v_lim and moves 20 log10 of its ratio.
+    """
+    values = (v_trial, iip3_target_dbm, iip3_trial_dbm)
+    if not all(math.isfinite(v) for v in values) or not v_trial > 0:
+        raise MeasurementError(f"IIP3 scaling needs finite values and v_trial > 0, got {values}")
+    return float(v_trial * 10 ** ((iip3_target_dbm - iip3_trial_dbm) / 20))

@@ -1,0 +1,130 @@
+// ----------------------------------------------------------------------------
+// lna.va  behavioural model of the low-noise amplifier
+// ----------------------------------------------------------------------------
+`include "disciplines.vams"
+`include "constants.vams"
+
+module lamband_lna(rfin, rfout, vdd, gnd, iref, en, gsel);
+    inout rfin, rfout, vdd, gnd, iref, en, gsel;
+    electrical rfin, rfout, vdd, gnd, iref, en, gsel;
+    electrical base, coll, tap, wake;
+    branch (rfin, base) input_branch;
+    branch (coll, gnd)  tank_coil;
+
+    // ========================================================================
+    // Parameters of each gain mode, from the fit at one corner
+    // ========================================================================
+    // input: shunt G and C at RFIN, series R, L and C of the input device
+    parameter real hg_g_in   = 1.5e-3    from [0:inf);
+    parameter real hg_c_in   = 100e-15   from [0:inf);
+    parameter real hg_r_in   = 100       from (0:inf);
+    parameter real hg_l_in   = 0.2e-9    from (0:inf);
+    parameter real hg_c_pi   = 0.2e-12   from (0:inf);
+    // transconductance from the voltage on c_pi, and its tanh limit
+    parameter real hg_gm     = 0.2       from [0:inf);
+    parameter real hg_v_lim  = 0.1       from (0:inf);
+    // output tank and capacitive tap
+    parameter real hg_g_t    = 3e-3      from [0:inf);
+    parameter real hg_c_t    = 250e-15   from (0:inf);
+    parameter real hg_l_t    = 0.7e-9    from (0:inf);
+    parameter real hg_c_1    = 0.7e-12   from (0:inf);
+    parameter real hg_c_2    = 0.1e-12   from (0:inf);
+    parameter real hg_r_ser  = 10        from (0:inf);
+    parameter real hg_r_sh   = 800       from (0:inf);
+    // reverse coupling from the tank voltage into RFIN
+    parameter real hg_c_f    = 0         from [0:inf);
+    // noise: series voltage at the input, current on c_pi, current at the tank
+    parameter real hg_sv_in  = 0         from [0:inf);
+    parameter real hg_si_pi  = 0         from [0:inf);
+    parameter real hg_si_t   = 0         from [0:inf);
+
+    parameter real lg_g_in   = 1.5e-3    from [0:inf);
+    parameter real lg_c_in   = 100e-15   from [0:inf);
+    parameter real lg_r_in   = 100       from (0:inf);
+    parameter real lg_l_in   = 0.2e-9    from (0:inf);
+    parameter real lg_c_pi   = 0.2e-12   from (0:inf);
+    parameter real lg_gm     = 0.03      from [0:inf);
+    parameter real lg_v_lim  = 0.1       from (0:inf);
+    parameter real lg_g_t    = 3e-3      from [0:inf);
+    parameter real lg_c_t    = 250e-15   from (0:inf);
+    parameter real lg_l_t    = 0.7e-9    from (0:inf);
+    parameter real lg_c_1    = 0.7e-12   from (0:inf);
+    parameter real lg_c_2    = 0.1e-12   from (0:inf);
+    parameter real lg_r_ser  = 10        from (0:inf);
+    parameter real lg_r_sh   = 800       from (0:inf);
+    parameter real lg_c_f    = 0         from [0:inf);
+    parameter real lg_sv_in  = 0         from [0:inf);
+    parameter real lg_si_pi  = 0         from [0:inf);
+    parameter real lg_si_t   = 0         from [0:inf);
+
+    // ========================================================================
+    // Enable, supply and reference pin
+    // ========================================================================
+    parameter real tau_wake  = 80e-9     from (0:inf);
+    parameter real i_dd      = 6e-3      from [0:inf);
+    parameter real g_ref     = 2e-4      from [0:inf);
+    // logic threshold width of EN and GSEL, and the least supply that wakes
+    parameter real v_edge    = 0.05      from (0:inf);
+    parameter real v_on      = 1.0       from (0:inf);
+
+    real high, awake, target;
+    real g_in, c_in, r_in, l_in, c_pi, gm, v_lim;
+    real g_t, c_t, l_t, c_1, c_2, r_ser, r_sh, c_f;
+    real sv_in, si_pi, si_t;
+
+    analog begin
+        // mode and enable, each smooth between 0 and 1
+        high   = 0.5 * (1 + tanh((V(gsel, gnd) - 0.5 * V(vdd, gnd)) / v_edge));
+        target = 0.5 * (1 + tanh((V(en, gnd)   - 0.5 * V(vdd, gnd)) / v_edge))
+               * 0.5 * (1 + tanh((V(vdd, gnd)  - v_on) / v_edge));
+
+        g_in  = high * hg_g_in  + (1 - high) * lg_g_in;
+        c_in  = high * hg_c_in  + (1 - high) * lg_c_in;
+        r_in  = high * hg_r_in  + (1 - high) * lg_r_in;
+        l_in  = high * hg_l_in  + (1 - high) * lg_l_in;
+        c_pi  = high * hg_c_pi  + (1 - high) * lg_c_pi;
+        gm    = high * hg_gm    + (1 - high) * lg_gm;
+        v_lim = high * hg_v_lim + (1 - high) * lg_v_lim;
+        g_t   = high * hg_g_t   + (1 - high) * lg_g_t;
+        c_t   = high * hg_c_t   + (1 - high) * lg_c_t;
+        l_t   = high * hg_l_t   + (1 - high) * lg_l_t;
+        c_1   = high * hg_c_1   + (1 - high) * lg_c_1;
+        c_2   = high * hg_c_2   + (1 - high) * lg_c_2;
+        r_ser = high * hg_r_ser + (1 - high) * lg_r_ser;
+        r_sh  = high * hg_r_sh  + (1 - high) * lg_r_sh;
+        c_f   = high * hg_c_f   + (1 - high) * lg_c_f;
+        sv_in = high * hg_sv_in + (1 - high) * lg_sv_in;
+        si_pi = high * hg_si_pi + (1 - high) * lg_si_pi;
+        si_t  = high * hg_si_t  + (1 - high) * lg_si_t;
+
+        // wake state: tau_wake * d(awake)/dt = target - awake
+        awake = V(wake, gnd);
+        I(wake, gnd) <+ 1e-3 * (awake - target) + 1e-3 * tau_wake * ddt(awake);
+
+        // input
+        I(rfin, gnd)     <+ g_in * V(rfin, gnd) + c_in * ddt(V(rfin, gnd));
+        V(input_branch)  <+ r_in * I(input_branch) + l_in * ddt(I(input_branch));
+        V(input_branch)  <+ white_noise(sv_in, "input_voltage");
+        I(base, gnd)     <+ c_pi * ddt(V(base, gnd));
+        I(base, gnd)     <+ white_noise(si_pi, "input_current");
+
+        // transconductance, its third-order term -gm v^3 / (3 v_lim^2)
+        I(coll, gnd)     <+ awake * gm * v_lim * tanh(V(base, gnd) / v_lim);
+
+        // output tank, tap and port resistors
+        I(coll, gnd)     <+ g_t * V(coll, gnd) + c_t * ddt(V(coll, gnd));
+        I(coll, gnd)     <+ white_noise(si_t, "output_current");
+        V(tank_coil)     <+ l_t * ddt(I(tank_coil));
+        I(coll, tap)     <+ c_1 * ddt(V(coll, tap));
+        I(tap, gnd)      <+ c_2 * ddt(V(tap, gnd));
+        I(tap, rfout)    <+ V(tap, rfout) / r_ser;
+        I(rfout, gnd)    <+ V(rfout, gnd) / r_sh;
+
+        // reverse transmission, one way so that it adds no Miller load
+        I(rfin, gnd)     <+ -c_f * ddt(V(coll, gnd));
+
+        // supply and reference current while awake
+        I(vdd, gnd)      <+ awake * i_dd;
+        I(iref, gnd)     <+ awake * g_ref * V(iref, gnd);
+    end
+endmodule

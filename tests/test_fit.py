@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# test_fit.py  model fit on two-ports and steps of known answer
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+import skrf
+
+from lamband import fit, settle
+from lamband.errors import MeasurementError
+from lamband.io import read_wrdata
+
+from conftest import NGSPICE, ROOT
+
+F = np.linspace(6e9, 9.5e9, 36)
+
+INPUT  = {"g_in": 1.6e-3, "c_in": 110e-15, "r_in": 150.0, "l_in": 0.3e-9, "c_pi": 0.2e-12}
+OUTPUT = {"g_t": 3.5e-3, "c_t": 250e-15, "l_t": 0.75e-9, "c_1": 0.7e-12, "c_2": 0.12e-12,
+          "r_ser": 11.0, "r_sh": 800.0}
+GM = 0.2
+C_F = 1.2e-15
+
+
+def synthetic_s(f=F, p_in=INPUT, p_out=OUTPUT, gm=GM, c_f=0.0):
+    """S-parameters on 50 ohm of the model's two-port, unilateral with c_f = 0."""
+    return skrf.network.y2s(fit.model_y({**p_in, **p_out, "gm": gm, "c_f": c_f}, f), 50.0)
+
+
+# ============================================================================
+# Networks
+# ============================================================================
+def test_s_to_y_of_a_series_resistor():
+    # 100 ohm in series: S11 = S21 = 0.5, Y11 = 10 mS, Y21 = -10 mS
+    s = np.array([[[0.5, 0.5], [0.5, 0.5]]] * 3, complex)
+    y = fit.s_to_y(s)
+    assert y[0, 0, 0] == pytest.approx(0.01)
+    assert y[0, 1, 0] == pytest.approx(-0.01)
+
+
+def test_output_transfer_is_the_tap_divider_at_low_loss():
+    # With no tank loss, no port resistors and c_2 >> c_1, the short takes
+    # almost all of the current that the tank does not.
+    p = dict(OUTPUT, g_t=0.0, r_ser=1e-7, r_sh=1e12)
+    w = 2 * np.pi * F
+    y_tank = 1j * w * p["c_t"] + 1 / (1j * w * p["l_t"])
+    expected = 1j * w * p["c_1"] / (y_tank + 1j * w * p["c_1"])
+    assert np.allclose(fit.output_transfer(p, F), expected, rtol=1e-3)
+
+
+# ============================================================================
+# Known two-port
+# ============================================================================
+def test_input_fit_recovers_its_elements():
+    y = fit.s_to_y(synthetic_s())
+    p = fit.fit_input(F, y[:, 0, 0])
+    for key, value in INPUT.items():
+        assert p[key] == pytest.approx(value, rel=1e-3), key
+    assert p["y11_rms"] < 1e-6
+
+
+def test_output_fit_recovers_the_admittance():
+    # The tap network has near-equivalent forms, so the admittance is the answer.
+    y = fit.s_to_y(synthetic_s())
+    p = fit.fit_output(F, y[:, 1, 1])
+    assert np.allclose(fit.output_admittance(p, F), y[:, 1, 1], rtol=1e-4)
+    assert p["y22_rms"] < 1e-4
+
+
+def test_two_port_with_reverse_coupling_recovered():
+    # The tap network is found only up to its near-equivalent forms, which
+    # scale gm and c_f together, so the input and the matrices are the answer.
+    y = fit.s_to_y(synthetic_s(c_f=C_F))
+    p = fit.fit_two_port(F, y, 7.7e9, rounds=12)
+    for key, value in INPUT.items():
+        assert p[key] == pytest.approx(value, rel=1e-6), key
+    assert np.allclose(fit.model_y(p, F), y, rtol=1e-4, atol=1e-9)
+    assert p["y21_spread_db"] < 1e-3
+
+
+def test_reverse_coupling_twice_as_large():
+    one = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=C_F)), 7.7e9, rounds=12)
+    two = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=2 * C_F)), 7.7e9, rounds=12)
+    assert two["c_f"] / one["c_f"] == pytest.approx(2, rel=1e-3)
+
+
+def test_negative_reverse_coupling_fails():
+    y = fit.s_to_y(synthetic_s(c_f=C_F))
+    with pytest.raises(MeasurementError, match="not a capacitance"):
+        fit.fit_reverse(F, -y[:, 0, 1], OUTPUT)
+
+
+def test_gm_recovered_with_no_spread():
+    y = fit.s_to_y(synthetic_s())
+    gm, spread = fit.fit_gm(F, y[:, 1, 0], INPUT, OUTPUT, 7.7e9)
+    assert gm == pytest.approx(GM, rel=1e-9)
+    assert spread < 1e-9
+
+
+def test_gm_twice_as_large():
+    y = fit.s_to_y(synthetic_s(gm=2 * GM))
+    gm, _ = fit.fit_gm(F, y[:, 1, 0], INPUT, OUTPUT, 7.7e9)
+    assert gm == pytest.approx(2 * GM, rel=1e-9)
+
+
+def test_gm_spread_of_a_sloped_y21():
+    y21 = fit.s_to_y(synthetic_s())[:, 1, 0] * (F / 7.7e9)
+    gm, spread = fit.fit_gm(F, y21, INPUT, OUTPUT, 7.7e9)
+    assert gm == pytest.approx(GM, rel=1e-9)
+    assert spread == pytest.approx(20 * np.log10(7.7 / 6.0), rel=1e-6)
+
+
+def test_gm_reference_outside_the_sweep_fails():
+    y = fit.s_to_y(synthetic_s())
+    with pytest.raises(MeasurementError, match="outside"):
+        fit.fit_gm(F, y[:, 1, 0], INPUT, OUTPUT, 10e9)
+
+
+# ============================================================================
+# Garbled input
+# ============================================================================
+def test_nan_in_y11_fails():
+    y11 = fit.s_to_y(synthetic_s())[:, 0, 0].copy()
+    y11[4] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        fit.fit_input(F, y11)
+
+
+def test_too_few_points_fail():
+    y11 = fit.s_to_y(synthetic_s())[:, 0, 0]
+    with pytest.raises(MeasurementError, match="points"):
+        fit.fit_input(F[:5], y11[:5])
+
+
+def test_frequencies_out_of_order_fail():
+    y11 = fit.s_to_y(synthetic_s())[:, 0, 0]
+    with pytest.raises(MeasurementError, match="rising"):
+        fit.fit_input(F[::-1], y11)
+
+
+def test_admittance_no_network_fits_fails():
+    rng = np.random.default_rng(3)
+    y11 = 0.02 * (rng.normal(size=len(F)) + 1j * rng.normal(size=len(F)))
+    with pytest.raises(MeasurementError, match="misses"):
+        fit.fit_input(F, y11)
+
+
+def test_s_matrix_of_wrong_shape_fails():
+    with pytest.raises(MeasurementError, match="shape"):
+        fit.s_to_y(np.zeros((4, 3, 3)))
+
+
+# ============================================================================
+# Noise weights
+# ============================================================================
+def test_noise_weights_recovered():
+    f = F / 1e9
+    units = np.column_stack([np.ones_like(f), 0.1 * f**2, 1 / f])
+    target = units @ np.array([0.3, 0.0, 2.0])
+    weights, error = fit.fit_noise(target, units)
+    assert weights == pytest.approx([0.3, 0.0, 2.0], abs=1e-9)
+    assert error < 1e-9
+
+
+def test_noise_target_below_the_model_fails():
+    units = np.ones((10, 3))
+    with pytest.raises(MeasurementError, match="no noisier"):
+        fit.fit_noise(-np.ones(10), units)
+
+
+def test_noise_nan_fails():
+    units = np.ones((10, 3))
+    target = np.ones(10)
+    target[2] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        fit.fit_noise(target, units)
+
+
+# ============================================================================
+# Wake time constant
+# ============================================================================
+F0 = 7.7e9
+
+
+def first_order_wake(tau, t_edge=20e-9, t_end=300e-9):
+    t = np.arange(0.0, t_end, 1 / F0 / 20)
+    t = np.append(t, t_end)
+    envelope = np.where(t > t_edge, 1 - np.exp(-(t - t_edge) / tau), 0.0)
+    return t, 0.01 * envelope * np.sin(2 * np.pi * F0 * t)
+
+
+def test_wake_tau_of_an_endless_window():
+    # 1 - exp(-t / tau) is 1 dB low at tau ln(1 / (1 - 10^(-1/20))) = 2.2187 tau
+    tau = 50e-9
+    assert fit.wake_tau(2.2187 * tau) == pytest.approx(tau, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau", [40e-9, 88e-9])
+def test_wake_tau_from_a_measured_step(tau):
+    # The wake bench takes the settled level over the last 10 % of its
+    # window, so the time constant is solved against that level.
+    t, v = first_order_wake(tau)
+    r = settle.settling_time(t, v, F0, 20e-9, 300e-9)
+    found = fit.wake_tau(r.t_settle, settle_at=0.95 * 280e-9)
+    assert found == pytest.approx(tau, rel=0.01)
+
+
+def test_wake_tau_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        fit.wake_tau(0.0)
+    with pytest.raises(MeasurementError, match="no first-order"):
+        fit.wake_tau(300e-9, settle_at=266e-9)
+
+
+def test_v_lim_moves_with_the_intercept():
+    assert fit.scale_v_lim(0.1, -1.0, -7.0) == pytest.approx(0.1 * 10 ** (6 / 20))
+    assert fit.scale_v_lim(0.1, -7.0, -1.0) == pytest.approx(0.1 * 10 ** (-6 / 20))
+    with pytest.raises(MeasurementError):
+        fit.scale_v_lim(0.1, float("nan"), -1.0)
+
+
+# ============================================================================
+# Verilog-A model against the fit's equations
+# ============================================================================
+MODEL_DECK = """* model two-port on 50 ohm ports
+.control
+pre_osdi {osdi}
+.endc
+.model lna_fit lamband_lna {card}
+vdd     vdd   0            1.5
+ven     en    0            1.5
+vgsel   gsel  0            {gsel}
+riref   iref  0            5k
+vport1  rfin  0            dc 0 ac 1 portnum 1 z0 50
+vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
+nlna    rfin rfout vdd 0 iref en gsel  lna_fit
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin 36 6e9 9.5e9
+wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not installed")
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+def test_verilog_a_model_matches_the_fit_equations(tmp_path, mode):
+    osdi = tmp_path / "lna.osdi"
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "lna.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    # the other mode carries different values, which must not leak in
+    other = {key: 2 * value for key, value in {**INPUT, **OUTPUT}.items()}
+    values = {f"{mode}_{k}": v for k, v in {**INPUT, **OUTPUT, "gm": GM, "c_f": C_F}.items()}
+    values.update({f"{'lg' if mode == 'hg' else 'hg'}_{k}": v for k, v in other.items()})
+    card = " ".join(f"{k}={v:.9g}" for k, v in values.items())
+    deck = tmp_path / "model.sp"
+    deck.write_text(MODEL_DECK.format(osdi=osdi, card=card, gsel="1.5" if mode == "hg" else "0"))
+    proc = subprocess.run([NGSPICE, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=60)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    tab = read_wrdata(tmp_path / "sp.dat")
+    s = np.zeros((36, 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = tab["s_1_1"], tab["s_2_1"], tab["s_1_2"], tab["s_2_2"]
+    expected = synthetic_s(c_f=C_F)
+    # The enable state settles to tanh(15)^2 of full, about 1 - 4e-13.
+    assert np.allclose(s, expected, rtol=1e-6, atol=1e-9)
