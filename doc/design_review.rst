@@ -19,7 +19,9 @@ figures from runs of the bench named in their last column, and change the
 architecture, so they are listed here for the same review. Rows DR-15 to DR-19
 come from the review of the first cut, which worked its cases on copies of the
 first-cut netlists at all five corners. Their fixes were then built and run on
-the extracted core.
+the extracted core. Rows DR-20 to DR-22 come from the review of the
+behavioural model and its bench, with figures from the run of the model bench
+in ``make signoff`` of commit 29318a9.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +181,35 @@ the extracted core.
      - None needed. The S-parameter benches also print the least mu where
        abs(S21) is above 0 dB (``mu_gain_min``).
      - ``sparam_hg`` and ``sparam_lg`` at every corner.
+   * - DR-20
+     - medium
+     - The model's IIP3 comes from two tones 350 MHz apart over an 8 ns
+       record, -2.2 dBm in high gain at tt on the extracted core, while the
+       linearity bench with tones 10 MHz apart gives -7.5 dBm. A record of
+       IIP3 on the model would overstate narrow-spacing linearity by 5 dB.
+     - None in the model, which has no bias path that a beat frequency can
+       reach. The IIP3 row stays on the linearity bench, and the datasheet
+       names the spacing of every IIP3 figure.
+     - ``model`` and ``linearity``, datasheet sections 4 and 7.
+   * - DR-21
+     - medium
+     - CI time. The model bench runs a 340 ns wake and two 11 ns two-tone
+       transients of the extracted core at every corner, about 4 minutes at
+       tt, and its fault runs it again at all five corners after drawing a
+       copy of the core.
+     - The wake is a single wake, run at reltol 1e-3, which reads the wake
+       time within 0.13 ns of reltol 1e-4 at tt and ss_cold in a third of
+       the time. The two-tone records are short, read by a fit that lets the
+       tones drift (failure note 23), and stay at reltol 1e-6, because 1e-4
+       moved the IIP3 by 0.85 dB at tt.
+     - The time of ``.ci/run`` on a fresh clone, README section 7.
+   * - DR-22
+     - low
+     - The model compresses 5 dB later than the circuit (P1dB -11.6 against
+       -17.0 dBm in high gain at tt), because only its input stage limits.
+     - None. The datasheet gives the compression of the extracted core, and
+       the model record is labelled as the model's (failure note 26).
+     - ``make records``, datasheet section 8.
 
 2 Budgets
 =========

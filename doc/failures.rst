@@ -12,7 +12,10 @@ bench that each note names, on the revision where the failure was met. Notes 3
 to 6 come from transient runs of the bias and control blocks around the
 cascode, timed on Q1's collector current. Notes 14 to 18 come from the
 extracted core, from ``signoff run signoff/lna_core.toml``, ``make circles``
-and ``signoff sim`` runs on the revision where each was met.
+and ``signoff sim`` runs on the revision where each was met. Notes 21 to 26
+come from ``signoff sim signoff/lna.toml model`` runs of the model bench on the
+extracted core, at the corners that each names, while the model was built on
+commit 884b0f8.
 
 1 Bench reference current three times too high
 ==============================================
@@ -214,3 +217,69 @@ core (commit 3b2a3f8) no longer took the design's Le of 170 pH and Lb of
 0.05 dB, and gives 0.3 dB more gain. Le is now 155 pH and Lb 0.70 nH, the
 emitter resistor of Qref follows Le (18.7 ohm, 1.17 um long), and ``make
 circles`` run again on that design (commit 6928b4a) keeps the same choice.
+
+21 Model wake started half awake
+================================
+
+The first model wake at tt settled 46 ns early (119 ns against the
+transistors' 165 ns). At the operating point of the wake deck both VDD and EN
+are 0 V, so the enable threshold at half of VDD put the wake state at 0.5, and
+it only decayed towards 0 while the supply came up. The state's target is now
+also gated by VDD above 1 V, so the amplifier starts asleep.
+
+22 Model wake read short against a finite window
+================================================
+
+With the state starting at zero the model still settled 15 ns early (150 ns
+against 165 ns at tt). The time constant was set from an endless first-order
+step, t divided by ln(1/(1 - 10^(-1/20))), but the wake measurement takes its
+settled level over the last 10 % of its window, where a first-order state is
+still 2 % low. ``lamband.fit.wake_tau`` now solves the time constant against
+the level at the middle of that span, and the model's wake at tt is 164.7 ns
+against 165.7 ns.
+
+23 Short two-tone runs did not resolve the products at the hot corners
+======================================================================
+
+The two-tone run of the model bench (tones 350 MHz apart, a 5.7 ns coherent
+record after 5 ns) read IM3 only 7 to 8 dB above the FFT floor at tt, and in
+low gain at ss_hot and ff_hot it did not reach the 6 dB that the reading
+demands. Raising the tones from -25 to -20 dBm raised the floor with the
+products. The floor was the tones themselves, whose amplitude falls by about
+0.1 % a ns while the base of Q1 settles under the signal with the time
+constant of Rb and Cin, which leaks into the bins beside them.
+``lamband.twotone.iip3_drifting`` fits every tone and product up to the third
+order with an amplitude that is linear in time, and reads the products 25 to
+35 dB above their standard error at every corner, with the intercept steady to
+0.2 dB as the record moves.
+
+24 Model wake window too short at ss_cold
+=========================================
+
+With a wake window of 280 ns the transistor run at ss_cold was not settled
+over the last 28 ns (the envelope moved 0.30 dB where the reading allows
+0.25 dB). The window is now the burst's 320 ns.
+
+25 Unilateral model read S11 0.8 dB low
+=======================================
+
+The first model left out the reverse transmission. Its S21 at 7.7 GHz agreed
+with the transistors within 0.06 dB at tt, but its high-gain S11 read -12.8 dB
+against -12.0 dB, and abs(Y21) of the fitted networks strayed by up to
+0.47 dB across 6 to 9.5 GHz, because the reverse path through the tank was
+fitted into the input network instead. A one-way coupling from the tank
+voltage into RFIN (1.15 fF at tt in high gain) is now fitted to Y12, and the
+input network is fitted to Y11 less what that coupling adds. S11 then agrees
+within 0.06 dB and abs(Y21) within 0.08 dB at every corner.
+
+26 Model compresses late
+========================
+
+The model's input 1 dB compression is -11.6 dBm in high gain at tt (``make
+records``), against -17.0 dBm from the swing bench on the extracted core. The
+model limits only the transconductance of the input device, by a tanh that is
+fitted to the third-order products of two small tones, while the swing bench
+holds each level until the bias has settled under the large tone, and the
+model has no bias that moves. This is not fixed: the datasheet gives the compression of the extracted core, and the
+model's compression record is read as that of its input stage alone.
+

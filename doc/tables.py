@@ -11,6 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 # signoff names the netlist of a cell simulated from its configured layout
 # "configured", and the cell's own extraction "layout"
 SOURCE = {"layout": "extracted core", "configured": "extracted core", "schematic": "schematic"}
+# the model bench fits the model to the extracted core and prints its figures
+MODEL_SOURCE = "model, fitted to the extracted core"
+
+
+def source(spec, record):
+    if spec.get("figure", "").startswith("model."):
+        return MODEL_SOURCE
+    return SOURCE.get(record["netlist"], record["netlist"])
 
 
 def limits(config):
@@ -73,7 +81,7 @@ def readme(config, path):
         typical = [record for record in found if record["where"] == "tt"]
         shown = f"{float(worst(spec, typical)['value']):.5g}" if typical and len(found) > len(typical) else ""
         print(f"| {label} | {limit_text(spec)} | {float(low['value']):.5g} {low['unit']} | "
-              f"{low['where']} | {SOURCE.get(low['netlist'], low['netlist'])} | {shown} |")
+              f"{low['where']} | {source(spec, low)} | {shown} |")
 
 
 def corners(config, path):

@@ -20,6 +20,9 @@ xdut    rfin rfout vdd 0 iref en gsel  lna
 rload   rfout 0            50
 
 .save v(rfout)
+* Only the wake time is used. At reltol 1e-3 it reads within 0.13 ns of 1e-4
+* at tt and ss_cold in a third of the time, while the tone reads 0.9 dB low.
+.options reltol=1e-3
 .tran 10p 340n 0 10p
 
 .control
