@@ -51,16 +51,19 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5125 V | ff_cold | extracted core | 1.2783 |
 | Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.555 dB | tt sample 4 | extracted core |  |
 | High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 17.403 dB | tt sample 12 | extracted core |  |
-| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | not measured | | | |
+| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.017866 dB | ff_cold | model, fitted to the extracted core | 0.011529 |
 | Supply current with enable low (stretch) | 1 uA or less | 0.31356 uA | ff_hot | extracted core |  |
 | High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -7.4938 dBm | tt | extracted core |  |
 | Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51277 V | ss_cold | extracted core | 0.6601 |
 | Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.45143 V | ss_cold | extracted core | 0.58982 |
 | Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.9484 mV | ss_cold | extracted core | 5.3741 |
 | Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.0822 % | ss_cold | extracted core | 5.8278 |
+| Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.164 dB | ss_hot | model, fitted to the extracted core | 14.42 |
 | High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
 
-The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The model row is open because the Verilog-A model is not built yet, and `signoff/pending` lists it with the fault that comes with the model. CI prints that list.
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The two model rows come from `make signoff` at commit 29318a9 (SIGNOFF PASS for both configurations, the steering-count fault caught at a model step of 11.1 to 11.65 dB), and the other rows of that run repeat the figures of commit 6928b4a. Commit 2bf58b8 then runs the wake deck of the model bench at reltol 1e-3, which moves its wake time by 0.13 ns or less at tt and ss_cold; no whole run of that commit is recorded here. `signoff/pending` is empty, and CI prints it.
+
+The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. Its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner in that run. Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. The datasheet generator `doc/datasheet.py` (`make datasheet`) is committed, but `doc/datasheet.rst` has not been written from a whole sign-off run yet.
 
 ## 4 Choice of the input shunt, Lb and Le
 
@@ -102,8 +105,11 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make rules` | measures LU.b and the wide-metal spacing of the drawn core |
 | `make circles` | repeats the choice of the input shunt, Lb and Le on the extracted core |
 | `make crossings` | runs the short benches at the crossing corners, outside CI (`doc/crossings.rst`) |
+| `make model` | compiles `model/lna.va` into `build/lna.osdi` with OpenVAF |
+| `make records` | fits the model at every corner and writes the long model records |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run and the records |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first. With the model bench and its fault it took 27 minutes at commit 29318a9, 8 of them the fault, which runs the model bench at five corners four at a time. The wake deck at reltol 1e-3 (commit 2bf58b8) cuts the model bench from about 3.8 to about 2.1 minutes a corner; that whole run has not been timed.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -122,7 +128,9 @@ The files of the design are listed below.
 | `circuits/input_network.spice` | Lb, bond wire and pad |
 | `layout/lna_core.py` | KLayout script of the core |
 | `benches/` | ngspice decks of each row, and the bench mirror for IREF |
-| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles, kit rules |
+| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles, kit rules, model fit |
+| `model/` | Verilog-A model and its long records |
+| `benches/model/` | model bench: transistor and model decks and the fit driver |
 | `signoff/lna.toml` | sign-off of every row, with the locked limits included |
 | `signoff/lna_core.toml` | sign-off of the drawn core: DRC, LVS, extraction and its NF row |
 | `crossings/crossings.toml` | the crossing corners, outside CI |
