@@ -13,9 +13,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from lamband import fit, noise, settle, twotone  # noqa: E402
+from lamband import fit, noise, settle, sparam, twotone  # noqa: E402
 from lamband.errors import MeasurementError      # noqa: E402
-from lamband.io import read_wrdata, real_column   # noqa: E402
+from lamband.io import TwoPort, read_wrdata, real_column  # noqa: E402
 
 F_REF     = 7.7e9
 BAND      = (7.125e9, 8.4e9)
@@ -125,10 +125,6 @@ def small_signal(run_dir: str, mode: str):
     if not np.allclose(ntab["frequency"], f, rtol=1e-9):
         raise BenchError(f"noise_{mode}.dat: frequencies differ from sp_{mode}.dat")
     return f, app, bare, real_column(ntab, "inoise_spectrum")
-
-
-def db_at(f, s, f0):
-    return float(np.interp(f0, f, 20 * np.log10(np.abs(s))))
 
 
 def iip3_of(run_dir: str, mode: str) -> float:
@@ -247,15 +243,16 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
     for mode in MODES:
         f, app, _, inoise = md[mode]
         fx, app_x, _, inoise_x = xt[mode]
-        s21[mode] = db_at(f, app[:, 1, 0], F_REF)
-        s21_x = db_at(fx, app_x[:, 1, 0], F_REF)
+        model_tp = TwoPort(f, app, 50.0, f"sp_{mode}.dat")
+        xtor_tp = TwoPort(fx, app_x, 50.0, f"xtor_sp_{mode}.dat")
+        s21[mode] = sparam.s21_db_at(model_tp, F_REF)
+        s21_x = sparam.s21_db_at(xtor_tp, F_REF)
         errors.append(abs(s21[mode] - s21_x))
-        band = (f >= BAND[0]) & (f <= BAND[1])
         out += [
             (f"s21_{mode}_db", s21[mode]),
             (f"s21_{mode}_transistor_db", s21_x),
-            (f"s11_{mode}_max_db", float(np.max(20 * np.log10(np.abs(app[band, 0, 0]))))),
-            (f"s11_{mode}_max_transistor_db", float(np.max(20 * np.log10(np.abs(app_x[band, 0, 0]))))),
+            (f"s11_{mode}_max_db", sparam.s11_max_db(model_tp, *BAND)),
+            (f"s11_{mode}_max_transistor_db", sparam.s11_max_db(xtor_tp, *BAND)),
             (f"nf_{mode}_max_db", noise.nf_max_db(f, inoise, *BAND)),
             (f"nf_{mode}_max_transistor_db", noise.nf_max_db(fx, inoise_x, *BAND)),
             (f"iip3_{mode}_dbm", iip3_model[mode]),
