@@ -61,7 +61,7 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.164 dB | ss_hot | model, fitted to the extracted core | 14.42 |
 | High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
 
-The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The two model rows come from `make signoff` at commit 29318a9 (SIGNOFF PASS for both configurations, the steering-count fault caught at a model step of 11.1 to 11.65 dB), and the other rows of that run repeat the figures of commit 6928b4a. Commit 2bf58b8 then runs the wake deck of the model bench at reltol 1e-3, which moves its wake time by 0.13 ns or less at tt and ss_cold; no whole run of that commit is recorded here. `signoff/pending` is empty, and CI prints it.
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The two model rows come from `make signoff` at commit 29318a9 (SIGNOFF PASS for both configurations, the steering-count fault caught at a model step of 11.1 to 11.65 dB), and the other rows of that run repeat the figures of commit 6928b4a. Commit 2bf58b8 then runs the wake deck of the model bench at reltol 1e-3, which moves its wake time by 0.13 ns or less at tt and ss_cold; no whole run of that commit is recorded here. Commit f797b51 reads the model bench's band S11 with the sparam benches' band-edge rule, which at tt gives the transistors' -11.71 dB of the sparam_hg bench (`signoff sim signoff/lna.toml model --corner tt`). `signoff/pending` is empty, and CI prints it.
 
 The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. Its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner in that run. Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. The datasheet generator `doc/datasheet.py` (`make datasheet`) is committed, but `doc/datasheet.rst` has not been written from a whole sign-off run yet.
 
