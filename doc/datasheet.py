@@ -133,14 +133,13 @@ def model_rows(run):
     rows = []
     for mode in MODES:
         for label, name, unit, digits in [
-            ("S21 at 7.7 GHz", "s21_{m}_db", "dB", 2),
-            ("NF, greatest in the band", "nf_{m}_max_db", "dB", 2),
-            ("S11, greatest in the band", "s11_{m}_max_db", "dB", 2),
-            ("IIP3, tones 350 MHz apart", "iip3_{m}_dbm", "dBm", 1),
+            ("S21 at 7.7 GHz", "s21_{m}{t}_db", "dB", 2),
+            ("NF, greatest in the band", "nf_{m}_max{t}_db", "dB", 2),
+            ("S11, greatest in the band", "s11_{m}_max{t}_db", "dB", 2),
+            ("IIP3, tones 350 MHz apart", "iip3_{m}{t}_dbm", "dBm", 1),
         ]:
-            model = [run.figure("model", c, name.format(m=mode)) for c in CORNERS]
-            xtor = [run.figure("model", c, name.format(m=mode).replace("_db", "_transistor_db")
-                               .replace("_dbm", "_transistor_dbm")) for c in CORNERS]
+            model = [run.figure("model", c, name.format(m=mode, t="")) for c in CORNERS]
+            xtor = [run.figure("model", c, name.format(m=mode, t="_transistor")) for c in CORNERS]
             rows.append([f"{label}, {MODES[mode]}", unit]
                         + [f"{number(a, digits)} ({number(b, digits)})" for a, b in zip(model, xtor)])
     rows.append(["Gain step at 7.7 GHz", "dB"] + [number(run.figure("model", c, "step_db")) for c in CORNERS])
@@ -375,8 +374,8 @@ def main():
             "two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that",
             "lets the tones drift while the base bias moves, so the model's IIP3 is that",
             "of a wide spacing. The linearity bench, with tones 10 MHz apart, gives a lower",
-            "IIP3 at tt, because the products at the beat frequency meet the high",
-            "impedance of the base bias network. The model has a single pole of wake-up,",
+            "IIP3 at tt (section 4), which the model, having no bias network, does not",
+            "show. The model has a single pole of wake-up,",
             "while the circuit is held low for the fast-charge pulse and then rises, so",
             "only the time to within 1 dB is matched.", ""]
     out += table("Model figures are listed below, with the extracted core's from the same "

@@ -202,7 +202,8 @@ in ``make signoff`` of commit 29318a9.
        the time. The two-tone records are short, read by a fit that lets the
        tones drift (failure note 23), and stay at reltol 1e-6, because 1e-4
        moved the IIP3 by 0.85 dB at tt.
-     - The time of ``.ci/run`` on a fresh clone, README section 7.
+     - The time of ``.ci/run`` on a fresh clone, 26.2 minutes at commit
+       58e2213 (README section 6).
    * - DR-22
      - low
      - The model compresses 5 dB later than the circuit (P1dB -11.6 against

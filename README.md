@@ -33,7 +33,7 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the runs `signoff run signoff/lna.toml` (SIGNOFF OPEN, 18 of 19 rows met) and `signoff run signoff/lna_core.toml` (SIGNOFF PASS) of commit 6928b4a (later commits change comments, documents, and the swing post only in how it computes the port peak, which gives the same figures on the tt swing run of that commit), whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the `.ci/run` of a fresh clone of commit 58e2213, whose `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both ended SIGNOFF PASS, and whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core. The two model rows come from the Verilog-A model fitted to the extracted core at each corner. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
@@ -61,9 +61,9 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.164 dB | ss_hot | model, fitted to the extracted core | 14.42 |
 | High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
 
-The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). The two model rows come from `make signoff` at commit 29318a9 (SIGNOFF PASS for both configurations, the steering-count fault caught at a model step of 11.1 to 11.65 dB), and the other rows of that run repeat the figures of commit 6928b4a. Commit 2bf58b8 then runs the wake deck of the model bench at reltol 1e-3, which moves its wake time by 0.13 ns or less at tt and ss_cold; no whole run of that commit is recorded here. Commit f797b51 reads the model bench's band S11 with the sparam benches' band-edge rule, which at tt gives the transistors' -11.71 dB of the sparam_hg bench (`signoff sim signoff/lna.toml model --corner tt`). `signoff/pending` is empty, and CI prints it.
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). `signoff/pending` is empty, and CI prints it. Commit f797b51, after that run, reads the model bench's band S11 with the sparam benches' band-edge rule. In the 58e2213 run the model bench took S11 on its own sweep points only, so the transistor S11 in brackets in the datasheet's model table reads up to 0.3 dB lower than the sparam benches' figures of section 4 (at tt -11.99 against -11.71 dB in high gain, where `signoff sim signoff/lna.toml model --corner tt` of f797b51 gives -11.71 dB).
 
-The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. Its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner in that run. Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. The datasheet generator `doc/datasheet.py` (`make datasheet`) is committed, but `doc/datasheet.rst` has not been written from a whole sign-off run yet.
+The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. In the 58e2213 run its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner, and the fault that draws three Q2 and eight Q3 moved its gain step below 12 dB. Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. `doc/datasheet.py` (`make datasheet`) writes `doc/datasheet.rst` with `doc/sparam.png`, `doc/noise.png` and `doc/burst.png` from a sign-off run and the records; the committed datasheet was written from the build folder of the 58e2213 clean-clone run.
 
 ## 4 Choice of the input shunt, Lb and Le
 
@@ -109,7 +109,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make records` | fits the model at every corner and writes the long model records |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run and the records |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first. With the model bench and its fault it took 27 minutes at commit 29318a9, 8 of them the fault, which runs the model bench at five corners four at a time. The wake deck at reltol 1e-3 (commit 2bf58b8) cuts the model bench from about 3.8 to about 2.1 minutes a corner; that whole run has not been timed.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first. With the model bench and its fault it took 27 minutes at commit 29318a9, 8 of them the fault, which runs the model bench at five corners four at a time. With the wake deck at reltol 1e-3 (commit 2bf58b8), `.ci/run` on a fresh clone of commit 58e2213 with an empty HOME took 26.2 minutes on 8 cores, of which `signoff run signoff/lna.toml` took 20.4 minutes for its rows and 5.1 minutes for its faults.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -135,4 +135,4 @@ The files of the design are listed below.
 | `signoff/lna_core.toml` | sign-off of the drawn core: DRC, LVS, extraction and its NF row |
 | `crossings/crossings.toml` | the crossing corners, outside CI |
 | `tests/cases/faults/` | planted faults, each a patch applied to a copy |
-| `doc/` | design review, design failures, crossings, input match, layout |
+| `doc/` | datasheet and its generator, design review, design failures, crossings, input match, model records, layout |
