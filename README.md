@@ -63,7 +63,7 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 
 The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). `signoff/pending` is empty, and CI prints it. Commit f797b51, after that run, reads the model bench's band S11 with the sparam benches' band-edge rule. In the 58e2213 run the model bench took S11 on its own sweep points only, so the transistor S11 in brackets in the datasheet's model table reads up to 0.3 dB lower than the sparam benches' figures of section 4 (at tt -11.99 against -11.71 dB in high gain, where `signoff sim signoff/lna.toml model --corner tt` of f797b51 gives -11.71 dB).
 
-The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. In the 58e2213 run its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner, and the fault that draws three Q2 and eight Q3 moved its gain step below 12 dB. Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. `doc/datasheet.py` (`make datasheet`) writes `doc/datasheet.rst` with `doc/sparam.png`, `doc/noise.png` and `doc/burst.png` from a sign-off run and the records; the committed datasheet was written from the build folder of the 58e2213 clean-clone run.
+The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. In the 58e2213 run its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner, and the fault that draws three Q2 and eight Q3 moved its gain step below 12 dB. That fault (`tests/cases/faults/steering_count.patch`) was first a slip in the layout script alone; it now enters the same slip in `circuits/cascode.spice` as well, so that it is a circuit fault drawn as entered, and the fault part of `signoff run signoff/lna.toml --only faults` with it read the same model step, 11.10 to 11.65 dB over the corners (that run was stopped before its clean reference run finished). Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. `doc/datasheet.py` (`make datasheet`) writes `doc/datasheet.rst` with `doc/sparam.png`, `doc/noise.png` and `doc/burst.png` from a sign-off run and the records; the committed datasheet was written from the build folder of the 58e2213 clean-clone run.
 
 ## 4 Choice of the input shunt, Lb and Le
 
