@@ -9,7 +9,7 @@
 * is also the DC resistance. Oxide capacitance of about 20 fF per nH sits on
 * each port over a lossy substrate, so the coil self-resonates well above the
 * band and the model stays passive up to 30 GHz.
-.subckt spiral a b gnd l=1n
+.subckt spiral a b vss l=1n
 .param q       = 12
 .param f0      = 7.7e9
 .param rs      = {6.283185307*f0*l/q}
@@ -18,9 +18,9 @@
 lcoil   a   mid            {l}
 rcoil   mid b              {rs}
 coxa    a   suba           {cox}
-rsuba   suba gnd           {rsub}
+rsuba   suba vss           {rsub}
 coxb    b   subb           {cox}
-rsubb   subb gnd           {rsub}
+rsubb   subb vss           {rsub}
 .ends spiral
 
 * ============================================================================

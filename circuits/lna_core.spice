@@ -2,8 +2,8 @@
 * lna_core.spice  drawn core of the low-noise amplifier
 * ----------------------------------------------------------------------------
 
-.subckt lna_core base emit coll vdd gnd iref en gsel
-xcascode  base emit coll cb q3b vdd gnd                    cascode
-xbias     vref base enp enb vdd gnd                        bias
-xcontrol  iref vref base en gsel cb q3b enp enb vdd gnd    control
+.subckt lna_core base emit coll vdd vss iref en gsel
+xcascode  base emit coll cb q3b vdd vss                    cascode
+xbias     vref base enp enb vdd vss                        bias
+xcontrol  iref vref base en gsel cb q3b enp enb vdd vss    control
 .ends lna_core

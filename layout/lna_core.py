@@ -249,22 +249,22 @@ def mim(x, y, side, plate, bottom, below):
 # ============================================================================
 # A track with no net is a spacer that keeps RF and bias nets apart.
 CHANNELS = [
-    [("gnd", 1.0, "ptap1"), ("qemit", TRACK, None), ("qbase", TRACK, None), ("", 0.6, None),
+    [("vss", 1.0, "ptap1"), ("qemit", TRACK, None), ("qbase", TRACK, None), ("", 0.6, None),
      ("base", TRACK, None), ("", 0.6, None), ("emit", 3.0, None)],
-    [("gnd", 1.0, "ptap1"), ("vref", TRACK, None), ("cb", 0.6, None), ("q3b", 0.6, None),
+    [("vss", 1.0, "ptap1"), ("vref", TRACK, None), ("cb", 0.6, None), ("q3b", 0.6, None),
      ("", 0.6, None), ("casc", 2.0, None)],
-    [("gnd", 1.0, "ptap1"), ("coll", 2.0, None), ("vdd", 2.0, None), ("comp", TRACK, None),
+    [("vss", 1.0, "ptap1"), ("coll", 2.0, None), ("vdd", 2.0, None), ("comp", TRACK, None),
      ("bypass", TRACK, None), ("bypassq", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("store", TRACK, None), ("q3b", TRACK, None), ("branch", TRACK, None),
      ("ramp", TRACK, None), ("lowgate", TRACK, None)],
-    [("gnd", 1.0, "ptap1"), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
+    [("vss", 1.0, "ptap1"), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("base", TRACK, None), ("", 0.6, None), ("iref", TRACK, None), ("en", TRACK, None),
      ("enb", TRACK, None), ("enp", TRACK, None), ("gsel", TRACK, None), ("gselb", TRACK, None),
      ("gselp", TRACK, None), ("lowgate", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None),
      ("fill", TRACK, None), ("branch", TRACK, None), ("ramp", TRACK, None),
      ("stage1", TRACK, None), ("stage2", TRACK, None), ("fast", TRACK, None), ("fastb", TRACK, None),
      ("bypass", TRACK, None), ("bypassq", TRACK, None)],
-    [("vdd", 1.0, "ntap1"), ("gnd", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
+    [("vdd", 1.0, "ntap1"), ("vss", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
      ("store", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None), ("bypass", TRACK, None),
      ("bypassq", TRACK, None), ("branch", TRACK, None)],
 ]
@@ -303,7 +303,7 @@ for device in ["q1a", "q1b", "qref", "q1c"]:
     else:
         hbt(10, x, base_y, "casc", "base", "emit", 0, 1, casc_stubs, emit_straps)
         x += PITCH
-resistor(x + 2.0, base_y - 1.0, 20, 1.17, "qemit", "gnd", 0, 1)
+resistor(x + 2.0, base_y - 1.0, 20, 1.17, "qemit", "vss", 0, 1)
 row1_end = x + 24.0
 
 # band 2: Q2 and Q3 interleaved about the centre
@@ -321,13 +321,13 @@ row2_end = x
 res_y = channel_span[2][1] + 3.0
 UNIT = 1.5
 x = X0 + 2.0
-array = [("gnd", "gnd", 33)] + [("vref", "base", 33)]
+array = [("vss", "vss", 33)] + [("vref", "base", 33)]
 chain = ["vref"] + [f"comp{i:02d}" for i in range(1, 30)] + ["comp"]
 for index in range(30):
     first, second = chain[index], chain[index + 1]
     array.append((first, second, 33) if index % 2 == 0 else (second, first, 33))
-array += [("comp", "beta1", 29.665), ("beta2", "beta1", 29.665), ("beta2", "qbase", 29.665), ("gnd", "gnd", 33)]
-EXTERNAL = ("vref", "base", "comp", "qbase", "gnd")
+array += [("comp", "beta1", 29.665), ("beta2", "beta1", 29.665), ("beta2", "qbase", 29.665), ("vss", "vss", 33)]
+EXTERNAL = ("vref", "base", "comp", "qbase", "vss")
 ends = []
 for bottom_net, top_net, length in array:
     dummy = bottom_net == top_net
@@ -339,7 +339,7 @@ for bottom_net, top_net, length in array:
     x += UNIT
 for left, right in zip(ends, ends[1:]):
     for side, which in (("bottom", 0), ("top", 1)):
-        if left[which] == right[which] and left[which] not in ("gnd",):
+        if left[which] == right[which] and left[which] not in ("vss",):
             lx, ly = left[2][side]
             rx, ry = right[2][side]
             box("m1", lx - 0.2, min(ly, ry) - 0.15, rx + 0.2, max(ly, ry) + 0.15)
@@ -376,21 +376,21 @@ NMOS = [
     ("nrb2", 9, 0.13, 4, "base", "fast", "bypass"),
     ("nrc1", 0.3, 0.13, 1, "bypassq", "enp", "vref"),
     ("nrc2", 0.3, 0.13, 1, "qbase", "fast", "bypassq"),
-    ("npull", 0.5, 0.13, 1, "base", "enb", "gnd"),
-    ("nen1", 1, 0.13, 1, "enb", "en", "gnd"),
-    ("nen2", 1, 0.13, 1, "enp", "enb", "gnd"),
+    ("npull", 0.5, 0.13, 1, "base", "enb", "vss"),
+    ("nen1", 1, 0.13, 1, "enb", "en", "vss"),
+    ("nen2", 1, 0.13, 1, "enp", "enb", "vss"),
     ("niref", 2, 0.13, 1, "iref", "enp", "vref"),
-    ("ngsel1", 0.5, 0.13, 1, "gselb", "gsel", "gnd"),
-    ("ngsel2", 1, 0.13, 1, "gselp", "gselb", "gnd"),
-    ("nlow", 0.15, 3, 1, "lowgate", "gselb", "gnd"),
-    ("nhigh", 1, 0.13, 1, "q3b", "gselp", "gnd"),
+    ("ngsel1", 0.5, 0.13, 1, "gselb", "gsel", "vss"),
+    ("ngsel2", 1, 0.13, 1, "gselp", "gselb", "vss"),
+    ("nlow", 0.15, 3, 1, "lowgate", "gselb", "vss"),
+    ("nhigh", 1, 0.13, 1, "q3b", "gselp", "vss"),
     ("ndec1", 4, 0.13, 1, "vref", "enp", "branch"),
     ("ndec2", 4, 0.13, 1, "branch", "fast", "store"),
-    ("narm", 1, 0.13, 1, "ramp", "enb", "gnd"),
-    ("nstage1", 0.3, 0.13, 1, "stage1", "ramp", "gnd"),
-    ("nstage2", 0.3, 0.13, 1, "stage2", "stage1", "gnd"),
-    ("nfast", 0.5, 0.13, 1, "fast", "stage2", "gnd"),
-    ("nfastb", 0.5, 0.13, 1, "fastb", "fast", "gnd"),
+    ("narm", 1, 0.13, 1, "ramp", "enb", "vss"),
+    ("nstage1", 0.3, 0.13, 1, "stage1", "ramp", "vss"),
+    ("nstage2", 0.3, 0.13, 1, "stage2", "stage1", "vss"),
+    ("nfast", 0.5, 0.13, 1, "fast", "stage2", "vss"),
+    ("nfastb", 0.5, 0.13, 1, "fastb", "fast", "vss"),
 ]
 PMOS = [
     ("prb1", 18, 0.13, 4, "bypass", "enb", "vref"),
@@ -433,29 +433,29 @@ box("nwell", mos_x0 - 0.5, pmos_y - 1.6, pmos_end + 0.5, well_top)
 
 # MIMs of the one-shot and the low-gain delay, beside the MOS rows
 x = max(band3_end, pmos_end) + 4.0
-for side, plate, bottom in [(36.5, "ramp", "gnd"), (20, "lowgate", "gnd")]:
+for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss")]:
     mim(x, res_y + 3.5, side, plate, bottom, 2)
     x += side + 6.0
 
 # band 5: decoupling MIMs, plates tapped down into the last channel
 mim_y = channel_span[4][1] + 7.0
 x = X0
-for side, plate, bottom in [(70, "store", "gnd"), (70, "store", "gnd"), (55, "q3b", "gnd"), (36, "cb", "gnd")]:
+for side, plate, bottom in [(70, "store", "vss"), (70, "store", "vss"), (55, "q3b", "vss"), (36, "cb", "vss")]:
     mim(x, mim_y, side, plate, bottom, 4)
     x += side + 6.0
 
 # substrate ring of the HBT rows, columns between the channel strips
 for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1), (row2_end - 2.5, 1, 2)]:
-    y0 = track_y[low]["gnd"] + 0.89
-    y1 = track_y[high]["gnd"] - 0.89
+    y0 = track_y[low]["vss"] + 0.89
+    y1 = track_y[high]["vss"] - 0.89
     place(pcell("ptap1", w="0.78u", l=f"{y1 - y0:.2f}u"), column_x, y0)
     box("m1", column_x + 0.23, y0 - 0.6, column_x + 0.55, y1 + 0.6)
 
 # ============================================================================
 # Tracks, stubs, trunks and ties
 # ============================================================================
-PORTS = ["base", "emit", "coll", "vdd", "gnd", "iref", "en", "gsel"]
-WIDE = {"vdd": 2.0, "gnd": 2.0}
+PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel"]
+WIDE = {"vdd": 2.0, "vss": 2.0}
 span = {}
 for net, channel, px, py, width, from_below in pins:
     if net not in track_y[channel]:
@@ -488,7 +488,7 @@ trunk_x = {}
 x = 2.0
 # base, the RF input, takes the trunk nearest the devices
 for net in sorted(channels_of, key=lambda n: (n == "base", -len(channels_of[n]), n)):
-    if len(channels_of[net]) > 1 or net in ("vdd", "gnd"):
+    if len(channels_of[net]) > 1 or net in ("vdd", "vss"):
         width = WIDE.get(net, TRACK)
         trunk_x[net] = x + width / 2
         x += width + SPACE

@@ -4,12 +4,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lamband_lna(rfin, rfout, vdd, gnd, iref, en, gsel);
-    inout rfin, rfout, vdd, gnd, iref, en, gsel;
-    electrical rfin, rfout, vdd, gnd, iref, en, gsel;
+module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
+    inout rfin, rfout, vdd, vss, iref, en, gsel;
+    electrical rfin, rfout, vdd, vss, iref, en, gsel;
     electrical base, coll, tap, wake;
     branch (rfin, base) input_branch;
-    branch (coll, gnd)  tank_coil;
+    branch (coll, vss)  tank_coil;
 
     // ========================================================================
     // Parameters of each gain mode, from the fit at one corner
@@ -74,9 +74,9 @@ module lamband_lna(rfin, rfout, vdd, gnd, iref, en, gsel);
 
     analog begin
         // mode and enable, each smooth between 0 and 1
-        high   = 0.5 * (1 + tanh((V(gsel, gnd) - 0.5 * V(vdd, gnd)) / v_edge));
-        target = 0.5 * (1 + tanh((V(en, gnd)   - 0.5 * V(vdd, gnd)) / v_edge))
-               * 0.5 * (1 + tanh((V(vdd, gnd)  - v_on) / v_edge));
+        high   = 0.5 * (1 + tanh((V(gsel, vss) - 0.5 * V(vdd, vss)) / v_edge));
+        target = 0.5 * (1 + tanh((V(en, vss)   - 0.5 * V(vdd, vss)) / v_edge))
+               * 0.5 * (1 + tanh((V(vdd, vss)  - v_on) / v_edge));
 
         g_in  = high * hg_g_in  + (1 - high) * lg_g_in;
         c_in  = high * hg_c_in  + (1 - high) * lg_c_in;
@@ -98,33 +98,33 @@ module lamband_lna(rfin, rfout, vdd, gnd, iref, en, gsel);
         si_t  = high * hg_si_t  + (1 - high) * lg_si_t;
 
         // wake state: tau_wake * d(awake)/dt = target - awake
-        awake = V(wake, gnd);
-        I(wake, gnd) <+ 1e-3 * (awake - target) + 1e-3 * tau_wake * ddt(awake);
+        awake = V(wake, vss);
+        I(wake, vss) <+ 1e-3 * (awake - target) + 1e-3 * tau_wake * ddt(awake);
 
         // input
-        I(rfin, gnd)     <+ g_in * V(rfin, gnd) + c_in * ddt(V(rfin, gnd));
+        I(rfin, vss)     <+ g_in * V(rfin, vss) + c_in * ddt(V(rfin, vss));
         V(input_branch)  <+ r_in * I(input_branch) + l_in * ddt(I(input_branch));
         V(input_branch)  <+ white_noise(sv_in, "input_voltage");
-        I(base, gnd)     <+ c_pi * ddt(V(base, gnd));
-        I(base, gnd)     <+ white_noise(si_pi, "input_current");
+        I(base, vss)     <+ c_pi * ddt(V(base, vss));
+        I(base, vss)     <+ white_noise(si_pi, "input_current");
 
         // transconductance, its third-order term -gm v^3 / (3 v_lim^2)
-        I(coll, gnd)     <+ awake * gm * v_lim * tanh(V(base, gnd) / v_lim);
+        I(coll, vss)     <+ awake * gm * v_lim * tanh(V(base, vss) / v_lim);
 
         // output tank, tap and port resistors
-        I(coll, gnd)     <+ g_t * V(coll, gnd) + c_t * ddt(V(coll, gnd));
-        I(coll, gnd)     <+ white_noise(si_t, "output_current");
+        I(coll, vss)     <+ g_t * V(coll, vss) + c_t * ddt(V(coll, vss));
+        I(coll, vss)     <+ white_noise(si_t, "output_current");
         V(tank_coil)     <+ l_t * ddt(I(tank_coil));
         I(coll, tap)     <+ c_1 * ddt(V(coll, tap));
-        I(tap, gnd)      <+ c_2 * ddt(V(tap, gnd));
+        I(tap, vss)      <+ c_2 * ddt(V(tap, vss));
         I(tap, rfout)    <+ V(tap, rfout) / r_ser;
-        I(rfout, gnd)    <+ V(rfout, gnd) / r_sh;
+        I(rfout, vss)    <+ V(rfout, vss) / r_sh;
 
         // reverse transmission, one way so that it adds no Miller load
-        I(rfin, gnd)     <+ -c_f * ddt(V(coll, gnd));
+        I(rfin, vss)     <+ -c_f * ddt(V(coll, vss));
 
         // supply and reference current while awake
-        I(vdd, gnd)      <+ awake * i_dd;
-        I(iref, gnd)     <+ awake * g_ref * V(iref, gnd);
+        I(vdd, vss)      <+ awake * i_dd;
+        I(iref, vss)     <+ awake * g_ref * V(iref, vss);
     end
 endmodule

@@ -100,8 +100,8 @@ def write_wrapper(run_dir: str, name: str, corner: str, params: dict, subckt: st
         f"* {name}  model parameters at {corner}, written by benches/model/model.py",
         ".model lna_fit lamband_lna",
         *card,
-        f".subckt {subckt} rfin rfout vdd gnd iref en gsel",
-        "nlna    rfin rfout vdd gnd iref en gsel  lna_fit",
+        f".subckt {subckt} rfin rfout vdd vss iref en gsel",
+        "nlna    rfin rfout vdd vss iref en gsel  lna_fit",
         f".ends {subckt}",
     ]
     with open(os.path.join(run_dir, name), "w") as fh:
