@@ -4,9 +4,10 @@
 PYTHON  ?= python3
 BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
 CORNER  ?= tt
+GROUND  ?= 5,10,15,20,30,40,50,75,100
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
-.PHONY: deps sim check test gds model rules signoff crossings circles records datasheet clean
+.PHONY: deps sim check test gds model rules signoff crossings circles ground records datasheet clean
 
 # Python packages of the measurement code
 deps:
@@ -40,9 +41,15 @@ build/lna.osdi: model/lna.va
 	mkdir -p build
 	openvaf model/lna.va -o $@
 
-# LU.b and wide-metal spacing, measured on the drawn core
+# LU.b and wide-metal spacing, measured on the drawn core, then the current
+# density of its wires and vias in both modes at every corner. The corner
+# table is printed even when signoff sim has already failed a corner.
 rules: gds
 	$(PYTHON) -m lamband.rules build/gds/lna_core.gds lna_core
+	@status=0; \
+	signoff sim signoff/lna.toml density -j 3 --out build/signoff/rules || status=1; \
+	$(PYTHON) -m lamband.rules density build/signoff/rules || status=1; \
+	exit $$status
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \
@@ -59,6 +66,11 @@ crossings: deps gds
 circles: deps gds
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) design/input_match.py build/extracted/lna_core.spice
+
+# Environment bench at every corner over the ground inductances in GROUND
+# (pH), outside CI
+ground: deps gds
+	$(PYTHON) benches/environment/ground.py --values $(GROUND)
 
 # Long records on the model: the model bench fits each corner, then
 # compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz

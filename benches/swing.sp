@@ -42,7 +42,7 @@ xdut    rfin rfout vdd 0 iref en gsel  lna
 rload   rfout 0            50
 
 * flattened names of the extracted core
-.save v(pin) v(rfout) v(vdd) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
+.save v(pin) v(rfout) v(xdut.xcore.xcascode_vq3) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
 .tran 5p {9*step - ramp} 0 5p
 
 * ============================================================================
@@ -60,7 +60,7 @@ foreach gain 1 0
   run
   let vce_q1  = v(xdut.xcore.xcascode_casc) - v(xdut.emit)
   let vce_q2  = v(xdut.coll) - v(xdut.xcore.xcascode_casc)
-  let vce_q3  = v(vdd) - v(xdut.xcore.xcascode_casc)
+  let vce_q3  = v(xdut.xcore.xcascode_vq3) - v(xdut.xcore.xcascode_casc)
   let vce_ref = v(xdut.xcore.vref)
   let pin_dbm = v(pin)
   wrdata swing_{$mode}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm

@@ -16,21 +16,70 @@ xq2a   out  cb   casc vss  npn13G2  Nx=10
 xq2b   out  cb   casc vss  npn13G2  Nx=10
 
 * steering device, 9:2 area to Q2 gives 20 log(11/2) = 14.8 dB
-xq3a   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3b   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3c   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3d   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3e   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3f   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3g   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3h   vdd  q3b  casc vss  npn13G2  Nx=10
-xq3i   vdd  q3b  casc vss  npn13G2  Nx=10
+xq3a   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3b   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3c   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3d   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3e   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3f   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3g   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3h   vq3  q3b  casc vss  npn13G2  Nx=10
+xq3i   vq3  q3b  casc vss  npn13G2  Nx=10
 
 * cascode base, about 500 ohm drops 12 mV of base current
 xrcb   vdd  cb   vss       rppd     w=1u  l=1.6u
-xccb   cb   vss            cap_cmim w=36u l=36u
-* 4.5 pF holds Q3's base at low impedance against its small RF beta, so the
-* step reaches 14.5 dB rather than 13.6 dB
-xcq3   q3b  vss            cap_cmim w=55u l=55u
+
+* ----------------------------------------------------------------------------
+* base decoupling, one unit drawn against each base
+* ----------------------------------------------------------------------------
+* A common-base stage whose base sees an inductance shows a negative
+* resistance at its emitter. Each unit returns through its own rppd, which
+* holds mu above 1 to 100 GHz with 60 pH in each Q2 unit and 30 pH in each Q3
+* unit, and costs no S11.
+
+* Q2, 0.98 pF and 10 ohm a unit
+xccba  cb   cbda           cap_cmim w=22u l=30u
+xrcba  cbda vss  vss       rppd     w=20u l=0.5u
+xccbb  cb   cbdb           cap_cmim w=22u l=30u
+xrcbb  cbdb vss  vss       rppd     w=20u l=0.5u
+
+* Q3, 4.4 pF in all holds its base against its small RF beta, so the step
+* reaches 14.4 dB rather than 13.6 dB; 17 ohm a unit
+xcq3a  q3b  q3da           cap_cmim w=22u l=15u
+xrq3a  q3da vss  vss       rppd     w=12u l=0.5u
+xcq3b  q3b  q3db           cap_cmim w=22u l=15u
+xrq3b  q3db vss  vss       rppd     w=12u l=0.5u
+xcq3c  q3b  q3dc           cap_cmim w=22u l=15u
+xrq3c  q3dc vss  vss       rppd     w=12u l=0.5u
+xcq3d  q3b  q3dd           cap_cmim w=22u l=15u
+xrq3d  q3dd vss  vss       rppd     w=12u l=0.5u
+xcq3e  q3b  q3de           cap_cmim w=22u l=15u
+xrq3e  q3de vss  vss       rppd     w=12u l=0.5u
+xcq3f  q3b  q3df           cap_cmim w=22u l=15u
+xrq3f  q3df vss  vss       rppd     w=12u l=0.5u
+xcq3g  q3b  q3dg           cap_cmim w=22u l=15u
+xrq3g  q3dg vss  vss       rppd     w=12u l=0.5u
+xcq3h  q3b  q3dh           cap_cmim w=22u l=15u
+xrq3h  q3dh vss  vss       rppd     w=12u l=0.5u
+xcq3i  q3b  q3di           cap_cmim w=22u l=15u
+xrq3i  q3di vss  vss       rppd     w=12u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Q3 collector return
+* ----------------------------------------------------------------------------
+* The diverted current circulates in its own decap, one 0.98 pF unit over
+* each Q3, and reaches VDD only through 14 ohm, so it shares no impedance with
+* the tank's cold end. 24 um carries the 4.9 mA of low gain at 125 C with room for the
+* vias of its heads.
+xrq3   vdd  vq3  vss       rppd     w=24u l=1u
+xcr3a  vq3  vss            cap_cmim w=22u l=30u
+xcr3b  vq3  vss            cap_cmim w=22u l=30u
+xcr3c  vq3  vss            cap_cmim w=22u l=30u
+xcr3d  vq3  vss            cap_cmim w=22u l=30u
+xcr3e  vq3  vss            cap_cmim w=22u l=30u
+xcr3f  vq3  vss            cap_cmim w=22u l=30u
+xcr3g  vq3  vss            cap_cmim w=22u l=30u
+xcr3h  vq3  vss            cap_cmim w=22u l=30u
+xcr3i  vq3  vss            cap_cmim w=22u l=30u
 
 .ends cascode

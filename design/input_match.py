@@ -30,7 +30,7 @@ WORKERS = 4
 SHUNT_SWEEP = [1.75e-6, 2.1e-6, 2.45e-6, 2.8e-6, 3.5e-6, 4.5e-6, 0.0]
 S11_TARGET = -9.0
 NF_TIE = 0.05
-SCHEMATIC = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice",
+SCHEMATIC = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice", "circuits/decoupling.spice",
              "circuits/lna_core.spice"]
 CORE = SCHEMATIC
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # lna_core.py  layout of the drawn LNA core
 # ----------------------------------------------------------------------------
+import itertools
+import json
 import os
 import sys
 
@@ -12,7 +14,10 @@ sys.path[:0] = [ROOT, os.path.join(KLAYOUT, "python"),
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
+from lamband import rules  # noqa: E402
+
 GDS = os.path.join(ROOT, "build", "gds", "lna_core.gds")
+WIRES_JSON = os.path.join(ROOT, "build", "gds", "lna_core.wires.json")
 PNG = os.path.join(ROOT, "doc", "lna_core.png")
 
 layout = pya.Layout()
@@ -26,6 +31,9 @@ LAYER = {name: layout.layer(number, 0) for name, number in [
     ("activ", 1), ("poly", 5), ("cont", 6), ("m1", 8), ("via1", 19), ("m2", 10),
     ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67),
     ("topvia1", 125), ("tm1", 126), ("nwell", 31)]}
+LAYER_NAME = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5",
+              "tm1": "TopMetal1", "via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4",
+              "topvia1": "TopVia1"}
 LABEL = layout.layer(30, 25)
 
 METALS = ["m1", "m2", "m3", "m4", "m5"]
@@ -35,33 +43,86 @@ PAD      = 0.40
 STUB     = 0.30
 TRACK    = 0.30
 SPACE    = 0.60
-GUTTER   = 20.0
+GUTTER   = 30.0
+GRID     = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def box(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
     top.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
+# ============================================================================
+# Wires, via groups and AC-ground connections, for the current-density and
+# inductance figures
+# ============================================================================
+WIRES = []
+VIA_GROUPS = {}
+ACGROUND = []
+instances = itertools.count()
+
+
+def terminal(device, name, paths=1, size=""):
+    """The current of one device terminal; a size picks the device among those of its kind on the net."""
+    entry = {"device": device, "terminal": name, "paths": paths}
+    if size:
+        entry["size"] = size
+    return entry
+
+
+def whole(carries):
+    """The same terminal, all of its paths together."""
+    return dict(carries, paths=1) if isinstance(carries, dict) else carries
+
+
+def wire(net, layer, width, length, carries):
+    if carries is not None and length > 0:
+        WIRES.append({"net": net, "layer": LAYER_NAME[layer], "width_um": round(width, 3),
+                      "length_um": round(length, 3), "carries": carries})
+
+
+def via_group(key, net, layer, count, carries):
+    """Vias that share one current, summed under ``key``."""
+    if carries is None:
+        return
+    group = VIA_GROUPS.setdefault((key, net, layer), {"net": net, "layer": LAYER_NAME[layer],
+                                                      "count": 0, "carries": carries})
+    group["count"] += count
+
+
 def cuts(layer, x0, y0, x1, y1, margin=0.1):
-    """Fill a box with a grid of vias."""
+    """Fill a box with a grid of vias, and return their count."""
     pitch = CUT + 0.22
     nx = max(1, int((x1 - x0 - 2 * margin + 0.22) / pitch))
     ny = max(1, int((y1 - y0 - 2 * margin + 0.22) / pitch))
-    cx0 = (x0 + x1) / 2 - (nx - 1) * pitch / 2
-    cy0 = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    # an array of more than 3 by 3 needs 0.29 um between rows
+    rows = pitch
+    if nx > 3 and ny > 3:
+        rows = CUT + 0.30
+        ny = max(1, int((y1 - y0 - 2 * margin + 0.30) / rows))
+    cx0 = snap((x0 + x1) / 2 - (nx - 1) * pitch / 2)
+    cy0 = snap((y0 + y1) / 2 - (ny - 1) * rows / 2)
     for i in range(nx):
         for j in range(ny):
-            x, y = cx0 + i * pitch, cy0 + j * pitch
+            x, y = cx0 + i * pitch, cy0 + j * rows
             box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    return nx * ny
 
 
-def stack(x, y, low, high, width=PAD):
+def stack(x, y, low, high, width=PAD, height=PAD, group=None, net=None, carries=None):
     """Vias from metal `low` up to metal `high` at one point, with pads."""
     half = max(width, PAD) / 2
+    tall = max(height, PAD) / 2
     for level in range(low, high):
-        box(METALS[level - 1], x - half, y - PAD / 2, x + half, y + PAD / 2)
-        box(METALS[level], x - half, y - PAD / 2, x + half, y + PAD / 2)
-        cuts(VIAS[level - 1], x - half, y - PAD / 2, x + half, y + PAD / 2, margin=0.1)
+        box(METALS[level - 1], x - half, y - tall, x + half, y + tall)
+        box(METALS[level], x - half, y - tall, x + half, y + tall)
+        count = cuts(VIAS[level - 1], x - half, y - tall, x + half, y + tall, margin=0.1)
+        if group is not None:
+            via_group(group, net, VIAS[level - 1], count, carries)
 
 
 def pcell(name, **params):
@@ -91,8 +152,8 @@ def shapes_of(cell, layer):
 pins = []
 
 
-def pin(net, channel, x, y, width=STUB, from_below=True):
-    pins.append((net, channel, x, y, width, from_below))
+def pin(net, channel, x, y, width=STUB, from_below=True, carries=None, group=None):
+    pins.append((net, channel, x, y, width, from_below, carries, group))
 
 
 class Placed:
@@ -124,40 +185,47 @@ def hbt(nx, x, y, coll, base, emit, below, above, coll_stubs, emit_straps):
     spot = place(cell, x, y)
     length = (nx - 1) * 1.85
     bar_top = 1.25 if nx == 1 else 1.46
+    device = next(instances)
+    collector = terminal("npn13g2", "c", len(coll_stubs))
+    emitter = terminal("npn13g2", "e", len(emit_straps))
     # collector bar tapped only under its stubs, away from the emitter strip
     for cx, width in coll_stubs:
         spot.rect("m2", cx - width / 2, 1.02, cx + width / 2, bar_top)
         ax, ay = spot.at(cx - width / 2, 1.02)
         bx, by = spot.at(cx + width / 2, bar_top)
-        cuts("via1", ax, ay, bx, by, margin=0.0)
+        via_group(device, coll, "via1", cuts("via1", ax, ay, bx, by, margin=0.0), terminal("npn13g2", "c"))
         px, py = spot.at(cx, bar_top)
-        pin(coll, above, px, py, width, True)
+        pin(coll, above, px, py, width, True, collector, (device, "c"))
 
     # base bar, one tap beyond its left end
     spot.rect("m1", -1.9, -1.26, -0.975, -1.02)
     spot.rect("m1", -1.9, -1.34, -1.3, -0.94)
     px, py = spot.at(-1.6, -1.14)
-    stack(px, py, 1, 4)
-    pin(base, below, px, py, STUB, False)
+    stack(px, py, 1, 4, group=device, net=base, carries=terminal("npn13g2", "b"))
+    pin(base, below, px, py, STUB, False, terminal("npn13g2", "b"), (device, "b"))
 
     # emitter strip up to Metal4 straps
     spot.rect("m3", -0.5 if nx == 1 else 0.0, -0.45, 0.5 if nx == 1 else length, 0.45)
     ax, ay = spot.at(-0.5 if nx == 1 else 0.0, -0.45)
     bx, by = spot.at(0.5 if nx == 1 else length, 0.45)
-    cuts("via2", ax, ay, bx, by)
+    via_group(device, emit, "via2", cuts("via2", ax, ay, bx, by), terminal("npn13g2", "e"))
+    wire(emit, "m3", 0.9, abs(bx - ax), emitter)
     for cx, width in emit_straps:
         ax, ay = spot.at(cx - width / 2, -0.45)
         bx, by = spot.at(cx + width / 2, 0.45)
-        cuts("via3", ax, ay, bx, by)
+        via_group(device, emit, "via3", cuts("via3", ax, ay, bx, by), terminal("npn13g2", "e"))
         box("m4", ax, ay, bx, by)
         px, py = spot.at(cx, 0.0)
-        pin(emit, below, px, py, width, False)
+        pin(emit, below, px, py, width, False, emitter, (device, "e"))
+    return spot
 
 
 def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to, mirror=False):
     """MOS with a poly gate bar, source strips tied on Metal1, drain strips on Metal2."""
     cell = pcell(kind, w=w, l=l, ng=str(ng))
     spot = place(cell, x, y, mirror)
+    device = next(instances)
+    model = "sg13_lv_" + kind
     strips = shapes_of(cell, "m1")
     fingers = shapes_of(cell, "poly")
     low = min(s[1] for s in strips)
@@ -182,8 +250,8 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to,
     spot.rect("m1", sources[0][0] - 0.1, high + 0.45, sources[-1][2], high + 0.75)
     sx, sy = (sources[0][0] + sources[0][2]) / 2, high + 0.6
     px, py = spot.at(sx, sy)
-    stack(px, py, 1, 2)
-    pin_to(source, source_to, px, py)
+    stack(px, py, 1, 2, group=device, net=source, carries=terminal(model, "s"))
+    pin_to(source, source_to, px, py, terminal(model, "s"), (device, "s"))
 
     # drain strips down to a Metal2 bus
     drains = strips[1::2]
@@ -195,38 +263,77 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to,
         ax, ay = spot.at(cx - CUT / 2, dy - CUT / 2)
         bx, by = spot.at(cx + CUT / 2, dy + CUT / 2)
         box("via1", ax, ay, bx, by)
+        via_group(device, drain, "via1", 1, terminal(model, "d"))
     dx = (drains[-1][0] + drains[-1][2]) / 2
     spot.rect("m2", (drains[0][0] + drains[0][2]) / 2 - 0.2, dy - 0.18, dx + 0.2, dy + 0.18)
     px, py = spot.at(dx, dy)
-    pin_to(drain, drain_to, px, py)
+    pin_to(drain, drain_to, px, py, terminal(model, "d"), (device, "d"))
     return cell.dbbox().width()
 
 
-def pin_to(net, target, x, y):
+def pin_to(net, target, x, y, carries=None, group=None):
     """target is (channel, True when the channel lies above the device)."""
     channel, upward = target
     if upward:
-        pin(net, channel, x, y, STUB, True)
+        pin(net, channel, x, y, STUB, True, carries, group)
     else:
-        stack(x, y, 2, 4)
-        pin(net, channel, x, y, STUB, False)
+        stack(x, y, 2, 4, group=group, net=net, carries=carries)
+        pin(net, channel, x, y, STUB, False, carries, group)
 
 
-def resistor(x, y, w, l, bottom_net, top_net, below, above, pin_bottom=True, pin_top=True):
+def resistor(x, y, w, l, bottom_net, top_net, below, above, pin_bottom=True, pin_top=True, stub=STUB):
     cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
     spot = place(cell, x, y)
+    device = next(instances)
+    carries = terminal("rppd", "a", size=f"w={round(w, 4):g} l={round(l, 4):g}")
     heads = shapes_of(cell, "m1")
     (b0, b1, b2, b3), (t0, t1, t2, t3) = heads[0], heads[-1]
     ends = {"bottom": ((b0 + b2) / 2, (b1 + b3) / 2), "top": ((t0 + t2) / 2, (t1 + t3) / 2)}
+    pad = min(w, 2.0) if stub == STUB else w - 4.0
     if pin_bottom:
         px, py = spot.at(*ends["bottom"])
-        stack(px, py, 1, 4, width=min(w, 2.0))
-        pin(bottom_net, below, px, py, STUB, False)
+        stack(px, py, 1, 4, width=pad, group=(device, "bottom"), net=bottom_net, carries=carries)
+        pin(bottom_net, below, px, py, stub, False, carries, (device, "bottom"))
     if pin_top:
         px, py = spot.at(*ends["top"])
-        stack(px, py, 1, 2, width=min(w, 2.0))
-        pin(top_net, above, px, py, STUB, True)
+        stack(px, py, 1, 2, width=pad, group=(device, "top"), net=top_net, carries=carries)
+        pin(top_net, above, px, py, stub, True, carries, (device, "top"))
     return {end: spot.at(*point) for end, point in ends.items()}
+
+
+def partial_inductance_ph(layer, length, width):
+    return rules.partial_inductance_h(length, width, rules.THICKNESS_UM[LAYER_NAME[layer]]) * 1e12
+
+
+def ac_ground(name, net, pieces):
+    """One decap's connection, as (layer, length, width) bars in series."""
+    length = sum(piece[1] for piece in pieces)
+    henry = sum(partial_inductance_ph(layer, run, width) for layer, run, width in pieces if run > 0)
+    widest = max(pieces, key=lambda piece: piece[1])
+    ACGROUND.append({"name": name, "net": net, "layer": LAYER_NAME[widest[0]], "length_um": round(length, 2),
+                     "width_um": widest[2], "thickness_um": rules.THICKNESS_UM[LAYER_NAME[widest[0]]],
+                     "inductance_ph": round(henry, 2)})
+
+
+def cmim(x, y, w, l, plate_dx, bottom_dx, up=False):
+    """cap_cmim with both plates tapped down to Metal4 pads beyond one edge.
+
+    Returns the pads of the top plate and of the bottom plate.
+    """
+    place(pcell("cmim", w=f"{w}u", l=f"{l}u"), x, y)
+    sign, edge = (1, y + l) if up else (-1, y)
+    xt, xb = x + plate_dx, x + bottom_dx
+    box("tm1", xt - 1.0, edge - sign * 2.0, xt + 1.0, edge + sign * 4.4)
+    box("topvia1", xt - 0.21, edge + sign * 3.48, xt + 0.21, edge + sign * 3.9)
+    box("m5", xt - 0.5, edge + sign * 3.3, xt + 0.5, edge + sign * 5.2)
+    box("m5", xb - 0.5, edge + sign * 0.6, xb + 0.5, edge + sign * 5.2)
+    pads = []
+    for cx in (xt, xb):
+        py = edge + sign * 4.8
+        box("via4", cx - CUT / 2, py - CUT / 2, cx + CUT / 2, py + CUT / 2)
+        box("m4", cx - PAD / 2, py - 0.2, cx + PAD / 2, py + 0.2)
+        pads.append((cx, py))
+    return pads
 
 
 def mim(x, y, side, plate, bottom, below):
@@ -250,26 +357,26 @@ def mim(x, y, side, plate, bottom, below):
 # A track with no net is a spacer that keeps RF and bias nets apart.
 CHANNELS = [
     [("vss", 1.0, "ptap1"), ("qemit", TRACK, None), ("qbase", TRACK, None), ("", 0.6, None),
-     ("base", TRACK, None), ("", 0.6, None), ("emit", 3.0, None)],
+     ("base", TRACK, None), ("", 0.6, None), ("emit", 7.0, None)],
     [("vss", 1.0, "ptap1"), ("vref", TRACK, None), ("cb", 0.6, None), ("q3b", 0.6, None),
-     ("", 0.6, None), ("casc", 2.0, None)],
-    [("vss", 1.0, "ptap1"), ("coll", 2.0, None), ("vdd", 2.0, None), ("comp", TRACK, None),
+     ("", 0.6, None), ("casc", 7.0, None)],
+    [("vss", 1.0, "ptap1"), ("vq3", 6.0, None), ("coll", 7.0, None), ("vdd", 6.0, None), ("comp", TRACK, None),
      ("bypass", TRACK, None), ("bypassq", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("store", TRACK, None), ("q3b", TRACK, None), ("branch", TRACK, None),
      ("ramp", TRACK, None), ("lowgate", TRACK, None)],
-    [("vss", 1.0, "ptap1"), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
+    [("vss", 1.0, "ptap1"), ("vdd", 6.0, None), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("base", TRACK, None), ("", 0.6, None), ("iref", TRACK, None), ("en", TRACK, None),
      ("enb", TRACK, None), ("enp", TRACK, None), ("gsel", TRACK, None), ("gselb", TRACK, None),
      ("gselp", TRACK, None), ("lowgate", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None),
      ("fill", TRACK, None), ("branch", TRACK, None), ("ramp", TRACK, None),
      ("stage1", TRACK, None), ("stage2", TRACK, None), ("fast", TRACK, None), ("fastb", TRACK, None),
      ("bypass", TRACK, None), ("bypassq", TRACK, None)],
-    [("vdd", 1.0, "ntap1"), ("vss", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
+    [("vdd", 6.0, "ntap1"), ("vss", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
      ("store", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None), ("bypass", TRACK, None),
      ("bypassq", TRACK, None), ("branch", TRACK, None)],
 ]
 
-BAND_HEIGHT = [10.0, 10.0, 38.0, 9.0, 0.0]
+BAND_HEIGHT = [10.0, 71.0, 38.0, 9.0, 0.0]
 track_y = []
 channel_span = []
 y = 0.0
@@ -293,8 +400,11 @@ PITCH = 23.4 + 1.2
 
 # band 1: Q1 with Qref among its instances, and Qref's emitter resistor
 base_y = channel_span[0][1] + 4.5
-emit_straps = [(1.5 + 6.8 * i, 1.0) for i in range(3)]
-casc_stubs = [(1.0 + 7.6 * i, 1.0) for i in range(3)]
+# Five straps and five stubs of each Nx = 10 device hold Q2's 3 mA under the
+# via and Metal2 ratings at 125 C. The gap between the first two is left for
+# the return of the base decap units in band 2.
+emit_straps = [(0.75 + 3.79 * i, 1.5) for i in range(5)]
+casc_stubs = [(-0.125 + 4.225 * i, 1.6) for i in range(5)]
 x = X0 + 3.4
 for device in ["q1a", "q1b", "qref", "q1c"]:
     if device == "qref":
@@ -306,16 +416,54 @@ for device in ["q1a", "q1b", "qref", "q1c"]:
 resistor(x + 2.0, base_y - 1.0, 20, 1.17, "qemit", "vss", 0, 1)
 row1_end = x + 24.0
 
-# band 2: Q2 and Q3 interleaved about the centre
+# band 2: Q2 and Q3 interleaved about the centre, each with its own base
+# decap unit above it, and each Q3 with its own collector decap above that
 row2_y = channel_span[1][1] + 4.5
 order = ["q3", "q3", "q3", "q3", "q2", "q3", "q2", "q3", "q3", "q3", "q3"]
+RETURN_DX = 2.65
+LINK_DX = 10.4
 x = X0 + 3.4
+units = {"q2": 0, "q3": 0}
 for device in order:
-    coll = "coll" if device == "q2" else "vdd"
+    coll = "coll" if device == "q2" else "vq3"
     base = "cb" if device == "q2" else "q3b"
     hbt(10, x, row2_y, coll, base, "casc", 1, 2, casc_stubs, emit_straps)
+    units[device] += 1
+    name = f"{base}.{units[device]}"
+
+    # damping rppd, its lower head on the vss strip below it
+    if device == "q2":
+        heads = resistor(x - 1.0, row2_y + 6.0, 20, 0.5, "", "", 1, 2, pin_bottom=False, pin_top=False)
+    else:
+        heads = resistor(x + 1.5, row2_y + 6.0, 12, 0.5, "", "", 1, 2, pin_bottom=False, pin_top=False)
+    low_y, high_y = heads["bottom"][1], heads["top"][1]
+    stack(x + RETURN_DX, low_y, 1, 3)
+    box("m3", x + RETURN_DX - 0.2, row2_y + 4.6, x + RETURN_DX + 0.2, low_y)
+    stack(x + LINK_DX, high_y, 1, 4)
+
+    # base decap unit, its top plate straight above the base tap
+    mim_y = row2_y + 13.0
+    plate, bottom = cmim(x - 3.1, mim_y, 22, 30 if device == "q2" else 15, 1.5, LINK_DX + 3.1)
+    box("m4", x - 2.1, row2_y - 1.14, x - 1.1, plate[1] + 0.2)
+    box("m4", x + LINK_DX - 0.2, high_y - 0.2, x + LINK_DX + 0.2, bottom[1] + 0.2)
+    ac_ground(name, base, [("m4", plate[1] - (row2_y - 1.14), 1.0), ("tm1", 6.4, 2.0), ("m5", 4.6, 1.0),
+                           ("m4", bottom[1] - high_y, 0.4), ("m3", low_y - (row2_y + 4.6), 0.4)])
+
+    # collector decap of Q3, tapped up into the channel above
+    if device == "q3":
+        plate, bottom = cmim(x - 3.1, row2_y + 30.0, 22, 30, 1.5, 21.5, up=True)
+        for (px, py), net in [(plate, "vq3"), (bottom, "vss")]:
+            stack(px, py, 2, 4)
+            pin(net, 2, px, py, STUB, True)
+        run = track_y[2]["vq3"] - plate[1]
+        ac_ground(f"vq3.{units[device]}", "vq3", [("tm1", 6.4, 2.0), ("m2", run, STUB), ("m5", 4.6, 1.0),
+                                                   ("m2", track_y[2]["vss"] - bottom[1], STUB)])
     x += PITCH
 row2_end = x
+
+# vss strip between the devices and the damping resistors, a track of its own
+strip_y = row2_y + 4.6
+box("m3", GUTTER - 1.0, strip_y - 1.0, row2_end - 2.0, strip_y)
 
 # band 3: resistor array, the one-shot resistor, small resistors, NMOS row
 res_y = channel_span[2][1] + 3.0
@@ -369,6 +517,10 @@ resistor(x, res_y + 20.0, 1, 1.6, "vdd", "cb", 2, 3)
 x += 4.0
 resistor(x, res_y + 20.0, 0.5, 4.6, "q3b", "fill", 2, 3)
 x += 4.0
+
+# Q3's collector feed, 14 ohm; its 4.9 mA of low gain needs wide heads and stubs
+resistor(x, res_y + 20.0, 24, 1.0, "vq3", "vdd", 2, 3, stub=6.0)
+x += 27.0
 
 # NMOS row, mirrored so that gates and drains face the channel above
 NMOS = [
@@ -437,12 +589,32 @@ for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss")]:
     mim(x, res_y + 3.5, side, plate, bottom, 2)
     x += side + 6.0
 
-# band 5: decoupling MIMs, plates tapped down into the last channel
+# band 5: Cdec and the local supply decoupling, plates tapped down into the
+# last channel
 mim_y = channel_span[4][1] + 7.0
 x = X0
-for side, plate, bottom in [(70, "store", "vss"), (70, "store", "vss"), (55, "q3b", "vss"), (36, "cb", "vss")]:
+for side, plate, bottom in [(70, "store", "vss"), (70, "store", "vss")]:
     mim(x, mim_y, side, plate, bottom, 4)
     x += side + 6.0
+
+supply_run = mim_y - 4.8 - track_y[4]["vdd"]
+ground_run = mim_y - 4.8 - track_y[4]["vss"]
+plate, bottom = cmim(x, mim_y, 75, 75, 1.5, 74.5)
+pin("vdd", 4, *plate, 2.0, False)
+pin("vss", 4, *bottom, 2.0, False)
+ac_ground("vdd.1", "vdd", [("tm1", 6.4, 2.0), ("m4", supply_run, 2.0), ("m5", 4.6, 1.0), ("m4", ground_run, 2.0)])
+x += 81.0
+
+# the damped half returns through its rppd, drawn under its lower edge
+plate, bottom = cmim(x, mim_y, 75, 75, 1.5, 74.5)
+pin("vdd", 4, *plate, 2.0, False)
+heads = resistor(x + 54.0, mim_y - 4.0, 20, 0.5, "", "", 4, 4, pin_bottom=False, pin_top=False)
+stack(x + 73.5, heads["top"][1], 1, 4)
+box("m4", x + 73.3, bottom[1] - 0.2, x + 74.7, heads["top"][1] + 0.2)
+stack(x + 56.0, heads["bottom"][1], 1, 4)
+pin("vss", 4, x + 56.0, heads["bottom"][1], 2.0, False)
+ac_ground("vdd.2", "vdd", [("tm1", 6.4, 2.0), ("m4", supply_run, 2.0), ("m5", 4.6, 1.0), ("m4", 3.0, 0.4),
+                           ("m4", heads["bottom"][1] - track_y[4]["vss"], 2.0)])
 
 # substrate ring of the HBT rows, columns between the channel strips
 for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1), (row2_end - 2.5, 1, 2)]:
@@ -455,18 +627,24 @@ for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1)
 # Tracks, stubs, trunks and ties
 # ============================================================================
 PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel"]
-WIDE = {"vdd": 2.0, "vss": 2.0}
+WIDE = {"vdd": 6.0, "vss": 2.0}
+TRACK_WIDTH = [dict((n, w) for n, w, tie in tracks if n) for tracks in CHANNELS]
 span = {}
-for net, channel, px, py, width, from_below in pins:
+for net, channel, px, py, width, from_below, carries, group in pins:
     if net not in track_y[channel]:
         raise SystemExit(f"lna_core.py: channel {channel} has no track for {net}")
     ty = track_y[channel][net]
+    half = TRACK_WIDTH[channel][net] / 2
     if from_below:
-        box("m2", px - width / 2, py - 0.2, px + width / 2, ty + 0.15)
-        cuts("via2", px - width / 2, ty - 0.15, px + width / 2, ty + 0.15, margin=0.05)
+        box("m2", px - width / 2, py - 0.2, px + width / 2, ty + half)
+        count = cuts("via2", px - width / 2, ty - half, px + width / 2, ty + half, margin=0.05)
+        wire(net, "m2", width, abs(ty - py), carries)
+        via_group(group, net, "via2", count, whole(carries))
     else:
-        box("m4", px - width / 2, ty - 0.15, px + width / 2, py + 0.2)
-        cuts("via3", px - width / 2, ty - 0.15, px + width / 2, ty + 0.15, margin=0.05)
+        box("m4", px - width / 2, ty - half, px + width / 2, py + 0.2)
+        count = cuts("via3", px - width / 2, ty - half, px + width / 2, ty + half, margin=0.05)
+        wire(net, "m4", width, abs(py - ty), carries)
+        via_group(group, net, "via3", count, whole(carries))
     low, high = span.get((channel, net), (px, px))
     span[(channel, net)] = (min(low, px - width / 2), max(high, px + width / 2))
 
@@ -501,12 +679,24 @@ for (channel, net), (low, high) in span.items():
     if net in trunk_x:
         low = min(low, trunk_x[net] - WIDE.get(net, TRACK) / 2)
     box("m3", low - 0.1, ty - width / 2, high + 0.1, ty + width / 2)
+    wire(net, "m3", width, high - low + 0.2, "net")
+
+# the vss strip of band 2 joins the vss trunk
+box("m3", trunk_x["vss"] - 1.0, strip_y - 1.0, row2_end - 2.0, strip_y)
+wire("vss", "m3", 1.0, row2_end - 1.0 - trunk_x["vss"], "net")
 for net, tx in trunk_x.items():
-    rows = [track_y[c][net] for c in channels_of[net]]
+    rows = [(track_y[c][net], TRACK_WIDTH[c][net]) for c in channels_of[net]]
+    if net == "vss":
+        rows.append((strip_y - 0.5, 1.0))
     width = WIDE.get(net, TRACK)
-    box("m4", tx - width / 2, min(rows) - 0.5, tx + width / 2, max(rows) + 0.5)
-    for ty in rows:
-        cuts("via3", tx - width / 2, ty - 0.15, tx + width / 2, ty + 0.15, margin=0.05)
+    # past the outer edge of the widest track, so its vias keep their endcap
+    low = min(min(ty - w / 2 for ty, w in rows), min(ty for ty, w in rows) - 0.5) - 0.1
+    high = max(max(ty + w / 2 for ty, w in rows), max(ty for ty, w in rows) + 0.5) + 0.1
+    box("m4", tx - width / 2, low, tx + width / 2, high)
+    wire(net, "m4", width, high - low, "net")
+    for ty, track in rows:
+        count = cuts("via3", tx - width / 2, ty - track / 2, tx + width / 2, ty + track / 2, margin=0.05)
+        via_group(("trunk", ty), net, "via3", count, "net")
 
 # substrate and well ties under the lowest track of each channel
 for channel, net, tie, x_start, x_end, kind_width in ties:
@@ -514,17 +704,17 @@ for channel, net, tie, x_start, x_end, kind_width in ties:
     ty = track_y[channel][net]
     strip = pcell(tie, w=f"{x_end - x_start:.2f}u", l=f"{kind_width}u")
     place(strip, x_start, ty - kind_width / 2)
-    crossing = [px for n, c, px, py, w, below in pins if c == channel and below]
+    crossing = [(px, w) for n, c, px, py, w, below, carries, group in pins if c == channel and below]
     tx = x_start + 1.0
     while tx < x_end - 1.0:
-        if all(abs(tx - px) > 1.0 for px in crossing):
+        if all(abs(tx - px) > w / 2 + 0.6 for px, w in crossing):
             stack(tx, ty, 1, 3)
         tx += 4.0
 
 # ============================================================================
 # Labels
 # ============================================================================
-INNER = ["casc", "vref", "fast"]
+INNER = ["casc", "vref", "fast", "vq3"]
 done = set()
 for (channel, net), (low, high) in sorted(span.items()):
     if net in done or (net not in PORTS and net not in INNER):
@@ -550,6 +740,15 @@ if "png" in globals():
     view.zoom_fit()
     view.save_image(PNG, 1200, 900)
 
-from lamband import rules  # noqa: E402
-
 print("\n".join(rules.measure(layout, top)))
+
+# ============================================================================
+# Wires and AC-ground connections
+# ============================================================================
+with open(WIRES_JSON, "w") as handle:
+    json.dump({"cell": "lna_core", "generator": "layout/lna_core.py", "wires": WIRES,
+               "vias": list(VIA_GROUPS.values()), "acground": ACGROUND}, handle, indent=1)
+print(f"{'connection':<12} {'net':<6} {'length_um':>10} {'estimate_ph':>12}")
+for entry in ACGROUND:
+    print(f"{entry['name']:<12} {entry['net']:<6} {entry['length_um']:>10.1f} {entry['inductance_ph']:>12.1f}")
+print(f"{len(WIRES)} wires, {len(VIA_GROUPS)} via groups, {len(ACGROUND)} AC-ground connections, {WIRES_JSON}")

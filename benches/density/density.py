@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# density.py  wire and via current against the process rating
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import csv
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from lamband import rules                 # noqa: E402
+from lamband.errors import MeasurementError  # noqa: E402
+
+GEOMETRY = os.path.join(ROOT, "build", "gds", "lna_core.wires.json")
+MODES    = {"hg": True, "lg": False}
+INCLUDES = ["circuits/coils.spice", "circuits/input_network.spice", "circuits/lna.spice",
+            "benches/fixture.spice"]
+
+# Extraction ties each floating net to ground through 1e15 ohm (Rfloat). Such
+# a resistor carries under a picoampere and is left unprobed; any resistor
+# below this is a real path and stops the bench.
+LEAKER_OHM = 1e12
+
+# Terminal currents of one device must sum to zero within this.
+KCL_ABS_A = 1e-9
+KCL_REL   = 1e-3
+
+
+class BenchError(Exception):
+    """A simulation or a file of the bench that failed."""
+
+
+def log(text: str) -> None:
+    print(f"density: {text}", file=sys.stderr, flush=True)
+
+
+# ============================================================================
+# Probed netlist
+# ============================================================================
+def _logical_lines(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def _value_ohm(token: str) -> float:
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    text = token.lower()
+    for suffix in sorted(scale, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[:-len(suffix)]) * scale[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"resistor value {token!r} not understood") from None
+
+
+def probe_netlist(source: str, target: str) -> list[dict]:
+    """Copy of the extracted netlist with a 0 V source in series with every device terminal."""
+    with open(source) as handle:
+        lines = _logical_lines(handle.read())
+
+    out = []
+    devices = []
+    for number, line in enumerate(lines, start=1):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*") or tokens[0].startswith("."):
+            out.append(line)
+            continue
+        letter = tokens[0][0].lower()
+
+        if letter == "c":
+            out.append(line)
+            continue
+
+        if letter == "r":
+            if len(tokens) < 4 or _value_ohm(tokens[3]) < LEAKER_OHM:
+                raise BenchError(f"{source}:{number}: resistor other than a float tie: {line}")
+            out.append(line)
+            continue
+
+        if letter != "x":
+            raise BenchError(f"{source}:{number}: device line not understood: {line}")
+
+        plain = [token for token in tokens[1:] if "=" not in token]
+        if not plain:
+            raise BenchError(f"{source}:{number}: instance without a model: {line}")
+        kind, nodes = plain[-1], plain[:-1]
+        if kind == "cap_cmim":
+            out.append(line)
+            continue
+        if kind not in rules.DEVICE_TERMINALS:
+            raise BenchError(f"{source}:{number}: device kind {kind!r} has no terminal list")
+        terminals = rules.DEVICE_TERMINALS[kind]
+        if len(nodes) != len(terminals) or tokens[1:1 + len(nodes)] != nodes:
+            raise BenchError(f"{source}:{number}: {kind} needs {len(terminals)} nodes: {line}")
+
+        name = tokens[0]
+        params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+        probes = []
+        renamed = []
+        for terminal, node in zip(terminals, nodes):
+            probe_node = f"probe_{name}_{terminal}".lower()
+            probe = f"vprobe_{name}_{terminal}".lower()
+            renamed.append(probe_node)
+            probes.append(f"{probe} {node} {probe_node} 0")
+            devices.append({"device": name, "kind": kind, "terminal": terminal, "net": node, "probe": probe,
+                            "size": rules.device_size(kind, params)})
+        out.append(" ".join([name] + renamed + tokens[1 + len(nodes):]))
+        out.extend(probes)
+
+    if not devices:
+        raise BenchError(f"{source} holds no device to probe")
+    with open(target, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    return devices
+
+
+# ============================================================================
+# Operating points
+# ============================================================================
+def write_deck(run_dir: str, mode: str, vdd: float) -> str:
+    gsel = vdd if MODES[mode] else 0.0
+    lines = [
+        f"* density_{mode}  operating point with every device terminal probed",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.path.join(run_dir, 'probed.spice')}",
+        *[f".include {os.path.join(ROOT, path)}" for path in INCLUDES],
+        "",
+        f"vdd     vdd   0            {vdd:.6g}",
+        "xiref   iref               bench_iref",
+        f"ven     en_drive   0       {vdd:.6g}",
+        "ren     en_drive   en      1k",
+        f"vgsel   gsel_drive 0       {gsel:.6g}",
+        "rgsel   gsel_drive gsel    1k",
+        "",
+        "rport1  port1 0            50",
+        "xin     port1 rfin  0      input_network",
+        "xdut    rfin rfout vdd 0 iref en gsel  lna",
+        "rport2  rfout 0            50",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write op_{mode}.raw all",
+        ".endc",
+        ".end",
+    ]
+    path = os.path.join(run_dir, f"density_{mode}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def check_log(path: str) -> None:
+    """Fail unless the operating point converged by itself.
+
+    A failed .op falls back to a transient operating point without an error,
+    so the gmin and source stepping notes are read as well as the errors.
+    """
+    with open(path, errors="replace") as handle:
+        text = handle.read().lower()
+    for mark in ("error", "transient op", "failed", "singular matrix", "timestep too small", "no convergence"):
+        if mark in text:
+            line = next(ln for ln in text.splitlines() if mark in ln)
+            raise BenchError(f"{os.path.basename(path)}: {line.strip()}")
+
+
+def read_raw(path: str) -> dict[str, float]:
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip().lower()] = value.strip()
+        index += 1
+    if header.get("plotname", "").lower() != "operating point":
+        raise BenchError(f"{path}: plot is {header.get('plotname')!r}, not an operating point")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no variable or point count") from None
+    if points != 1:
+        raise BenchError(f"{path}: {points} points, not 1")
+
+    names = [lines[index + 1 + k].split()[1].lower() for k in range(count)]
+    start = index + 1 + count
+    if lines[start].strip() != "Values:":
+        raise BenchError(f"{path}: no values after the variables")
+    values = []
+    for line in lines[start + 1:start + 1 + count]:
+        fields = line.split()
+        try:
+            values.append(float(fields[-1]))
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: value line not understood: {line!r}") from None
+    if len(values) != count:
+        raise BenchError(f"{path}: {len(values)} values for {count} variables")
+    return dict(zip(names, values))
+
+
+def simulate(run_dir: str, mode: str, vdd: float, devices: list[dict]) -> list[rules.Terminal]:
+    deck = write_deck(run_dir, mode, vdd)
+    raw = os.path.join(run_dir, f"op_{mode}.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    log_path = os.path.join(run_dir, f"density_{mode}.log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=environment, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise BenchError(f"density_{mode}: ngspice exit {code}")
+    check_log(log_path)
+    values = read_raw(raw)
+
+    terminals = []
+    for probe in devices:
+        key = f"i(v.xdut.xcore.{probe['probe']})"
+        if key not in values:
+            raise BenchError(f"op_{mode}.raw holds no {key}")
+        terminals.append(rules.Terminal(mode, probe["device"], probe["kind"], probe["terminal"],
+                                        probe["net"], values[key], probe["size"]))
+
+    # device terminals sum to zero
+    by_device = {}
+    for item in terminals:
+        by_device.setdefault(item.device, []).append(item.current_a)
+    for device, currents in by_device.items():
+        residue = abs(sum(currents))
+        if residue > KCL_ABS_A + KCL_REL * max(abs(value) for value in currents):
+            raise BenchError(f"{mode}: terminal currents of {device} sum to {residue:.3g} A")
+    return terminals
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+def run(run_dir: str, corner: str, temp_c: float, vdd: float) -> list[tuple[str, float]]:
+    netlist = os.path.join(run_dir, "lna_core.spice")
+    shutil.copyfile(os.environ["SIGNOFF_NETLIST"], netlist)
+    devices = probe_netlist(netlist, os.path.join(run_dir, "probed.spice"))
+    log(f"{len({item['device'] for item in devices})} devices, {len(devices)} terminals probed")
+
+    terminals = []
+    for mode in MODES:
+        log(f"operating point, {mode}")
+        terminals += simulate(run_dir, mode, vdd, devices)
+    currents_path = os.path.join(run_dir, "currents.csv")
+    rules.write_currents(currents_path, terminals)
+
+    geometry = rules.load_geometry(GEOMETRY)
+    terminals = rules.load_currents(currents_path)
+    loadings, worst = rules.density(geometry, terminals, temp_c)
+
+    with open(os.path.join(run_dir, "loadings.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mode", "item", "net", "layer", "size", "source", "current_a", "rating_a", "ratio"])
+        for item in loadings:
+            writer.writerow([item.mode, item.item, item.net, item.layer, item.size, item.source,
+                             f"{item.current_a:.6e}", f"{item.rating_a:.6e}", f"{item.ratio:.6f}"])
+
+    figures = []
+    by_mode = {}
+    for mode in MODES:
+        in_mode = [item for item in loadings if item.mode == mode]
+        by_mode[mode] = max(in_mode, key=lambda item: item.ratio)
+        figures.append(("density_ratio", by_mode[mode].ratio))
+    for mode in MODES:
+        figures.append((f"density_ratio_{mode}", by_mode[mode].ratio))
+
+    result = {
+        "corner": corner,
+        "temp_c": temp_c,
+        "derating": rules.derating(temp_c),
+        "ratio": worst.ratio,
+        "item": worst.line(),
+        "modes": {mode: {"ratio": item.ratio, "item": item.line()} for mode, item in by_mode.items()},
+    }
+    with open(os.path.join(run_dir, rules.DENSITY_RESULT), "w") as handle:
+        json.dump(result, handle, indent=2)
+    log(f"worst at {temp_c:g} C (rating x {rules.derating(temp_c):.4f}): {worst.line()}")
+    return figures
+
+
+def main() -> int:
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.path.isfile(os.environ.get(name, "")):
+                raise BenchError(f"{name} does not name a file")
+        result = os.path.join(run_dir, rules.DENSITY_RESULT)
+        if os.path.exists(result):
+            os.remove(result)
+        figures = run(run_dir, corner, temp_c, vdd)
+    except (KeyError, ValueError, BenchError, MeasurementError, OSError) as error:
+        log(f"error: {error}")
+        return 1
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+* real resistor
+.subckt lna_core a b
+R1 a b 50
+.ends lna_core
