@@ -408,7 +408,9 @@ casc_stubs = [(-0.125 + 4.225 * i, 1.6) for i in range(5)]
 x = X0 + 3.4
 for device in ["q1a", "q1b", "qref", "q1c"]:
     if device == "qref":
-        hbt(1, x, base_y, "vref", "qbase", "qemit", 0, 1, [(0.0, STUB)], [(0.0, 0.6)])
+        # a stub and a strap two cuts wide: one cut carries the reference's
+        # 0.19 mA at 0.95 of its 125 C rating
+        hbt(1, x, base_y, "vref", "qbase", "qemit", 0, 1, [(0.0, 0.8)], [(0.0, 1.0)])
         x += 8.0
     else:
         hbt(10, x, base_y, "casc", "base", "emit", 0, 1, casc_stubs, emit_straps)
@@ -627,7 +629,8 @@ for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1)
 # Tracks, stubs, trunks and ties
 # ============================================================================
 PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel"]
-WIDE = {"vdd": 6.0, "vss": 2.0}
+# vref's trunk is wide enough for two cuts where it meets each track
+WIDE = {"vdd": 6.0, "vss": 2.0, "vref": 0.8}
 TRACK_WIDTH = [dict((n, w) for n, w, tie in tracks if n) for tracks in CHANNELS]
 span = {}
 for net, channel, px, py, width, from_below, carries, group in pins:

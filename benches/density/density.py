@@ -31,6 +31,22 @@ LEAKER_OHM = 1e12
 KCL_ABS_A = 1e-9
 KCL_REL   = 1e-3
 
+# The probed operating point must agree with the plain one at every node.
+# Both stop at the header's reltol of 1e-4, so two converged solutions of
+# the same ~1 V node may part by about 0.1 mV (0.13 mV seen at iref); 1 mV
+# is ten times that and still moves a diode's current by under 4 %.
+AGREE_V = 1e-3
+# The sources' currents agree within 1 %. The HBTs' thermal nodes stop
+# within the solver's tolerance at slightly different temperatures in the
+# two runs (9 mK apart on a 3.7 K rise at ff_cold), which moves vref by
+# 0.15 mV and the supply current by 0.24 %.
+AGREE_REL = 1e-2
+
+# A terminal above this carries a bias current; below it, leakage.
+BIAS_A = 1e-6
+
+GROUND = "vss"
+
 
 class BenchError(Exception):
     """A simulation or a file of the bench that failed."""
@@ -132,13 +148,19 @@ def probe_netlist(source: str, target: str) -> list[dict]:
 # ============================================================================
 # Operating points
 # ============================================================================
-def write_deck(run_dir: str, mode: str, vdd: float) -> str:
+def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
+    """Deck of one operating point: stage "plain" runs the extracted netlist as
+    it is, stage "probed" the probed copy, started from the plain one's nodes."""
     gsel = vdd if MODES[mode] else 0.0
+    netlist = "lna_core.spice" if stage == "plain" else "probed.spice"
+    start = [f".include {os.path.join(run_dir, f'nodeset_{mode}.spice')}"] if stage == "probed" else []
     lines = [
-        f"* density_{mode}  operating point with every device terminal probed",
+        f"* density_{mode}_{stage}  operating point"
+        + (" with every device terminal probed" if stage == "probed" else " of the extracted core"),
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.path.join(run_dir, 'probed.spice')}",
+        f".include {os.path.join(run_dir, netlist)}",
         *[f".include {os.path.join(ROOT, path)}" for path in INCLUDES],
+        *start,
         "",
         f"vdd     vdd   0            {vdd:.6g}",
         "xiref   iref               bench_iref",
@@ -156,14 +178,63 @@ def write_deck(run_dir: str, mode: str, vdd: float) -> str:
         "set num_threads=1",
         "set filetype=ascii",
         "op",
-        f"write op_{mode}.raw all",
+        f"write op_{mode}_{stage}.raw all",
         ".endc",
         ".end",
     ]
-    path = os.path.join(run_dir, f"density_{mode}.sp")
+    path = os.path.join(run_dir, f"density_{mode}_{stage}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
+
+
+def node_voltage(values: dict[str, float], net: str) -> float:
+    """Voltage of a net of the core, looked up through the levels above it.
+
+    The core's ports carry the names of the nets of lna that they join, and
+    lna's ports the names of the deck's nodes; the ground is node 0.
+    """
+    for key in (f"v(xdut.xcore.{net})", f"v(xdut.{net})", f"v({net})"):
+        if key in values:
+            return values[key]
+    if net == GROUND:
+        return 0.0
+    raise BenchError(f"net {net!r} of the core has no voltage in the operating point")
+
+
+def write_nodeset(run_dir: str, mode: str, values: dict[str, float], devices: list[dict]) -> None:
+    """Start of the probed operating point: every node at the plain one's value.
+
+    The probes add a 0 V source in series with each of 486 terminals; from a
+    cold start the solver's gmin stepping then meets a singular matrix at
+    ss_hot, while from the plain solution it converges without stepping.
+    """
+    lines = [f".nodeset {key}={value:.9g}" for key, value in sorted(values.items())
+             if key.startswith("v(") and key != "v(0)"]
+    seen = set()
+    for probe in devices:
+        node = f"probe_{probe['device']}_{probe['terminal']}".lower()
+        if node not in seen:
+            seen.add(node)
+            lines.append(f".nodeset v(xdut.xcore.{node})={node_voltage(values, probe['net']):.9g}")
+    with open(os.path.join(run_dir, f"nodeset_{mode}.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(run_dir: str, mode: str, vdd: float, stage: str) -> dict[str, float]:
+    deck = write_deck(run_dir, mode, vdd, stage)
+    raw = os.path.join(run_dir, f"op_{mode}_{stage}.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    log_path = os.path.join(run_dir, f"density_{mode}_{stage}.log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=environment, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise BenchError(f"density_{mode}_{stage}: ngspice exit {code}")
+    check_log(log_path)
+    return read_raw(raw)
 
 
 def check_log(path: str) -> None:
@@ -219,25 +290,35 @@ def read_raw(path: str) -> dict[str, float]:
 
 
 def simulate(run_dir: str, mode: str, vdd: float, devices: list[dict]) -> list[rules.Terminal]:
-    deck = write_deck(run_dir, mode, vdd)
-    raw = os.path.join(run_dir, f"op_{mode}.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    log_path = os.path.join(run_dir, f"density_{mode}.log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=environment, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    if code != 0:
-        raise BenchError(f"density_{mode}: ngspice exit {code}")
-    check_log(log_path)
-    values = read_raw(raw)
+    plain = run_deck(run_dir, mode, vdd, "plain")
+    write_nodeset(run_dir, mode, plain, devices)
+    values = run_deck(run_dir, mode, vdd, "probed")
+
+    # the probes must not move the circuit: the deck's sources carry the same
+    # currents, and every net on which a terminal carries a bias current sits
+    # at the same voltage (a net that only leakage holds, such as the store
+    # node behind its off switches, settles anywhere within the tolerance)
+    for key, value in plain.items():
+        if key.startswith("i(") and not key.startswith("i(v.xdut"):
+            if key not in values:
+                raise BenchError(f"op_{mode}_probed.raw holds no {key}")
+            if abs(values[key] - value) > KCL_ABS_A + AGREE_REL * abs(value):
+                raise BenchError(f"{mode}: {key} is {values[key]:.6g} A probed and {value:.6g} A plain")
+    biased = set()
+    for probe in devices:
+        key = f"i(v.xdut.xcore.{probe['probe']})"
+        if abs(values.get(key, 0.0)) > BIAS_A:
+            biased.add(probe["net"])
+    for net in sorted(biased):
+        probed, unprobed = node_voltage(values, net), node_voltage(plain, net)
+        if abs(probed - unprobed) > AGREE_V:
+            raise BenchError(f"{mode}: net {net} is {probed:.6g} V probed and {unprobed:.6g} V plain")
 
     terminals = []
     for probe in devices:
         key = f"i(v.xdut.xcore.{probe['probe']})"
         if key not in values:
-            raise BenchError(f"op_{mode}.raw holds no {key}")
+            raise BenchError(f"op_{mode}_probed.raw holds no {key}")
         terminals.append(rules.Terminal(mode, probe["device"], probe["kind"], probe["terminal"],
                                         probe["net"], values[key], probe["size"]))
 
