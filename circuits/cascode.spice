@@ -35,7 +35,8 @@ xrcb   vdd  cb   vss       rppd     w=1u  l=1.6u
 * A common-base stage whose base sees an inductance shows a negative
 * resistance at its emitter. Each unit returns through its own rppd, which
 * holds mu above 1 to 100 GHz with 60 pH in each Q2 unit and 30 pH in each Q3
-* unit, and costs no S11.
+* unit. The Q2 units' rppd cost 0.44 dB of high-gain S11 at ss_hot on the
+* schematic (-11.54 dB, against -11.98 dB with them shorted).
 
 * Q2, 0.98 pF and 10 ohm a unit
 xccba  cb   cbda           cap_cmim w=22u l=30u

@@ -23,6 +23,7 @@ from lamband.rules import measure_file  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODES = {"hg": "high gain", "lg": "low gain"}
 BAND = (7.125e9, 8.4e9)
+ENV_SECTION = 7
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 
 
@@ -307,14 +308,18 @@ def main():
         "",
         "::",
         "",
-        " 50 ohm   Lb 0.70 nH   bond wire   pad          Cin 1.4 pF   +----------- lna_core ------------+",
-        " port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --||--- | Q1 3 x Nx=10 -- Q2 2 x Nx=10 --+-|-- Lout 0.97 nH -- VDD",
-        "                                            |                | emitter        Q3 9 x Nx=10    | |  C1 634 fF -- RFOUT",
-        "                                            610 ohm          | Le 155 pH      (to VDD, LG)    |    C2 152 fF, 10/500 ohm",
-        "                                            to GND           | Rb <- VREF <- Qref <- IREF      |",
-        "                                                             | one-shot bypass, Cdec 14.7 pF   |",
-        "                                                             | power-down, gain-select switches|",
-        "                                                             +---------------------------------+",
+        ' 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+',
+        ' port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD',
+        '                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT',
+        '                                            610 ohm            |  Le 155 pH                                                     |     C2 152 fF, 10/500 ohm',
+        '                                            to GND             | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |',
+        '                                                               | base of Q3: 9 x (0.49 pF, 17 ohm)                              |',
+        '                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |',
+        '                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |',
+        '                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |',
+        '                                                               | one-shot bypass, Cdec 14.7 pF                                  |',
+        '                                                               | power-down and gain-select switches                            |',
+        '                                                               +----------------------------------------------------------------+',
         "",
         "2 Pins",
         "======",
@@ -341,6 +346,24 @@ def main():
     out += ["The source is a 50 ohm port through Lb (0.70 nH, Q of 40), a 500 pH bond wire",
             "and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror",
             "on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.", ""]
+    ground_ph = run.figure("environment", "tt", "l_ground_ph")
+    out += table("The amplifier holds the rows of section "
+                 f"{ENV_SECTION} in the environment below, which the benches of the other sections "
+                 "leave ideal.", ["Condition", "Value"],
+                 [["Supply impedance at the VDD pin", "1 nH in series with 0.5 ohm, or less"],
+                  ["Shared inductance in series with the GND pin", f"{ground_ph:g} pH or less"],
+                  ["Each on-chip AC-ground connection (base decaps, local decoupling, "
+                   "Q3's collector return)", "twice the layout script's estimate, at least 30 pH"]],
+                 [50, 40])
+    out += ["Above 40 pH of shared ground the least mu falls below 1 (0.979 at 45 pH, ff_cold,",
+            "``make ground``). Wires and vias that carry bias current are rated from the SG13G2",
+            "process specification's Maximum Current Densities, for 11 years at 105 C, and",
+            "derated by Black's law at higher temperature, which halves the rating at 125 C:", ""]
+    out += table("", ["Layer", "Rating at 105 C"],
+                 [["Metal1", "1 mA per um of width"],
+                  ["Metal2 to Metal5", "2 mA per um of width"],
+                  ["TopMetal1", "15 mA per um of width"],
+                  ["Via1 to Via4", "0.4 mA a cut"]], [30, 40])[2:]
 
     number_of = 4
     for mode, name in MODES.items():
@@ -363,6 +386,32 @@ def main():
                   + ["extracted core, supply"]], [28, 6, 8, 8, 8, 8, 8, 22])
     out += [f"Over 20 fixed-seed mismatch samples at tt the gain step lies between "
             f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (extracted core, gain_step).", ""]
+    number_of += 1
+
+    title = f"{number_of} Environment and current density"
+    assert number_of == ENV_SECTION
+    out += [title, "=" * len(title), ""]
+    env = "extracted core, environment"
+    dens = "extracted core, density"
+    rows = []
+
+    def env_row(label, unit, source, name, digits=2, index=None, pick=max):
+        rows.append([label, unit] + [number(run.figure(source.split(", ")[1], c, name, index, pick), digits)
+                                     for c in CORNERS] + [source])
+
+    env_row("High-gain mu, least from 0.1 to 100 GHz", "", env, "mu_min_hg", 3)
+    env_row("Low-gain mu, least from 0.1 to 100 GHz", "", env, "mu_min_lg", 3)
+    env_row("High-gain S21, least in the band", "dB", env, "s21_min_db")
+    env_row("High-gain S11, greatest in the band", "dB", env, "s11_max_hg_db")
+    env_row("Low-gain S11, greatest in the band", "dB", env, "s11_max_lg_db")
+    env_row("Gain step at 7.7 GHz", "dB", env, "step_db")
+    env_row("Current against rating, high gain", "", dens, "density_ratio_hg", 3)
+    env_row("Current against rating, low gain", "", dens, "density_ratio_lg", 3)
+    out += table(f"With VDD through 1 nH and 0.5 ohm, {ground_ph:g} pH in the ground and twice the "
+                 "estimated inductance of each on-chip AC-ground connection (at least 30 pH), the "
+                 "figures at each corner are listed below, with the greatest ratio of current to "
+                 "the corner's rating over every wire and via group that carries bias current.",
+                 ["Figure", "Unit"] + CORNERS + ["Source and bench"], rows, [28, 6, 8, 8, 8, 8, 8, 22])
     number_of += 1
 
     title = f"{number_of} Behavioural model"

@@ -18,7 +18,7 @@ IREF biases the input device through an rppd resistor, which a self-timed
 fast-charge path bypasses at enable. Power-down switches cut the bias and
 hold the DC-blocked nodes.
 
-Figures of the extracted core come from ``make signoff`` at commit 58e2213 (2026-12-24 14:55 UTC, lna PASS, lna_core PASS). The drawn core is
+Figures of the extracted core come from ``make signoff`` at commit ce4db19 (2026-12-24 22:22 UTC, lna PASS, lna_core PASS). The drawn core is
 simulated from its layout with capacitance extracted, and the coils, Cin,
 the input shunt and the output tap around it are the schematic's lumped
 parts. Model figures come from the Verilog-A model, fitted by the model
@@ -27,14 +27,18 @@ model/records.py at 2026-12-24 10:08 UTC from commit 884b0f8 with local changes,
 
 ::
 
- 50 ohm   Lb 0.70 nH   bond wire   pad          Cin 1.4 pF   +----------- lna_core ------------+
- port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --||--- | Q1 3 x Nx=10 -- Q2 2 x Nx=10 --+-|-- Lout 0.97 nH -- VDD
-                                            |                | emitter        Q3 9 x Nx=10    | |  C1 634 fF -- RFOUT
-                                            610 ohm          | Le 155 pH      (to VDD, LG)    |    C2 152 fF, 10/500 ohm
-                                            to GND           | Rb <- VREF <- Qref <- IREF      |
-                                                             | one-shot bypass, Cdec 14.7 pF   |
-                                                             | power-down, gain-select switches|
-                                                             +---------------------------------+
+ 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
+ port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD
+                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT
+                                            610 ohm            |  Le 155 pH                                                     |     C2 152 fF, 10/500 ohm
+                                            to GND             | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
+                                                               | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
+                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |
+                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |
+                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |
+                                                               | one-shot bypass, Cdec 14.7 pF                                  |
+                                                               | power-down and gain-select switches                            |
+                                                               +----------------------------------------------------------------+
 
 2 Pins
 ======
@@ -113,6 +117,41 @@ The source is a 50 ohm port through Lb (0.70 nH, Q of 40), a 500 pH bond wire
 and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror
 on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.
 
+The amplifier holds the rows of section 7 in the environment below, which the benches of the other sections leave ideal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 40
+
+   * - Condition
+     - Value
+   * - Supply impedance at the VDD pin
+     - 1 nH in series with 0.5 ohm, or less
+   * - Shared inductance in series with the GND pin
+     - 40 pH or less
+   * - Each on-chip AC-ground connection (base decaps, local decoupling, Q3's collector return)
+     - twice the layout script's estimate, at least 30 pH
+
+Above 40 pH of shared ground the least mu falls below 1 (0.979 at 45 pH, ff_cold,
+``make ground``). Wires and vias that carry bias current are rated from the SG13G2
+process specification's Maximum Current Densities, for 11 years at 105 C, and
+derated by Black's law at higher temperature, which halves the rating at 125 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Layer
+     - Rating at 105 C
+   * - Metal1
+     - 1 mA per um of width
+   * - Metal2 to Metal5
+     - 2 mA per um of width
+   * - TopMetal1
+     - 15 mA per um of width
+   * - Via1 to Via4
+     - 0.4 mA a cut
+
 4 High gain
 ===========
 
@@ -132,43 +171,43 @@ The high gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - 17.51
-     - 17.90
-     - 15.03
-     - 18.61
-     - 16.78
+     - 17.42
+     - 17.46
+     - 14.49
+     - 19.04
+     - 17.09
      - extracted core, sparam
    * - S21 at 7.7 GHz
      - dB
-     - 17.81
-     - 18.15
-     - 15.36
-     - 19.02
-     - 17.19
+     - 18.38
+     - 18.58
+     - 15.68
+     - 19.79
+     - 17.89
      - extracted core, sparam
    * - NF, greatest in the band
      - dB
-     - 1.74
-     - 1.43
-     - 2.55
-     - 1.31
-     - 2.22
+     - 1.81
+     - 1.50
+     - 2.69
+     - 1.35
+     - 2.29
      - extracted core, noise_hg
    * - S11, greatest in the band
      - dB
-     - -11.71
-     - -11.97
-     - -9.99
-     - -10.35
-     - -10.99
+     - -11.32
+     - -11.35
+     - -9.17
+     - -10.42
+     - -10.82
      - extracted core, sparam
    * - S22, greatest in the band
      - dB
-     - -6.84
-     - -6.59
-     - -6.39
-     - -6.87
-     - -6.75
+     - -5.20
+     - -4.81
+     - -4.68
+     - -5.79
+     - -5.65
      - extracted core, sparam
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -180,19 +219,19 @@ The high gain figures at each corner are listed below.
      - extracted core, sparam
    * - Input 1 dB compression
      - dBm
+     - -16.9
      - -17.0
-     - -17.2
-     - -17.4
+     - -17.3
      - -16.0
      - -16.3
      - extracted core, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - -2.2
+     - -2.7
+     - -3.7
+     - -2.4
      - -3.5
-     - -1.6
-     - -3.4
-     - -1.9
+     - -2.7
      - extracted core, model bench
    * - IIP3, tones 10 MHz apart at -30 dBm
      - dBm
@@ -204,27 +243,27 @@ The high gain figures at each corner are listed below.
      - extracted core, linearity
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 166
-     - 198
-     - 206
-     - 123
-     - 140
+     - 153
+     - 184
+     - 207
+     - 124
+     - 129
      - extracted core, burst
    * - Active power, IREF included
      - mW
-     - 9.05
-     - 8.57
-     - 7.26
-     - 9.53
-     - 9.69
+     - 9.03
+     - 8.55
+     - 7.25
+     - 9.48
+     - 9.67
      - extracted core, supply
    * - Greatest HBT Vce at input compression
      - V
-     - 1.28
-     - 1.35
+     - 1.27
+     - 1.34
      - 1.08
      - 1.51
-     - 1.19
+     - 1.18
      - extracted core, swing
 
 5 Low gain
@@ -246,43 +285,43 @@ The low gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - 3.06
-     - 3.61
-     - 0.94
-     - 3.98
-     - 2.22
+     - 3.08
+     - 3.23
+     - 0.42
+     - 4.50
+     - 2.67
      - extracted core, sparam
    * - S21 at 7.7 GHz
      - dB
-     - 3.38
-     - 3.84
-     - 1.20
-     - 4.38
-     - 2.66
+     - 3.97
+     - 4.27
+     - 1.52
+     - 5.22
+     - 3.40
      - extracted core, sparam
    * - NF, greatest in the band
      - dB
-     - 6.34
-     - 6.24
-     - 7.60
-     - 5.70
-     - 6.85
+     - 6.71
+     - 6.70
+     - 7.96
+     - 6.01
+     - 7.11
      - extracted core, model bench
    * - S11, greatest in the band
      - dB
-     - -10.84
      - -10.76
-     - -10.38
-     - -9.36
-     - -10.42
+     - -10.60
+     - -9.58
+     - -9.54
+     - -10.43
      - extracted core, sparam
    * - S22, greatest in the band
      - dB
-     - -7.28
-     - -7.15
-     - -6.61
-     - -7.41
-     - -7.00
+     - -5.82
+     - -5.48
+     - -5.18
+     - -6.51
+     - -6.22
      - extracted core, sparam
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -294,35 +333,35 @@ The low gain figures at each corner are listed below.
      - extracted core, sparam
    * - Input 1 dB compression
      - dBm
-     - -17.8
-     - -18.1
-     - -18.2
-     - -16.8
-     - -16.8
+     - -17.6
+     - -17.9
+     - -17.9
+     - -16.6
+     - -16.6
      - extracted core, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - -3.0
-     - -4.5
-     - -0.8
+     - -3.1
      - -4.4
-     - -1.0
+     - -1.3
+     - -4.0
+     - -1.5
      - extracted core, model bench
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 166
-     - 197
-     - 207
-     - 122
-     - 140
+     - 153
+     - 184
+     - 208
+     - 123
+     - 129
      - extracted core, burst
    * - Active power, IREF included
      - mW
-     - 9.46
-     - 9.03
-     - 7.40
-     - 10.10
-     - 10.21
+     - 9.52
+     - 9.09
+     - 7.41
+     - 10.16
+     - 10.28
      - extracted core, supply
    * - Greatest HBT Vce at input compression
      - V
@@ -352,24 +391,106 @@ The gain step and the power-down current do not depend on the mode.
      - Source and bench
    * - Gain step at 7.7 GHz
      - dB
-     - 14.43
-     - 14.32
+     - 14.40
+     - 14.31
      - 14.16
-     - 14.63
-     - 14.54
+     - 14.57
+     - 14.48
      - extracted core, gain_step
    * - Power-down current, IREF included
      - uA
-     - 0.011
-     - 0.005
-     - 0.056
-     - 0.018
+     - 0.013
+     - 0.007
+     - 0.057
+     - 0.019
      - 0.314
      - extracted core, supply
 
-Over 20 fixed-seed mismatch samples at tt the gain step lies between 13.55 and 15.06 dB (extracted core, gain_step).
+Over 20 fixed-seed mismatch samples at tt the gain step lies between 13.68 and 15.46 dB (extracted core, gain_step).
 
-7 Behavioural model
+7 Environment and current density
+=================================
+
+With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH), the figures at each corner are listed below, with the greatest ratio of current to the corner's rating over every wire and via group that carries bias current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 6 8 8 8 8 8 22
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source and bench
+   * - High-gain mu, least from 0.1 to 100 GHz
+     - 
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.004
+     - 1.005
+     - extracted core, environment
+   * - Low-gain mu, least from 0.1 to 100 GHz
+     - 
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - extracted core, environment
+   * - High-gain S21, least in the band
+     - dB
+     - 16.51
+     - 16.63
+     - 13.90
+     - 17.88
+     - 16.15
+     - extracted core, environment
+   * - High-gain S11, greatest in the band
+     - dB
+     - -15.03
+     - -15.09
+     - -11.89
+     - -12.35
+     - -14.37
+     - extracted core, environment
+   * - Low-gain S11, greatest in the band
+     - dB
+     - -11.69
+     - -11.48
+     - -10.11
+     - -10.17
+     - -11.33
+     - extracted core, environment
+   * - Gain step at 7.7 GHz
+     - dB
+     - 13.54
+     - 13.43
+     - 13.50
+     - 13.59
+     - 13.70
+     - extracted core, environment
+   * - Current against rating, high gain
+     - 
+     - 0.425
+     - 0.425
+     - 0.709
+     - 0.436
+     - 0.865
+     - extracted core, density
+   * - Current against rating, low gain
+     - 
+     - 0.425
+     - 0.425
+     - 0.709
+     - 0.436
+     - 0.866
+     - extracted core, density
+
+8 Behavioural model
 ===================
 
 The Verilog-A model ``model/lna.va`` is compiled by OpenVAF. At each corner the
@@ -399,90 +520,90 @@ Model figures are listed below, with the extracted core's from the same bench in
      - ff_hot
    * - S21 at 7.7 GHz, high gain
      - dB
-     - 17.79 (17.81)
-     - 18.14 (18.15)
-     - 15.36 (15.36)
-     - 19.00 (19.02)
-     - 17.18 (17.19)
+     - 18.30 (18.38)
+     - 18.51 (18.58)
+     - 15.64 (15.68)
+     - 19.68 (19.79)
+     - 17.83 (17.89)
    * - NF, greatest in the band, high gain
      - dB
-     - 1.74 (1.74)
-     - 1.43 (1.43)
-     - 2.54 (2.55)
-     - 1.31 (1.31)
-     - 2.22 (2.22)
+     - 1.80 (1.81)
+     - 1.49 (1.50)
+     - 2.69 (2.69)
+     - 1.34 (1.35)
+     - 2.29 (2.29)
    * - S11, greatest in the band, high gain
      - dB
-     - -12.02 (-11.99)
-     - -12.23 (-12.20)
-     - -10.01 (-9.99)
-     - -10.68 (-10.62)
-     - -11.31 (-11.28)
+     - -11.70 (-11.32)
+     - -11.84 (-11.34)
+     - -9.40 (-9.17)
+     - -10.89 (-10.42)
+     - -11.07 (-10.82)
    * - IIP3, tones 350 MHz apart, high gain
      - dBm
-     - -2.3 (-2.2)
-     - -3.6 (-3.5)
-     - -1.8 (-1.6)
-     - -3.4 (-3.4)
-     - -2.1 (-1.9)
+     - -2.7 (-2.7)
+     - -3.8 (-3.7)
+     - -2.5 (-2.4)
+     - -3.5 (-3.5)
+     - -2.8 (-2.7)
    * - S21 at 7.7 GHz, low gain
      - dB
-     - 3.37 (3.38)
-     - 3.83 (3.84)
-     - 1.20 (1.20)
-     - 4.38 (4.38)
-     - 2.66 (2.66)
+     - 3.97 (3.97)
+     - 4.27 (4.27)
+     - 1.52 (1.52)
+     - 5.22 (5.22)
+     - 3.40 (3.40)
    * - NF, greatest in the band, low gain
      - dB
-     - 6.35 (6.34)
-     - 6.24 (6.24)
-     - 7.62 (7.60)
-     - 5.71 (5.70)
-     - 6.87 (6.85)
+     - 6.72 (6.71)
+     - 6.71 (6.70)
+     - 7.99 (7.96)
+     - 6.02 (6.01)
+     - 7.12 (7.11)
    * - S11, greatest in the band, low gain
      - dB
-     - -11.10 (-11.10)
-     - -10.99 (-10.98)
-     - -10.39 (-10.38)
-     - -9.58 (-9.58)
-     - -10.70 (-10.69)
+     - -10.79 (-10.76)
+     - -10.63 (-10.60)
+     - -9.60 (-9.58)
+     - -9.56 (-9.54)
+     - -10.45 (-10.43)
    * - IIP3, tones 350 MHz apart, low gain
      - dBm
-     - -3.1 (-3.0)
-     - -4.6 (-4.5)
-     - -1.0 (-0.8)
-     - -4.4 (-4.4)
-     - -1.1 (-1.0)
+     - -3.2 (-3.1)
+     - -4.5 (-4.4)
+     - -1.5 (-1.3)
+     - -4.0 (-4.0)
+     - -1.6 (-1.5)
    * - Gain step at 7.7 GHz
      - dB
-     - 14.42
-     - 14.31
-     - 14.16
-     - 14.62
-     - 14.53
+     - 14.33
+     - 14.25
+     - 14.12
+     - 14.46
+     - 14.43
    * - Wake-up time constant
      - ns
-     - 81.2
-     - 109.5
-     - 120.1
-     - 56.1
-     - 65.3
+     - 72.9
+     - 95.9
+     - 121.5
+     - 56.7
+     - 59.5
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 165 (166)
-     - 196 (198)
-     - 205 (206)
-     - 122 (123)
-     - 139 (140)
+     - 152 (153)
+     - 183 (184)
+     - 206 (207)
+     - 122 (124)
+     - 128 (129)
    * - S21 error at 7.7 GHz, worse mode
      - dB
-     - 0.012
-     - 0.010
-     - 0.002
-     - 0.018
-     - 0.011
+     - 0.076
+     - 0.069
+     - 0.039
+     - 0.113
+     - 0.061
 
-8 Model records
+9 Model records
 ===============
 
 Records too long for CI come from the model at each corner, by ``make records``. Compression is read from one tone at 7.7 GHz and IIP3 from two tones 350 MHz apart.
@@ -629,8 +750,8 @@ The records list no failure.
 
 .. image:: model_compression.png
 
-9 Layout
-========
+10 Layout
+=========
 
 The drawn core and the two kit rules measured on it by ``lamband.rules`` are listed below.
 
@@ -642,22 +763,22 @@ The drawn core and the two kit rules measured on it by ``lamband.rules`` are lis
      - Value
      - Rule
    * - Core area
-     - 64,868 um2
+     - 109,467 um2
      - 
    * - Extracted wiring capacitance
-     - 1,107 fF
+     - 2,071 fF
      - 
    * - LU.b, farthest N+ point from a substrate tie
-     - 6.710 um
+     - 18.590 um
      - 20 um or less
    * - Least space beside a wide Metal1 line
      - 1.150 um
      - 0.22 um or more
    * - Least space beside a wide Metal2 line
-     - 1.330 um
+     - 0.250 um
      - 0.24 um or more
    * - Least space beside a Metal5 line over 10 um
-     - 4.800 um
+     - 0.800 um
      - 0.6 um or more
 
 The area and wiring come from the run of ``signoff/lna_core.toml`` in the same
@@ -665,7 +786,7 @@ The area and wiring come from the run of ``signoff/lna_core.toml`` in the same
 
 .. image:: lna_core.png
 
-10 Curves
+11 Curves
 =========
 
 S21 and S11 of the extracted core across the band in both modes at every corner

@@ -21,7 +21,15 @@ come from the review of the first cut, which worked its cases on copies of the
 first-cut netlists at all five corners. Their fixes were then built and run on
 the extracted core. Rows DR-20 to DR-22 come from the review of the
 behavioural model and its bench, with figures from the run of the model bench
-in ``make signoff`` of commit 29318a9.
+in ``make signoff`` of commit 29318a9. Rows DR-23 to DR-33 come from the
+review of the signed-off design, which put the inductances that the
+capacitance-only extraction cannot see back by hand into copies of the
+extracted typical-corner S-parameter decks of commit 9533c4d, swept from 0.1
+to 100 GHz, and from a second review of the repairs that it planned, on the
+same decks at tt, ss_hot and ff_cold with ideal added parts. Their figures
+are the reviews' own. DR-23 to DR-26, DR-29, DR-30 and DR-33 are repaired on
+the extracted core, with the runs named in their last column; DR-27, DR-28,
+DR-31 and DR-32 are open, with their fixes still to come.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +198,7 @@ in ``make signoff`` of commit 29318a9.
      - None in the model, which has no bias path that a beat frequency can
        reach. The IIP3 row stays on the linearity bench, and the datasheet
        names the spacing of every IIP3 figure.
-     - ``model`` and ``linearity``, datasheet sections 4 and 7.
+     - ``model`` and ``linearity``, datasheet sections 4 and 8.
    * - DR-21
      - medium
      - CI time. The model bench runs a 340 ns wake and two 11 ns two-tone
@@ -210,7 +218,118 @@ in ``make signoff`` of commit 29318a9.
        -17.0 dBm in high gain at tt), because only its input stage limits.
      - None. The datasheet gives the compression of the extracted core, and
        the model record is labelled as the model's (failure note 26).
-     - ``make records``, datasheet section 8.
+     - ``make records``, datasheet section 9.
+
+   * - DR-23
+     - high
+     - The cascode base was decoupled by one 36 um MIM about 100 um of
+       0.6 um track from Q2's bases. With an inductance in series with it
+       high gain was unstable at tt: 25 pH gave abs(S11) 1.013 at 79 GHz,
+       100 pH abs(S11) 1.11 at 42 GHz, 200 pH abs(S22) 2.06 at 29.9 GHz. The
+       extraction sees no inductance and the mu row stops at 30 GHz.
+     - The decaps of the cascode base and of Q3's base are split into one
+       unit drawn over each Q2 and each Q3, each returning through its own
+       rppd (failure notes 27 and 28). The layout script prints the drawn
+       length and estimated inductance of each AC-ground connection, about
+       11 pH for each base unit.
+     - ``environment`` at every corner (project row ``env_mu``, 0.1 to
+       100 GHz in both modes, twice each estimate and at least 30 pH), and
+       the planted case ``cb_decap_block.patch``, caught by ``env_mu``.
+   * - DR-24
+     - high
+     - No supply decoupling inside the IP. With VDD through 1 nH and 0.3 ohm
+       high-gain S21 fell to 10.5 dB at tt and the gain step almost vanished,
+       as Q3's and the tank's currents met in the supply's inductance.
+     - A local VDD decoupling block (``circuits/decoupling.spice``): 8.4 pF,
+       and 8.4 pF through 10 ohm that damps its resonance with the supply,
+       drawn in the top row of the core on the VDD and ground tracks.
+     - ``environment`` with VDD through 1 nH and 0.5 ohm at every corner
+       (rows ``env_s21``, ``env_s11``, ``env_step``, ``env_mu``); the landed
+       design's figures in that bench are failure note 27.
+   * - DR-25
+     - medium
+     - ngspice treats a node named gnd as ground, so no bench could put an
+       inductance in the IP's ground. With it renamed in a copy, 50 pH of
+       shared ground gave mu 0.65 at 11.2 GHz in high gain at tt.
+     - The ground node is vss in every subcircuit, the model and the layout
+       labels (commit d2728d2). The largest shared ground inductance at
+       which every environment row holds is found by ``make ground`` and
+       stated in the datasheet: 40 pH (failure note 34).
+     - ``environment`` with ``ground_ph`` of ``signoff/lna.toml`` (40 pH) in
+       the IP's ground; ``make ground`` outside CI.
+   * - DR-26
+     - high
+     - Electromigration. 2 um Metal3 tracks carried 3 mA/um against the
+       process specification's 2 mA/um, and each collector stub of Q2 took
+       0.5 mA a via against 0.4 mA. Nothing checked current density.
+     - Tracks are widened and vias added. ``lamband.rules`` measures every
+       wire and via group that carries bias current against the process
+       specification's Maximum Current Densities, from operating points of
+       the extracted core (failure notes 31 to 33).
+     - ``density`` at every corner (project row ``current_density``),
+       ``make rules``, and the known-answer and garbled-input cases of
+       ``tests/test_density.py``.
+   * - DR-27
+     - medium
+     - The model's linearity is that of tones 350 MHz apart: with tones
+       10 MHz apart it is 2.9 to 6.3 dB optimistic in IIP3, and it
+       compresses at -11.6 dBm against -17.0 dBm.
+     - Open, fix still to come: the model carries the base's low-frequency
+       node and the output swing limit.
+     - Not yet covered; the datasheet names the spacing of every IIP3.
+   * - DR-28
+     - low
+     - The committed model records name an absolute build path and a tree
+       with local changes, so no revision can reproduce them.
+     - Open, fix still to come: records and the datasheet from a committed
+       revision's run, naming it.
+     - Not yet covered.
+   * - DR-29
+     - high
+     - A fixed base stopper cannot hold both the 100 GHz bench and S11 while
+       the decaps stay where they were: with 100 pH, 20 ohm left mu -0.78
+       at 42 GHz at ff_cold, 30 ohm took high-gain S11 to -7.52 dB at
+       ss_hot.
+     - No stopper in the base. The inductance comes down first, by the
+       split decaps of DR-23, and the damping sits in series with each
+       decap unit, where it costs 0.44 dB of high-gain S11 at ss_hot on the
+       schematic (failure note 28). The bench takes twice each drawn
+       estimate with a 30 pH floor.
+     - ``environment`` at every corner with rows ``env_s11`` and ``env_mu``.
+   * - DR-30
+     - high
+     - One local decap shared by Lout and Q3's collectors brings DR-24 back:
+       with 100 pH to it the step at tt was 11.87 dB.
+     - Q3's collectors return to nine MIMs of their own (net vq3), fed from
+       VDD through a 14 ohm rppd, and the bench puts a separate inductance
+       in each return (failure note 29).
+     - ``environment`` at every corner (row ``env_step``) and the mismatch
+       step of ``gain_step``.
+   * - DR-31
+     - medium
+     - Feedback from the output side to the base matches high gain far
+       better than low gain; it would trade the gain step and low-gain S11
+       for high-gain S11.
+     - Open, fix still to come: the trade table of the input candidates
+       carries the gain step, high-gain S21 and low-gain S11 as columns.
+     - Not yet covered.
+   * - DR-32
+     - medium
+     - A transistor two-tone at 40 MHz spacing at every corner in both modes
+       would more than double the model bench's time and CI would pass
+       25 minutes.
+     - Open, fix still to come: the model bench is split, and the close
+       spacing comparison runs at tt in CI and at every corner outside it.
+     - Not yet covered.
+   * - DR-33
+     - medium
+     - A ratio judged against the 105 C table at the highest-current corner
+       passes tracks at twice their rating at 125 C, and one gain mode hides
+       the other's currents.
+     - Each corner's currents, in both modes, against that corner's rating,
+       derated by Black's law from 105 C (halved at 125 C).
+     - ``density`` at every corner in both modes, ``make rules``, and the
+       derating cases of ``tests/test_density.py``.
 
 2 Budgets
 =========

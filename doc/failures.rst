@@ -15,7 +15,13 @@ extracted core, from ``signoff run signoff/lna_core.toml``, ``make circles``
 and ``signoff sim`` runs on the revision where each was met. Notes 21 to 26
 come from ``signoff sim signoff/lna.toml model`` runs of the model bench on the
 extracted core, at the corners that each names, while the model was built on
-commit 884b0f8.
+commit 884b0f8. Notes 27 to 35 come from the environment and density
+benches (``signoff sim signoff/lna.toml environment`` and ``density``), from
+``make ground``, from ``signoff run signoff/lna_core.toml --only drc,lvs`` and
+from fault runs by hand, all on the extracted core, while the split base
+decaps, the local decoupling and Q3's own return were built on commit
+d2728d2, which renamed the ground node to vss. Note 36 comes from the
+model bench in the ``.ci/run`` of a fresh clone of commit ce4db19.
 
 1 Bench reference current three times too high
 ==============================================
@@ -282,4 +288,138 @@ fitted to the third-order products of two small tones, while the swing bench
 holds each level until the bias has settled under the large tone, and the
 model has no bias that moves. This is not fixed: the datasheet gives the compression of the extracted core, and the
 model's compression record is read as that of its input stage alone.
+
+27 The landed design does not survive its environment
+=====================================================
+
+The environment bench on the design of commit d2728d2 (as signed off, with
+the ground renamed), with VDD through 1 nH and 0.5 ohm, 40 pH in the ground
+and only the bench's 30 pH floor in series with the one decap of the cascode
+base and the one of Q3's base (the layout script of that commit printed no
+estimate, and its decaps sit about 100 um of 0.6 um track from the bases),
+missed three of its four rows at every corner (``signoff sim
+signoff/lna.toml environment`` on a copy of that commit with the bench
+added). High gain was unstable, with the least mu -0.51 at 77.6 GHz at tt and
+-1.14 at 75.9 GHz at ss_hot. High-gain S21 fell to 10.60 dB at tt and 7.39 dB
+at ss_hot, and the gain step to 0.40 dB at tt and -0.15 dB at ss_hot, because
+Q3's diverted current and the tank's current met in the supply's inductance.
+Low gain stayed stable (mu 1.0044 or more), and S11 held (-10.15 dB at
+ss_hot, low gain). The cause was a design that relied on an ideal supply, an
+ideal ground and inductance-free decaps. The fix is in notes 28 and 29.
+
+28 Split base decaps still ring without damping
+===============================================
+
+Splitting each base decap into units drawn against the bases (one MIM over
+each Q2 and each Q3) brought each connection to about 11 pH, but the units
+are nearly lossless. With the damping resistor of each cascode-base unit
+shorted in a copy of the extracted core, ``signoff sim signoff/lna.toml
+environment --corner tt`` held mu above 1 with 60 pH in each unit, and gave
+-0.51 at 50 GHz with 100 pH and -1.0 with 200 pH. Each unit now returns to
+ground through its own rppd (10 ohm for each 0.98 pF unit of the cascode
+base, 17 ohm for each 0.49 pF unit of Q3's base), so that a connection
+longer than drawn is damped rather than resonant. The damping of the
+cascode-base units costs 0.44 dB of high-gain S11 at ss_hot
+(``signoff sim signoff/lna.toml sparam_hg --corner ss_hot --schematic``:
+-11.54 dB, against -11.98 dB with those two rppd shorted in a copy). The
+environment bench holds mu and both S11 rows with them at all five corners
+(note 34).
+
+29 Q3's collectors need a return of their own
+=============================================
+
+A local decoupling at the tank alone, shared by Lout and Q3's collectors,
+brings back the loss of gain step of note 27 as soon as its connection has
+inductance, since the diverted current then flows through the impedance that
+the tank's cold end sees (design review DR-30: 11.87 dB of step at tt with
+100 pH to a shared 20 pF decap). Q3's collectors now return to nine
+0.98 pF MIMs of their own (net vq3, one over each Q3), fed from VDD through
+a 14 ohm rppd, 24 um wide for the 4.9 mA of low gain at 125 C. The local
+VDD decoupling is two 75 by 75 um MIMs, the kit's largest area of 5625 um²,
+one of them through 10 ohm, about the square root of 1 nH over 8.4 pF, so
+that it forms no undamped resonance with the supply's inductance.
+
+30 First draw of the repairs failed DRC and LVS
+===============================================
+
+The first draw of the split decaps, Q3's return and the local decoupling
+failed ``signoff run signoff/lna_core.toml --only drc,lvs``. LVS found VDD
+shorted to vss where the head pads of xrq3, the wide rppd of Q3's return,
+overlapped metal of the other net. DRC found wide via arrays with the
+spacing of a small array (an array of more than 3 by 3 cuts needs 0.29 um
+between rows), shapes off the 5 nm grid, a decoupling MIM above the kit's
+largest area of 5625 um², and Metal4 trunks that ended at the edge of their
+last track, so the vias there lacked their end-of-line enclosure. The head
+pads now lie clear of the other net, ``cuts`` widens the row pitch of large
+arrays, every shape is snapped to the grid, the decoupling is two MIMs of 75
+by 75 um, and each trunk runs past the outer edge of its widest track. Both
+checks pass on the revision that carries these notes.
+
+31 Current density read 8.06 from a device matched by its kind
+==============================================================
+
+The first density run gave a ratio of 8.06: the routine gave the via group
+of a small rppd the current of a wide rppd of the same kind, because it
+matched layout devices to the operating point by kind. Devices are now
+matched by kind and size (``w=24 l=1`` in um), and a device that matches
+none, or several of different current, is an error.
+
+32 Density operating point singular at ss_hot
+=============================================
+
+The density bench measures the current of every terminal through probes,
+486 zero-volt sources in the extracted core. From a cold start the operating
+point with the probes failed at ss_hot with a singular matrix during gmin
+stepping, although the same deck without probes converges. The bench now
+solves the plain deck first and starts the probed deck from a ``.nodeset``
+of every node of it, then checks that both agree: each source current
+within 1 % and the voltage of every net that carries more than 1 uA within
+1 mV. The thermal nodes of the HBTs stop 9 mK apart and VREF 0.15 mV apart.
+
+33 Single via cuts on VREF and Qref at ff_hot
+=============================================
+
+At ff_hot, where the rating is halved, the current density reached 0.984:
+single Via3 cuts where the VREF trunk crosses a Metal3 track carried
+0.197 mA against 0.200 mA, and one cut of Qref's strap carried 0.19 mA at
+0.95 of its rating (``signoff sim signoff/lna.toml density --corner ff_hot``).
+Each crossing and the strap now have two cuts, and the worst item at every
+corner is the emitter track of Q1, 0.866 at ff_hot (``make rules``).
+
+34 Shared ground inductance above 40 pH
+=======================================
+
+``make ground`` with 30, 40, 45, 50, 60 and 80 pH in the IP's ground, at
+all five corners, held every environment row up to 40 pH (least mu 1.004,
+high-gain S21 13.90 dB, S11 -10.11 dB, step 13.43 dB, all at 40 pH). At
+45 pH the least mu was 0.979, at 50 pH 0.942, at 60 pH 0.874 and at 80 pH
+0.747, all at ff_cold between 12 and 16 GHz, where Le's return, the input
+shunt and the tap share the ground. The datasheet states 40 pH as the
+largest shared ground inductance, and the environment rows are judged there.
+
+35 Planted damping short not caught
+===================================
+
+The first planted case shorted the damping resistor of each cascode-base
+unit in the schematic and in the layout. With the units drawn against the
+bases the bench puts the 30 pH floor in each, at which the undamped units
+are stable (note 28), so the environment bench did not fail and the case
+would have proved nothing. The planted case is now the slip of drawing the
+cascode base's decap again as one undamped 1.96 pF block beyond the end of
+the Q2 and Q3 row, 150.7 um from the bases; the layout script estimates
+170 pH for it, the bench takes 340 pH, and mu falls to -1.01 at 18.6 GHz in
+high gain at tt.
+
+36 Model reads high-gain S11 low since the base decaps were split
+=================================================================
+
+In the ``.ci/run`` of commit ce4db19 the model bench's high-gain S11 of the
+model lay 0.22 to 0.50 dB below that of the extracted core (-11.70 against
+-11.32 dB at tt, 0.50 dB at ss_cold), where it agreed within 0.06 dB before
+the repairs; S21 agrees within 0.113 dB, NF within 0.022 dB and low-gain S11
+within 0.03 dB. The cause is not yet found: the base of Q2 is now held
+through 10 ohm units instead of one undamped MIM, which changes the reverse
+path that the model's one-way coupling from the tank is fitted to at 7.7 GHz,
+and the fit may no longer hold across the band. No row judges the model's
+S11, and the datasheet gives the extracted core's. Not fixed yet.
 

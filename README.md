@@ -7,15 +7,21 @@ lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver
 The signal path and the bias are shown below. Everything inside the dashed box is the drawn core `lna_core`.
 
 ```
- 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +------------ lna_core -------------+
- port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --+--|-- Lout 0.97 nH -- VDD
-                                            |                  |  | emitter             Q3 9 x Nx=10 | |   C1 634 fF -- RFOUT
-                                            610 ohm            |  Le 155 pH            (to VDD, LG)  |     C2 152 fF, 10/500 ohm
-                                            to GND             |  Rb 17 kohm <- VREF <- Qref <- IREF |
-                                                               |  one-shot bypass, Cdec 14.7 pF    |
-                                                               |  power-down and gain-select switches
-                                                               +-----------------------------------+
+ 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
+ port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD
+                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT
+                                            610 ohm            |  Le 155 pH                                                     |     C2 152 fF, 10/500 ohm
+                                            to GND             | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
+                                                               | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
+                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |
+                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |
+                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |
+                                                               | one-shot bypass, Cdec 14.7 pF                                  |
+                                                               | power-down and gain-select switches                            |
+                                                               +----------------------------------------------------------------+
 ```
+
+Each base decap is split into one unit drawn over the device whose base it holds, and each unit returns to ground through its own rppd, so that the inductance of its connection is damped (failure notes 27 and 28). Q3's collectors return to MIMs of their own, fed from VDD through 14 ohm, so that the current that Q3 diverts in low gain shares no impedance with the tank's cold end, and the local decoupling carries the tank's current on chip (note 29). The environment that the design holds is in section 3.
 
 ## 2 Pins
 
@@ -33,37 +39,50 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the `.ci/run` of a fresh clone of commit 58e2213, whose `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both ended SIGNOFF PASS, and whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core. The two model rows come from the Verilog-A model fitted to the extracted core at each corner. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same run.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the `.ci/run` of a fresh clone of commit ce4db19, whose `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both ended SIGNOFF PASS, and whose last row is the drawn core's own NF row. That clone had no `../shared` beside it, so its runs compared no lock (N/A); `signoff lock` in the checkout of the same commit gave LOCK PASS. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core. The two model rows come from the Verilog-A model fitted to the extracted core at each corner. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
-| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 15.032 dB | ss_hot | extracted core | 17.513 |
-| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
-| High-gain S11, greatest across the band | -8 dB or less | -9.9878 dB | ss_hot | extracted core | -11.713 |
-| Low-gain S11, greatest across the band | -8 dB or less | -9.3582 dB | ff_cold | extracted core | -10.844 |
-| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.162 dB | ss_hot | extracted core | 14.43 |
-| High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_cold | extracted core | 1.0049 |
-| Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_cold | extracted core | 1.0049 |
-| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 206.68 ns | ss_hot | extracted core | 165.65 |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.519 dB | tt | extracted core |  |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 15.043 dB | ss_hot | extracted core | 17.519 |
-| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.4647 mW | tt | extracted core |  |
-| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5125 V | ff_cold | extracted core | 1.2783 |
-| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.555 dB | tt sample 4 | extracted core |  |
-| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 17.403 dB | tt sample 12 | extracted core |  |
-| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.017866 dB | ff_cold | model, fitted to the extracted core | 0.011529 |
-| Supply current with enable low (stretch) | 1 uA or less | 0.31356 uA | ff_hot | extracted core |  |
-| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -7.4938 dBm | tt | extracted core |  |
-| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51277 V | ss_cold | extracted core | 0.6601 |
-| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.45143 V | ss_cold | extracted core | 0.58982 |
-| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.9484 mV | ss_cold | extracted core | 5.3741 |
-| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.0822 % | ss_cold | extracted core | 5.8278 |
-| Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.164 dB | ss_hot | model, fitted to the extracted core | 14.42 |
-| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5478 dB | ss_hot | extracted core | 1.7405 |
+| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 14.487 dB | ss_hot | extracted core | 17.42 |
+| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.6897 dB | ss_hot | extracted core | 1.8063 |
+| High-gain S11, greatest across the band | -8 dB or less | -9.1746 dB | ss_hot | extracted core | -11.32 |
+| Low-gain S11, greatest across the band | -8 dB or less | -9.5359 dB | ff_cold | extracted core | -10.761 |
+| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.157 dB | ss_hot | extracted core | 14.402 |
+| High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_hot | extracted core | 1.0048 |
+| Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_hot | extracted core | 1.0048 |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.72 ns | ss_hot | extracted core | 153.07 |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.85 dB | tt | extracted core |  |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 15.132 dB | ss_hot | extracted core | 17.85 |
+| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.5226 mW | tt | extracted core |  |
+| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.511 V | ff_cold | extracted core | 1.2735 |
+| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.684 dB | tt sample 17 | extracted core |  |
+| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 17.107 dB | tt sample 15 | extracted core |  |
+| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.11294 dB | ff_cold | model, fitted to the extracted core | 0.075576 |
+| Supply current with enable low (stretch) | 1 uA or less | 0.3138 uA | ff_hot | extracted core |  |
+| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -7.4854 dBm | tt | extracted core |  |
+| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51217 V | ss_cold | extracted core | 0.65986 |
+| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.44661 V | ss_cold | extracted core | 0.58634 |
+| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.0186 mV | ss_cold | extracted core | 4.4505 |
+| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.896 % | ss_cold | extracted core | 6.5055 |
+| Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.122 dB | ss_hot | model, fitted to the extracted core | 14.333 |
+| Greatest current against the process rating over wires and vias that carry bias current, both modes, rating halved at 125 C | 1 or less | 0.8657  | ff_hot | extracted core | 0.42493 |
+| Stability factor mu, least from 0.1 to 100 GHz in both modes, with VDD through 1 nH and 0.5 ohm, the stated ground inductance and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH) | 1 or more | 1.0045  | ff_cold | extracted core | 1.0049 |
+| High-gain S21, least across 7.125 to 8.4 GHz, with VDD through 1 nH and 0.5 ohm, the stated ground inductance and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH) | 12 dB or more | 13.9 dB | ss_hot | extracted core | 16.512 |
+| S11 in both modes, greatest across the band, with VDD through 1 nH and 0.5 ohm, the stated ground inductance and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH) | -8 dB or less | -10.106 dB | ss_hot | extracted core | -11.687 |
+| High-gain S21 less low-gain S21 at 7.7 GHz, with VDD through 1 nH and 0.5 ohm, the stated ground inductance and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH) | 12 to 18 dB | 13.431 dB | ss_cold | extracted core | 13.538 |
+| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.6897 dB | ss_hot | extracted core | 1.8063 |
 
-The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce. The least stability factor of both modes is the source-side mu' near 27 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.093 in high gain and 1.677 in low gain, both at ff_cold (`mu_gain_min` of the same run). `signoff/pending` is empty, and CI prints it. Commit f797b51, after that run, reads the model bench's band S11 with the sparam benches' band-edge rule. In the 58e2213 run the model bench took S11 on its own sweep points only, so the transistor S11 in brackets in the datasheet's model table reads up to 0.3 dB lower than the sparam benches' figures of section 4 (at tt -11.99 against -11.71 dB in high gain, where `signoff sim signoff/lna.toml model --corner tt` of f797b51 gives -11.71 dB).
+The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce; the split base decaps, the local decoupling and Q3's own return cost 0.5 dB of the worst high-gain S21, 0.14 dB of the worst NF and 0.8 dB of the worst high-gain S11 against the 58e2213 run (15.03 dB, 2.55 dB and -9.99 dB, all at ss_hot), and all three still meet their targets. The least stability factor of both modes from 0.1 to 30 GHz is the source-side mu' near 27 to 30 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.135 in high gain and 1.582 in low gain, both at ff_cold (`mu_gain_min` of the same run). `signoff/pending` holds no row, and CI prints it.
 
-The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. In the 58e2213 run its S21 at 7.7 GHz agreed with the transistors within 0.018 dB, its S11 within 0.06 dB and its NF within 0.02 dB at every corner, and the fault that draws three Q2 and eight Q3 moved its gain step below 12 dB. That fault (`tests/cases/faults/steering_count.patch`) was first a slip in the layout script alone; it now enters the same slip in `circuits/cascode.spice` as well, so that it is a circuit fault drawn as entered, and the fault part of `signoff run signoff/lna.toml --only faults` with it read the same model step, 11.10 to 11.65 dB over the corners (that run was stopped before its clean reference run finished). Its IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit. `doc/datasheet.py` (`make datasheet`) writes `doc/datasheet.rst` with `doc/sparam.png`, `doc/noise.png` and `doc/burst.png` from a sign-off run and the records; the committed datasheet was written from the build folder of the 58e2213 clean-clone run.
+The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner by the `model` command bench (`benches/model/model.py`, fit in `lamband/fit.py`) to short `.sp`, `.noise`, two-tone and wake runs of the extracted core, then run in the same decks. In the ce4db19 run its S21 at 7.7 GHz agreed with the transistors within 0.113 dB and its NF within 0.022 dB at every corner, and its S11 within 0.03 dB in low gain but only within 0.50 dB in high gain, where the model reads S11 lower than the transistors since the base decaps were split (failure note 36); no row judges the model's S11. The fault that draws three Q2 and eight Q3 (`tests/cases/faults/steering_count.patch`, entered in `circuits/cascode.spice` and in the layout script) moved the model's gain step to 10.93 to 11.34 dB over the corners in that run's faults check. The model's IIP3 is that of tones 350 MHz apart and its compression is that of its input stage alone (doc/failures.rst, notes 23 and 26). `make records` writes the model's compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz at every corner to `doc/model_records.csv` and `doc/model_compression.png`; the committed records were made from the model cards of a `signoff sim signoff/lna.toml model` run before commit 29318a9 with the same fit, so they predate the split base decaps and the local decoupling, and are not yet remade from a committed revision (design review DR-28). `doc/datasheet.py` (`make datasheet`) writes `doc/datasheet.rst` with `doc/sparam.png`, `doc/noise.png` and `doc/burst.png` from a sign-off run and the records; the committed datasheet was written from the build folder of the ce4db19 clean-clone run.
+
+### Environment
+
+The sign-off extracts capacitance only and feeds the core from an ideal supply and ground, so the `environment` command bench (`benches/environment/environment.py`) copies the extracted core of each corner, puts an inductor in series with every decap of each on-chip AC-ground connection, and sweeps S-parameters from 0.1 to 100 GHz in both modes with VDD fed through 1 nH and 0.5 ohm and `ground_ph` of `signoff/lna.toml` in the IP's ground. Each inductor is twice the layout script's estimate for its net, and no less than 30 pH, the MIM's and the via stack's own inductance: 30 pH on each unit of the cascode base (estimate 11.1 pH), of Q3's base (11.1 pH) and of Q3's collector return (10.6 pH), and 42.46 pH on each half of the local decoupling (estimate 21.2 pH). The four `env_` rows of the table are its figures. `make ground` ran the bench at every corner with 30, 40, 45, 50, 60 and 80 pH of ground on the working tree of commit ce4db19 before its last change of via cuts (failure notes 33 and 34), and its 40 pH figures equal those of the ce4db19 run to the digits printed: every row held up to 40 pH, and at 45 pH the least mu was 0.979 at ff_cold, so the datasheet states 40 pH as the largest shared ground inductance. The same bench on the design as signed off before the repairs (commit d2728d2, only the 30 pH floor on its two base decaps) gave a least high-gain mu of -1.14, high-gain S21 of 7.39 dB and a gain step of -0.15 dB at ss_hot (failure note 27).
+
+The planted case `tests/cases/faults/cb_decap_block.patch` draws the cascode base's decap again as one undamped 1.96 pF block beyond the end of the Q2 and Q3 row, in the schematic and the layout script; the layout script estimates 170.1 pH for it, and in the ce4db19 run the faults check caught it by `env_mu`, -1.04 at ff_hot.
+
+The `density` command bench (`benches/density/density.py`) takes the operating point of each mode at each corner with a probe on every device terminal of the extracted core, and `lamband.rules` judges every drawn wire and via group that carries bias current against the process specification's Maximum Current Densities (11 years at 105 C, halved at 125 C): each track with the whole current of its net, each via group with the current of the device it serves. The worst item at every corner is Q1's 7 um Metal3 emitter track, 6.06 mA against 7.0 mA at ff_hot (0.866, `make rules`).
 
 ## 4 Choice of the input shunt, Lb and Le
 
@@ -75,21 +94,31 @@ Without the shunt the noise optimum and the conjugate match lie 0.15 apart in re
 
 ## 5 Layout of the core
 
-`layout/lna_core.py` (`make gds`) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Substrate ties ring both HBT rows. The core measures 296.2 um by 219.0 um, 64,868 um² (`make gds` and the `lna_core.area_um2` figure of `signoff run signoff/lna_core.toml`), and its wiring adds 1.11 pF, of which 118 fF sit on the cascode node and 41 fF on the base of Q1 (the `lna_core.wiring_fF` figure, and the capacitors on each net in `build/extracted/lna_core.spice` of `signoff extract`). The GDS is built into `build/` and never committed.
+`layout/lna_core.py` (`make gds`) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3; above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows. The core measures 340.7 um by 321.3 um, 109,467 um² (`make gds` and the `lna_core.area_um2` figure of `signoff run signoff/lna_core.toml` in the ce4db19 run), and its wiring adds 2.07 pF, of which 176 fF sit on the cascode node and 55 fF on the base of Q1 (the `lna_core.wiring_fF` figure, and the capacitors on each net of `build/signoff/lna_core/netlists/lna_core.spice` of that run). The GDS is built into `build/` and never committed.
 
-The script also measures two kit rules on its own geometry with `lamband/rules.py` (`make rules`, which fails on a miss): the largest distance from N+ outside a well to a contacted substrate tie (LU.b, 20 um or less) and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. The figures of `make gds` on this revision are listed below. The measurement samples N+ on a 0.1 um grid and at every vertex, and holds the rule to the figure plus 0.07 um.
+The script measures two kit rules on its own geometry with `lamband/rules.py` (`make rules`, which fails on a miss): the largest distance from N+ outside a well to a contacted substrate tie (LU.b, 20 um or less) and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. The figures of `make gds` on commit ce4db19 are listed below. The measurement samples N+ on a 0.1 um grid and at every vertex, and holds the rule to the figure plus 0.07 um.
 
 | Rule | Limit | Figure |
 |------|-------|--------|
-| LU.b, N+ outside a well to a substrate tie | 20 um or less | 6.71 um |
+| LU.b, N+ outside a well to a substrate tie | 20 um or less | 18.59 um |
 | Metal1 wider than 0.3 um, run above 1 um | 0.22 um or more | 1.15 um |
-| Metal2 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.33 um |
+| Metal2 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.25 um |
 | Metal3 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
 | Metal4 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.60 um |
-| Metal5 wider than 0.39 um, run above 1 um | 0.24 um or more | 1.00 um |
-| Metal5 wider than 10 um, run above 10 um | 0.6 um or more | 4.80 um |
+| Metal5 wider than 0.39 um, run above 1 um | 0.24 um or more | 0.80 um |
+| Metal5 wider than 10 um, run above 10 um | 0.6 um or more | 0.80 um |
 | Metal1 to Metal4 wider than 10 um | 0.6 um or more | no such line |
 | TopMetal2 wider than 5 um, run above 50 um | 5 um or more | no such line |
+
+The script also writes `build/gds/lna_core.wires.json`: every drawn wire and via group that carries bias current, with its layer, its width or cut count and the net or device terminal whose current it carries, for the density bench, and each on-chip AC-ground connection with its drawn path. For each connection it prints the drawn length and the partial self-inductance of a straight bar of that length, width and metal thickness (`lamband.rules`, with the metal thicknesses of the SG13G2 process specification), which the environment bench doubles. On commit ce4db19:
+
+| Connection | Units | Drawn length | Estimate |
+|------------|-------|--------------|----------|
+| Cascode base decap units (cb) | 2 | 22.9 um | 11.1 pH |
+| Q3 base decap units (q3b) | 9 | 22.9 um | 11.1 pH |
+| Q3 collector return decaps (vq3) | 9 | 20.7 um | 10.6 pH |
+| Local VDD decoupling, plain half (vdd.1) | 1 | 36.7 um | 19.4 pH |
+| Local VDD decoupling, damped half (vdd.2) | 1 | 40.2 um | 21.2 pH |
 
 ![Layout of lna_core](doc/lna_core.png)
 
@@ -102,14 +131,15 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make sim` | runs every bench at one corner (`CORNER=tt` by default) and prints its figures |
 | `make check` | what CI runs: the pytest cases, the layout and its kit-rule figures, then `signoff run` whole on each configuration in `signoff/` |
 | `make gds` | draws the core into `build/gds/lna_core.gds`, and with `PNG=1` writes `doc/lna_core.png` |
-| `make rules` | measures LU.b and the wide-metal spacing of the drawn core |
+| `make rules` | measures LU.b and the wide-metal spacing of the drawn core, prints each AC-ground connection's length and estimated inductance, then runs the density bench at every corner and prints the current-density table; fails on a miss or a ratio above 1 |
+| `make ground` | runs the environment bench at every corner over the ground inductances in `GROUND` (pH), outside CI |
 | `make circles` | repeats the choice of the input shunt, Lb and Le on the extracted core |
 | `make crossings` | runs the short benches at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make model` | compiles `model/lna.va` into `build/lna.osdi` with OpenVAF |
 | `make records` | fits the model at every corner and writes the long model records |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run and the records |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first. With the model bench and its fault it took 27 minutes at commit 29318a9, 8 of them the fault, which runs the model bench at five corners four at a time. With the wake deck at reltol 1e-3 (commit 2bf58b8), `.ci/run` on a fresh clone of commit 58e2213 with an empty HOME took 26.2 minutes on 8 cores, of which `signoff run signoff/lna.toml` took 20.4 minutes for its rows and 5.1 minutes for its faults.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -122,15 +152,18 @@ The files of the design are listed below.
 | `circuits/cascode.spice` | Q1, the cascode Q2 and the steering device Q3 |
 | `circuits/bias.spice` | Qref, Rb and its compensation, Cdec, the one-shot and the fast-charge bypass |
 | `circuits/control.spice` | enable and gain-select inverters, IREF switch, base pull-down, gain-select switches |
+| `circuits/decoupling.spice` | local VDD decoupling with its damping |
 | `circuits/lna_core.spice` | the drawn core |
 | `circuits/lna.spice` | core, Le, Lout, Cin, C1, C2, input shunt and output loss |
 | `circuits/coils.spice` | lumped spiral, board inductor and bond wire |
 | `circuits/input_network.spice` | Lb, bond wire and pad |
 | `layout/lna_core.py` | KLayout script of the core |
 | `benches/` | ngspice decks of each row, and the bench mirror for IREF |
-| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles, kit rules, model fit |
+| `lamband/` | measurement code: S-parameters, mu, NF, settling time, IIP3, compression, circles, kit rules, inductance estimates, current density, model fit |
 | `model/` | Verilog-A model and its long records |
 | `benches/model/` | model bench: transistor and model decks and the fit driver |
+| `benches/environment/` | environment bench: supply, ground and AC-ground inductances on the extracted core, and `make ground` |
+| `benches/density/` | density bench: operating points of both modes with every terminal current, judged by `lamband.rules` |
 | `signoff/lna.toml` | sign-off of every row, with the locked limits included |
 | `signoff/lna_core.toml` | sign-off of the drawn core: DRC, LVS, extraction and its NF row |
 | `crossings/crossings.toml` | the crossing corners, outside CI |
