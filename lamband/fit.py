@@ -31,20 +31,30 @@ __all__ = [
     "fit_gm",
     "fit_noise",
     "wake_tau",
-    "scale_v_lim",
+    "BASEBAND_KEYS",
+    "baseband_impedance",
+    "fit_baseband",
+    "scale_to_iip3",
+    "swing_for_compression",
 ]
 
 INPUT_KEYS  = ("g_in", "c_in", "r_in", "l_in", "c_pi")
 OUTPUT_KEYS = ("g_t", "c_t", "l_t", "c_1", "c_2", "r_ser", "r_sh")
 NOISE_KEYS  = ("sv_in", "si_pi", "si_t")
+BASEBAND_KEYS = ("r_lf", "r_s", "c_lf")
 
 # starting points, near the drawn circuit
 INPUT_START  = (1.5e-3, 100e-15, 100.0, 0.2e-9, 0.25e-12)
 OUTPUT_START = (3e-3, 200e-15, 0.8e-9, 0.65e-12, 0.12e-12, 10.0, 600.0)
+BASEBAND_START = (4e3, 40.0, 1.8e-12)
 
 # A fit whose rms error, relative to the admittance, is above this fails.
 MAX_RELATIVE_RMS = 0.02
 MIN_POINTS       = 8
+
+# The base node's impedance shows the reference's own resonance near 12 MHz
+# beside the three-element network, so its fit is allowed more.
+MAX_BASEBAND_RMS = 0.05
 
 
 def _check_sweep(f, y, what: str):
@@ -101,6 +111,12 @@ def output_admittance(p: dict, f) -> np.ndarray:
     return 1 / (p["r_ser"] + z_tap) + 1 / p["r_sh"]
 
 
+def baseband_impedance(p: dict, f) -> np.ndarray:
+    """Base node at low frequency, r_lf beside r_s in series with c_lf."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    return 1 / (1 / p["r_lf"] + 1 / (p["r_s"] + 1 / (1j * w * p["c_lf"])))
+
+
 def output_transfer(p: dict, f) -> np.ndarray:
     """Current into a short at RFOUT per ampere drawn from the tank node."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
@@ -112,7 +128,7 @@ def output_transfer(p: dict, f) -> np.ndarray:
 # ============================================================================
 # Fits
 # ============================================================================
-def _fit_network(f, y, keys, start, model, what: str) -> dict:
+def _fit_network(f, y, keys, start, model, what: str, max_rms: float = MAX_RELATIVE_RMS) -> dict:
     f, y = _check_sweep(f, y, what)
     scale = np.abs(y)
 
@@ -125,10 +141,10 @@ def _fit_network(f, y, keys, start, model, what: str) -> dict:
         result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="lm",
                                max_nfev=4000)
     rms = float(np.sqrt(np.mean(result.fun**2))) if np.all(np.isfinite(result.fun)) else math.inf
-    if not (result.success and rms <= MAX_RELATIVE_RMS):
+    if not (result.success and rms <= max_rms):
         raise MeasurementError(
             f"{what}: the fit misses by {rms:.3g} rms relative to the data "
-            f"(at most {MAX_RELATIVE_RMS:g}): {result.message}"
+            f"(at most {max_rms:g}): {result.message}"
         )
     p = dict(zip(keys, (float(v) for v in np.exp(result.x))))
     p[f"{what}_rms"] = rms
@@ -171,6 +187,12 @@ def model_y(p: dict, f) -> np.ndarray:
     y[:, 1, 0] = forward_admittance(p, p, p["gm"], f)
     y[:, 1, 1] = output_admittance(p, f)
     return y
+
+
+def fit_baseband(f, z) -> dict:
+    """Base-node network from the impedance that a current injected at the base sees."""
+    return _fit_network(f, z, BASEBAND_KEYS, BASEBAND_START, baseband_impedance, "z_base",
+                        max_rms=MAX_BASEBAND_RMS)
 
 
 def fit_reverse(f, y12, p_out: dict) -> float:
@@ -284,13 +306,103 @@ def wake_tau(t_wake: float, tol_db: float = 1.0, settle_at: float | None = None)
     return float(brentq(miss, t_wake / 100, 10 * settle_at, xtol=1e-15, rtol=1e-12))
 
 
-def scale_v_lim(v_trial: float, iip3_target_dbm: float, iip3_trial_dbm: float) -> float:
-    """tanh limit that moves the model's IIP3 from its trial value onto the target.
+def scale_to_iip3(run, v_start: dict, target_dbm: dict, tol_db: float = 0.05,
+                  rounds: int = 6) -> tuple[dict, dict]:
+    """Scales of the output exponential whose IIP3, as ``run`` gives it, meet ``target_dbm``.
 
-    The third-order term of v_lim tanh(v / v_lim) is -v^3 / (3 v_lim^2), so
-    the intercept amplitude is 2 v_lim and moves 20 log10 of its ratio.
+    ``run`` takes a scale for each key (gain mode) and returns the IIP3 of
+    each in dBm. The intercept amplitude of the exponential alone grows in
+    proportion to its scale, so the first round moves a scale by its miss in
+    dB over 20. Returns the scales and the IIP3 of the last run, or fails
+    after ``rounds`` runs.
     """
-    values = (v_trial, iip3_target_dbm, iip3_trial_dbm)
-    if not all(math.isfinite(v) for v in values) or not v_trial > 0:
-        raise MeasurementError(f"IIP3 scaling needs finite values and v_trial > 0, got {values}")
-    return float(v_trial * 10 ** ((iip3_target_dbm - iip3_trial_dbm) / 20))
+    keys = sorted(target_dbm)
+    if sorted(v_start) != keys:
+        raise MeasurementError(f"IIP3 fit: scales for {sorted(v_start)}, targets for {keys}")
+    for key in keys:
+        if not (math.isfinite(v_start[key]) and v_start[key] > 0 and math.isfinite(target_dbm[key])):
+            raise MeasurementError(f"IIP3 fit of {key}: need a finite target and a scale > 0, "
+                                   f"got {v_start[key]}, {target_dbm[key]}")
+    v = dict(v_start)
+    last = {}
+    for _ in range(rounds):
+        iip3 = {key: float(value) for key, value in run(dict(v)).items()}
+        miss = {}
+        for key in keys:
+            if not math.isfinite(iip3.get(key, math.nan)):
+                raise MeasurementError(f"IIP3 fit of {key}: no IIP3 at a scale of {v[key]:.4g} V")
+            miss[key] = target_dbm[key] - iip3[key]
+        if all(abs(m) <= tol_db for m in miss.values()):
+            return v, iip3
+
+        # The base node's product bends the 20 dB a decade, so later rounds
+        # take the slope of the last two, held between 5 and 40 dB a decade.
+        for key in keys:
+            slope = 20.0
+            if key in last and last[key][0] != v[key]:
+                slope = (iip3[key] - last[key][1]) / math.log10(v[key] / last[key][0])
+                slope = min(max(slope, 5.0), 40.0)
+            last[key] = (v[key], iip3[key])
+            v[key] *= 10 ** (miss[key] / slope)
+    worst = max(keys, key=lambda k: abs(miss[k]))
+    raise MeasurementError(f"IIP3 fit of {worst}: still {miss[worst]:+.3f} dB from "
+                           f"{target_dbm[worst]:.3f} dBm after {rounds} runs")
+
+
+def swing_for_compression(run, target_db: dict, low: float, high: float,
+                          tol_db: float = 0.05, rounds: int = 12) -> tuple[dict, dict]:
+    """Swing limits at which the gain lost at the step level, as ``run`` gives it, meets ``target_db``.
+
+    ``run`` takes a limit for each key (gain mode) and returns the gain lost
+    by each in dB, which falls as the limit rises. A key that loses its
+    target even at ``high`` compresses by itself and keeps ``high``. The
+    others are bisected in the log of the limit. Fails after ``rounds`` runs.
+    """
+    keys = sorted(target_db)
+    if not (0 < low < high and math.isfinite(high)):
+        raise MeasurementError(f"swing fit needs 0 < low < high, got {low}, {high}")
+    for key in keys:
+        if not math.isfinite(target_db[key]):
+            raise MeasurementError(f"swing fit of {key}: target {target_db[key]} is not finite")
+
+    def losses(limits):
+        out = {key: float(value) for key, value in run(dict(limits)).items()}
+        for key in keys:
+            if not math.isfinite(out.get(key, math.nan)):
+                raise MeasurementError(f"swing fit of {key}: no gain loss at a limit of {limits[key]:.4g} V")
+        return out
+
+    # bracket
+    at_high = losses({key: high for key in keys})
+    at_low = losses({key: low for key in keys})
+    result, loss = {}, {}
+    brackets = {}
+    for key in keys:
+        if at_high[key] >= target_db[key] - tol_db:
+            result[key], loss[key] = high, at_high[key]
+        elif at_low[key] < target_db[key]:
+            raise MeasurementError(f"swing fit of {key}: a limit of {low:.4g} V loses {at_low[key]:.3g} dB, "
+                                   f"less than the target {target_db[key]:.3g} dB")
+        else:
+            brackets[key] = [low, high]
+
+    # bisection
+    for _ in range(rounds):
+        if not brackets:
+            return result, loss
+        trial = {key: math.sqrt(lo * hi) for key, (lo, hi) in brackets.items()}
+        trial.update({key: result[key] for key in result})
+        out = losses(trial)
+        for key in list(brackets):
+            if abs(out[key] - target_db[key]) <= tol_db:
+                result[key], loss[key] = trial[key], out[key]
+                del brackets[key]
+            elif out[key] > target_db[key]:
+                brackets[key][0] = trial[key]
+            else:
+                brackets[key][1] = trial[key]
+    if brackets:
+        key = sorted(brackets)[0]
+        raise MeasurementError(f"swing fit of {key}: no limit within {tol_db:g} dB of the target "
+                               f"after {rounds} runs")
+    return result, loss

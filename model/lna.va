@@ -7,7 +7,7 @@
 module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     inout rfin, rfout, vdd, vss, iref, en, gsel;
     electrical rfin, rfout, vdd, vss, iref, en, gsel;
-    electrical base, coll, tap, wake;
+    electrical base, coll, tap, wake, lf, lfc;
     branch (rfin, base) input_branch;
     branch (coll, vss)  tank_coil;
 
@@ -20,9 +20,13 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real hg_r_in   = 100       from (0:inf);
     parameter real hg_l_in   = 0.2e-9    from (0:inf);
     parameter real hg_c_pi   = 0.2e-12   from (0:inf);
-    // transconductance from the voltage on c_pi, and its tanh limit
+    // transconductance from the voltage on c_pi, the output device's current,
+    // the scale of the output current's exponential and the tank voltage at
+    // which the output device saturates
     parameter real hg_gm     = 0.2       from [0:inf);
-    parameter real hg_v_lim  = 0.1       from (0:inf);
+    parameter real hg_i_out  = 6e-3      from (0:inf);
+    parameter real hg_v_rf   = 0.1       from (0:inf);
+    parameter real hg_v_sw   = 1e3       from (0:inf);
     // output tank and capacitive tap
     parameter real hg_g_t    = 3e-3      from [0:inf);
     parameter real hg_c_t    = 250e-15   from (0:inf);
@@ -44,7 +48,9 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real lg_l_in   = 0.2e-9    from (0:inf);
     parameter real lg_c_pi   = 0.2e-12   from (0:inf);
     parameter real lg_gm     = 0.03      from [0:inf);
-    parameter real lg_v_lim  = 0.1       from (0:inf);
+    parameter real lg_i_out  = 1e-3      from (0:inf);
+    parameter real lg_v_rf   = 0.1       from (0:inf);
+    parameter real lg_v_sw   = 1e3       from (0:inf);
     parameter real lg_g_t    = 3e-3      from [0:inf);
     parameter real lg_c_t    = 250e-15   from (0:inf);
     parameter real lg_l_t    = 0.7e-9    from (0:inf);
@@ -58,6 +64,17 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real lg_si_t   = 0         from [0:inf);
 
     // ========================================================================
+    // Input device at low frequency, shared by both modes
+    // ========================================================================
+    // base current and thermal voltage of Q1
+    parameter real i_b       = 8e-6      from [0:inf);
+    parameter real v_t       = 0.028     from (0:inf);
+    // base node as the junction sees it: r_lf beside r_s in series with c_lf
+    parameter real r_lf      = 4e3       from (0:inf);
+    parameter real r_s       = 40        from (0:inf);
+    parameter real c_lf      = 1.8e-12   from (0:inf);
+
+    // ========================================================================
     // Enable, supply and reference pin
     // ========================================================================
     parameter real tau_wake  = 80e-9     from (0:inf);
@@ -68,7 +85,8 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real v_on      = 1.0       from (0:inf);
 
     real high, awake, target;
-    real g_in, c_in, r_in, l_in, c_pi, gm, v_lim;
+    real x, v_j, rise_j, rise, swing, knee;
+    real g_in, c_in, r_in, l_in, c_pi, gm, i_out, v_rf, v_sw;
     real g_t, c_t, l_t, c_1, c_2, r_ser, r_sh, c_f;
     real sv_in, si_pi, si_t;
 
@@ -84,7 +102,9 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
         l_in  = high * hg_l_in  + (1 - high) * lg_l_in;
         c_pi  = high * hg_c_pi  + (1 - high) * lg_c_pi;
         gm    = high * hg_gm    + (1 - high) * lg_gm;
-        v_lim = high * hg_v_lim + (1 - high) * lg_v_lim;
+        i_out = high * hg_i_out + (1 - high) * lg_i_out;
+        v_rf  = high * hg_v_rf  + (1 - high) * lg_v_rf;
+        v_sw  = high * hg_v_sw  + (1 - high) * lg_v_sw;
         g_t   = high * hg_g_t   + (1 - high) * lg_g_t;
         c_t   = high * hg_c_t   + (1 - high) * lg_c_t;
         l_t   = high * hg_l_t   + (1 - high) * lg_l_t;
@@ -108,8 +128,25 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
         I(base, vss)     <+ c_pi * ddt(V(base, vss));
         I(base, vss)     <+ white_noise(si_pi, "input_current");
 
-        // transconductance, its third-order term -gm v^3 / (3 v_lim^2)
-        I(coll, vss)     <+ awake * gm * v_lim * tanh(V(base, vss) / v_lim);
+        // Q1's junction. In volts on c_pi its scale is v_j, and the base
+        // node's low-frequency voltage counts v_j / v_t times.
+        v_j    = i_out / gm;
+        x      = V(base, vss) + V(lf, vss);
+        rise_j = limexp(x / v_j) - 1;
+
+        // base node, driven by the nonlinear part of the base current
+        I(lf, vss)       <+ awake * (v_j / v_t) * i_b * (rise_j - x / v_j);
+        I(lf, vss)       <+ V(lf, vss) / r_lf;
+        I(lf, lfc)       <+ V(lf, lfc) / r_s;
+        I(lfc, vss)      <+ c_lf * ddt(V(lfc, vss));
+
+        // Output current. The emitter's degeneration at RF widens its
+        // exponential to v_rf, and it falls once the tank swings below -v_sw,
+        // over a knee of a tenth of that swing.
+        rise  = limexp(x / v_rf) - 1;
+        knee  = 0.1 * v_sw;
+        swing = (1 + tanh((V(coll, vss) + v_sw) / knee)) / (1 + tanh(v_sw / knee));
+        I(coll, vss)     <+ awake * gm * v_rf * rise * swing;
 
         // output tank, tap and port resistors
         I(coll, vss)     <+ g_t * V(coll, vss) + c_t * ddt(V(coll, vss));

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 import skrf
 
-from lamband import fit, settle
+from lamband import fit, settle, twotone
 from lamband.errors import MeasurementError
 from lamband.io import read_wrdata
 
@@ -214,11 +214,162 @@ def test_wake_tau_bad_input_fails():
         fit.wake_tau(300e-9, settle_at=266e-9)
 
 
-def test_v_lim_moves_with_the_intercept():
-    assert fit.scale_v_lim(0.1, -1.0, -7.0) == pytest.approx(0.1 * 10 ** (6 / 20))
-    assert fit.scale_v_lim(0.1, -7.0, -1.0) == pytest.approx(0.1 * 10 ** (-6 / 20))
-    with pytest.raises(MeasurementError):
-        fit.scale_v_lim(0.1, float("nan"), -1.0)
+# ============================================================================
+# Base node, output exponential and swing limit
+# ============================================================================
+BASE = {"r_lf": 3.2e3, "r_s": 45.0, "c_lf": 2.1e-12}
+
+
+def test_base_node_network_recovered():
+    f = np.logspace(6, 9, 61)
+    p = fit.fit_baseband(f, fit.baseband_impedance(BASE, f))
+    for key, value in BASE.items():
+        assert p[key] == pytest.approx(value, rel=1e-3)
+
+
+def test_base_node_twice_the_resistance():
+    f = np.logspace(6, 9, 61)
+    p = fit.fit_baseband(f, fit.baseband_impedance({**BASE, "r_lf": 6.4e3}, f))
+    assert p["r_lf"] == pytest.approx(6.4e3, rel=1e-3)
+
+
+def test_base_node_of_an_inductor_fails():
+    f = np.logspace(6, 9, 61)
+    with pytest.raises(MeasurementError, match="misses"):
+        fit.fit_baseband(f, 50 + 2j * np.pi * f * 1e-6)
+
+
+def test_base_node_nan_fails():
+    f = np.logspace(6, 9, 61)
+    z = fit.baseband_impedance(BASE, f)
+    z[5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        fit.fit_baseband(f, z)
+
+
+# Synthetic stage: y = v (exp(x / v) - 1) with x the two tones plus a base
+# node of resistance r and a pole at 50 MHz, fed by the nonlinear part of a
+# base current i_b (exp(x / v) - 1 - x / v). To second order the node holds
+# -k a^2 at the tone spacing, k = z i_b / (2 v^2), and Volterra gives an
+# intercept amplitude of 2 sqrt(2) v / sqrt(abs(1 - 4 v k)).
+F1, F2 = 1.0e9, 1.0025e9
+SETTLE, RECORD_LENGTH = 20e-9, 800e-9
+AMPLITUDE = 2e-3
+
+
+def dbm(amplitude):
+    return 10 * np.log10(amplitude**2 / 100 / 1e-3)
+
+
+def volterra_iip3_dbm(v, k):
+    return dbm(2 * np.sqrt(2) * v / np.sqrt(abs(1 - 4 * v * k)))
+
+
+def base_node_k(v, r, i_b):
+    z = r / (1 + 1j * (F2 - F1) / 50e6)
+    return z * i_b / (2 * v**2)
+
+
+def synthetic_iip3(v, r=0.0, i_b=0.0):
+    dt = 25e-12
+    t = np.arange(0.0, SETTLE + RECORD_LENGTH + 2 * dt, dt)
+    drive = AMPLITUDE * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    node = np.zeros_like(t)
+    if r > 0:
+        c = 1 / (2 * np.pi * 50e6 * r)
+
+        def slope(x_bb, x_in):
+            x = x_in + x_bb
+            return (-x_bb / r - i_b * (np.expm1(x / v) - x / v)) / c
+
+        for n in range(len(t) - 1):
+            half = node[n] + 0.5 * dt * slope(node[n], drive[n])
+            node[n + 1] = node[n] + dt * slope(half, 0.5 * (drive[n] + drive[n + 1]))
+    y = v * np.expm1((drive + node) / v)
+    return twotone.iip3(t, y, F1, F2, dbm(AMPLITUDE), SETTLE, SETTLE + RECORD_LENGTH).iip3_dbm
+
+
+def test_exponential_stage_meets_its_closed_form():
+    assert synthetic_iip3(0.04) == pytest.approx(volterra_iip3_dbm(0.04, 0.0), abs=0.05)
+
+
+@pytest.mark.parametrize("r, i_b", [(6000.0, 1e-5), (1000.0, 1e-5)])
+def test_base_node_moves_the_intercept_as_volterra_says(r, i_b):
+    # 4 v k near 3 lowers the intercept by 3 dB, near 0.5 raises it by 3 dB
+    k = base_node_k(0.04, r, i_b)
+    found = synthetic_iip3(0.04, r, i_b)
+    assert found == pytest.approx(volterra_iip3_dbm(0.04, k), abs=0.2)
+    assert abs(found - volterra_iip3_dbm(0.04, 0.0)) > 2.5
+
+
+def test_scale_found_for_a_target_intercept():
+    target = volterra_iip3_dbm(0.05, 0.0)
+    scales, iip3 = fit.scale_to_iip3(lambda s: {"hg": synthetic_iip3(s["hg"])}, {"hg": 0.02}, {"hg": target})
+    assert scales["hg"] == pytest.approx(0.05, rel=0.01)
+    assert iip3["hg"] == pytest.approx(target, abs=0.05)
+
+
+def test_scale_found_with_a_base_node():
+    # 4 v k = 0.5 at 0.05 V, so the exponential needs 0.039 V for the
+    # intercept that it alone gives at 0.05 V
+    def run(scales):
+        return {"lg": volterra_iip3_dbm(scales["lg"], 2.5)}
+
+    target = volterra_iip3_dbm(0.05, 0.0)
+    scales, _ = fit.scale_to_iip3(run, {"lg": 0.05}, {"lg": target})
+    assert scales["lg"] == pytest.approx((np.sqrt(0.025**2 + 0.01) - 0.025) / 2, rel=0.01)
+
+
+def test_scale_that_never_moves_the_intercept_fails():
+    with pytest.raises(MeasurementError, match="after 6 runs"):
+        fit.scale_to_iip3(lambda s: {"hg": -20.0}, {"hg": 0.05}, {"hg": -5.0})
+
+
+def test_scale_with_a_missing_mode_fails():
+    with pytest.raises(MeasurementError, match="targets"):
+        fit.scale_to_iip3(lambda s: s, {"hg": 0.05}, {"hg": -5.0, "lg": -5.0})
+    with pytest.raises(MeasurementError, match="finite"):
+        fit.scale_to_iip3(lambda s: s, {"hg": 0.05}, {"hg": float("nan")})
+
+
+def limiter_loss_db(swing, amplitude=0.5):
+    """Gain lost by a sine of ``amplitude`` through swing * tanh(x / swing)."""
+    phase = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    y = swing * np.tanh(amplitude * np.sin(phase) / swing)
+    fundamental = 2 * abs(np.mean(y * np.exp(-1j * phase)))
+    return float(20 * np.log10(amplitude / fundamental))
+
+
+def test_limiter_swing_recovered():
+    target = {"hg": limiter_loss_db(0.3), "lg": limiter_loss_db(0.8)}
+    runs = []
+
+    def run(limits):
+        runs.append(limits)
+        return {mode: limiter_loss_db(v) for mode, v in limits.items()}
+
+    limits, loss = fit.swing_for_compression(run, target, 0.01, 30.0, tol_db=0.01, rounds=30)
+    assert limits["hg"] == pytest.approx(0.3, rel=0.02)
+    assert limits["lg"] == pytest.approx(0.8, rel=0.02)
+    assert loss["hg"] == pytest.approx(target["hg"], abs=0.01)
+
+
+def test_stage_that_compresses_alone_keeps_no_limit():
+    def run(limits):
+        return {"hg": limiter_loss_db(limits["hg"]) + 2.0}
+
+    limits, _ = fit.swing_for_compression(run, {"hg": 1.0}, 0.01, 30.0)
+    assert limits["hg"] == 30.0
+
+
+def test_limit_too_wide_to_reach_the_loss_fails():
+    with pytest.raises(MeasurementError, match="less than the target"):
+        fit.swing_for_compression(lambda s: {"hg": limiter_loss_db(s["hg"])}, {"hg": 20.0}, 0.5, 30.0)
+
+
+def test_limiter_garbled_loss_fails():
+    with pytest.raises(MeasurementError, match="no gain loss"):
+        fit.swing_for_compression(lambda s: {"hg": float("nan")}, {"hg": 1.0}, 0.01, 30.0)
 
 
 # ============================================================================

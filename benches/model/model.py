@@ -23,13 +23,24 @@ MODES     = ("hg", "lg")
 BENCHES   = os.path.join(ROOT, "benches", "model")
 MODEL_VA  = os.path.join(ROOT, "model", "lna.va")
 
-# two-tone and wake settings, as in twotone.sp and wake.sp
+# two-tone, level step and wake settings, as in the decks of benches/model
 TONES     = (7.7e9, 8.05e9)
 TONE_DBM  = -25.0
 RECORD    = (3e-9, 11e-9)
+CLOSE     = {"40": ("twotone_40", 7.74e9, (20e-9, 70e-9)), "10": ("twotone_10", 7.71e9, (20e-9, 220e-9))}
+CLOSE_DBM = -30.0
+STEP_DBM  = {"hg": -16.0, "lg": -10.0}
+STEP_WINDOW = (8e-9, 12e-9)
 WAKE      = (20e-9, 340e-9)
-WAKE_PEAK = 3.1623e-3   # -40 dBm at a matched 50 ohm port
-V_LIM_TRIAL = 0.1
+WAKE_PEAK = 3.1623e-3
+
+# swing limits tried by the compression fit, V on the model's tank
+SWING_RANGE = (0.01, 30.0)
+
+# base node run: fitted band, and where the emitter current per base volt
+# is read, above the thermal pole and below the band
+BASE_BAND   = (1e6, 1e9)
+DIVISION_AT = 200e6
 
 # The unit of each noise source is a 50 ohm resistor's, at the input or at the tank.
 KT4 = 4 * noise.K_BOLTZMANN * noise.T0
@@ -134,6 +145,102 @@ def iip3_of(run_dir: str, mode: str) -> float:
                                  TONE_DBM, RECORD[0], RECORD[1]).iip3_dbm
 
 
+def close_iip3_of(run_dir: str, spacing: str, mode: str) -> float:
+    deck, f2, (start, stop) = CLOSE[spacing]
+    path = os.path.join(run_dir, f"{deck}_{mode}.dat")
+    tab = read_wrdata(path, min_rows=4)
+    return twotone.iip3(tab["time"], real_column(tab, "v(rfout)", path), TONES[0], f2, CLOSE_DBM,
+                        start, stop).iip3_dbm
+
+
+def s21_of(sweep) -> float:
+    """Application S21 at 7.7 GHz of a ``small_signal`` result, dB."""
+    f, app = sweep[0], sweep[1]
+    return sparam.s21_db_at(TwoPort(f, app, 50.0, "small-signal sweep"), F_REF)
+
+
+def step_loss_of(run_dir: str, mode: str, s21_db: float) -> float:
+    """Gain at the step level against the small-signal S21 at 7.7 GHz, dB."""
+    path = os.path.join(run_dir, f"step_{mode}.dat")
+    tab = read_wrdata(path, min_rows=4)
+    v = real_column(tab, "v(rfout)", path)
+    _, envelope = settle.tone_envelope(tab["time"], v, F_REF, *STEP_WINDOW)
+    gain = 20 * np.log10(float(np.mean(envelope)) / float(twotone.dbm_to_vpeak(STEP_DBM[mode])))
+    return float(s21_db - gain)
+
+
+def input_devices(netlist: str) -> dict[str, list[str]]:
+    """Instances of Q1 (base on ``base``, emitter on ``emit``) and Q2 (collector on ``coll``, base on ``cb``)."""
+    found = {"q1": [], "q2": []}
+    with open(netlist) as fh:
+        for line in fh:
+            fields = line.lower().split()
+            if len(fields) < 6 or not fields[0].startswith("x") or fields[5] != "npn13g2":
+                continue
+            c, b, e = fields[1:4]
+            if b == "base" and e == "emit":
+                found["q1"].append(fields[0])
+            elif c == "coll" and b == "cb":
+                found["q2"].append(fields[0])
+    if len(found["q1"]) != 3 or len(found["q2"]) != 2:
+        raise BenchError(f"{netlist}: found {len(found['q1'])} Q1 and {len(found['q2'])} Q2 units, "
+                         f"expected 3 and 2")
+    return found
+
+
+def probe_lines(devices: dict[str, list[str]], mode: str) -> list[str]:
+    """Control lines that write Q1's and Q2's operating point of one mode."""
+    def total(group, quantity):
+        return " + ".join(f"@q.xdut.xcore.{name}.qnpn13g2[{quantity}]" for name in devices[group])
+    return [
+        f"let q1_ic = {total('q1', 'ic')}",
+        f"let q1_ib = {total('q1', 'ib')}",
+        f"let q1_gm = {total('q1', 'gm')}",
+        f"let q2_ic = {total('q2', 'ic')}",
+        f"wrdata op_{mode}.dat q1_ic q1_ib q1_gm q2_ic",
+    ]
+
+
+def bias_of(run_dir: str) -> dict[str, float]:
+    """Q1's base current and thermal voltage, and the output device's current in each mode."""
+    values = {}
+    for mode in MODES:
+        path = os.path.join(run_dir, f"op_{mode}.dat")
+        tab = read_wrdata(path, min_rows=1)
+        row = {name: float(real_column(tab, name, path)[0]) for name in ("q1_ic", "q1_ib", "q1_gm", "q2_ic")}
+        if not all(np.isfinite(v) and v > 0 for v in row.values()):
+            raise BenchError(f"{path}: operating point {row} is not positive")
+        values[f"{mode}_i_out"] = row["q2_ic"]
+        if mode == "hg":
+            values["i_b"] = row["q1_ib"]
+            values["v_t"] = row["q1_ic"] / row["q1_gm"]
+            values["q1_gm"] = row["q1_gm"]
+    return values
+
+
+def base_node_of(run_dir: str, q1_gm: float) -> dict[str, float]:
+    """Base node as the junction sees it, from the current injected at the base pin.
+
+    Q1's emitter resistance takes part of a low-frequency base voltage off
+    the junction. The share left is the emitter current per base volt over
+    Q1's own gm, read above the thermal pole.
+    """
+    path = os.path.join(run_dir, "base_hg.dat")
+    tab = read_wrdata(path, min_rows=8)
+    f = tab["frequency"]
+    z = real_column(tab, "z_real", path) + 1j * real_column(tab, "z_imag", path)
+    g = real_column(tab, "g_real", path) + 1j * real_column(tab, "g_imag", path)
+    if not f[0] <= DIVISION_AT <= f[-1]:
+        raise BenchError(f"{path}: sweep {f[0]:g} to {f[-1]:g} Hz misses {DIVISION_AT:g} Hz")
+    share = float(np.interp(DIVISION_AT, f, np.abs(g))) / q1_gm
+    if not 0.2 < share <= 1.0:
+        raise BenchError(f"{path}: emitter current per base volt is {share:.3g} of Q1's gm")
+    band = (f >= BASE_BAND[0]) & (f <= BASE_BAND[1])
+    p = fit.fit_baseband(f[band], z[band] * share)
+    p["junction_share"] = share
+    return p
+
+
 def wake_of(run_dir: str):
     path = os.path.join(run_dir, "wake.dat")
     tab = read_wrdata(path, min_rows=4)
@@ -143,8 +250,30 @@ def wake_of(run_dir: str):
 # ============================================================================
 # Bench
 # ============================================================================
-def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
+def model_runs(run_dir: str, corner: str, params: dict, name: str, deck: str, outputs: list[str]) -> None:
+    """One deck of benches/model on the model with ``params``."""
+    write_wrapper(run_dir, f"lna_{name}.spice", corner, params)
+    ngspice(compose(deck, run_dir, model_lines(run_dir, f"lna_{name}.spice"), f"model_{name}.sp"),
+            run_dir, outputs)
+
+
+def compile_model(run_dir: str) -> None:
+    osdi = os.path.join(run_dir, "lna.osdi")
+    if os.path.exists(osdi):
+        os.remove(osdi)
+    result = subprocess.run(["openvaf", MODEL_VA, "-o", osdi], cwd=run_dir, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(osdi):
+        raise BenchError(f"openvaf exit {result.returncode}: {result.stderr.strip()[-400:]}")
+
+
+def fit_model(run_dir: str, corner: str, wake: bool = True) -> tuple[dict, dict]:
+    """Model card of one corner from short runs of the extracted core.
+
+    Returns the parameters and the transistor figures that the fit used.
+    Without ``wake`` the wake run is left out and tau_wake keeps its default.
+    """
     xtor = transistor_lines()
+    devices = input_devices(os.environ["SIGNOFF_NETLIST"])
 
     # transistor runs
     log("transistor small-signal and noise")
@@ -156,15 +285,35 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
         if name.startswith(("sp_", "noise_")) and name.endswith(".dat"):
             os.replace(os.path.join(run_dir, name), os.path.join(run_dir, "xtor_" + name))
 
+    log("transistor base node and bias")
+    deck = compose("baseband", run_dir, xtor, "xtor_baseband.sp")
+    with open(deck) as fh:
+        text = fh.read()
+    for mode in MODES:
+        text = text.replace(f"* probes {mode}\n", "\n".join(probe_lines(devices, mode)) + "\n")
+    with open(deck, "w") as fh:
+        fh.write(text)
+    ngspice(deck, run_dir, ["op_hg.dat", "op_lg.dat", "base_hg.dat"])
+    bias = bias_of(run_dir)
+    base = base_node_of(run_dir, bias["q1_gm"])
+
     log("transistor two-tone")
     deck = compose("twotone", run_dir, xtor, "xtor_twotone.sp")
     ngspice(deck, run_dir, ["twotone_hg.dat", "twotone_lg.dat"])
     iip3_xtor = {mode: iip3_of(run_dir, mode) for mode in MODES}
 
-    log("transistor wake")
-    deck = compose("wake", run_dir, xtor, "xtor_wake.sp")
-    ngspice(deck, run_dir, ["wake.dat"])
-    wake_xtor = wake_of(run_dir)
+    log("transistor level step")
+    deck = compose("step", run_dir, xtor, "xtor_step.sp")
+    ngspice(deck, run_dir, ["step_hg.dat", "step_lg.dat"])
+    s21_xtor = {mode: s21_of(xt[mode]) for mode in MODES}
+    loss_xtor = {mode: step_loss_of(run_dir, mode, s21_xtor[mode]) for mode in MODES}
+
+    wake_xtor = None
+    if wake:
+        log("transistor wake")
+        deck = compose("wake", run_dir, xtor, "xtor_wake.sp")
+        ngspice(deck, run_dir, ["wake.dat"])
+        wake_xtor = wake_of(run_dir)
 
     # small-signal fit
     params = {}
@@ -175,37 +324,42 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
         spread[mode] = p["y21_spread_db"]
         for key in fit.INPUT_KEYS + fit.OUTPUT_KEYS + ("c_f", "gm"):
             params[f"{mode}_{key}"] = p[key]
-        params[f"{mode}_v_lim"] = V_LIM_TRIAL
 
-    # enable, supply and reference pin; the deck holds three copies
-    params["tau_wake"] = fit.wake_tau(wake_xtor.t_settle, settle_at=0.95 * (WAKE[1] - WAKE[0]))
+    # input device at low frequency
+    params["i_b"] = bias["i_b"]
+    params["v_t"] = bias["v_t"]
+    for mode in MODES:
+        params[f"{mode}_i_out"] = bias[f"{mode}_i_out"]
+        params[f"{mode}_v_rf"] = bias[f"{mode}_i_out"] / params[f"{mode}_gm"]
+        params[f"{mode}_v_sw"] = SWING_RANGE[1]
+    for key in fit.BASEBAND_KEYS:
+        params[key] = base[key]
+
+    # enable, supply and reference pin; the small-signal deck holds three copies
+    if wake_xtor is not None:
+        params["tau_wake"] = fit.wake_tau(wake_xtor.t_settle, settle_at=0.95 * (WAKE[1] - WAKE[0]))
     params["i_dd"] = -float(real_column(op, "i(vdd)")[0]) / 3
     params["g_ref"] = 200e-6 / float(real_column(op, "v(iref2)")[0])
 
-    # model compile
     log("compile")
-    osdi = os.path.join(run_dir, "lna.osdi")
-    if os.path.exists(osdi):
-        os.remove(osdi)
-    result = subprocess.run(["openvaf", MODEL_VA, "-o", osdi], cwd=run_dir, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(osdi):
-        raise BenchError(f"openvaf exit {result.returncode}: {result.stderr.strip()[-400:]}")
+    compile_model(run_dir)
 
     # noise: model quiet, then each source alone at its unit
     log("model noise units")
     factor = {}
+    s21_model = {}
     for source in ("quiet",) + fit.NOISE_KEYS:
         trial = dict(params)
         for mode in MODES:
             for key in fit.NOISE_KEYS:
                 trial[f"{mode}_{key}"] = NOISE_UNITS[key] if key == source else 0.0
-        write_wrapper(run_dir, f"lna_{source}.spice", corner, trial)
-        deck = compose("small_signal", run_dir, model_lines(run_dir, f"lna_{source}.spice"),
-                       f"model_{source}.sp")
-        ngspice(deck, run_dir, ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
+        model_runs(run_dir, corner, trial, source, "small_signal",
+                   ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
         for mode in MODES:
-            inoise = small_signal(run_dir, mode)[3]
-            factor[source, mode] = noise.noise_factor(inoise)
+            sweep = small_signal(run_dir, mode)
+            factor[source, mode] = noise.noise_factor(sweep[3])
+            if source == "quiet":
+                s21_model[mode] = s21_of(sweep)
     noise_error = {}
     for mode in MODES:
         f_xtor = noise.noise_factor(xt[mode][3])
@@ -215,13 +369,48 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
         for key, w in zip(fit.NOISE_KEYS, weights):
             params[f"{mode}_{key}"] = float(w) * NOISE_UNITS[key]
 
-    # tanh limit from a trial two-tone
-    log("model trial two-tone")
-    write_wrapper(run_dir, "lna_trial.spice", corner, params)
-    deck = compose("twotone", run_dir, model_lines(run_dir, "lna_trial.spice"), "model_trial_twotone.sp")
-    ngspice(deck, run_dir, ["twotone_hg.dat", "twotone_lg.dat"])
-    for mode in MODES:
-        params[f"{mode}_v_lim"] = fit.scale_v_lim(V_LIM_TRIAL, iip3_xtor[mode], iip3_of(run_dir, mode))
+    # output exponential from the two-tone
+    log("model two-tone fit")
+    rounds = []
+
+    def two_tone(scales):
+        trial = dict(params)
+        trial.update({f"{mode}_v_rf": scales[mode] for mode in MODES})
+        rounds.append(scales)
+        model_runs(run_dir, corner, trial, f"twotone_{len(rounds)}", "twotone", ["twotone_hg.dat", "twotone_lg.dat"])
+        return {mode: iip3_of(run_dir, mode) for mode in MODES}
+
+    scales, _ = fit.scale_to_iip3(two_tone, {mode: params[f"{mode}_v_rf"] for mode in MODES}, iip3_xtor)
+    params.update({f"{mode}_v_rf": scales[mode] for mode in MODES})
+
+    # swing limit from the level step
+    log("model level step fit")
+    steps = []
+
+    def level_step(limits):
+        trial = dict(params)
+        trial.update({f"{mode}_v_sw": limits[mode] for mode in MODES})
+        steps.append(limits)
+        model_runs(run_dir, corner, trial, f"step_{len(steps)}", "step", ["step_hg.dat", "step_lg.dat"])
+        return {mode: step_loss_of(run_dir, mode, s21_model[mode]) for mode in MODES}
+
+    limits, _ = fit.swing_for_compression(level_step, loss_xtor, *SWING_RANGE)
+    params.update({f"{mode}_v_sw": limits[mode] for mode in MODES})
+
+    # The limit reaches into the two-tone at -25 dBm, so the scale is fitted
+    # once more with it in place.
+    log("model two-tone fit with the swing limit")
+    scales, _ = fit.scale_to_iip3(two_tone, scales, iip3_xtor)
+    params.update({f"{mode}_v_rf": scales[mode] for mode in MODES})
+
+    found = {"xt": xt, "iip3": iip3_xtor, "loss": loss_xtor, "wake": wake_xtor, "spread": spread,
+             "noise_error": noise_error, "base": base, "two_tone_runs": len(rounds), "step_runs": len(steps)}
+    return params, found
+
+
+def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
+    params, found = fit_model(run_dir, corner)
+    xt = found["xt"]
 
     # final model
     log("model runs")
@@ -233,6 +422,14 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
     ngspice(compose("twotone", run_dir, final, "model_twotone.sp"), run_dir,
             ["twotone_hg.dat", "twotone_lg.dat"])
     iip3_model = {mode: iip3_of(run_dir, mode) for mode in MODES}
+    close = {}
+    for spacing, (deck, _, _) in CLOSE.items():
+        ngspice(compose(deck, run_dir, final, f"model_{deck}.sp"), run_dir,
+                [f"{deck}_hg.dat", f"{deck}_lg.dat"])
+        for mode in MODES:
+            close[spacing, mode] = close_iip3_of(run_dir, spacing, mode)
+    ngspice(compose("step", run_dir, final, "model_step.sp"), run_dir, ["step_hg.dat", "step_lg.dat"])
+    loss_model = {mode: step_loss_of(run_dir, mode, s21_of(md[mode])) for mode in MODES}
     ngspice(compose("wake", run_dir, final, "model_wake.sp"), run_dir, ["wake.dat"])
     wake_model = wake_of(run_dir)
 
@@ -256,16 +453,25 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
             (f"nf_{mode}_max_db", noise.nf_max_db(f, inoise, *BAND)),
             (f"nf_{mode}_max_transistor_db", noise.nf_max_db(fx, inoise_x, *BAND)),
             (f"iip3_{mode}_dbm", iip3_model[mode]),
-            (f"iip3_{mode}_transistor_dbm", iip3_xtor[mode]),
-            (f"y21_spread_{mode}_db", spread[mode]),
-            (f"noise_fit_error_{mode}_pct", 100 * noise_error[mode]),
+            (f"iip3_{mode}_transistor_dbm", found["iip3"][mode]),
+            (f"iip3_40_{mode}_dbm", close["40", mode]),
+            (f"iip3_10_{mode}_dbm", close["10", mode]),
+            (f"step_loss_{mode}_db", loss_model[mode]),
+            (f"step_loss_{mode}_transistor_db", found["loss"][mode]),
+            (f"v_rf_{mode}_mv", 1e3 * params[f"{mode}_v_rf"]),
+            (f"v_sw_{mode}_v", params[f"{mode}_v_sw"]),
+            (f"y21_spread_{mode}_db", found["spread"][mode]),
+            (f"noise_fit_error_{mode}_pct", 100 * found["noise_error"][mode]),
         ]
     out += [
         ("s21_error_db", max(errors)),
         ("step_db", s21["hg"] - s21["lg"]),
+        ("base_fit_rms_pct", 100 * found["base"]["z_base_rms"]),
+        ("fit_runs", found["two_tone_runs"] + found["step_runs"]),
+        ("junction_share", found["base"]["junction_share"]),
         ("tau_wake_ns", params["tau_wake"] * 1e9),
         ("t_wake_ns", wake_model.t_settle * 1e9),
-        ("t_wake_transistor_ns", wake_xtor.t_settle * 1e9),
+        ("t_wake_transistor_ns", found["wake"].t_settle * 1e9),
     ]
     return out
 

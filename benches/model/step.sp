@@ -1,0 +1,39 @@
+* step.sp  tone switched on at a large level in both gain modes
+.include circuits/coils.spice
+.include circuits/input_network.spice
+.include benches/fixture.spice
+
+vdd     vdd   0            {vdd}
+xiref   iref               bench_iref
+ven     en_drive   0       {vdd}
+ren     en_drive   en      1k
+vgsel   gsel_drive 0       {vdd}
+rgsel   gsel_drive gsel    1k
+
+* ============================================================================
+* -16 dBm available in high gain, -10 dBm in low gain
+* ============================================================================
+* The tone starts at full level. The bias moves under it, so the model's
+* base node must follow over the same window, and the fit reads 8 to 12 ns
+* against the small-signal S21. A ramp of the level from -30 dBm in 2 ns
+* drove the extracted core into a runaway at tt (failure notes).
+vtone   tone  0            sin(0 0.1002 7.7e9)
+rtone   tone  port1        50
+xin     port1 rfin  0      input_network
+xdut    rfin rfout vdd 0 iref en gsel  lna
+rload   rfout 0            50
+
+.save v(rfout)
+.tran 5p 12n 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata step_hg.dat v(rfout)
+alter @vtone[sin] = [ 0 0.2 7.7e9 ]
+alter vgsel dc=0
+run
+wrdata step_lg.dat v(rfout)
+.endc
+.end
