@@ -423,3 +423,55 @@ path that the model's one-way coupling from the tank is fitted to at 7.7 GHz,
 and the fit may no longer hold across the band. No row judges the model's
 S11, and the datasheet gives the extracted core's. Not fixed yet.
 
+
+37 Model linearity: the junction's exponential alone
+=====================================================
+
+The model's output current was first made exponential in the voltage on its
+input capacitance at the junction's own scale, the output device's current
+over gm (36.0 mV at tt), with the base node driven by the base current. Run
+at tt on the cards of the model bench, it read an IIP3 of -10.8 dBm for tones
+350 MHz apart, where the extracted core reads -2.67 dBm, and moved only
+0.7 dB between 350 and 10 MHz. The emitter's degeneration at RF cancels most
+of the junction's third order in the transistors, which the model's linear
+input network cannot do. Runs of the extracted core at tt of commit f962f9e
+with Q1's self-heating switched off moved the 40 MHz intercept by 0.25 dB
+only (-5.65 to -5.90 dBm), so the thermal network was left out.
+
+38 Model linearity: one fitted scale
+====================================
+
+With the exponential's scale fitted to the 350 MHz two-tone instead (95 mV
+at tt), the model read -2.97 dBm at 40 MHz and -3.16 dBm at 10 MHz in high
+gain, where the transistors read -5.65 and about -7.5 dBm. A scale 2.6 times
+the junction's makes the base current's difference-frequency products 7 times
+smaller, so the base node hardly acts. The model now keeps the junction's
+own scale for the base current and fits a wider scale for the output current
+alone.
+
+39 Model linearity: base node read at the pin
+=============================================
+
+With the base node's impedance taken as the current injected at the core's
+base pin sees it, the model read -6.78 dBm at 40 MHz and -9.12 dBm at 10 MHz
+in high gain at tt, 1.1 and 1.6 dB below the transistors. Q1's emitter
+resistance takes part of a low-frequency base voltage off the junction: the
+emitter current per base volt above the thermal pole is 0.752 of Q1's own gm
+at tt. The model bench now scales the base node's impedance by that share
+from the same run. In the run of commit b1e8556 at tt (`signoff sim
+signoff/lna.toml model model_close --corner tt`) the model then read
+-5.54 and -6.40 dBm at 40 MHz in high and low gain against -5.65 and
+-5.97 dBm for the extracted core, and -7.55 dBm at 10 MHz in high gain.
+
+40 Level step ran away on its own source
+========================================
+
+The first level step of the model bench ramped the tone from -30 to -16 dBm
+between 4 and 6 ns, with the level as a ``pwl(time, ...)`` in a behavioural
+source that ended on the ramp. ngspice carries such a table on along its last
+segment, so the level kept rising by 7 dB a ns, to +26 dBm at 12 ns, and the
+extracted core at tt was driven far outside its supply (the base of Q1 swung
+3.9 V peak to peak by 12 ns). The same ramp with a flat last segment, written
+as a linear amplitude in the source, settled with the tone at -16 dBm. The
+step deck now switches the tone on at full level, and the swing bench's table
+ends on a hold.

@@ -15,8 +15,7 @@ rgsel   gsel_drive gsel    1k
 * ============================================================================
 * The tone starts at full level. The bias moves under it, so the model's
 * base node must follow over the same window, and the fit reads 8 to 12 ns
-* against the small-signal S21. A ramp of the level from -30 dBm in 2 ns
-* drove the extracted core into a runaway at tt (failure notes).
+* against the small-signal S21.
 vtone   tone  0            sin(0 0.1002 7.7e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
