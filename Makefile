@@ -7,7 +7,8 @@ CORNER  ?= tt
 GROUND  ?= 5,10,15,20,30,40,50,75,100
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
-.PHONY: deps sim check test gds model rules signoff crossings circles ground records datasheet clean
+.PHONY: deps sim check test gds model rules signoff crossings circles ground revision records \
+        linearity-check datasheet clean
 
 # Python packages of the measurement code
 deps:
@@ -72,15 +73,58 @@ circles: deps gds
 ground: deps gds
 	$(PYTHON) benches/environment/ground.py --values $(GROUND)
 
-# Long records on the model: the model bench fits each corner, then
-# compression, IIP3 against level, and gain and NF from 6 to 9.5 GHz
-records: deps gds model
-	signoff sim signoff/lna.toml model -j 5
-	$(PYTHON) model/records.py build/signoff/lna.sim.model/spec/model
+# ============================================================================
+# Records of a committed revision, outside CI
+# ============================================================================
+# REV is exported with git archive into build/revision/<hash>, and each run
+# is made there, so that a record names a commit and no local change.
+REV     ?= HEAD
+JOBS    ?= 5
+CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+COMMIT   = $(shell git rev-parse --verify --quiet '$(REV)^{commit}')
+EXPORT   = build/revision/$(shell git rev-parse --short=12 '$(COMMIT)')
+MODEL_RUN = build/signoff/model
 
-# Datasheet tables and plots from the last sign-off run and the records
-datasheet: deps
-	$(PYTHON) doc/datasheet.py build/signoff/lna doc/model_records.csv
+revision:
+	@test -n "$(COMMIT)" || { echo "REV=$(REV) names no commit" >&2; exit 1; }
+	@test -d $(EXPORT) || { rm -rf $(EXPORT).part && mkdir -p $(EXPORT).part && \
+	  git archive -o $(EXPORT).tar $(COMMIT) && tar -xf $(EXPORT).tar -C $(EXPORT).part && \
+	  rm $(EXPORT).tar && mv $(EXPORT).part $(EXPORT); }
+	$(MAKE) --no-print-directory -C $(EXPORT) gds
+	@echo "revision: $(COMMIT) in $(EXPORT)"
+
+# The model bench fits each corner, then compression, IIP3 against level and
+# tone spacing, and gain and NF from 6 to 9.5 GHz
+records: deps revision
+	@cd $(EXPORT) && status=0; \
+	signoff sim signoff/lna.toml model -j $(JOBS) --out $(MODEL_RUN) || status=1; \
+	$(PYTHON) model/records.py $(MODEL_RUN) --commit $(COMMIT) -j $(JOBS) \
+	  --out $(CURDIR)/doc/model_records.csv --plots $(CURDIR)/doc || status=1; \
+	exit $$status
+
+# Transistor two-tones 10 MHz apart in both modes at CORNERS, against the
+# model cards of the same revision; the model bench runs when a card is missing
+linearity-check: deps revision
+	@cd $(EXPORT) && status=0 && missing= ; \
+	$(PYTHON) benches/linearity_check/check.py decks || exit 1; \
+	signoff sim benches/linearity_check/linearity_check.toml linearity linearity_lg --corner $(CORNERS) \
+	  -j $(JOBS) --samples 0 --out build/signoff/linearity_check || status=1; \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  test -f $(MODEL_RUN)/spec/model/$$corner/lna_model.spice || missing=1; \
+	done; \
+	if [ -n "$$missing" ]; then signoff sim signoff/lna.toml model -j $(JOBS) --out $(MODEL_RUN) || status=1; fi; \
+	$(PYTHON) benches/linearity_check/check.py record build/signoff/linearity_check $(MODEL_RUN) \
+	  --commit $(COMMIT) -j $(JOBS) --out $(CURDIR)/doc/linearity_check.csv || status=1; \
+	exit $$status
+
+# Datasheet tables and plots from the sign-off runs of the revision and its
+# committed records; a run is made when the export has none
+datasheet: deps revision
+	@cd $(EXPORT) && for config in lna lna_core; do \
+	  test -f build/signoff/$$config/report.json || \
+	    signoff run signoff/$$config.toml -j $(JOBS) --out build/signoff/$$config; \
+	done; \
+	$(PYTHON) doc/datasheet.py --commit $(COMMIT) --out $(CURDIR)/doc
 
 clean:
 	rm -rf build

@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
-import datetime
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lamband import noise, settle, sparam  # noqa: E402
+from lamband import noise, records, settle, sparam  # noqa: E402
+from lamband.errors import MeasurementError  # noqa: E402
 from lamband.io import read_s2p, read_wrdata, real_column  # noqa: E402
 from lamband.rules import measure_file  # noqa: E402
 
@@ -24,7 +23,20 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODES = {"hg": "high gain", "lg": "low gain"}
 BAND = (7.125e9, 8.4e9)
 ENV_SECTION = 7
+RECORD_SECTION = 9
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+RECORD_HEAD = re.compile(r"^model records of commit ([0-9a-f]{40}), written by model/records\.py$")
+SPACINGS = (10e6, 40e6, 350e6)
+
+# Runs that the tables name, all in the export of the datasheet's commit
+RUNS = {"A": "signoff run signoff/lna.toml",
+        "B": "signoff run signoff/lna_core.toml",
+        "C": "make records, signoff sim signoff/lna.toml model and model/records.py",
+        "D": "make gds"}
+
+
+def xc(bench):
+    return f"extracted core, run A, {bench}"
 
 
 # ============================================================================
@@ -46,13 +58,13 @@ def printed(folder):
 
 class Run:
     def __init__(self, folder):
+        self.folder = folder
         self.spec = folder / "spec"
-        if not (self.spec / "values.csv").is_file():
-            raise SystemExit(f"{folder}: no spec/values.csv, run make signoff first")
+        for name in ("spec/values.csv", "report.json"):
+            if not (folder / name).is_file():
+                raise SystemExit(f"{relative(folder)}: no {name}, the run did not finish")
         self.values = list(csv.DictReader(open(self.spec / "values.csv", newline="")))
         self.report = json.loads((folder / "report.json").read_text())
-        self.stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime,
-                                                     datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     def figure(self, bench, corner, name, index=None, pick=max):
         folder = self.spec / bench / corner
@@ -66,8 +78,18 @@ class Run:
 
 
 def s22_max_db(tp):
-    inside = (tp.f >= BAND[0]) & (tp.f <= BAND[1])
-    return float(np.max(20 * np.log10(np.abs(tp.s[inside, 1, 1]))))
+    try:
+        return records.s22_max_db(tp, *BAND)
+    except MeasurementError as exc:
+        raise SystemExit(f"{tp.path}: {exc}")
+
+
+def relative(path):
+    """``path`` relative to the export's root, which it must lie in."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        raise SystemExit(f"{path} is not inside the export of the commit") from None
 
 
 # ============================================================================
@@ -95,37 +117,37 @@ def mode_rows(run, mode):
     def row(label, unit, source, values, digits=2):
         rows.append([label, unit] + [number(v, digits) for v in values] + [source])
 
-    row("S21, least in the band", "dB", "extracted core, sparam",
+    row("S21, least in the band", "dB", xc(sp),
         [run.figure(sp, c, "s21_min_db") for c in CORNERS])
-    row("S21 at 7.7 GHz", "dB", "extracted core, sparam",
+    row("S21 at 7.7 GHz", "dB", xc(sp),
         [run.figure(sp, c, "s21_7g7_db") for c in CORNERS])
     if mode == "hg":
-        row("NF, greatest in the band", "dB", "extracted core, noise_hg",
+        row("NF, greatest in the band", "dB", xc("noise_hg"),
             [run.figure("noise_hg", c, "nf_max_db") for c in CORNERS])
     else:
-        row("NF, greatest in the band", "dB", "extracted core, model bench",
+        row("NF, greatest in the band", "dB", xc("model"),
             [run.figure("model", c, "nf_lg_max_transistor_db") for c in CORNERS])
-    row("S11, greatest in the band", "dB", "extracted core, sparam",
+    row("S11, greatest in the band", "dB", xc(sp),
         [run.figure(sp, c, "s11_max_db") for c in CORNERS])
-    row("S22, greatest in the band", "dB", "extracted core, sparam",
+    row("S22, greatest in the band", "dB", xc(sp),
         [s22_max_db(run.sweep(sp, c)) for c in CORNERS])
-    row("mu, least from 0.1 to 30 GHz", "", "extracted core, sparam",
+    row("mu, least from 0.1 to 30 GHz", "", xc(sp),
         [run.figure(sp, c, "mu_min") for c in CORNERS], 3)
     index = 0 if mode == "hg" else 1
-    row("Input 1 dB compression", "dBm", "extracted core, swing",
+    row("Input 1 dB compression", "dBm", xc("swing"),
         [run.figure("swing", c, "p1db_in_dbm", index) for c in CORNERS], 1)
-    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", "extracted core, model bench",
+    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", xc("model"),
         [run.figure("model", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
     if mode == "hg":
         tt = run.figure("linearity", "tt", "iip3_dbm")
         rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1), "", "", "", "",
-                     "extracted core, linearity"])
+                     xc("linearity")])
     wakes = [0, 1] if mode == "hg" else [2]
-    row("Wake-up, -40 dBm tone within 1 dB", "ns", "extracted core, burst",
+    row("Wake-up, -40 dBm tone within 1 dB", "ns", xc("burst"),
         [max(run.figure("burst", c, "t_wake_ns", k) for k in wakes) for c in CORNERS], 0)
-    row("Active power, IREF included", "mW", "extracted core, supply",
+    row("Active power, IREF included", "mW", xc("supply"),
         [run.figure("supply", c, "p_active_mw", index) for c in CORNERS])
-    row("Greatest HBT Vce at input compression", "V", "extracted core, swing",
+    row("Greatest HBT Vce at input compression", "V", xc("swing"),
         [run.figure("swing", c, "vce_max_v", index) for c in CORNERS])
     return rows
 
@@ -155,16 +177,18 @@ def model_rows(run):
 
 
 def read_records(path):
-    rows, head = [], []
+    """Commit, failures and rows of the model records."""
     with open(path, newline="") as handle:
         lines = handle.read().splitlines()
     head = [line[2:] for line in lines if line.startswith("# ")]
-    body = [line for line in lines if not line.startswith("#")]
-    for record in csv.DictReader(body):
-        rows.append(record)
-    if not rows:
-        raise SystemExit(f"{path}: no records")
-    return head, rows
+    match = RECORD_HEAD.match(head[0]) if head else None
+    if not match:
+        raise SystemExit(f"{Path(path).name}: no commit on the first line, not a record of make records")
+    failures = [line[len("failed: "):] for line in head if line.startswith("failed: ")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows or set(rows[0]) != {"corner", "mode", "figure", "at", "value"}:
+        raise SystemExit(f"{Path(path).name}: no records")
+    return match.group(1), failures, rows
 
 
 def record(rows, corner, mode, figure, at=""):
@@ -175,27 +199,34 @@ def record(rows, corner, mode, figure, at=""):
     return None
 
 
+def cell(value, digits=2):
+    return "missing" if value is None else number(value, digits)
+
+
 def record_rows(rows):
     out = []
     for mode in MODES:
         for f in (6.0e9, 7.125e9, 8.4e9, 9.5e9):
             out.append([f"S21 at {f / 1e9:g} GHz, {MODES[mode]}", "dB"]
-                       + [number(record(rows, c, mode, "s21_db", f)) for c in CORNERS])
+                       + [cell(record(rows, c, mode, "s21_db", f)) for c in CORNERS])
         for f in (6.0e9, 9.5e9):
             out.append([f"NF at {f / 1e9:g} GHz, {MODES[mode]}", "dB"]
-                       + [number(record(rows, c, mode, "nf_db", f)) for c in CORNERS])
+                       + [cell(record(rows, c, mode, "nf_db", f)) for c in CORNERS])
         out.append([f"Input 1 dB compression, {MODES[mode]}", "dBm"]
-                   + [number(record(rows, c, mode, "p1db_in_dbm"), 1) for c in CORNERS])
+                   + [cell(record(rows, c, mode, "p1db_in_dbm"), 1) for c in CORNERS])
         for level in (-30.0, -15.0):
-            out.append([f"IIP3 at {level:g} dBm a tone, {MODES[mode]}", "dBm"]
-                       + [number(record(rows, c, mode, "iip3_dbm", level), 1) for c in CORNERS])
+            out.append([f"IIP3, tones 350 MHz apart at {level:g} dBm, {MODES[mode]}", "dBm"]
+                       + [cell(record(rows, c, mode, "iip3_dbm", level), 1) for c in CORNERS])
+        for spacing in SPACINGS:
+            out.append([f"IIP3, tones {spacing / 1e6:g} MHz apart at -30 dBm, {MODES[mode]}", "dBm"]
+                       + [cell(record(rows, c, mode, "iip3_spacing_dbm", spacing), 1) for c in CORNERS])
     return out
 
 
 # ============================================================================
 # Plots
 # ============================================================================
-def plots(run):
+def plots(run, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -217,7 +248,7 @@ def plots(run):
         ax.grid(True, alpha=0.3)
     axes[0].legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "sparam.png", dpi=80)
+    fig.savefig(folder / "sparam.png", dpi=80)
     plt.close(fig)
 
     # NF
@@ -235,7 +266,7 @@ def plots(run):
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "noise.png", dpi=80)
+    fig.savefig(folder / "noise.png", dpi=80)
     plt.close(fig)
 
     # burst envelope
@@ -250,7 +281,7 @@ def plots(run):
     ax.set_title("burst at tt: cold, warm and low-gain wakes", fontsize=9)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "burst.png", dpi=80)
+    fig.savefig(folder / "burst.png", dpi=80)
     plt.close(fig)
 
 
@@ -258,25 +289,33 @@ def plots(run):
 # Document
 # ============================================================================
 def main():
-    parser = argparse.ArgumentParser(description="doc/datasheet.rst from a sign-off run and the model records.")
-    parser.add_argument("run", help="folder of the run of signoff/lna.toml, build/signoff/lna")
-    parser.add_argument("records", help="doc/model_records.csv")
-    parser.add_argument("--core", default="build/signoff/lna_core", help="folder of the run of signoff/lna_core.toml")
+    parser = argparse.ArgumentParser(description="doc/datasheet.rst from the runs of an exported commit.")
+    parser.add_argument("--commit", required=True, help="full hash of the exported commit")
+    parser.add_argument("--run", default="build/signoff/lna", help="run of signoff/lna.toml")
+    parser.add_argument("--core", default="build/signoff/lna_core", help="run of signoff/lna_core.toml")
+    parser.add_argument("--records", default="doc/model_records.csv")
     parser.add_argument("--gds", default="build/gds/lna_core.gds")
-    parser.add_argument("--commit", help="commit of the sign-off run (default: HEAD)")
+    parser.add_argument("--out", required=True, help="folder of datasheet.rst and its plots")
     args = parser.parse_args()
 
+    problem = records.export_problem(str(ROOT), args.commit)
+    if problem:
+        raise SystemExit(f"datasheet: {problem}, so the datasheet would name no commit "
+                         "(make datasheet REV=...)")
+    short = args.commit[:7]
     run = Run(ROOT / args.run)
+    if not (ROOT / args.core / "report.json").is_file():
+        raise SystemExit(f"{args.core}: no report.json, the run did not finish")
     core = json.loads((ROOT / args.core / "report.json").read_text())
-    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                           capture_output=True, text=True).stdout.strip()
-    head, records = read_records(ROOT / args.records)
+    record_commit, record_failures, record_data = read_records(ROOT / args.records)
     rules, _ = measure_file(str(ROOT / args.gds), "lna_core")
     rule = {line.split()[0]: line.split()[1] for line in rules[1:-1]}
-    signoff_run = f"``make signoff`` at commit {commit} ({run.stamp}, lna {run.report['verdict']}, " \
-                  f"lna_core {core['verdict']})"
-    record_run = head[0].replace("model records, written by ", "") if head else "unknown"
-    record_failures = [line[len("failed: "):] for line in head if line.startswith("failed: ")]
+    outcome = {"A": f"{run.report['verdict']}", "B": f"{core['verdict']}",
+               "C": f"{len(record_failures)} failures" if record_failures else "no failure",
+               "D": "GDS and rule figures"}
+    folder = {"A": relative(ROOT / args.run), "B": relative(ROOT / args.core),
+              "C": relative(ROOT / args.records), "D": relative(ROOT / args.gds)}
+    what = dict(RUNS, C=f"{RUNS['C']} at commit {record_commit[:7]}")
 
     out = [
         ".. ---------------------------------------------------------------------------",
@@ -299,12 +338,11 @@ def main():
         "fast-charge path bypasses at enable. Power-down switches cut the bias and",
         "hold the DC-blocked nodes.",
         "",
-        f"Figures of the extracted core come from {signoff_run}. The drawn core is",
-        "simulated from its layout with capacitance extracted, and the coils, Cin,",
-        "the input shunt and the output tap around it are the schematic's lumped",
-        f"parts. Model figures come from the Verilog-A model, fitted by the model",
-        "bench at each corner of that run, and the longer model records from",
-        f"{record_run}.",
+        "Figures of the extracted core come from run A. The drawn core is simulated",
+        "from its layout with capacitance extracted, and the coils, Cin, the input",
+        "shunt and the output tap around it are the schematic's lumped parts. Model",
+        "figures come from the Verilog-A model, fitted by the model bench at each",
+        "corner of run A, and the longer model records from run C.",
         "",
         "::",
         "",
@@ -321,10 +359,17 @@ def main():
         '                                                               | power-down and gain-select switches                            |',
         '                                                               +----------------------------------------------------------------+',
         "",
-        "2 Pins",
-        "======",
-        "",
     ]
+    out += table(f"Every figure of this datasheet comes from one of the runs below, made by ``make "
+                 f"datasheet REV={short}`` in the export of commit {short} ({args.commit}). Folders are "
+                 "those of the export. Each table names the run and the bench of its figures.",
+                 ["Run", "Command", "Output", "Outcome"],
+                 [[key, f"``{what[key]}``" if key != "C" else what[key], f"``{folder[key]}``", outcome[key]]
+                  for key in RUNS], [6, 44, 30, 20])
+    if record_commit != args.commit:
+        out += [f"The model records of run C were made on commit {record_commit[:7]} "
+                f"({record_commit}), not on commit {short}.", ""]
+    out += ["2 Pins", "======", ""]
     out += table("The IP has seven pins. Logic levels are 0 V and VDD.",
                  ["Pin", "Kind", "Description"],
                  [["RFIN", "RF in", "Chip side of the bond wire, DC blocked by Cin"],
@@ -381,22 +426,22 @@ def main():
     mismatch = [float(r["value"]) for r in run.values if r["row"] == "gain_step_mismatch"]
     out += table("The gain step and the power-down current do not depend on the mode.",
                  ["Figure", "Unit"] + CORNERS + ["Source and bench"],
-                 [["Gain step at 7.7 GHz", "dB"] + [number(v) for v in steps] + ["extracted core, gain_step"],
+                 [["Gain step at 7.7 GHz", "dB"] + [number(v) for v in steps] + [xc("gain_step")],
                   ["Power-down current, IREF included", "uA"] + [number(v, 3) for v in off]
-                  + ["extracted core, supply"]], [28, 6, 8, 8, 8, 8, 8, 22])
+                  + [xc("supply")]], [28, 6, 8, 8, 8, 8, 8, 22])
     out += [f"Over 20 fixed-seed mismatch samples at tt the gain step lies between "
-            f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (extracted core, gain_step).", ""]
+            f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (extracted core, run A, gain_step).", ""]
     number_of += 1
 
     title = f"{number_of} Environment and current density"
     assert number_of == ENV_SECTION
     out += [title, "=" * len(title), ""]
-    env = "extracted core, environment"
-    dens = "extracted core, density"
+    env = xc("environment")
+    dens = xc("density")
     rows = []
 
     def env_row(label, unit, source, name, digits=2, index=None, pick=max):
-        rows.append([label, unit] + [number(run.figure(source.split(", ")[1], c, name, index, pick), digits)
+        rows.append([label, unit] + [number(run.figure(source.split(", ")[-1], c, name, index, pick), digits)
                                      for c in CORNERS] + [source])
 
     env_row("High-gain mu, least from 0.1 to 100 GHz", "", env, "mu_min_hg", 3)
@@ -421,27 +466,30 @@ def main():
             "coupling, three noise sources, tanh limit and wake-up time constant to short",
             "runs of the extracted core, then runs the model in the same decks. The",
             "two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that",
-            "lets the tones drift while the base bias moves, so the model's IIP3 is that",
-            "of a wide spacing. The linearity bench, with tones 10 MHz apart, gives a lower",
-            "IIP3 at tt (section 4), which the model, having no bias network, does not",
-            "show. The model has a single pole of wake-up,",
+            "lets the tones drift while the base bias moves. The model's IIP3 against tone",
+            f"spacing is given in section {RECORD_SECTION}, and the extracted core's with tones 10 MHz",
+            "apart at tt in section 4. The model has a single pole of wake-up,",
             "while the circuit is held low for the fast-charge pulse and then rises, so",
             "only the time to within 1 dB is matched.", ""]
-    out += table("Model figures are listed below, with the extracted core's from the same "
-                 "bench in brackets.", ["Figure", "Unit"] + CORNERS, model_rows(run),
+    out += table("Model figures of the model bench of run A are listed below, with the extracted "
+                 "core's from the same bench in brackets.", ["Figure", "Unit"] + CORNERS, model_rows(run),
                  [30, 6, 12, 12, 12, 12, 12])
 
     number_of += 1
     title = f"{number_of} Model records"
     out += [title, "=" * len(title), ""]
-    out += table("Records too long for CI come from the model at each corner, by ``make records``. "
-                 "Compression is read from one tone at 7.7 GHz and IIP3 from two tones 350 MHz "
-                 "apart.", ["Figure", "Unit"] + CORNERS, record_rows(records), [30, 6, 9, 9, 9, 9, 9])
+    assert number_of == RECORD_SECTION
+    out += table("Records too long for CI come from the model at each corner (run C). Compression is "
+                 "read from one tone at 7.7 GHz. IIP3 against level comes from two tones 350 MHz apart, "
+                 "and IIP3 against spacing from tones at 7.7 GHz and 7.7 GHz plus the spacing, read over "
+                 "two periods of the spacing after 20 ns.", ["Figure", "Unit"] + CORNERS,
+                 record_rows(record_data), [30, 6, 9, 9, 9, 9, 9])
     if record_failures:
         out += ["The records list these failures:", ""] + [f"* {line}" for line in record_failures] + [""]
     else:
         out += ["The records list no failure.", ""]
-    out += [".. image:: model_compression.png", ""]
+    out += ["Tone gain of the model against input level (run C):", "", ".. image:: model_compression.png", "",
+            "IIP3 of the model against tone spacing (run C):", "", ".. image:: model_iip3.png", ""]
 
     number_of += 1
     title = f"{number_of} Layout"
@@ -458,23 +506,23 @@ def main():
                    "0.24 um or more"],
                   ["Least space beside a Metal5 line over 10 um", f"{rule['wide_space_metal5_10p0_um']} um",
                    "0.6 um or more"]], [40, 20, 20])
-    out += ["The area and wiring come from the run of ``signoff/lna_core.toml`` in the same",
-            "``make signoff``, and the rule figures from the GDS of that commit.", "",
+    out += ["The area and wiring come from run B, and the rule figures from the GDS of run D.", "",
             ".. image:: lna_core.png", ""]
 
     number_of += 1
     title = f"{number_of} Curves"
     out += [title, "=" * len(title), ""]
     out += ["S21 and S11 of the extracted core across the band in both modes at every corner",
-            "(sparam benches):", "", ".. image:: sparam.png", "",
+            "(run A, sparam benches):", "", ".. image:: sparam.png", "",
             "NF of the extracted core, high gain from noise_hg and low gain from the model",
-            "bench's transistor run:", "", ".. image:: noise.png", "",
-            "Tone at RFOUT through the burst at tt (extracted core, burst):", "",
+            "bench's transistor run (run A):", "", ".. image:: noise.png", "",
+            "Tone at RFOUT through the burst at tt (extracted core, run A, burst):", "",
             ".. image:: burst.png", ""]
 
-    (ROOT / "doc" / "datasheet.rst").write_text("\n".join(out))
-    plots(run)
-    print("doc/datasheet.rst written")
+    target = Path(args.out)
+    (target / "datasheet.rst").write_text("\n".join(out))
+    plots(run, target)
+    print(f"datasheet: {target / 'datasheet.rst'} written from commit {short}")
     return 0
 
 

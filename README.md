@@ -136,10 +136,11 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make circles` | repeats the choice of the input shunt, Lb and Le on the extracted core |
 | `make crossings` | runs the short benches at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make model` | compiles `model/lna.va` into `build/lna.osdi` with OpenVAF |
-| `make records` | fits the model at every corner and writes the long model records |
-| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run and the records |
+| `make records REV=commit` | exports the commit (HEAD by default) into `build/revision/`, fits the model there at every corner, and writes the model's compression, IIP3 against level and tone spacing, and gain and NF from 6 to 9.5 GHz to `doc/model_records.csv`, `doc/model_compression.png` and `doc/model_iip3.png`, and fails on any failure, which the record lists |
+| `make linearity-check REV=commit` | runs the extracted core's two-tone 10 MHz apart in both modes at every corner of the exported commit, and the model cards of the same commit in the same deck, and writes both with their difference to `doc/linearity_check.csv`, outside CI. It fails on a missing figure or a difference above 1 dB |
+| `make datasheet REV=commit` | writes `doc/datasheet.rst` and its plots from the sign-off runs of the exported commit, made there when it has none, and from the model records committed in it |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes.
+The last three run at most `JOBS` ngspice runs at once (5 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
