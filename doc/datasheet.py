@@ -140,8 +140,8 @@ def mode_rows(run, mode):
         [run.figure("model", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
     if mode == "hg":
         tt = run.figure("linearity", "tt", "iip3_dbm")
-        rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1), "", "", "", "",
-                     xc("linearity")])
+        rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1)]
+                    + [""] * (len(CORNERS) - 1) + [xc("linearity")])
     wakes = [0, 1] if mode == "hg" else [2]
     row("Wake-up, -40 dBm tone within 1 dB", "ns", xc("burst"),
         [max(run.figure("burst", c, "t_wake_ns", k) for k in wakes) for c in CORNERS], 0)

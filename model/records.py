@@ -36,9 +36,9 @@ SPOTS    = (6.0e9, 7.125e9, 7.7e9, 8.4e9, 9.5e9)
 F_TONE   = 7.7e9
 TONES    = bench.TONES
 
-# Two tones at F_TONE and F_TONE plus each spacing, 28 dB below the least
-# IIP3 of the model, read over two periods of the spacing after 20 ns as the
-# linearity bench is.
+# Two tones at F_TONE and F_TONE plus each spacing, at the linearity bench's
+# level, which lies near 18 dB below input compression, and read as that bench
+# reads them: two periods of the spacing after 20 ns.
 SPACINGS    = (10e6, 40e6, 350e6)
 SPACING_DBM = -30.0
 SETTLE      = 20e-9

@@ -115,6 +115,7 @@ def model_iip3(model_run: str, work: str, corner: str, mode: str) -> float:
 # Record
 # ============================================================================
 def write_record(args) -> int:
+    args.run, args.model = os.path.abspath(args.run), os.path.abspath(args.model)
     pairs = [(corner, mode) for corner in CORNERS for mode in MODES]
     work = os.path.join(ROOT, "build", "linearity_check", "model")
 
@@ -172,7 +173,7 @@ def write_record(args) -> int:
     if misses:
         print(f"check: model more than {AIM_DB:g} dB from the transistors at {', '.join(misses)}",
               file=sys.stderr)
-    print(f"check: {relative(args.out)} written, {len(failures)} failures, {len(misses)} misses")
+    print(f"check: {os.path.basename(args.out)} written, {len(failures)} failures, {len(misses)} misses")
     return 1 if failures or misses else 0
 
 
