@@ -198,3 +198,17 @@ def test_datasheet_refuses_garbled_records(tmp_path):
                     "# failed: ss_hot: the model bench did not finish\n"
                     "corner,mode,figure,at,value\ntt,hg,s21_db,7.7e9,17.8\n")
     assert sheet.read_records(path)[:2] == (commit, ["ss_hot: the model bench did not finish"])
+
+
+def test_model_bench_that_failed(tmp_path):
+    check = load("benches/linearity_check/check.py", "linearity_check")
+    cards = tmp_path / "spec" / "model" / "tt"
+    cards.mkdir(parents=True)
+    for name in ("lna_model.spice", "lna.osdi", "header.spice"):
+        (cards / name).write_text("*\n")
+    (cards / "command.log").write_text("model: transistor two-tone\nmodel: error: twotone: ngspice exit 1\n")
+    with pytest.raises(MeasurementError, match="did not finish"):
+        check.model_iip3(str(tmp_path), str(tmp_path / "work"), "tt", "hg")
+    script = load("model/records.py", "model_records")
+    rows, failures = script.one_corner(str(tmp_path), "tt")
+    assert rows == [] and "did not finish" in failures[0]

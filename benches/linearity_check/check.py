@@ -80,9 +80,15 @@ def transistor_iip3(run: str, corner: str, mode: str) -> float:
 def model_iip3(model_run: str, work: str, corner: str, mode: str) -> float:
     """IIP3 of the model card of one corner in the linearity deck."""
     cards = os.path.join(model_run, "spec", "model", corner)
-    for name in ("lna_model.spice", "lna.osdi", "header.spice"):
+    for name in ("lna_model.spice", "lna.osdi", "header.spice", "command.log"):
         if not os.path.isfile(os.path.join(cards, name)):
             raise MeasurementError(f"no {name} of the model bench at {corner}")
+
+    # A card is written before the bench's last runs, so it can outlive a failed bench.
+    with open(os.path.join(cards, "command.log")) as fh:
+        log = fh.read()
+    if "model: error" in log or not re.search(r"^[a-z_0-9]+ = \S+$", log, re.M):
+        raise MeasurementError(f"the model bench did not finish at {corner}")
     with open(os.path.join(ROOT, DECK)) as fh:
         text = fh.read()
     if mode == "lg":
