@@ -429,7 +429,9 @@ def main():
                  [["Gain step at 7.7 GHz", "dB"] + [number(v) for v in steps] + [xc("gain_step")],
                   ["Power-down current, IREF included", "uA"] + [number(v, 3) for v in off]
                   + [xc("supply")]], [28, 6, 8, 8, 8, 8, 8, 22])
-    out += [f"Over 20 fixed-seed mismatch samples at tt the gain step lies between "
+    if not mismatch:
+        raise SystemExit("run A holds no mismatch sample of the gain step")
+    out += [f"Over {len(mismatch)} fixed-seed mismatch samples at tt the gain step lies between "
             f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (extracted core, run A, gain_step).", ""]
     number_of += 1
 
