@@ -27,9 +27,8 @@ capacitance-only extraction cannot see back by hand into copies of the
 extracted typical-corner S-parameter decks of commit 9533c4d, swept from 0.1
 to 100 GHz, and from a second review of the repairs that it planned, on the
 same decks at tt, ss_hot and ff_cold with ideal added parts. Their figures
-are the reviews' own. DR-23 to DR-26, DR-29, DR-30 and DR-33 are repaired on
-the extracted core, with the runs named in their last column; DR-27, DR-28,
-DR-31 and DR-32 are open, with their fixes still to come.
+are the reviews' own. DR-23 to DR-30, DR-32 and DR-33 are repaired, with the
+runs named in their last column; DR-31 is open, with its fix still to come.
 
 .. list-table::
    :header-rows: 1
@@ -274,16 +273,22 @@ DR-31 and DR-32 are open, with their fixes still to come.
      - The model's linearity is that of tones 350 MHz apart: with tones
        10 MHz apart it is 2.9 to 6.3 dB optimistic in IIP3, and it
        compresses at -11.6 dBm against -17.0 dBm.
-     - Open, fix still to come: the model carries the base's low-frequency
-       node and the output swing limit.
-     - Not yet covered; the datasheet names the spacing of every IIP3.
+     - Q1's junction drives a base node through its base current, with the
+       node's impedance from a run of the base pin less the share that the
+       emitter resistance takes off the junction; the output current has a
+       scale fitted at 350 MHz and a swing limit fitted to one level step
+       (failure notes 37 to 39). At tt the model is within 0.43 dB of the
+       extracted core at 40 MHz and within 0.63 dB at 10 MHz.
+     - ``model_close`` at tt in CI (row ``model_iip3_close``) and
+       ``make linearity-check`` at every corner outside CI.
    * - DR-28
      - low
      - The committed model records name an absolute build path and a tree
        with local changes, so no revision can reproduce them.
-     - Open, fix still to come: records and the datasheet from a committed
-       revision's run, naming it.
-     - Not yet covered.
+     - ``make records``, ``make linearity-check`` and ``make datasheet``
+       export a named commit with ``git archive`` and run there, and each
+       record names that commit.
+     - The committed records, linearity check and datasheet.
    * - DR-29
      - high
      - A fixed base stopper cannot hold both the 100 GHz bench and S11 while
@@ -318,9 +323,11 @@ DR-31 and DR-32 are open, with their fixes still to come.
      - A transistor two-tone at 40 MHz spacing at every corner in both modes
        would more than double the model bench's time and CI would pass
        25 minutes.
-     - Open, fix still to come: the model bench is split, and the close
-       spacing comparison runs at tt in CI and at every corner outside it.
-     - Not yet covered.
+     - The model bench keeps its short transistor runs (a 350 MHz two-tone,
+       one level step and a small-signal run of the base node), and the
+       fault aims at its gain step. The 40 MHz comparison is the bench
+       ``model_close``, at tt only.
+     - CI time of a fresh clone's ``.ci/run`` (README, section 6).
    * - DR-33
      - medium
      - A ratio judged against the 105 C table at the highest-current corner
