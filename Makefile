@@ -2,8 +2,9 @@
 # Makefile  simulation and sign-off of lamband
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
-BENCHES := sparam_hg sparam_lg noise_hg gain_step burst swing supply linearity
+BENCHES := burst swing linearity model environment supply density sparam_hg gain_step sparam_lg noise_hg
 CORNER  ?= tt
+JOBS    ?= 8
 GROUND  ?= 5,10,15,20,30,40,50,75,100
 PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
@@ -13,15 +14,13 @@ PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
-# Benches at one corner, then the results table
+# Every bench at one corner in one call, then the results table. The table
+# is printed even when a bench has failed.
 sim: deps gds
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
-	done
-	@head -n 2 build/signoff/lna.sim.$(firstword $(BENCHES))/spec/table.md
-	@for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
-	done
+	@status=0; \
+	signoff sim signoff/lna.toml $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/signoff/lna.sim || status=1; \
+	cat build/signoff/lna.sim/spec/table.md || status=1; \
+	exit $$status
 
 # What CI runs
 check: deps test gds model rules signoff

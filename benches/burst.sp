@@ -8,20 +8,26 @@
 * Sequence
 * ============================================================================
 * Supply up with Cdec empty, cold high-gain wake at 20 ns, 30 ns power-down
-* (shorter than the one-shot), warm high-gain wake at 370 ns, low gain from
-* 690 ns, 240 ns power-down from 760 ns, low-gain wake at 1000 ns. Each wake
-* has 320 ns, over 100 ns more than the slowest wake, for its settled level.
+* (shorter than the one-shot), warm high-gain wake at 330 ns, low gain from
+* 610 ns, 240 ns power-down from 680 ns, low-gain wake at 920 ns. Each wake
+* has 280 ns, 70 ns more than the slowest wake, and the envelope is flat over
+* the last 28 ns that give its settled level.
 vdd     vdd   0            pwl(0 0 5n {vdd})
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 340n {vdd} 340.1n 0 370n 0 370.1n {vdd} 760n {vdd} 760.1n 0 1000n 0 1000.1n {vdd})
+ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 680n {vdd} 680.1n 0 920n 0 920.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 690n {vdd} 690.1n 0)
+vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0)
 rgsel   gsel_drive gsel    1k
 
 * ============================================================================
 * Tone of -40 dBm available at 7.7 GHz, 50 ohm ports
 * ============================================================================
-vtone   tone  0            sin(0 6.325m 7.7e9)
+* The tone is off through the long power-down, where no window reads it, so
+* that the simulator is not held to the tone's 4 ps steps there. It is back
+* 20 ns before the low-gain wake, so the input network is in its steady state
+* at the enable edge.
+vgate   gate  0            pwl(0 1 680n 1 681n 0 899n 0 900n 1)
+btone   tone  0            v = v(gate) * 6.325m * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
 xdut    rfin rfout vdd 0 iref en gsel  lna
@@ -31,7 +37,7 @@ rload   rfout 0            50
 * their flattened names (xcascode_casc, xbias_fast), which are labelled.
 .save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
 * 13 points a period of the tone, which the lock-in of the post resolves
-.tran 10p 1320n 0 10p
+.tran 10p 1200n 0 10p
 
 .control
 set wr_singlescale

@@ -18,8 +18,10 @@ rgsel   gsel_drive gsel    1k
 * the bias that the level below it left. The base bias under drive settles
 * with a time constant of about 11 ns (Rb and Cin, then the Qref loop), so a
 * hold of 30 ns leaves the Vce figures within a few mV of settled. The post
-* reads the last 4 ns window of each hold and the one before it. The top
-* level lies 5 dB or more above the compression point at every corner.
+* reads the last 4 ns window of each hold and the one before it. The
+* compression point lies between -17.9 and -16.0 dBm at every corner in both
+* modes, so the Vce figures come from the levels of -19 to -15 dBm, and the
+* top level is 3 dB or more above it.
 .param hold = 30n
 .param ramp = 0.4n
 .param step = {hold + ramp}
@@ -30,9 +32,7 @@ bpin    pin   0            v = pwl(time,
 + {3*step},  -19,  {3*step + hold},  -19,
 + {4*step},  -17,  {4*step + hold},  -17,
 + {5*step},  -15,  {5*step + hold},  -15,
-+ {6*step},  -13,  {6*step + hold},  -13,
-+ {7*step},  -11,  {7*step + hold},  -11,
-+ {8*step},   -9,  {8*step + hold},   -9)
++ {6*step},  -13,  {6*step + hold},  -13)
 
 * EMF of the 50 ohm source, twice the peak of the available wave
 btone   tone  0            v = 2 * sqrt(0.1 * pow(10, v(pin) / 10)) * sin(2 * pi * 7.7e9 * time)
@@ -43,7 +43,7 @@ rload   rfout 0            50
 
 * flattened names of the extracted core
 .save v(pin) v(rfout) v(xdut.xcore.xcascode_vq3) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
-.tran 5p {9*step - ramp} 0 5p
+.tran 5p {7*step - ramp} 0 5p
 
 * ============================================================================
 * Both gain modes
