@@ -23,9 +23,9 @@ rgsel   gsel_drive gsel    1k
 * Tone of -40 dBm available at 7.7 GHz, 50 ohm ports
 * ============================================================================
 * The tone is off through the long power-down, where no window reads it, so
-* that the simulator is not held to the tone's 4 ps steps there. It is back
-* 20 ns before the low-gain wake, so the input network is in its steady state
-* at the enable edge.
+* that the steps there grow to the 10 ps limit instead of the tone's 4 ps.
+* It is back 20 ns before the low-gain wake, so the input network is in its
+* steady state at the enable edge.
 vgate   gate  0            pwl(0 1 680n 1 681n 0 899n 0 900n 1)
 btone   tone  0            v = v(gate) * 6.325m * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50

@@ -19,9 +19,9 @@ rgsel   gsel_drive gsel    1k
 * with a time constant of about 11 ns (Rb and Cin, then the Qref loop), so a
 * hold of 30 ns leaves the Vce figures within a few mV of settled. The post
 * reads the last 4 ns window of each hold and the one before it. The
-* compression point lies between -17.9 and -16.0 dBm at every corner in both
-* modes, so the Vce figures come from the levels of -19 to -15 dBm, and the
-* top level is 3 dB or more above it.
+* compression point lies between -17.91 and -15.97 dBm at every corner in both
+* modes, so the figures at compression come from the levels of -19 to
+* -15 dBm, and the top level of -13 dBm is one step beyond them.
 .param hold = 30n
 .param ramp = 0.4n
 .param step = {hold + ramp}

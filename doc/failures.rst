@@ -21,7 +21,13 @@ benches (``signoff sim signoff/lna.toml environment`` and ``density``), from
 from fault runs by hand, all on the extracted core, while the split base
 decaps, the local decoupling and Q3's own return were built on commit
 d2728d2, which renamed the ground node to vss. Note 36 comes from the
-model bench in the ``.ci/run`` of a fresh clone of commit ce4db19.
+model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 37
+and 38 come from ``signoff sim signoff/lna.toml BENCH --corner C`` runs of the
+burst and swing benches on the extracted core, on commit f962f9e and on
+commit e68b250, which shortened both, three at a time on a machine that other
+simulations shared. Their times are the CPU seconds of each ngspice run,
+which the load of the machine also lengthens, so the number of time points of
+each run is given beside them.
 
 1 Bench reference current three times too high
 ==============================================
@@ -423,3 +429,133 @@ path that the model's one-way coupling from the tank is fitted to at 7.7 GHz,
 and the fit may no longer hold across the band. No row judges the model's
 S11, and the datasheet gives the extracted core's. Not fixed yet.
 
+
+37 Burst windows longer than the wakes need
+===========================================
+
+On commit f962f9e the burst took 579 to 691 s of one core at each corner,
+more than any other bench, with tt the longest. Its 1320 ns ran in steps of
+about 4.2 ps throughout, 30 points a period of the tone, because the
+truncation error of the tone in the input network holds the step below the
+10 ps limit, and it did so through the 240 ns power-down as well, where no
+window is read. Every wake ends with the one-shot. The tone sits 0.6 to
+2.1 dB below its settled level until the pulse ends, 123 to 190 ns after the
+edge, and is within 0.1 dB of that level 40 ns later, so the 320 ns windows
+ran about 110 ns past the slowest wake (207.7 ns at ss_hot). Read again from
+the same runs, windows of 280 ns move no wake time by more than 0.1 ns and
+no tone gain by more than 0.04 dB, and the envelope spreads 0.05 dB over the
+settling span at ss_hot. At 240 ns it spreads 0.31 dB there, more than the
+0.25 dB that the reading allows.
+
+Each wake now has 280 ns, and the tone is off from the start of the long
+power-down until 20 ns before the low-gain wake, so the power-down runs in
+10 ps steps. The power-downs keep their lengths, and the sequence is
+1200 ns. The figures and times of both commits at each corner are listed
+below, before and after the change. The tone gains move by at most 0.04 dB
+and the wake times by at most 0.21 ns (the low-gain wake at ss_hot, which
+now starts after a power-down without the tone), and the least Vce of Q1 is
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 16 18
+
+   * - Corner
+     - Longest wake (ns)
+     - High-gain tone gain (dB)
+     - Least Vce of Q1 (V)
+     - CPU (s)
+     - Time points
+   * - tt
+     - 153.07 / 153.06
+     - 17.850 / 17.834
+     - 0.6599 / 0.6599
+     - 691 / 526
+     - 283,916 / 232,480
+   * - ss_cold
+     - 184.35 / 184.35
+     - 18.034 / 18.033
+     - 0.5122 / 0.5122
+     - 592 / 520
+     - 283,891 / 232,287
+   * - ss_hot
+     - 207.72 / 207.93
+     - 15.132 / 15.143
+     - 0.6574 / 0.6574
+     - 623 / 518
+     - 284,639 / 232,895
+   * - ff_cold
+     - 123.56 / 123.55
+     - 19.261 / 19.225
+     - 0.6842 / 0.6842
+     - 579 / 513
+     - 283,124 / 231,969
+   * - ff_hot
+     - 129.14 / 129.12
+     - 17.387 / 17.367
+     - 0.8367 / 0.8367
+     - 630 / 588
+     - 283,995 / 232,626
+
+A step limit of 100 ps, tried so that the power-down would run in still
+larger steps, let the step reach 11 to 13 ps just after the enable edges
+inside the windows at ss_hot, which the post refused, so the limit stays
+10 ps.
+
+38 Swing levels beyond compression
+==================================
+
+On commit f962f9e the swing took 475 to 649 s at each corner, with ss_cold
+the longest, and its levels went on to -9 dBm, about 6 dB above compression
+(note 11). Deep in compression the harmonics hold the step near 1.1 ps,
+so the levels of -13, -11 and -9 dBm took 54 % of the time points of the
+high-gain run at ss_cold, and -11 and -9 dBm alone 38 %. No figure at
+compression uses those two levels. Compression lies between -17.91 and
+-15.97 dBm at every corner in both modes, and the post reads P1dB and the
+Vce figures between the levels on either side of it, which are -19 to
+-15 dBm. The two top levels only raised the drift row, whose greatest value,
+5.02 mV at ss_cold, was that of -9 dBm.
+
+The sweep now ends at -13 dBm, one level beyond those that the figures use,
+and the holds are unchanged, so each mode's transient is the first 212.4 ns
+of the old one. P1dB, the greatest Vce and the least Vce of Q1 are unchanged
+to the digits printed at every corner run, and the drift row now covers the
+levels up to -13 dBm. A design whose compression moves above -13 dBm fails the post,
+which finds no 1 dB compression. The figures and times of both commits at
+each corner are listed below, before and after the change. The swing at
+ss_hot was not run again, since its transient is part of the old one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 16 16 20
+
+   * - Corner
+     - Greatest Vce (V)
+     - Least Vce of Q1 (V)
+     - Drift (mV)
+     - CPU (s)
+     - Time points
+   * - tt
+     - 1.2735 / 1.2735
+     - 0.5863 / 0.5863
+     - 4.450 / 2.564
+     - 543 / 366
+     - 231,884 / 144,098
+   * - ss_cold
+     - 1.3447 / 1.3447
+     - 0.4466 / 0.4466
+     - 5.019 / 3.167
+     - 649 / 366
+     - 238,264 / 149,989
+   * - ff_cold
+     - 1.5110 / 1.5110
+     - 0.5924 / 0.5924
+     - 2.219 / 1.980
+     - 617 / 425
+     - 247,574 / 156,336
+   * - ff_hot
+     - 1.1817 / 1.1817
+     - 0.7548 / 0.7548
+     - 3.438 / 1.659
+     - 632 / 356
+     - 217,085 / 133,193

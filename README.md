@@ -128,7 +128,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 
 | Command | What it does |
 |---------|--------------|
-| `make sim` | runs every bench at one corner (`CORNER=tt` by default) and prints its figures |
+| `make sim` | runs every bench of `signoff/lna.toml` at one corner (`CORNER=tt` by default) in one `signoff sim` call on `JOBS` cores (8 by default), then prints the results table |
 | `make check` | what CI runs: the pytest cases, the layout and its kit-rule figures, then `signoff run` whole on each configuration in `signoff/` |
 | `make gds` | draws the core into `build/gds/lna_core.gds`, and with `PNG=1` writes `doc/lna_core.png` |
 | `make rules` | measures LU.b and the wide-metal spacing of the drawn core, prints each AC-ground connection's length and estimated inductance, then runs the density bench at every corner and prints the current-density table; fails on a miss or a ratio above 1 |
@@ -139,7 +139,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make records` | fits the model at every corner and writes the long model records |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run and the records |
 
-Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes.
+Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes. The burst and the swing, the longest benches, were then shortened (failure notes 37 and 38): on the extracted core the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, with 18 % fewer time points, and the swing 356 to 425 s against 475 to 649 s, with 37 to 39 % fewer, in `signoff sim` runs three at a time on a shared machine. The linearity bench runs at tt alone and took 474 s there on the extracted core at commit f962f9e. A reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. `make sim` runs every bench of `signoff/lna.toml` in one `signoff sim` call. At commit e68b250, `make sim JOBS=3` took 740 s on the shared machine, and its longest benches at tt were the burst (525 s), the two-tone run (485 s), the swing (357 s) and the model bench (133 s), so on 8 cores it lasts about as long as the burst. The whole `.ci/run` has not yet been timed on that commit.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
