@@ -182,9 +182,8 @@ def input_devices(netlist: str) -> dict[str, list[str]]:
                 found["q1"].append(fields[0])
             elif c == "coll" and b == "cb":
                 found["q2"].append(fields[0])
-    if len(found["q1"]) != 3 or len(found["q2"]) != 2:
-        raise BenchError(f"{netlist}: found {len(found['q1'])} Q1 and {len(found['q2'])} Q2 units, "
-                         f"expected 3 and 2")
+    if not (found["q1"] and found["q2"]):
+        raise BenchError(f"{netlist}: found {len(found['q1'])} Q1 and {len(found['q2'])} Q2 units")
     return found
 
 

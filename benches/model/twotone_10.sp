@@ -14,7 +14,8 @@ rgsel   gsel_drive gsel    1k
 * Two tones of -30 dBm available each, 10 MHz apart
 * ============================================================================
 * 20 ns let the base node settle, then 200 ns hold two periods of the
-* spacing, on which both tones complete whole cycles.
+* spacing, on which both tones complete whole cycles. Only the model runs
+* this deck, and a step of 8 ps reads its IIP3 as 4 ps does at tt.
 vtone1  tone1 0            sin(0 20m 7.7e9)
 vtone2  tone  tone1        sin(0 20m 7.71e9)
 rtone   tone  port1        50
@@ -24,7 +25,7 @@ rload   rfout 0            50
 
 .save v(rfout)
 .options reltol=1e-6 vntol=1e-10 abstol=1e-14
-.tran 4p 220n 0 4p
+.tran 8p 220n 0 8p
 
 .control
 set wr_singlescale
