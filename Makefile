@@ -2,7 +2,7 @@
 # Makefile  simulation and sign-off of lamband
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
-BENCHES := burst swing linearity model model_close environment supply density sparam_hg gain_step sparam_lg noise_hg
+BENCHES := burst swing linearity model model_full model_close environment supply density sparam_hg gain_step sparam_lg noise_hg
 CORNER  ?= tt
 JOBS    ?= 8
 GROUND  ?= 5,10,15,20,30,40,50,75,100
@@ -29,9 +29,12 @@ check: deps test gds model rules signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Layout of the drawn core, and its picture with PNG=1
+# Layout of the drawn core, and its picture with PNG=1. The kit's PCell
+# library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them, so each checkout draws with a folder of its own.
 gds:
-	klayout -b -r layout/lna_core.py $(if $(PNG),-rd png=1)
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -b -r layout/lna_core.py $(if $(PNG),-rd png=1)
 
 # Behavioural model, compiled by OpenVAF. The model bench compiles its own
 # copy in each run folder.
@@ -95,7 +98,7 @@ revision:
 # tone spacing, and gain and NF from 6 to 9.5 GHz
 records: deps revision
 	@cd $(EXPORT) && status=0; \
-	signoff sim signoff/lna.toml model -j $(JOBS) --out $(MODEL_RUN) || status=1; \
+	signoff sim signoff/lna.toml model_full -j $(JOBS) --out $(MODEL_RUN) || status=1; \
 	$(PYTHON) model/records.py $(MODEL_RUN) --commit $(COMMIT) -j $(JOBS) \
 	  --out $(CURDIR)/doc/model_records.csv --plots $(CURDIR)/doc || status=1; \
 	exit $$status
@@ -108,9 +111,9 @@ linearity-check: deps revision
 	signoff sim benches/linearity_check/linearity_check.toml linearity linearity_lg --corner $(CORNERS) \
 	  -j $(JOBS) --samples 0 --out build/signoff/linearity_check || status=1; \
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  test -f $(MODEL_RUN)/spec/model/$$corner/lna_model.spice || missing=1; \
+	  test -f $(MODEL_RUN)/spec/model_full/$$corner/lna_model.spice || missing=1; \
 	done; \
-	if [ -n "$$missing" ]; then signoff sim signoff/lna.toml model -j $(JOBS) --out $(MODEL_RUN) || status=1; fi; \
+	if [ -n "$$missing" ]; then signoff sim signoff/lna.toml model_full -j $(JOBS) --out $(MODEL_RUN) || status=1; fi; \
 	$(PYTHON) benches/linearity_check/check.py record build/signoff/linearity_check $(MODEL_RUN) \
 	  --commit $(COMMIT) -j $(JOBS) --out $(CURDIR)/doc/linearity_check.csv || status=1; \
 	exit $$status

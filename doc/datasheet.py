@@ -31,7 +31,7 @@ SPACINGS = (10e6, 40e6, 350e6)
 # Runs that the tables name, all in the export of the datasheet's commit
 RUNS = {"A": "signoff run signoff/lna.toml",
         "B": "signoff run signoff/lna_core.toml",
-        "C": "make records, signoff sim signoff/lna.toml model and model/records.py",
+        "C": "make records, signoff sim signoff/lna.toml model_full and model/records.py",
         "D": "make gds"}
 
 

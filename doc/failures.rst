@@ -605,3 +605,28 @@ ss_hot was not run again, since its transient is part of the old one.
      - 3.438 / 1.659
      - 632 / 356
      - 217,085 / 133,193
+
+43 Two layout builds removed each other's PCell code
+====================================================
+
+In the faults check of the ``.ci/run`` of commit 3d72dcd the planted
+decap-block case failed to build: ``make gds`` stopped with
+``/tmp/via_stack_code_pre.py`` missing. Signoff builds the planted cases at
+once, each in its own copy, and the kit's PCell library writes each
+preprocessed module under a fixed name in the temporary folder, then deletes
+it, so one build deleted the file that the other was about to load. ``make
+gds`` now points TMPDIR at the checkout's own ``build/tmp``.
+
+44 Faults check of the model bench ran two corners at a time
+============================================================
+
+In the same run the steering-count case took the model bench through five
+corners two at a time, about 5 minutes a corner, and the faults check took
+14.8 minutes of a 35-minute ``.ci/run``. The model bench ran its transistor
+decks one after another, and it fitted the large-signal part that the gain
+step of the fault does not use. The bench is now two: ``model`` fits the
+small-signal part alone and judges the agreement and the gain step, and
+``model_full`` fits the whole card, judges its IIP3 at 350 MHz and writes the
+cards that the records use. Both run their independent decks at once, each
+ngspice on one thread, which brought the whole fit at tt from 240 to 133 s
+and ``model_close`` from 429 to 307 s on an otherwise idle machine.

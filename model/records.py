@@ -70,7 +70,7 @@ rload{k}  out{k} 0            50
 """
 
 HEADER = """# model records of commit {commit}, written by model/records.py
-# source: the Verilog-A model, fitted to the extracted core at each corner by the model bench of signoff sim signoff/lna.toml model (run {run} of that commit)
+# source: the Verilog-A model, fitted to the extracted core at each corner by the model bench of signoff sim signoff/lna.toml model_full (run {run} of that commit)
 # s21_db and nf_db: at the frequency in Hz (nf_db from .noise, 50 ohm source at 290 K)
 # tone_gain_db: one tone at 7.7 GHz, at the available input in dBm; p1db_in_dbm: available input at 1 dB compression
 # iip3_dbm: tones at 7.7 and 8.05 GHz, at the available input per tone in dBm, 3 to 11 ns record read with drifting tones
@@ -177,7 +177,7 @@ def corner_records(run_dir: str, corner: str, work: str):
 
 
 def one_corner(run: str, corner: str):
-    run_dir = os.path.join(run, "spec", "model", corner)
+    run_dir = os.path.join(run, "spec", "model_full", corner)
     for name in ("lna_model.spice", "lna.osdi", "header.spice", "command.log"):
         if not os.path.isfile(os.path.join(run_dir, name)):
             return [], [f"{corner}: the model bench left no {name}"]
@@ -251,7 +251,7 @@ def relative(path: str) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Long model records from the model cards of a run.")
-    parser.add_argument("run", help="run folder of signoff sim signoff/lna.toml model")
+    parser.add_argument("run", help="run folder of signoff sim signoff/lna.toml model_full")
     parser.add_argument("--commit", required=True, help="full hash of the exported commit")
     parser.add_argument("--out", required=True, help="record to write (doc/model_records.csv)")
     parser.add_argument("--plots", required=True, help="folder of the plots (doc)")

@@ -202,7 +202,7 @@ def test_datasheet_refuses_garbled_records(tmp_path):
 
 def test_model_bench_that_failed(tmp_path):
     check = load("benches/linearity_check/check.py", "linearity_check")
-    cards = tmp_path / "spec" / "model" / "tt"
+    cards = tmp_path / "spec" / "model_full" / "tt"
     cards.mkdir(parents=True)
     for name in ("lna_model.spice", "lna.osdi", "header.spice"):
         (cards / name).write_text("*\n")

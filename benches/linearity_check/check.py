@@ -79,7 +79,7 @@ def transistor_iip3(run: str, corner: str, mode: str) -> float:
 # ============================================================================
 def model_iip3(model_run: str, work: str, corner: str, mode: str) -> float:
     """IIP3 of the model card of one corner in the linearity deck."""
-    cards = os.path.join(model_run, "spec", "model", corner)
+    cards = os.path.join(model_run, "spec", "model_full", corner)
     for name in ("lna_model.spice", "lna.osdi", "header.spice", "command.log"):
         if not os.path.isfile(os.path.join(cards, name)):
             raise MeasurementError(f"no {name} of the model bench at {corner}")
@@ -163,7 +163,7 @@ def write_record(args) -> int:
                  f"{SETTLE * 1e9:g} to {(SETTLE + 2 / SPACING) * 1e9:g} ns, run {relative(args.run)} of "
                  f"signoff sim benches/linearity_check/linearity_check.toml linearity linearity_lg\n"
                  f"# model: Verilog-A model card of each corner, run {relative(args.model)} of signoff sim "
-                 f"signoff/lna.toml model, in the same deck and record\n"
+                 f"signoff/lna.toml model_full, in the same deck and record\n"
                  f"# aim: model IIP3 within {AIM_DB:g} dB of the transistors\n")
         for line in failures:
             fh.write(f"# failed: {line}\n")
@@ -189,7 +189,7 @@ def main(argv=None) -> int:
     sub.add_parser("decks", help="write the low-gain deck")
     record = sub.add_parser("record", help="write the record")
     record.add_argument("run", help="run folder of the transistor two-tones")
-    record.add_argument("model", help="run folder of signoff sim signoff/lna.toml model")
+    record.add_argument("model", help="run folder of signoff sim signoff/lna.toml model_full")
     record.add_argument("--commit", required=True, help="commit of this export")
     record.add_argument("--out", required=True, help="record to write")
     record.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")

@@ -16,19 +16,24 @@ from lamband.errors import MeasurementError  # noqa: E402
 
 
 def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
-    params, _ = model.fit_model(run_dir, corner, wake=False)
-    model.write_wrapper(run_dir, "lna_model.spice", corner, params)
     deck, _, _ = model.CLOSE["40"]
     outputs = [f"{deck}_hg.dat", f"{deck}_lg.dat"]
 
+    # The transistor run is the longest and needs no fit, so it runs beside it.
+    model.log("transistor two tones 40 MHz apart, beside the fit")
+    job = model.ngspice_start(model.compose(deck, run_dir, model.transistor_lines(), f"xtor_{deck}.sp"),
+                              run_dir, outputs)
+    try:
+        params, _ = model.fit_model(run_dir, corner, wake=False)
+    finally:
+        model.ngspice_finish(run_dir, job)
+    xtor = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.MODES}
+
     model.log("model two tones 40 MHz apart")
+    model.write_wrapper(run_dir, "lna_model.spice", corner, params)
     model.ngspice(model.compose(deck, run_dir, model.model_lines(run_dir, "lna_model.spice"), f"model_{deck}.sp"),
                   run_dir, outputs)
     found = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.MODES}
-
-    model.log("transistor two tones 40 MHz apart")
-    model.ngspice(model.compose(deck, run_dir, model.transistor_lines(), f"xtor_{deck}.sp"), run_dir, outputs)
-    xtor = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.MODES}
 
     out = []
     for mode in model.MODES:

@@ -87,14 +87,21 @@ def model_lines(run_dir: str, wrapper: str, header: str | None = None) -> list[s
     ]
 
 
-def ngspice(deck: str, run_dir: str, outputs: list[str]) -> None:
+def ngspice_start(deck: str, run_dir: str, outputs: list[str]):
+    """Start ngspice on ``deck``; ``ngspice_finish`` waits for it and checks its outputs."""
     stem = os.path.splitext(os.path.basename(deck))[0]
     for name in outputs:
         path = os.path.join(run_dir, name)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(run_dir, stem + ".log"), "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT).returncode
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT)
+    return proc, stem, outputs
+
+
+def ngspice_finish(run_dir: str, job) -> None:
+    proc, stem, outputs = job
+    rc = proc.wait()
     with open(os.path.join(run_dir, stem + ".log")) as fh:
         errors = [ln.strip() for ln in fh if "error" in ln.lower()]
     if rc != 0 or errors:
@@ -102,6 +109,23 @@ def ngspice(deck: str, run_dir: str, outputs: list[str]) -> None:
     missing = [name for name in outputs if not os.path.isfile(os.path.join(run_dir, name))]
     if missing:
         raise BenchError(f"{stem}: ngspice wrote no {', '.join(missing)}")
+
+
+def ngspice(deck: str, run_dir: str, outputs: list[str]) -> None:
+    ngspice_finish(run_dir, ngspice_start(deck, run_dir, outputs))
+
+
+def ngspice_all(run_dir: str, runs: list[tuple[str, list[str]]]) -> None:
+    """Decks that share no output, run at once, each ngspice on one thread."""
+    jobs = [ngspice_start(deck, run_dir, outputs) for deck, outputs in runs]
+    failure = None
+    for job in jobs:
+        try:
+            ngspice_finish(run_dir, job)
+        except BenchError as exc:
+            failure = failure or exc
+    if failure:
+        raise failure
 
 
 def write_wrapper(run_dir: str, name: str, corner: str, params: dict, subckt: str = "lna") -> None:
@@ -265,54 +289,51 @@ def compile_model(run_dir: str) -> None:
         raise BenchError(f"openvaf exit {result.returncode}: {result.stderr.strip()[-400:]}")
 
 
-def fit_model(run_dir: str, corner: str, wake: bool = True) -> tuple[dict, dict]:
+def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) -> tuple[dict, dict]:
     """Model card of one corner from short runs of the extracted core.
 
     Returns the parameters and the transistor figures that the fit used.
-    Without ``wake`` the wake run is left out and tau_wake keeps its default.
+    Without ``large`` only the small-signal part is fitted and the rest keeps
+    its defaults; without ``wake`` the wake run is left out and tau_wake
+    keeps its default.
     """
     xtor = transistor_lines()
     devices = input_devices(os.environ["SIGNOFF_NETLIST"])
 
-    # transistor runs
-    log("transistor small-signal and noise")
-    deck = compose("small_signal", run_dir, xtor, "xtor_small_signal.sp")
-    ngspice(deck, run_dir, ["op.dat", "sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
+    # Transistor runs. The decks share no output, so they run at once: the
+    # fault that moves the gain step reruns this bench at every corner.
+    log("transistor runs")
+    baseband = compose("baseband", run_dir, xtor, "xtor_baseband.sp")
+    with open(baseband) as fh:
+        text = fh.read()
+    for mode in MODES:
+        text = text.replace(f"* probes {mode}\n", "\n".join(probe_lines(devices, mode)) + "\n")
+    with open(baseband, "w") as fh:
+        fh.write(text)
+    runs = [(compose("small_signal", run_dir, xtor, "xtor_small_signal.sp"),
+             ["op.dat", "sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])]
+    if large:
+        runs += [
+            (baseband, ["op_hg.dat", "op_lg.dat", "base_hg.dat"]),
+            (compose("twotone", run_dir, xtor, "xtor_twotone.sp"), ["twotone_hg.dat", "twotone_lg.dat"]),
+            (compose("step", run_dir, xtor, "xtor_step.sp"), ["step_hg.dat", "step_lg.dat"]),
+        ]
+    if large and wake:
+        runs.append((compose("wake", run_dir, xtor, "xtor_wake.sp"), ["wake.dat"]))
+    ngspice_all(run_dir, runs)
+
     xt = {mode: small_signal(run_dir, mode) for mode in MODES}
     op = read_wrdata(os.path.join(run_dir, "op.dat"), min_rows=1)
     for name in os.listdir(run_dir):
         if name.startswith(("sp_", "noise_")) and name.endswith(".dat"):
             os.replace(os.path.join(run_dir, name), os.path.join(run_dir, "xtor_" + name))
-
-    log("transistor base node and bias")
-    deck = compose("baseband", run_dir, xtor, "xtor_baseband.sp")
-    with open(deck) as fh:
-        text = fh.read()
-    for mode in MODES:
-        text = text.replace(f"* probes {mode}\n", "\n".join(probe_lines(devices, mode)) + "\n")
-    with open(deck, "w") as fh:
-        fh.write(text)
-    ngspice(deck, run_dir, ["op_hg.dat", "op_lg.dat", "base_hg.dat"])
-    bias = bias_of(run_dir)
-    base = base_node_of(run_dir, bias["q1_gm"])
-
-    log("transistor two-tone")
-    deck = compose("twotone", run_dir, xtor, "xtor_twotone.sp")
-    ngspice(deck, run_dir, ["twotone_hg.dat", "twotone_lg.dat"])
-    iip3_xtor = {mode: iip3_of(run_dir, mode) for mode in MODES}
-
-    log("transistor level step")
-    deck = compose("step", run_dir, xtor, "xtor_step.sp")
-    ngspice(deck, run_dir, ["step_hg.dat", "step_lg.dat"])
-    s21_xtor = {mode: s21_of(xt[mode]) for mode in MODES}
-    loss_xtor = {mode: step_loss_of(run_dir, mode, s21_xtor[mode]) for mode in MODES}
-
-    wake_xtor = None
-    if wake:
-        log("transistor wake")
-        deck = compose("wake", run_dir, xtor, "xtor_wake.sp")
-        ngspice(deck, run_dir, ["wake.dat"])
-        wake_xtor = wake_of(run_dir)
+    wake_xtor = wake_of(run_dir) if large and wake else None
+    if large:
+        bias = bias_of(run_dir)
+        base = base_node_of(run_dir, bias["q1_gm"])
+        iip3_xtor = {mode: iip3_of(run_dir, mode) for mode in MODES}
+        s21_xtor = {mode: s21_of(xt[mode]) for mode in MODES}
+        loss_xtor = {mode: step_loss_of(run_dir, mode, s21_xtor[mode]) for mode in MODES}
 
     # small-signal fit
     params = {}
@@ -325,14 +346,15 @@ def fit_model(run_dir: str, corner: str, wake: bool = True) -> tuple[dict, dict]
             params[f"{mode}_{key}"] = p[key]
 
     # input device at low frequency
-    params["i_b"] = bias["i_b"]
-    params["v_t"] = bias["v_t"]
-    for mode in MODES:
-        params[f"{mode}_i_out"] = bias[f"{mode}_i_out"]
-        params[f"{mode}_v_rf"] = bias[f"{mode}_i_out"] / params[f"{mode}_gm"]
-        params[f"{mode}_v_sw"] = SWING_RANGE[1]
-    for key in fit.BASEBAND_KEYS:
-        params[key] = base[key]
+    if large:
+        params["i_b"] = bias["i_b"]
+        params["v_t"] = bias["v_t"]
+        for mode in MODES:
+            params[f"{mode}_i_out"] = bias[f"{mode}_i_out"]
+            params[f"{mode}_v_rf"] = bias[f"{mode}_i_out"] / params[f"{mode}_gm"]
+            params[f"{mode}_v_sw"] = SWING_RANGE[1]
+        for key in fit.BASEBAND_KEYS:
+            params[key] = base[key]
 
     # enable, supply and reference pin; the small-signal deck holds three copies
     if wake_xtor is not None:
@@ -368,6 +390,10 @@ def fit_model(run_dir: str, corner: str, wake: bool = True) -> tuple[dict, dict]
         for key, w in zip(fit.NOISE_KEYS, weights):
             params[f"{mode}_{key}"] = float(w) * NOISE_UNITS[key]
 
+    found = {"xt": xt, "wake": wake_xtor, "spread": spread, "noise_error": noise_error}
+    if not large:
+        return params, found
+
     # output exponential from the two-tone
     log("model two-tone fit")
     rounds = []
@@ -402,37 +428,31 @@ def fit_model(run_dir: str, corner: str, wake: bool = True) -> tuple[dict, dict]
     scales, _ = fit.scale_to_iip3(two_tone, scales, iip3_xtor)
     params.update({f"{mode}_v_rf": scales[mode] for mode in MODES})
 
-    found = {"xt": xt, "iip3": iip3_xtor, "loss": loss_xtor, "wake": wake_xtor, "spread": spread,
-             "noise_error": noise_error, "base": base, "two_tone_runs": len(rounds), "step_runs": len(steps)}
+    found.update({"iip3": iip3_xtor, "loss": loss_xtor, "base": base, "two_tone_runs": len(rounds),
+                  "step_runs": len(steps)})
     return params, found
 
 
-def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
-    params, found = fit_model(run_dir, corner)
+def run(run_dir: str, corner: str, large: bool) -> list[tuple[str, float]]:
+    params, found = fit_model(run_dir, corner, large=large)
     xt = found["xt"]
 
     # final model
     log("model runs")
     write_wrapper(run_dir, "lna_model.spice", corner, params)
     final = model_lines(run_dir, "lna_model.spice")
-    ngspice(compose("small_signal", run_dir, final, "model_small_signal.sp"), run_dir,
-            ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
+    runs = [(compose("small_signal", run_dir, final, "model_small_signal.sp"),
+             ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])]
+    if large:
+        runs += [(compose("twotone", run_dir, final, "model_twotone.sp"), ["twotone_hg.dat", "twotone_lg.dat"]),
+                 (compose("step", run_dir, final, "model_step.sp"), ["step_hg.dat", "step_lg.dat"]),
+                 (compose("wake", run_dir, final, "model_wake.sp"), ["wake.dat"])]
+        for deck, _, _ in CLOSE.values():
+            runs.append((compose(deck, run_dir, final, f"model_{deck}.sp"), [f"{deck}_hg.dat", f"{deck}_lg.dat"]))
+    ngspice_all(run_dir, runs)
     md = {mode: small_signal(run_dir, mode) for mode in MODES}
-    ngspice(compose("twotone", run_dir, final, "model_twotone.sp"), run_dir,
-            ["twotone_hg.dat", "twotone_lg.dat"])
-    iip3_model = {mode: iip3_of(run_dir, mode) for mode in MODES}
-    close = {}
-    for spacing, (deck, _, _) in CLOSE.items():
-        ngspice(compose(deck, run_dir, final, f"model_{deck}.sp"), run_dir,
-                [f"{deck}_hg.dat", f"{deck}_lg.dat"])
-        for mode in MODES:
-            close[spacing, mode] = close_iip3_of(run_dir, spacing, mode)
-    ngspice(compose("step", run_dir, final, "model_step.sp"), run_dir, ["step_hg.dat", "step_lg.dat"])
-    loss_model = {mode: step_loss_of(run_dir, mode, s21_of(md[mode])) for mode in MODES}
-    ngspice(compose("wake", run_dir, final, "model_wake.sp"), run_dir, ["wake.dat"])
-    wake_model = wake_of(run_dir)
 
-    # figures
+    # small-signal figures
     s21 = {}
     out = []
     errors = []
@@ -451,6 +471,20 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
             (f"s11_{mode}_max_transistor_db", sparam.s11_max_db(xtor_tp, *BAND)),
             (f"nf_{mode}_max_db", noise.nf_max_db(f, inoise, *BAND)),
             (f"nf_{mode}_max_transistor_db", noise.nf_max_db(fx, inoise_x, *BAND)),
+            (f"y21_spread_{mode}_db", found["spread"][mode]),
+            (f"noise_fit_error_{mode}_pct", 100 * found["noise_error"][mode]),
+        ]
+    out += [("s21_error_db", max(errors)), ("step_db", s21["hg"] - s21["lg"])]
+    if not large:
+        return out
+
+    # large-signal figures
+    iip3_model = {mode: iip3_of(run_dir, mode) for mode in MODES}
+    close = {(spacing, mode): close_iip3_of(run_dir, spacing, mode) for spacing in CLOSE for mode in MODES}
+    loss_model = {mode: step_loss_of(run_dir, mode, s21_of(md[mode])) for mode in MODES}
+    wake_model = wake_of(run_dir)
+    for mode in MODES:
+        out += [
             (f"iip3_{mode}_dbm", iip3_model[mode]),
             (f"iip3_{mode}_transistor_dbm", found["iip3"][mode]),
             (f"iip3_40_{mode}_dbm", close["40", mode]),
@@ -459,15 +493,12 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
             (f"step_loss_{mode}_transistor_db", found["loss"][mode]),
             (f"v_rf_{mode}_mv", 1e3 * params[f"{mode}_v_rf"]),
             (f"v_sw_{mode}_v", params[f"{mode}_v_sw"]),
-            (f"y21_spread_{mode}_db", found["spread"][mode]),
-            (f"noise_fit_error_{mode}_pct", 100 * found["noise_error"][mode]),
         ]
     out += [
-        ("s21_error_db", max(errors)),
-        ("step_db", s21["hg"] - s21["lg"]),
+        ("iip3_error_db", max(abs(iip3_model[mode] - found["iip3"][mode]) for mode in MODES)),
         ("base_fit_rms_pct", 100 * found["base"]["z_base_rms"]),
-        ("fit_runs", found["two_tone_runs"] + found["step_runs"]),
         ("junction_share", found["base"]["junction_share"]),
+        ("fit_runs", found["two_tone_runs"] + found["step_runs"]),
         ("tau_wake_ns", params["tau_wake"] * 1e9),
         ("t_wake_ns", wake_model.t_settle * 1e9),
         ("t_wake_transistor_ns", found["wake"].t_settle * 1e9),
@@ -475,14 +506,17 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
     return out
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in ("small", "full"):
+        print("usage: model.py small|full", file=sys.stderr)
+        return 2
     try:
         run_dir = os.environ["SIGNOFF_DIR"]
         corner = os.environ["SIGNOFF_CORNER"]
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.path.isfile(os.environ.get(name, "")):
                 raise BenchError(f"{name} does not name a file")
-        figures = run(run_dir, corner)
+        figures = run(run_dir, corner, large=argv[1] == "full")
         lines = []
         for name, value in figures:
             if not np.isfinite(value):
@@ -496,4 +530,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
