@@ -630,3 +630,15 @@ small-signal part alone and judges the agreement and the gain step, and
 cards that the records use. Both run their independent decks at once, each
 ngspice on one thread, which brought the whole fit at tt from 240 to 133 s
 and ``model_close`` from 429 to 307 s on an otherwise idle machine.
+
+45 Model records stalled at -5 dBm a tone
+=========================================
+
+``make records`` of commit fc6fc5e failed at ss_hot: the two-tone deck of
+the high-gain level sweep stopped at its first steps with a time step of
+5e-24 s. The copy at -5 dBm a tone, 11 dB above the compression point, was
+the cause; without it, or with a reltol of 1e-5, the deck ran. The model's
+base current is exponential at the junction's own scale with nothing to
+stand for the junction's series resistances, so at such a drive it asks for
+amperes. The sweep of two tones now stops at -7.5 dBm a tone, and the
+records give the model's IIP3 against level only up to there.

@@ -31,7 +31,9 @@ from lamband.swing import compression_point        # noqa: E402
 CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 MODES    = ("hg", "lg")
 LEVELS   = np.arange(-40.0, 0.1, 2.5)       # available dBm, one tone
-LEVELS_2 = np.arange(-35.0, -4.9, 2.5)      # available dBm per tone, two tones
+# Two tones stop at -7.5 dBm a tone: at -5 dBm the junction's exponential of
+# the model, which has no series resistance, stalled the deck at ss_hot.
+LEVELS_2 = np.arange(-35.0, -7.4, 2.5)      # available dBm per tone, two tones
 SPOTS    = (6.0e9, 7.125e9, 7.7e9, 8.4e9, 9.5e9)
 F_TONE   = 7.7e9
 TONES    = bench.TONES
