@@ -16,7 +16,7 @@ MODEL_SOURCE = "model, fitted to the extracted core"
 
 
 def source(spec, record):
-    if spec.get("figure", "").startswith("model."):
+    if spec.get("figure", "").split(".")[0] in ("model", "model_full", "model_close"):
         return MODEL_SOURCE
     return SOURCE.get(record["netlist"], record["netlist"])
 
