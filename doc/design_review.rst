@@ -278,7 +278,8 @@ runs named in their last column; DR-31 is open, with its fix still to come.
        emitter resistance takes off the junction; the output current has a
        scale fitted at 350 MHz and a swing limit fitted to one level step
        (failure notes 37 to 39). At tt the model is within 0.43 dB of the
-       extracted core at 40 MHz and within 0.63 dB at 10 MHz.
+       extracted core at 40 MHz and within 0.64 dB at 10 MHz, and at 10 MHz
+       it misses 1 dB only in low gain at ss_hot (1.91 dB).
      - ``model_close`` at tt in CI (row ``model_iip3_close``) and
        ``make linearity-check`` at every corner outside CI.
    * - DR-28

@@ -642,3 +642,15 @@ base current is exponential at the junction's own scale with nothing to
 stand for the junction's series resistances, so at such a drive it asks for
 amperes. The sweep of two tones now stops at -7.5 dBm a tone, and the
 records give the model's IIP3 against level only up to there.
+
+46 Model IIP3 at 10 MHz optimistic in low gain at ss_hot
+========================================================
+
+``make linearity-check`` of commit fc6fc5e put the model's IIP3 with tones
+10 MHz apart within 1 dB of the extracted core in nine of the ten cases of
+corner and mode, and 1.91 dB above it in low gain at ss_hot (-6.69 against
+-8.61 dBm). That is the one case in which the fit needed a swing limit in low
+gain (0.143 V) and the widest output scale (125 mV, against 93 mV at tt), so
+less of the model's third order comes from the junction that the base node
+acts on. The cause is not proven, and the case stays in the record as a
+miss; no row judges it.

@@ -74,7 +74,7 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 
 The targets for the worst extracted figures are 14 dB of S21, 2.9 dB of NF, -9 dB of S11 and 1.55 V of Vce; the split base decaps, the local decoupling and Q3's own return cost 0.5 dB of the worst high-gain S21, 0.14 dB of the worst NF and 0.8 dB of the worst high-gain S11 against the 58e2213 run (15.03 dB, 2.55 dB and -9.99 dB, all at ss_hot), and all three still meet their targets. The least stability factor of both modes from 0.1 to 30 GHz is the source-side mu' near 27 to 30 GHz, where the input network is nearly lossless and mu' tends to 1/abs(S11). Where abs(S21) is above 0 dB the least mu is 1.135 in high gain and 1.582 in low gain, both at ff_cold (`mu_gain_min` of the same run). `signoff/pending` holds no row, and CI prints it.
 
-The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner to short runs of the extracted core, then run in the same decks (`benches/model/model.py`, fit in `lamband/fit.py`). The `model` command bench fits its small-signal part alone, from `.sp` and `.noise` runs, and judges the agreement and the gain step; `model_full` fits the whole card and judges its IIP3 at 350 MHz. Its large-signal part follows the circuit. Q1's junction is exponential at its own scale, and the nonlinear part of its base current drives a base node whose impedance is that of a current injected at the core's base pin, less the share that Q1's emitter resistance takes off the junction. The output current is exponential at a wider scale, fitted to a two-tone 350 MHz apart, because the emitter's degeneration at RF cancels most of the junction's third order, and it falls once the tank swings below a limit fitted to one level step (failure notes 37 to 40). The following table gives the model against the extracted core at tt, from the run of commit b1e8556 (`signoff sim signoff/lna.toml model model_close --corner tt`, where `model` still fitted the whole card) and, for 10 MHz, the transistor runs of `make linearity-check` of commit c0d4257, whose core is the same.
+The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner to short runs of the extracted core, then run in the same decks (`benches/model/model.py`, fit in `lamband/fit.py`). The `model` command bench fits its small-signal part alone, from `.sp` and `.noise` runs, and judges the agreement and the gain step; `model_full` fits the whole card and judges its IIP3 at 350 MHz. Its large-signal part follows the circuit. Q1's junction is exponential at its own scale, and the nonlinear part of its base current drives a base node whose impedance is that of a current injected at the core's base pin, less the share that Q1's emitter resistance takes off the junction. The output current is exponential at a wider scale, fitted to a two-tone 350 MHz apart, because the emitter's degeneration at RF cancels most of the junction's third order, and it falls once the tank swings below a limit fitted to one level step (failure notes 37 to 40). The following table gives the model against the extracted core at tt, from the run of commit b1e8556 (`signoff sim signoff/lna.toml model model_close --corner tt`, where `model` still fitted the whole card) and, for 10 MHz, the transistor runs of `make linearity-check` of commit fc6fc5e, whose core and model are the same.
 
 | Figure at tt | High gain, model | High gain, transistors | Low gain, model | Low gain, transistors |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The Verilog-A model `model/lna.va` (`make model`) is fitted at each corner to sh
 | IIP3, tones 10 MHz apart at -30 dBm | -7.55 dBm | -7.49 dBm | -8.58 dBm | -7.95 dBm |
 | Gain lost with the tone at -16 dBm (high) and -10 dBm (low) | 1.23 dB | 1.22 dB | 3.50 dB | 2.79 dB |
 
-In the five-corner run of the model bench of commit b1e8556 (`signoff sim signoff/lna.toml model -j 5`) its S21 at 7.7 GHz agreed with the transistors within 0.113 dB and its NF within 0.023 dB, and its S11 within 0.03 dB in low gain but only within 0.50 dB in high gain (failure note 36); no row judges the model's S11. The high-gain gain lost at -16 dBm agrees within 0.05 dB at every corner. In low gain the model needs no swing limit except at ss_hot and loses up to 0.71 dB more than the transistors at -10 dBm (3.50 against 2.79 dB at tt). The `model_close` bench fits the model at tt and runs it beside the extracted core with tones 40 MHz apart, and the project row `model_iip3_close` holds the difference to 1 dB; the fault that draws three Q2 and eight Q3 (`tests/cases/faults/steering_count.patch`) aims at the gain step of `model`, the short bench (failure note 44). `make records`, `make linearity-check` and `make datasheet` work on an export of a named commit (section 6), and the committed records, linearity check and datasheet name the commit whose runs made them.
+In the five-corner run of the model bench of commit b1e8556 (`signoff sim signoff/lna.toml model -j 5`) its S21 at 7.7 GHz agreed with the transistors within 0.113 dB and its NF within 0.023 dB, and its S11 within 0.03 dB in low gain but only within 0.50 dB in high gain (failure note 36); no row judges the model's S11. The high-gain gain lost at -16 dBm agrees within 0.05 dB at every corner. In low gain the model needs no swing limit except at ss_hot and loses up to 0.71 dB more than the transistors at -10 dBm (3.50 against 2.79 dB at tt). `make linearity-check` of commit fc6fc5e (`doc/linearity_check.csv`) found the model's IIP3 with tones 10 MHz apart within 1 dB of the extracted core in nine of the ten cases of corner and mode, from 0.07 dB at tt in high gain to 0.85 dB at ss_cold in low gain, and 1.91 dB optimistic in low gain at ss_hot (-6.69 against -8.61 dBm), where the record marks the miss; the committed model before it was 2.8 to 7.1 dB optimistic in every case. The `model_close` bench fits the model at tt and runs it beside the extracted core with tones 40 MHz apart, and the project row `model_iip3_close` holds the difference to 1 dB; the fault that draws three Q2 and eight Q3 (`tests/cases/faults/steering_count.patch`) aims at the gain step of `model`, the short bench (failure note 44). `make records`, `make linearity-check` and `make datasheet` work on an export of a named commit (section 6), and the committed records, linearity check and datasheet name the commit whose runs made them.
 
 ### Environment
 
