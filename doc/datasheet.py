@@ -125,8 +125,8 @@ def mode_rows(run, mode):
         row("NF, greatest in the band", "dB", xc("noise_hg"),
             [run.figure("noise_hg", c, "nf_max_db") for c in CORNERS])
     else:
-        row("NF, greatest in the band", "dB", xc("model"),
-            [run.figure("model", c, "nf_lg_max_transistor_db") for c in CORNERS])
+        row("NF, greatest in the band", "dB", xc("model_full"),
+            [run.figure("model_full", c, "nf_lg_max_transistor_db") for c in CORNERS])
     row("S11, greatest in the band", "dB", xc(sp),
         [run.figure(sp, c, "s11_max_db") for c in CORNERS])
     row("S22, greatest in the band", "dB", xc(sp),
@@ -136,8 +136,8 @@ def mode_rows(run, mode):
     index = 0 if mode == "hg" else 1
     row("Input 1 dB compression", "dBm", xc("swing"),
         [run.figure("swing", c, "p1db_in_dbm", index) for c in CORNERS], 1)
-    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", xc("model"),
-        [run.figure("model", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
+    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", xc("model_full"),
+        [run.figure("model_full", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
     if mode == "hg":
         tt = run.figure("linearity", "tt", "iip3_dbm")
         rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1)]
@@ -161,18 +161,18 @@ def model_rows(run):
             ("S11, greatest in the band", "s11_{m}_max{t}_db", "dB", 2),
             ("IIP3, tones 350 MHz apart", "iip3_{m}{t}_dbm", "dBm", 1),
         ]:
-            model = [run.figure("model", c, name.format(m=mode, t="")) for c in CORNERS]
-            xtor = [run.figure("model", c, name.format(m=mode, t="_transistor")) for c in CORNERS]
+            model = [run.figure("model_full", c, name.format(m=mode, t="")) for c in CORNERS]
+            xtor = [run.figure("model_full", c, name.format(m=mode, t="_transistor")) for c in CORNERS]
             rows.append([f"{label}, {MODES[mode]}", unit]
                         + [f"{number(a, digits)} ({number(b, digits)})" for a, b in zip(model, xtor)])
-    rows.append(["Gain step at 7.7 GHz", "dB"] + [number(run.figure("model", c, "step_db")) for c in CORNERS])
-    rows.append(["Wake-up time constant", "ns"] + [number(run.figure("model", c, "tau_wake_ns"), 1)
+    rows.append(["Gain step at 7.7 GHz", "dB"] + [number(run.figure("model_full", c, "step_db")) for c in CORNERS])
+    rows.append(["Wake-up time constant", "ns"] + [number(run.figure("model_full", c, "tau_wake_ns"), 1)
                                                   for c in CORNERS])
     rows.append(["Wake-up, -40 dBm tone within 1 dB", "ns"]
-                + [f"{number(run.figure('model', c, 't_wake_ns'), 0)} "
-                   f"({number(run.figure('model', c, 't_wake_transistor_ns'), 0)})" for c in CORNERS])
+                + [f"{number(run.figure('model_full', c, 't_wake_ns'), 0)} "
+                   f"({number(run.figure('model_full', c, 't_wake_transistor_ns'), 0)})" for c in CORNERS])
     rows.append(["S21 error at 7.7 GHz, worse mode", "dB"]
-                + [number(run.figure("model", c, "s21_error_db"), 3) for c in CORNERS])
+                + [number(run.figure("model_full", c, "s21_error_db"), 3) for c in CORNERS])
     return rows
 
 
@@ -257,7 +257,7 @@ def plots(run, folder):
         tab = read_wrdata(run.spec / "noise_hg" / corner / "noise.dat")
         nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
         ax.plot(tab["frequency"] / 1e9, nf, color=colours[corner], label=corner)
-        tab = read_wrdata(run.spec / "model" / corner / "xtor_noise_lg.dat")
+        tab = read_wrdata(run.spec / "model_full" / corner / "xtor_noise_lg.dat")
         nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
         inside = (tab["frequency"] >= 7.1e9) & (tab["frequency"] <= 8.45e9)
         ax.plot(tab["frequency"][inside] / 1e9, nf[inside], "--", color=colours[corner])
