@@ -18,12 +18,11 @@ IREF biases the input device through an rppd resistor, which a self-timed
 fast-charge path bypasses at enable. Power-down switches cut the bias and
 hold the DC-blocked nodes.
 
-Figures of the extracted core come from ``make signoff`` at commit ce4db19 (2026-12-24 22:22 UTC, lna PASS, lna_core PASS). The drawn core is
-simulated from its layout with capacitance extracted, and the coils, Cin,
-the input shunt and the output tap around it are the schematic's lumped
-parts. Model figures come from the Verilog-A model, fitted by the model
-bench at each corner of that run, and the longer model records from
-model/records.py at 2026-12-24 10:08 UTC from commit 884b0f8 with local changes, model cards of /work/main/build/signoff/lna.sim.model/spec/model.
+Figures of the extracted core come from run A. The drawn core is simulated
+from its layout with capacitance extracted, and the coils, Cin, the input
+shunt and the output tap around it are the schematic's lumped parts. Model
+figures come from the Verilog-A model, fitted by the model bench at each
+corner of run A, and the longer model records from run C.
 
 ::
 
@@ -39,6 +38,35 @@ model/records.py at 2026-12-24 10:08 UTC from commit 884b0f8 with local changes,
                                                                | one-shot bypass, Cdec 14.7 pF                                  |
                                                                | power-down and gain-select switches                            |
                                                                +----------------------------------------------------------------+
+
+Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=f1d710b`` in the export of commit f1d710b (f1d710bfa7207d1a92cfe64d09fa1a51a9bd16cc). Folders are those of the export. Each table names the run and the bench of its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - Run
+     - Command
+     - Output
+     - Outcome
+   * - A
+     - ``signoff run signoff/lna.toml``
+     - ``build/signoff/lna``
+     - PASS
+   * - B
+     - ``signoff run signoff/lna_core.toml``
+     - ``build/signoff/lna_core``
+     - PASS
+   * - C
+     - make records, signoff sim signoff/lna.toml model_full and model/records.py at commit 0dfb9f1
+     - ``doc/model_records.csv``
+     - no failure
+   * - D
+     - ``make gds``
+     - ``build/gds/lna_core.gds``
+     - GDS and rule figures
+
+The model records of run C were made on commit 0dfb9f1 (0dfb9f1bc3b0b21a3fb8416f4c6f533873f415e2), not on commit f1d710b.
 
 2 Pins
 ======
@@ -176,7 +204,7 @@ The high gain figures at each corner are listed below.
      - 14.49
      - 19.04
      - 17.09
-     - extracted core, sparam
+     - extracted core, run A, sparam_hg
    * - S21 at 7.7 GHz
      - dB
      - 18.38
@@ -184,7 +212,7 @@ The high gain figures at each corner are listed below.
      - 15.68
      - 19.79
      - 17.89
-     - extracted core, sparam
+     - extracted core, run A, sparam_hg
    * - NF, greatest in the band
      - dB
      - 1.81
@@ -192,7 +220,7 @@ The high gain figures at each corner are listed below.
      - 2.69
      - 1.35
      - 2.29
-     - extracted core, noise_hg
+     - extracted core, run A, noise_hg
    * - S11, greatest in the band
      - dB
      - -11.32
@@ -200,15 +228,15 @@ The high gain figures at each corner are listed below.
      - -9.17
      - -10.42
      - -10.82
-     - extracted core, sparam
+     - extracted core, run A, sparam_hg
    * - S22, greatest in the band
      - dB
-     - -5.20
+     - -5.19
      - -4.81
-     - -4.68
-     - -5.79
-     - -5.65
-     - extracted core, sparam
+     - -4.67
+     - -5.78
+     - -5.64
+     - extracted core, run A, sparam_hg
    * - mu, least from 0.1 to 30 GHz
      - 
      - 1.005
@@ -216,7 +244,7 @@ The high gain figures at each corner are listed below.
      - 1.005
      - 1.005
      - 1.005
-     - extracted core, sparam
+     - extracted core, run A, sparam_hg
    * - Input 1 dB compression
      - dBm
      - -16.9
@@ -224,7 +252,7 @@ The high gain figures at each corner are listed below.
      - -17.3
      - -16.0
      - -16.3
-     - extracted core, swing
+     - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
      - -2.7
@@ -232,7 +260,7 @@ The high gain figures at each corner are listed below.
      - -2.4
      - -3.5
      - -2.7
-     - extracted core, model bench
+     - extracted core, run A, model_full
    * - IIP3, tones 10 MHz apart at -30 dBm
      - dBm
      - -7.5
@@ -240,7 +268,7 @@ The high gain figures at each corner are listed below.
      - 
      - 
      - 
-     - extracted core, linearity
+     - extracted core, run A, linearity
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
      - 153
@@ -248,7 +276,7 @@ The high gain figures at each corner are listed below.
      - 207
      - 124
      - 129
-     - extracted core, burst
+     - extracted core, run A, burst
    * - Active power, IREF included
      - mW
      - 9.03
@@ -256,7 +284,7 @@ The high gain figures at each corner are listed below.
      - 7.25
      - 9.48
      - 9.67
-     - extracted core, supply
+     - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
      - 1.27
@@ -264,7 +292,7 @@ The high gain figures at each corner are listed below.
      - 1.08
      - 1.51
      - 1.18
-     - extracted core, swing
+     - extracted core, run A, swing
 
 5 Low gain
 ==========
@@ -290,7 +318,7 @@ The low gain figures at each corner are listed below.
      - 0.42
      - 4.50
      - 2.67
-     - extracted core, sparam
+     - extracted core, run A, sparam_lg
    * - S21 at 7.7 GHz
      - dB
      - 3.97
@@ -298,7 +326,7 @@ The low gain figures at each corner are listed below.
      - 1.52
      - 5.22
      - 3.40
-     - extracted core, sparam
+     - extracted core, run A, sparam_lg
    * - NF, greatest in the band
      - dB
      - 6.71
@@ -306,7 +334,7 @@ The low gain figures at each corner are listed below.
      - 7.96
      - 6.01
      - 7.11
-     - extracted core, model bench
+     - extracted core, run A, model_full
    * - S11, greatest in the band
      - dB
      - -10.76
@@ -314,15 +342,15 @@ The low gain figures at each corner are listed below.
      - -9.58
      - -9.54
      - -10.43
-     - extracted core, sparam
+     - extracted core, run A, sparam_lg
    * - S22, greatest in the band
      - dB
-     - -5.82
-     - -5.48
+     - -5.81
+     - -5.47
      - -5.18
-     - -6.51
-     - -6.22
-     - extracted core, sparam
+     - -6.50
+     - -6.21
+     - extracted core, run A, sparam_lg
    * - mu, least from 0.1 to 30 GHz
      - 
      - 1.005
@@ -330,7 +358,7 @@ The low gain figures at each corner are listed below.
      - 1.005
      - 1.005
      - 1.005
-     - extracted core, sparam
+     - extracted core, run A, sparam_lg
    * - Input 1 dB compression
      - dBm
      - -17.6
@@ -338,7 +366,7 @@ The low gain figures at each corner are listed below.
      - -17.9
      - -16.6
      - -16.6
-     - extracted core, swing
+     - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
      - -3.1
@@ -346,7 +374,7 @@ The low gain figures at each corner are listed below.
      - -1.3
      - -4.0
      - -1.5
-     - extracted core, model bench
+     - extracted core, run A, model_full
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
      - 153
@@ -354,7 +382,7 @@ The low gain figures at each corner are listed below.
      - 208
      - 123
      - 129
-     - extracted core, burst
+     - extracted core, run A, burst
    * - Active power, IREF included
      - mW
      - 9.52
@@ -362,7 +390,7 @@ The low gain figures at each corner are listed below.
      - 7.41
      - 10.16
      - 10.28
-     - extracted core, supply
+     - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
      - 0.94
@@ -370,7 +398,7 @@ The low gain figures at each corner are listed below.
      - 1.08
      - 0.91
      - 0.98
-     - extracted core, swing
+     - extracted core, run A, swing
 
 6 Gain step, power-down and mismatch
 ====================================
@@ -396,7 +424,7 @@ The gain step and the power-down current do not depend on the mode.
      - 14.16
      - 14.57
      - 14.48
-     - extracted core, gain_step
+     - extracted core, run A, gain_step
    * - Power-down current, IREF included
      - uA
      - 0.013
@@ -404,9 +432,9 @@ The gain step and the power-down current do not depend on the mode.
      - 0.057
      - 0.019
      - 0.314
-     - extracted core, supply
+     - extracted core, run A, supply
 
-Over 20 fixed-seed mismatch samples at tt the gain step lies between 13.68 and 15.46 dB (extracted core, gain_step).
+Over 20 fixed-seed mismatch samples at tt the gain step lies between 13.68 and 15.46 dB (extracted core, run A, gain_step).
 
 7 Environment and current density
 =================================
@@ -432,7 +460,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 1.005
      - 1.004
      - 1.005
-     - extracted core, environment
+     - extracted core, run A, environment
    * - Low-gain mu, least from 0.1 to 100 GHz
      - 
      - 1.005
@@ -440,7 +468,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 1.005
      - 1.005
      - 1.005
-     - extracted core, environment
+     - extracted core, run A, environment
    * - High-gain S21, least in the band
      - dB
      - 16.51
@@ -448,7 +476,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 13.90
      - 17.88
      - 16.15
-     - extracted core, environment
+     - extracted core, run A, environment
    * - High-gain S11, greatest in the band
      - dB
      - -15.03
@@ -456,7 +484,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - -11.89
      - -12.35
      - -14.37
-     - extracted core, environment
+     - extracted core, run A, environment
    * - Low-gain S11, greatest in the band
      - dB
      - -11.69
@@ -464,7 +492,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - -10.11
      - -10.17
      - -11.33
-     - extracted core, environment
+     - extracted core, run A, environment
    * - Gain step at 7.7 GHz
      - dB
      - 13.54
@@ -472,7 +500,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 13.50
      - 13.59
      - 13.70
-     - extracted core, environment
+     - extracted core, run A, environment
    * - Current against rating, high gain
      - 
      - 0.425
@@ -480,7 +508,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 0.709
      - 0.436
      - 0.865
-     - extracted core, density
+     - extracted core, run A, density
    * - Current against rating, low gain
      - 
      - 0.425
@@ -488,7 +516,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 0.709
      - 0.436
      - 0.866
-     - extracted core, density
+     - extracted core, run A, density
 
 8 Behavioural model
 ===================
@@ -498,14 +526,13 @@ model bench fits its input network, transconductance, output tank, reverse
 coupling, three noise sources, tanh limit and wake-up time constant to short
 runs of the extracted core, then runs the model in the same decks. The
 two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that
-lets the tones drift while the base bias moves, so the model's IIP3 is that
-of a wide spacing. The linearity bench, with tones 10 MHz apart, gives a lower
-IIP3 at tt (section 4), which the model, having no bias network, does not
-show. The model has a single pole of wake-up,
+lets the tones drift while the base bias moves. The model's IIP3 against tone
+spacing is given in section 9, and the extracted core's with tones 10 MHz
+apart at tt in section 4. The model has a single pole of wake-up,
 while the circuit is held low for the fast-charge pulse and then rises, so
 only the time to within 1 dB is matched.
 
-Model figures are listed below, with the extracted core's from the same bench in brackets.
+Model figures of the model bench of run A are listed below, with the extracted core's from the same bench in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -543,9 +570,9 @@ Model figures are listed below, with the extracted core's from the same bench in
      - dBm
      - -2.7 (-2.7)
      - -3.8 (-3.7)
-     - -2.5 (-2.4)
+     - -2.4 (-2.4)
      - -3.5 (-3.5)
-     - -2.8 (-2.7)
+     - -2.7 (-2.7)
    * - S21 at 7.7 GHz, low gain
      - dB
      - 3.97 (3.97)
@@ -569,11 +596,11 @@ Model figures are listed below, with the extracted core's from the same bench in
      - -10.45 (-10.43)
    * - IIP3, tones 350 MHz apart, low gain
      - dBm
-     - -3.2 (-3.1)
-     - -4.5 (-4.4)
-     - -1.5 (-1.3)
+     - -3.1 (-3.1)
+     - -4.4 (-4.4)
+     - -1.3 (-1.3)
      - -4.0 (-4.0)
-     - -1.6 (-1.5)
+     - -1.5 (-1.5)
    * - Gain step at 7.7 GHz
      - dB
      - 14.33
@@ -606,7 +633,7 @@ Model figures are listed below, with the extracted core's from the same bench in
 9 Model records
 ===============
 
-Records too long for CI come from the model at each corner, by ``make records``. Compression is read from one tone at 7.7 GHz and IIP3 from two tones 350 MHz apart.
+Records too long for CI come from the model at each corner (run C). Compression is read from one tone at 7.7 GHz. IIP3 against level comes from two tones 350 MHz apart, and IIP3 against spacing from tones at 7.7 GHz and 7.7 GHz plus the spacing, read over two periods of the spacing after 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -621,134 +648,182 @@ Records too long for CI come from the model at each corner, by ``make records``.
      - ff_hot
    * - S21 at 6 GHz, high gain
      - dB
-     - 15.98
-     - 16.63
-     - 13.77
-     - 16.92
-     - 14.97
+     - 17.35
+     - 17.94
+     - 15.05
+     - 18.29
+     - 16.40
    * - S21 at 7.125 GHz, high gain
      - dB
-     - 17.50
-     - 17.96
-     - 15.19
-     - 18.59
-     - 16.77
+     - 18.52
+     - 18.88
+     - 16.05
+     - 19.73
+     - 17.91
    * - S21 at 8.4 GHz, high gain
      - dB
-     - 17.67
-     - 17.88
-     - 15.03
-     - 19.05
-     - 17.20
+     - 17.37
+     - 17.42
+     - 14.46
+     - 18.97
+     - 17.04
    * - S21 at 9.5 GHz, high gain
      - dB
-     - 16.52
-     - 16.52
-     - 13.53
-     - 18.23
-     - 16.26
+     - 15.04
+     - 14.88
+     - 11.80
+     - 16.97
+     - 14.89
    * - NF at 6 GHz, high gain
      - dB
-     - 1.50
-     - 1.22
-     - 2.20
-     - 1.12
-     - 1.96
+     - 1.52
+     - 1.24
+     - 2.23
+     - 1.13
+     - 1.97
    * - NF at 9.5 GHz, high gain
      - dB
-     - 1.99
-     - 1.65
-     - 2.94
-     - 1.49
-     - 2.50
+     - 2.09
+     - 1.76
+     - 3.16
+     - 1.55
+     - 2.61
    * - Input 1 dB compression, high gain
      - dBm
-     - -11.6
-     - -12.9
-     - -11.1
-     - -12.5
-     - -11.3
-   * - IIP3 at -30 dBm a tone, high gain
+     - -16.0
+     - -16.0
+     - -16.7
+     - -15.4
+     - -15.7
+   * - IIP3, tones 350 MHz apart at -30 dBm, high gain
      - dBm
-     - -2.4
-     - -3.6
-     - -1.8
-     - -3.5
-     - -2.2
-   * - IIP3 at -15 dBm a tone, high gain
+     - -2.9
+     - -4.0
+     - -2.9
+     - -3.8
+     - -2.9
+   * - IIP3, tones 350 MHz apart at -15 dBm, high gain
      - dBm
-     - -1.7
-     - -2.7
-     - -1.2
-     - -2.6
-     - -1.5
+     - -5.8
+     - -5.9
+     - -6.2
+     - -6.2
+     - -6.1
+   * - IIP3, tones 10 MHz apart at -30 dBm, high gain
+     - dBm
+     - -7.6
+     - -7.6
+     - -7.4
+     - -5.9
+     - -6.5
+   * - IIP3, tones 40 MHz apart at -30 dBm, high gain
+     - dBm
+     - -5.6
+     - -5.8
+     - -6.2
+     - -4.8
+     - -4.7
+   * - IIP3, tones 350 MHz apart at -30 dBm, high gain
+     - dBm
+     - -3.0
+     - -4.1
+     - -3.0
+     - -3.8
+     - -3.0
    * - S21 at 6 GHz, low gain
      - dB
-     - 1.56
-     - 2.29
-     - -0.49
-     - 2.42
-     - 0.46
+     - 2.99
+     - 3.71
+     - 0.82
+     - 3.97
+     - 1.93
    * - S21 at 7.125 GHz, low gain
      - dB
-     - 3.06
-     - 3.62
-     - 0.98
-     - 3.99
-     - 2.23
+     - 4.17
+     - 4.61
+     - 1.86
+     - 5.30
+     - 3.45
    * - S21 at 8.4 GHz, low gain
      - dB
-     - 3.29
-     - 3.62
-     - 0.93
-     - 4.43
-     - 2.71
+     - 3.08
+     - 3.22
+     - 0.43
+     - 4.50
+     - 2.67
    * - S21 at 9.5 GHz, low gain
      - dB
-     - 2.21
-     - 2.32
-     - -0.49
-     - 3.66
-     - 1.84
+     - 0.82
+     - 0.76
+     - -2.13
+     - 2.51
+     - 0.60
    * - NF at 6 GHz, low gain
      - dB
-     - 5.72
-     - 5.42
-     - 6.85
-     - 5.26
-     - 6.46
+     - 5.79
+     - 5.60
+     - 6.83
+     - 5.30
+     - 6.42
    * - NF at 9.5 GHz, low gain
      - dB
-     - 7.01
-     - 7.01
-     - 8.47
-     - 6.17
-     - 7.42
+     - 7.53
+     - 7.63
+     - 9.01
+     - 6.63
+     - 7.83
    * - Input 1 dB compression, low gain
      - dBm
-     - -12.3
-     - -13.9
-     - -10.1
-     - -13.6
-     - -10.2
-   * - IIP3 at -30 dBm a tone, low gain
+     - -14.0
+     - -13.5
+     - -14.2
+     - -10.4
+     - -12.0
+   * - IIP3, tones 350 MHz apart at -30 dBm, low gain
      - dBm
      - -3.2
-     - -4.7
-     - -1.0
      - -4.5
-     - -1.2
-   * - IIP3 at -15 dBm a tone, low gain
+     - -1.3
+     - -4.1
+     - -1.6
+   * - IIP3, tones 350 MHz apart at -15 dBm, low gain
      - dBm
-     - -2.3
-     - -3.5
-     - -0.5
+     - -2.7
+     - -3.9
+     - -3.2
      - -3.4
-     - -0.6
+     - -1.1
+   * - IIP3, tones 10 MHz apart at -30 dBm, low gain
+     - dBm
+     - -8.6
+     - -8.8
+     - -6.7
+     - -6.7
+     - -6.8
+   * - IIP3, tones 40 MHz apart at -30 dBm, low gain
+     - dBm
+     - -6.4
+     - -6.8
+     - -5.4
+     - -5.2
+     - -4.5
+   * - IIP3, tones 350 MHz apart at -30 dBm, low gain
+     - dBm
+     - -3.3
+     - -4.6
+     - -1.6
+     - -4.1
+     - -1.6
 
 The records list no failure.
 
+Tone gain of the model against input level (run C):
+
 .. image:: model_compression.png
+
+IIP3 of the model against tone spacing (run C):
+
+.. image:: model_iip3.png
 
 10 Layout
 =========
@@ -781,8 +856,7 @@ The drawn core and the two kit rules measured on it by ``lamband.rules`` are lis
      - 0.800 um
      - 0.6 um or more
 
-The area and wiring come from the run of ``signoff/lna_core.toml`` in the same
-``make signoff``, and the rule figures from the GDS of that commit.
+The area and wiring come from run B, and the rule figures from the GDS of run D.
 
 .. image:: lna_core.png
 
@@ -790,15 +864,15 @@ The area and wiring come from the run of ``signoff/lna_core.toml`` in the same
 =========
 
 S21 and S11 of the extracted core across the band in both modes at every corner
-(sparam benches):
+(run A, sparam benches):
 
 .. image:: sparam.png
 
 NF of the extracted core, high gain from noise_hg and low gain from the model
-bench's transistor run:
+bench's transistor run (run A):
 
 .. image:: noise.png
 
-Tone at RFOUT through the burst at tt (extracted core, burst):
+Tone at RFOUT through the burst at tt (extracted core, run A, burst):
 
 .. image:: burst.png

@@ -39,7 +39,7 @@ The IP has seven pins, listed below. Logic levels are 0 V and VDD.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the `.ci/run` of a fresh clone of commit ce4db19, whose `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both ended SIGNOFF PASS, and whose last row is the drawn core's own NF row. That clone had no `../shared` beside it, so its runs compared no lock (N/A); `signoff lock` in the checkout of the same commit gave LOCK PASS. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core. The two model rows come from the Verilog-A model fitted to the extracted core at each corner. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same run.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from the `.ci/run` of a fresh clone of commit f1d710b with an empty HOME, whose `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both ended SIGNOFF PASS with the lock compared, and whose last row is the drawn core's own NF row. Every bench simulates the core from its extracted layout (capacitance only), with the coils, Cin, the input shunt and the output tap as the schematic's lumped parts around it, so the source column says extracted core. The model rows come from the Verilog-A model fitted to the extracted core at each corner. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same run: its sign-off runs A and B are those of that `.ci/run`, copied into the export of f1d710b before `make datasheet REV=f1d710b`, which then made no run of its own, so its sentence that `make datasheet` made them is not exact for this revision.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
@@ -50,19 +50,21 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 14.157 dB | ss_hot | extracted core | 14.402 |
 | High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_hot | extracted core | 1.0048 |
 | Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0048  | ss_hot | extracted core | 1.0048 |
-| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.72 ns | ss_hot | extracted core | 153.07 |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.85 dB | tt | extracted core |  |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 15.132 dB | ss_hot | extracted core | 17.85 |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.93 ns | ss_hot | extracted core | 153.06 |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 17.834 dB | tt | extracted core |  |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 15.143 dB | ss_hot | extracted core | 17.834 |
 | Active supply power with the bias reference current included, both modes | 16 mW or less | 9.5226 mW | tt | extracted core |  |
 | Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.511 V | ff_cold | extracted core | 1.2735 |
 | Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 13.684 dB | tt sample 17 | extracted core |  |
 | High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 17.107 dB | tt sample 15 | extracted core |  |
-| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.11294 dB | ff_cold | model, fitted to the extracted core | 0.075576 |
+| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.11294 dB | ff_cold | model, fitted to the extracted core | 0.07558 |
 | Supply current with enable low (stretch) | 1 uA or less | 0.3138 uA | ff_hot | extracted core |  |
 | High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -7.4854 dBm | tt | extracted core |  |
-| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51217 V | ss_cold | extracted core | 0.65986 |
+| Model IIP3 against the transistors, tones 40 MHz apart at -30 dBm, both modes | 1 dB or less | 0.43298 dB | tt | model, fitted to the extracted core |  |
+| Model IIP3 against the transistors, tones 350 MHz apart at -25 dBm, both modes, at each corner | 0.5 dB or less | 0.01743 dB | tt | model, fitted to the extracted core | 0.01743 |
+| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51221 V | ss_cold | extracted core | 0.65987 |
 | Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.44661 V | ss_cold | extracted core | 0.58634 |
-| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 5.0186 mV | ss_cold | extracted core | 4.4505 |
+| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 3.167 mV | ss_cold | extracted core | 2.5635 |
 | Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.896 % | ss_cold | extracted core | 6.5055 |
 | Gain step of the behavioural model at 7.7 GHz, fitted at each corner | 12 to 18 dB | 14.122 dB | ss_hot | model, fitted to the extracted core | 14.333 |
 | Greatest current against the process rating over wires and vias that carry bias current, both modes, rating halved at 125 C | 1 or less | 0.8657  | ff_hot | extracted core | 0.42493 |
@@ -149,7 +151,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make linearity-check REV=commit` | runs the extracted core's two-tone 10 MHz apart in both modes at every corner of the exported commit, and the model cards of the same commit in the same deck, and writes both with their difference to `doc/linearity_check.csv`, outside CI. It fails on a missing figure or a difference above 1 dB |
 | `make datasheet REV=commit` | writes `doc/datasheet.rst` and its plots from the sign-off runs of the exported commit, made there when it has none, and from the model records committed in it |
 
-`make sim` and the last three run at most `JOBS` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. `make signoff` took 18.1 minutes on 8 cores at commit 6928b4a, nearly all of it the burst, swing and two-tone transients on the extracted core, which start first; the model bench and its fault raised it to 27 minutes at commit 29318a9, and the wake deck at reltol 1e-3 (commit 2bf58b8) brought `.ci/run` of a fresh clone to 26.2 minutes at commit 58e2213. With the environment and density benches, their rows and the third fault, `.ci/run` on a fresh clone of commit ce4db19 with an empty HOME took 24.1 minutes on 8 cores, during the first two of which a five-corner environment run of another checkout shared the machine; `make rules` with its density run at five corners took about 1.5 minutes when run alone on the same commit, and the faults check of `signoff run signoff/lna.toml` 5.9 minutes. The burst and the swing, the longest benches, were then shortened (failure notes 41 and 42): on the extracted core the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, with 18 % fewer time points, and the swing 356 to 425 s against 475 to 649 s, with 37 to 39 % fewer, in `signoff sim` runs three at a time on a shared machine. The linearity bench runs at tt alone and took 474 s there on the extracted core at commit f962f9e. A reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. `make sim` runs every bench of `signoff/lna.toml` in one `signoff sim` call. At commit e68b250, `make sim JOBS=3` took 740 s on the shared machine, and its longest benches at tt were the burst (525 s), the two-tone run (485 s), the swing (357 s) and the model bench (133 s), so on 8 cores it lasts about as long as the burst. The whole `.ci/run` has not yet been timed on that commit.
+`make sim` and the last three run at most `JOBS` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of `signoff run signoff/lna.toml`, 32 s for its faults check, under 30 s for `signoff/lna_core.toml`, and the rest for pytest, the layout and `make rules`. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in `signoff sim` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. `make sim` runs every bench of `signoff/lna.toml` in one `signoff sim` call; it has not been timed from a fresh clone on 8 cores. Its longest benches at tt took 546 s (linearity), 479 s (burst) and 401 s (`model_close`) in the run above, so on 8 cores it should last about 9 to 10 minutes.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
