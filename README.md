@@ -151,7 +151,7 @@ The commands below set up and check the design on a fresh machine with the kit u
 | `make linearity-check REV=commit` | runs the extracted core's two-tone 10 MHz apart in both modes at every corner of the exported commit, and the model cards of the same commit in the same deck, and writes both with their difference to `doc/linearity_check.csv`, outside CI. It fails on a missing figure or a difference above 1 dB |
 | `make datasheet REV=commit` | writes `doc/datasheet.rst` and its plots from the sign-off runs of the exported commit, made there when it has none, and from the model records committed in it |
 
-`make sim` and the last three run at most `JOBS` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of `signoff run signoff/lna.toml`, 32 s for its faults check, under 30 s for `signoff/lna_core.toml`, and the rest for pytest, the layout and `make rules`. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in `signoff sim` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. `make sim` runs every bench of `signoff/lna.toml` in one `signoff sim` call; it has not been timed from a fresh clone on 8 cores. Its longest benches at tt took 546 s (linearity), 479 s (burst) and 401 s (`model_close`) in the run above, so on 8 cores it should last about 9 to 10 minutes.
+`make sim` and the last three run at most `JOBS` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. `.ci/run` checks that the tools and the kit are there, prints `signoff/pending` and runs `make check`. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of `signoff run signoff/lna.toml`, 32 s for its faults check, under 30 s for `signoff/lna_core.toml`, and the rest for pytest, the layout and `make rules`. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in `signoff sim` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. `make sim` runs every bench of `signoff/lna.toml` in one `signoff sim` call. On a fresh clone of commit a63754c with an empty HOME it took 8.5 minutes on 8 cores, package install and layout included, and printed every bench's figures at tt.
 
 The project needs `signoff`, the sign-off command installed on every machine, with ngspice 45, KLayout and Magic, and the kit's OSDI models. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
