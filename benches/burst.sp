@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 * ============================================================================
@@ -30,7 +31,7 @@ vgate   gate  0            pwl(0 1 680n 1 681n 0 899n 0 900n 1)
 btone   tone  0            v = v(gate) * 6.325m * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 
 * The core comes back flat from extraction, so its inner nets are probed by

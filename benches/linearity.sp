@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 vdd     vdd   0            {vdd}
@@ -18,7 +19,7 @@ vtone1  tone1 0            sin(0 20m 7.7e9)
 vtone2  tone  tone1        sin(0 20m 7.71e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 
 * 200 ns are two periods of the tone spacing. Tight tolerances keep the

@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 * ============================================================================
@@ -23,7 +24,7 @@ rgsel   gsel_drive gsel    1k
 vsource source 0           dc 0 ac 1
 rsource source port1       50 temp=-10.15
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50 noisy=0
 
 .control

@@ -4,6 +4,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 * ============================================================================
@@ -22,7 +23,7 @@ rgsel   gsel_drive gsel    1k
 vport1  port1 0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 
 * ============================================================================
 * Sweeps

@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 * ============================================================================
@@ -19,7 +20,7 @@ rgsel   gsel_drive gsel    1k
 
 rport1  port1 0            50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rport2  rfout 0            50
 
 .save i(vdd) i(viref) v(vdd) @l.xdut.xle.lcoil[i]

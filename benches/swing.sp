@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 
 vdd     vdd   0            {vdd}
@@ -38,7 +39,7 @@ bpin    pin   0            v = pwl(time,
 btone   tone  0            v = 2 * sqrt(0.1 * pow(10, v(pin) / 10)) * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 
 * flattened names of the extracted core

@@ -2,7 +2,7 @@
 * lna.spice  low-noise amplifier with its coils and DC blocks
 * ----------------------------------------------------------------------------
 
-.subckt lna rfin rfout vdd vss iref en gsel
+.subckt lna rfin rfout vdd vss vssio iref en gsel
 
 * ============================================================================
 * Input
@@ -16,7 +16,10 @@ xle     emit  vss   vss    spiral      l=155p
 * 610 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
 * corners. A larger shunt needs a larger Le to hold the match, which costs
 * more S21 than the shunt saves in NF (0.6 dB for 0.03 dB at 789 ohm).
-xrin    rfin  vss   vss    rppd        w=1u     l=2.1u
+xrin    rfin  vssio vssio  rppd        w=1u     l=2.1u
+
+* ESD diodes at the pad, outside the drawn core
+xesd    rfin  vdd   vssio  protection
 
 xcore   base emit coll vdd vss iref en gsel    lna_core
 
@@ -44,7 +47,8 @@ xrsh    rfout vss   vss    rppd        w=2u     l=3.6u
 * ============================================================================
 * Estimated wire loads outside the core
 * ============================================================================
-xwrfin  rfin  vss          cparasitic  c=15f
+* RFIN runs over the pad ring's ground
+xwrfin  rfin  vssio        cparasitic  c=15f
 xwcoll  coll  vss          cparasitic  c=20f
 xwtap   tap   vss          cparasitic  c=10f
 xwrfout rfout vss          cparasitic  c=15f

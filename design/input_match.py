@@ -111,7 +111,7 @@ vgsel   gsel_drive 0       {'{vdd}' if gsel else 0}
 rgsel   gsel_drive gsel    1k
 vport1  rfin  0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 .control
 set wr_singlescale
 set wr_vecnames

@@ -67,7 +67,7 @@ COPY = """xiref{k}  iref{k}             bench_iref
 {source}
 rtone{k}  tone{k} port{k}     50
 xin{k}    port{k} rfin{k} 0   input_network
-xdut{k}   rfin{k} out{k} vdd 0 iref{k} en gsel  lna
+xdut{k}   rfin{k} out{k} vdd 0 0 iref{k} en gsel  lna
 rload{k}  out{k} 0            50
 """
 

@@ -19,7 +19,7 @@ from lamband.errors import MeasurementError  # noqa: E402
 
 GEOMETRY = os.path.join(ROOT, "build", "gds", "lna_core.wires.json")
 MODES    = {"hg": True, "lg": False}
-INCLUDES = ["circuits/coils.spice", "circuits/input_network.spice", "circuits/lna.spice",
+INCLUDES = ["circuits/coils.spice", "circuits/input_network.spice", "circuits/lna.spice", "circuits/protection.spice",
             "benches/fixture.spice"]
 
 # Extraction ties each floating net to ground through 1e15 ohm (Rfloat). Such
@@ -171,7 +171,7 @@ def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
         "",
         "rport1  port1 0            50",
         "xin     port1 rfin  0      input_network",
-        "xdut    rfin rfout vdd 0 iref en gsel  lna",
+        "xdut    rfin rfout vdd 0 0 iref en gsel  lna",
         "rport2  rfout 0            50",
         "",
         ".control",

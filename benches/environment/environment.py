@@ -223,33 +223,34 @@ def ground_token(value_ph: float) -> str:
     return f"{value_ph:g}".replace(".", "p")
 
 
-def parse_ground(text: str) -> list[float]:
-    """Ground inductances in pH from '30' or '10,20,30'."""
+def parse_ground(text: str, flag: str = "--ground-ph") -> list[float]:
+    """Inductances in pH from '30' or '10,20,30'."""
     values = []
     for word in text.split(","):
         try:
             value = float(word)
         except ValueError:
-            raise BenchError(f"--ground-ph {text!r}: {word!r} is not a number") from None
+            raise BenchError(f"{flag} {text!r}: {word!r} is not a number") from None
         if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"--ground-ph {text!r}: every value must be above 0 pH")
+            raise BenchError(f"{flag} {text!r}: every value must be above 0 pH")
         values.append(value)
     if len(set(values)) != len(values):
-        raise BenchError(f"--ground-ph {text!r}: a value is repeated")
+        raise BenchError(f"{flag} {text!r}: a value is repeated")
     return values
 
 
-def write_deck(path: str, header: str, netlist: str, ground_ph: float) -> None:
+def write_deck(path: str, header: str, netlist: str, ground_ph: float, vssio_ph: float) -> None:
     with open(DECK) as fh:
         lines = fh.read().splitlines()
-    added = [f".include {header}", f".include {netlist}", f".param l_ground={ground_ph:g}p"]
+    added = [f".include {header}", f".include {netlist}", f".param l_ground={ground_ph:g}p",
+             f".param l_vssio={vssio_ph:g}p"]
     with open(path, "w") as fh:
         fh.write("\n".join([lines[0]] + added + lines[1:]) + "\n")
 
 
-def simulate(run_dir: str, header: str, netlist: str, ground_ph: float) -> str:
-    """Folder holding the S-parameter files of one ground inductance."""
-    folder = os.path.join(run_dir, f"ground_{ground_token(ground_ph)}ph")
+def simulate(run_dir: str, header: str, netlist: str, ground_ph: float, vssio_ph: float) -> str:
+    """Folder holding the S-parameter files of one ground and one VSSIO inductance."""
+    folder = os.path.join(run_dir, f"ground_{ground_token(ground_ph)}ph", f"vssio_{ground_token(vssio_ph)}ph")
     os.makedirs(folder, exist_ok=True)
     outputs = [f"{kind}_{mode}.s2p" for mode in MODES for kind in SWEEPS]
     for name in outputs:
@@ -257,7 +258,7 @@ def simulate(run_dir: str, header: str, netlist: str, ground_ph: float) -> str:
             os.remove(os.path.join(folder, name))
 
     deck = os.path.join(folder, "environment.sp")
-    write_deck(deck, header, netlist, ground_ph)
+    write_deck(deck, header, netlist, ground_ph, vssio_ph)
     log_path = os.path.join(folder, "environment.log")
     with open(log_path, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=fh, stderr=subprocess.STDOUT).returncode
@@ -323,7 +324,8 @@ def figure_name(net: str) -> str:
 # ============================================================================
 # Bench
 # ============================================================================
-def run(run_dir: str, header: str, netlist: str, wires: str, grounds: list[float]) -> list[str]:
+def run(run_dir: str, header: str, netlist: str, wires: str, grounds: list[float],
+        vssios: list[float]) -> list[str]:
     acground = read_acground(wires)
     with open(netlist) as fh:
         text, placed = ground_decaps(fh.read(), acground)
@@ -336,13 +338,17 @@ def run(run_dir: str, header: str, netlist: str, wires: str, grounds: list[float
         log(f"{instance} on {net} (layout {layout_net}): {value:g} pH to {other}")
         inductors[figure_name(layout_net)] = value
 
+    # the figures of every VSSIO inductance go into one file for each ground
     lines = []
     for ground_ph in grounds:
-        log(f"ground {ground_ph:g} pH")
-        folder = simulate(run_dir, header, edited, ground_ph)
-        figures = measure(folder) + sorted(inductors.items()) + [("l_ground_ph", ground_ph)]
-        text = [f"{name} = {format_figure(value)}" for name, value in figures]
-        with open(os.path.join(folder, "figures.txt"), "w") as fh:
+        text = []
+        for vssio_ph in vssios:
+            log(f"ground {ground_ph:g} pH, VSSIO {vssio_ph:g} pH")
+            folder = simulate(run_dir, header, edited, ground_ph, vssio_ph)
+            figures = measure(folder) + sorted(inductors.items()) + [("l_ground_ph", ground_ph),
+                                                                      ("l_vssio_ph", vssio_ph)]
+            text += [f"{name} = {format_figure(value)}" for name, value in figures]
+        with open(os.path.join(run_dir, f"ground_{ground_token(ground_ph)}ph", "figures.txt"), "w") as fh:
             fh.write("\n".join(text) + "\n")
         lines += text
     return lines
@@ -351,16 +357,19 @@ def run(run_dir: str, header: str, netlist: str, wires: str, grounds: list[float
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="S-parameters of the extracted core in its environment")
     parser.add_argument("--ground-ph", required=True, help="ground inductance in pH, or a comma list")
+    parser.add_argument("--vssio-ph", required=True, help="VSSIO inductance in pH, or a comma list")
     parser.add_argument("--wires", default=WIRES, help="geometry file of the layout")
     args = parser.parse_args(argv)
 
     try:
         grounds = parse_ground(args.ground_ph)
+        vssios = parse_ground(args.vssio_ph, "--vssio-ph")
         run_dir = os.environ["SIGNOFF_DIR"]
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.path.isfile(os.environ.get(name, "")):
                 raise BenchError(f"{name} does not name a file")
-        lines = run(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.wires, grounds)
+        lines = run(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.wires, grounds,
+                    vssios)
     except KeyError as exc:
         log(f"error: {exc} is not set")
         return 1

@@ -2,6 +2,7 @@
 .include circuits/coils.spice
 .include circuits/input_network.spice
 .include circuits/lna.spice
+.include circuits/protection.spice
 .include benches/fixture.spice
 .param gain_select={vdd}
 
@@ -11,12 +12,13 @@
 .option noopiter
 
 * ============================================================================
-* Supply and ground of the IP
+* Supply and grounds of the IP
 * ============================================================================
 vdd     vdd_source 0       {vdd}
 rsupply vdd_source vdd_feed 0.5
 lsupply vdd_feed   vdd     1n
 lground vss   0            {l_ground}
+lvssio  vssio 0            {l_vssio}
 
 * ============================================================================
 * Bias and pins, on the bench ground
@@ -33,7 +35,7 @@ rgsel   gsel_drive gsel    1k
 vport1  port1 0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd vss iref en gsel  lna
+xdut    rfin rfout vdd vss vssio iref en gsel  lna
 
 * ============================================================================
 * Sweeps

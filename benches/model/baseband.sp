@@ -15,7 +15,7 @@ rgsel   gsel_drive gsel    1k
 * ============================================================================
 rsource port  0            50
 xin     port  rfin  0      input_network
-xdut    rfin  rfout vdd 0 iref en gsel  lna
+xdut    rfin  rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 iinject 0     xdut.base    dc 0 ac 1
 

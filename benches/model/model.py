@@ -74,6 +74,7 @@ def transistor_lines() -> list[str]:
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         ".include circuits/lna.spice",
+        ".include circuits/protection.spice",
     ]
 
 
@@ -135,7 +136,7 @@ def write_wrapper(run_dir: str, name: str, corner: str, params: dict, subckt: st
         f"* {name}  model parameters at {corner}, written by benches/model/model.py",
         ".model lna_fit lamband_lna",
         *card,
-        f".subckt {subckt} rfin rfout vdd vss iref en gsel",
+        f".subckt {subckt} rfin rfout vdd vss vssio iref en gsel",
         "nlna    rfin rfout vdd vss iref en gsel  lna_fit",
         f".ends {subckt}",
     ]

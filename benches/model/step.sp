@@ -19,7 +19,7 @@ rgsel   gsel_drive gsel    1k
 vtone   tone  0            sin(0 0.1002 7.7e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 
 .save v(rfout)

@@ -20,7 +20,7 @@ vtone1  tone1 0            sin(0 35.57m 7.7e9)
 vtone2  tone  tone1        sin(0 35.57m 8.05e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel  lna
 rload   rfout 0            50
 
 .save v(rfout)
