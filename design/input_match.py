@@ -1,38 +1,46 @@
 # ----------------------------------------------------------------------------
-# input_match.py  choice of Lb and Le from noise and gain circles
+# input_match.py  trade study of the input, with the RFIN diodes
 # ----------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lamband import circles                   # noqa: E402
-from lamband.io import read_wrdata            # noqa: E402
+from lamband import circles, sparam           # noqa: E402
+from lamband.io import read_s2p, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "input_match"
 MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
 BAND = (7.125e9, 8.4e9)
 CENTRE = 7.7e9
-LE_SWEEP = [155e-12, 170e-12, 195e-12, 225e-12, 260e-12]
-LB_SWEEP = np.arange(0.6e-9, 2.21e-9, 0.02e-9)
-WORKERS = 4
+LB_SWEEP = np.arange(0.30e-9, 1.61e-9, 0.02e-9)
+WORKERS = 8
+T0 = 290.0
 
-# lengths of the 1 um wide rppd input shunt, with 0 for no shunt
-SHUNT_SWEEP = [1.75e-6, 2.1e-6, 2.45e-6, 2.8e-6, 3.5e-6, 4.5e-6, 0.0]
-S11_TARGET = -9.0
+# aims of the input, at the five corners
+S11_AIM = -10.0
+S21_AIM = 14.0
 NF_TIE = 0.05
+STEP = (12.0, 18.0)
+
+# band of the source-side stability check
+MU_BAND = (10e9, 25e9)
+
 SCHEMATIC = ["circuits/cascode.spice", "circuits/bias.spice", "circuits/control.spice", "circuits/decoupling.spice",
              "circuits/lna_core.spice"]
 CORE = SCHEMATIC
+BENCHES = ["sparam_hg", "sparam_lg", "noise_hg", "gain_step", "environment"]
 
 # corners and simulator options as the sign-off runs them
 CORNERS = {corner["name"]: corner for corner in
@@ -40,19 +48,67 @@ CORNERS = {corner["name"]: corner for corner in
 OPTIONS = tomllib.loads((ROOT / "signoff/lna.toml").read_text())["spice"]["options"]
 
 
-def header(name):
-    corner = CORNERS[name]
-    models = MODELS / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerMOShv.lib mos_{corner['process']}"]
-    lines += [f".lib {models}/corner{part.upper()}.lib {part}_{corner.get(part, 'typ')}" for part in ("res", "cap", "hbt")]
-    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".option {OPTIONS}"]
-    return "\n".join(lines) + "\n"
+# ============================================================================
+# Candidates
+# ============================================================================
+@dataclass
+class Candidate:
+    """One input network: the lines that stand in place of the input shunt."""
+    family: str
+    label: str
+    lines: list
+    le: list = field(default_factory=list)
+
+    @property
+    def tag(self):
+        return re.sub(r"[^a-z0-9]+", "_", f"{self.family}_{self.label}".lower()).strip("_")
+
+
+def shunt(length, width=1.0):
+    return f"xrin    rfin  vssio vssio  rppd        w={width:g}u     l={length:g}u"
+
+
+def dc_path():
+    # no shunt: 12 kohm keeps RFIN and the diodes at 0 V
+    return "xrin    rfin  vssio vssio  rppd        w=0.5u   l=20u"
+
+
+def feedback(length, mim, width=1.0, source="coll", target="base"):
+    return [f"xrfb    {source}  fbmid vss    rppd        w={width:g}u     l={length:g}u",
+            f"xcfb    fbmid {target}         cap_cmim    w={mim:g}u    l={mim:g}u"]
+
+
+def resonator(nh):
+    return f"xlres   rfin  vssio vssio  spiral      l={nh:g}n"
+
+
+def base_mim(side):
+    return f"xcbe    base  emit         cap_cmim    w={side:g}u    l={side:g}u"
+
+
+LE_SWEEP = [130e-12, 155e-12, 180e-12, 210e-12]
+CANDIDATES = [
+    # the signed-off shunt and the floor
+    *[Candidate("shunt", f"rppd 1 x {length:g} um", [shunt(length)], LE_SWEEP) for length in (2.1, 2.8, 3.5)],
+    Candidate("none", "12 kohm DC path", [dc_path()], LE_SWEEP),
+]
 
 
 # ============================================================================
 # ngspice
 # ============================================================================
+def header(name):
+    corner = CORNERS[name]
+    models = MODELS / "models"
+    process = corner["process"]
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}"]
+    lines += [f".lib {models}/corner{part.upper()}.lib {part}_{corner.get(part, 'typ')}" for part in ("res", "cap", "hbt")]
+    lines += [f".lib {models}/cornerDIO.lib dio_{process}"]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".option {OPTIONS}"]
+    return "\n".join(lines) + "\n"
+
+
 def ngspice(name, body, corner):
     WORK.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck"]
@@ -71,38 +127,42 @@ def ngspice(name, body, corner):
         raise SystemExit(f"ngspice failed on {deck}, see {name}.log")
 
 
-def tag(le, shunt):
-    return f"le{le * 1e12:.0f}p_rin{shunt * 1e7:.0f}"
-
-
-def includes(le, shunt):
-    # Le and the input shunt are swept by rewriting their lines in a copy of
-    # the top level
+def top_level(candidate, le):
+    """circuits/lna.spice with Le and the input shunt's line replaced by the candidate's."""
     text = (ROOT / "circuits/lna.spice").read_text()
     text, count = re.subn(r"(?m)^(xle\s.*\bl=)\S+", rf"\g<1>{le * 1e12:.1f}p", text)
     if count != 1:
         raise SystemExit("circuits/lna.spice: no single Le line to sweep")
-    replacement = rf"\g<1>{shunt * 1e6:.2f}u" if shunt else "* no input shunt"
-    pattern = r"(?m)^(xrin\s.*\bl=)\S+" if shunt else r"(?m)^xrin\s.*$"
-    text, count = re.subn(pattern, replacement, text)
+    text, count = re.subn(r"(?m)^xrin\s.*$", lambda _: "\n".join(candidate.lines), text)
     if count != 1:
-        raise SystemExit("circuits/lna.spice: no single input shunt line to sweep")
+        raise SystemExit("circuits/lna.spice: no single input shunt line to replace")
+    return text
+
+
+def includes(candidate, le):
     WORK.mkdir(parents=True, exist_ok=True)
-    swept = WORK / f"lna_{tag(le, shunt)}.spice"
+    swept = WORK / f"lna_{candidate.tag}_le{le * 1e12:.0f}p.spice"
 
     # written aside and renamed, since parallel runs read the same file
     partial = swept.with_suffix(f".{threading.get_ident()}")
-    partial.write_text(text)
+    partial.write_text(top_level(candidate, le))
     os.replace(partial, swept)
-    files = [ROOT / file for file in CORE] + [ROOT / "circuits/coils.spice",
-             ROOT / "circuits/input_network.spice", ROOT / "benches/fixture.spice"]
+    files = [ROOT / file for file in CORE] + [ROOT / "circuits/coils.spice", ROOT / "circuits/input_network.spice",
+                                              ROOT / "circuits/protection.spice", ROOT / "benches/fixture.spice"]
     return "\n".join(f".include {file}" for file in files) + f"\n.include {swept}\n"
 
 
-def core_two_port(le, shunt, gsel, corner):
-    """S-parameters and noise parameters of RFIN to RFOUT in one gain mode."""
-    name = f"core_{tag(le, shunt)}_{'hg' if gsel else 'lg'}_{corner}"
-    ngspice(name, includes(le, shunt) + f"""
+# ============================================================================
+# Two-port at RFIN
+# ============================================================================
+def core_two_port(candidate, le, gsel, corner):
+    """S-parameters and noise parameters from RFIN to RFOUT in one gain mode.
+
+    ngspice refers NFmin and Rn to the circuit temperature, so both are
+    scaled to a 290 K source here; the added noise stays the same.
+    """
+    name = f"core_{candidate.tag}_le{le * 1e12:.0f}p_{'hg' if gsel else 'lg'}_{corner}"
+    ngspice(name, includes(candidate, le) + f"""
 vdd     vdd   0            {{vdd}}
 xiref   iref               bench_iref
 ven     en_drive   0       {{vdd}}
@@ -121,7 +181,9 @@ wrdata {name}.dat S_1_1 S_1_2 S_2_1 S_2_2 NFmin SOpt Rn
     table = read_wrdata(WORK / f"{name}.dat")
     s = np.stack([np.stack([table["S_1_1"], table["S_1_2"]], -1),
                   np.stack([table["S_2_1"], table["S_2_2"]], -1)], -2)
-    return table["frequency"], s, table["NFmin"].real, table["SOpt"], table["Rn"].real
+    kelvin = CORNERS[corner]["temp"] + 273.15
+    fmin = 1 + (10 ** (table["NFmin"].real / 10) - 1) * kelvin / T0
+    return table["frequency"], s, 10 * np.log10(fmin), table["SOpt"], table["Rn"].real * kelvin / T0
 
 
 def source_reflection(corner):
@@ -132,7 +194,7 @@ def source_reflection(corner):
                   f"rport{index} port{index} 0 50",
                   f"itest{index} 0 rfin{index} dc 0 ac 1"]
     names = " ".join(f"v(rfin{index})" for index in range(len(LB_SWEEP)))
-    ngspice(f"source_{corner}", includes(LE_SWEEP[0], SHUNT_SWEEP[0]) + "\n".join(lines) + f"""
+    ngspice(f"source_{corner}", includes(CANDIDATES[0], LE_SWEEP[0]) + "\n".join(lines) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -144,30 +206,10 @@ wrdata source_{corner}.dat {names}
     return (z - 50) / (z + 50)
 
 
-# ============================================================================
-# Choice
-# ============================================================================
 def reflection_db(gamma_s, s):
     """Mismatch at RFIN between the source and the two-port, each Lb a column."""
     gamma_in = s[:, 0, 0][:, None]
     return 20 * np.log10(np.abs(gamma_in - np.conj(gamma_s)) / np.abs(1 - gamma_in * gamma_s))
-
-
-def shunt_ohms():
-    """Resistance of each shunt length at tt, from a DC run."""
-    lines = [f"xr{index} n{index} 0 0 rppd w=1u l={shunt * 1e6:.2f}u\nv{index} n{index} 0 1"
-             for index, shunt in enumerate(SHUNT_SWEEP) if shunt]
-    names = " ".join(f"i(v{index})" for index, shunt in enumerate(SHUNT_SWEEP) if shunt)
-    ngspice("shunt_tt", "\n".join(lines) + f"""
-.control
-op
-print {names} > shunt_tt.txt
-.endc""", "tt")
-    values = [float(value) for value in re.findall(r"=\s*(\S+)", (WORK / "shunt_tt.txt").read_text())]
-    if len(values) != len(names.split()):
-        raise SystemExit("shunt_tt.txt: wrong number of currents")
-    ohms = iter(-1 / value for value in values)
-    return [next(ohms) if shunt else float("inf") for shunt in SHUNT_SWEEP]
 
 
 def transducer_gain_db(gamma_s, s):
@@ -176,72 +218,236 @@ def transducer_gain_db(gamma_s, s):
     return 10 * np.log10(np.abs(s21) ** 2 * (1 - np.abs(gamma_s) ** 2) / np.abs(1 - s11 * gamma_s) ** 2)
 
 
+def circle_rows(pool):
+    """For each candidate and Le, the Lb of the best worst S11 and its NF and gain at RFIN."""
+    gamma_s = dict(zip(CORNERS, pool.map(source_reflection, CORNERS)))
+    jobs = [(candidate, le, gsel, corner) for candidate in CANDIDATES for le in candidate.le
+            for gsel in (1, 0) for corner in CORNERS]
+    data = dict(zip([(c.tag, le, g, k) for c, le, g, k in jobs], pool.map(lambda job: core_two_port(*job), jobs)))
+
+    rows = []
+    for candidate in CANDIDATES:
+        for le in candidate.le:
+            worst = np.max([reflection_db(gamma_s[corner], data[candidate.tag, le, gsel, corner][1]).max(0)
+                            for gsel in (1, 0) for corner in CORNERS], axis=0)
+            pick = int(worst.argmin())
+            nf = max(circles.noise_figure_gamma_db(gamma_s[corner][:, pick],
+                                                   *data[candidate.tag, le, 1, corner][2:]).max()
+                     for corner in CORNERS)
+            gain = min(transducer_gain_db(gamma_s[corner][:, pick], data[candidate.tag, le, 1, corner][1]).min()
+                       for corner in CORNERS)
+            rows.append(dict(candidate=candidate, le=le, lb=float(LB_SWEEP[pick]), pick=pick, nf_rfin=nf,
+                             s11_rfin=float(worst[pick]), gain_rfin=gain))
+    return rows, data, gamma_s
+
+
+# ============================================================================
+# Benches of the sign-off on a copy with the candidate
+# ============================================================================
+def bench_copy(tag, lna_text, lb):
+    """Folder holding what signoff sim needs, with the candidate's top level and Lb."""
+    folder = WORK / "trade" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in ("circuits", "benches", "signoff", "lamband"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "build" / "gds", folder / "build" / "gds")
+    (folder / "circuits/lna.spice").write_text(lna_text)
+    network = folder / "circuits/input_network.spice"
+    text, count = re.subn(r"(?m)^(\.subckt input_network .*\blb=)\S+", rf"\g<1>{lb * 1e9:.2f}n", network.read_text())
+    if count != 1:
+        raise SystemExit("circuits/input_network.spice: no single lb parameter")
+    network.write_text(text)
+    return folder
+
+
+def signoff_sim(folder, benches, out, extra):
+    """Figures of each bench at each run (corner or mismatch sample) of one signoff sim call."""
+    command = ["signoff", "sim", "signoff/lna.toml", *benches, "-j", str(WORKERS), "--out", out, *extra]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{Path(out).name}.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for bench in benches:
+        runs = sorted(path for path in (folder / out / "spec" / bench).iterdir() if path.is_dir())
+        if not runs:
+            raise SystemExit(f"{folder / out}: no run of {bench}")
+        for run in runs:
+            log = run / ("command.log" if bench == "environment" else "post.log")
+            found = re.findall(r"(?m)^([a-z_0-9]+) = (\S+)$", log.read_text() if log.is_file() else "")
+            if not found:
+                raise SystemExit(f"{log}: no figures (see {folder / out})")
+            for name, value in found:
+                figures.setdefault((bench, name), {}).setdefault(run.name, []).append(float(value))
+    return figures
+
+
+def worst(figures, key, pick):
+    """Worst value of a figure over every run, and the run where it lies."""
+    if key not in figures:
+        raise SystemExit(f"no figure {key[1]} of bench {key[0]}")
+    where, value = pick(((run, pick(values)) for run, values in figures[key].items()), key=lambda item: item[1])
+    return value, where
+
+
+def two_ports(folder, bench, name):
+    run = folder / "build/signoff/trade/spec" / bench
+    return {corner: read_s2p(run / corner / name) for corner in CORNERS}
+
+
+def judge(tag, lna_text, lb):
+    """Figures of one candidate from the sign-off's benches at every corner."""
+    folder = bench_copy(tag, lna_text, lb)
+    figures = signoff_sim(folder, BENCHES, "build/signoff/trade", ["--samples", "0"])
+    spread = signoff_sim(folder, ["gain_step"], "build/signoff/mismatch", ["--corner", "tt"])
+    samples = {run: values for run, values in spread["gain_step", "step_db"].items() if "sample" in run}
+    if len(samples) != 20:
+        raise SystemExit(f"{folder}: {len(samples)} mismatch samples of gain_step, expected 20")
+
+    figure = {}
+    figure["nf"], figure["nf_where"] = worst(figures, ("noise_hg", "nf_max_db"), max)
+    for mode in ("hg", "lg"):
+        figure[f"s11_{mode}"], figure[f"s11_{mode}_where"] = worst(figures, (f"sparam_{mode}", "s11_max_db"), max)
+    figure["s21"], figure["s21_where"] = worst(figures, ("sparam_hg", "s21_min_db"), min)
+    steps = [value for values in figures["gain_step", "step_db"].values() for value in values]
+    figure["step"] = (min(steps), max(steps))
+    spread_steps = [value for values in samples.values() for value in values]
+    figure["step_mismatch"] = (min(spread_steps), max(spread_steps))
+    figure["mu"] = min(worst(figures, (f"sparam_{mode}", "mu_min"), min)[0] for mode in ("hg", "lg"))
+    figure["env_mu"], _ = worst(figures, ("environment", "mu_min"), min)
+    figure["env_s11"], _ = worst(figures, ("environment", "s11_max_db"), max)
+    figure["env_s21"], _ = worst(figures, ("environment", "s21_min_db"), min)
+    for key in [("environment", "mu_min")]:
+        if len(figures[key]) != len(CORNERS):
+            raise SystemExit(f"{folder}: environment ran at {len(figures[key])} of {len(CORNERS)} corners")
+
+    # S22 in the band and mu, mu' from 10 to 25 GHz, read from the benches' files
+    s22 = []
+    source_mu = []
+    for bench in ("sparam_hg", "sparam_lg"):
+        for tp in two_ports(folder, bench, "band.s2p").values():
+            inside = (tp.f >= BAND[0]) & (tp.f <= BAND[1])
+            s22.append(sparam.db20(np.abs(tp.s[inside, 1, 1])).max())
+        for tp in two_ports(folder, bench, "wide.s2p").values():
+            inside = (tp.f >= MU_BAND[0]) & (tp.f <= MU_BAND[1])
+            source_mu.append(min(sparam.mu(tp.s[inside]).min(), sparam.mu_prime(tp.s[inside]).min()))
+    figure["s22"] = max(s22)
+    figure["mu_10_25"] = min(source_mu)
+
+    environment = []
+    for path in sorted((folder / "build/signoff/trade/spec/environment").glob("*/ground_*/vssio_*/wide_*.s2p")):
+        tp = read_s2p(path)
+        inside = (tp.f >= MU_BAND[0]) & (tp.f <= MU_BAND[1])
+        environment.append(min(sparam.mu(tp.s[inside]).min(), sparam.mu_prime(tp.s[inside]).min()))
+    if len(environment) < 2 * len(CORNERS):
+        raise SystemExit(f"{folder}: {len(environment)} wide sweeps of the environment bench")
+    figure["env_mu_10_25"] = min(environment)
+    return figure
+
+
+# ============================================================================
+# Trade table
+# ============================================================================
+def meets(figure):
+    low, high = STEP
+    return (figure["s11_hg"] <= S11_AIM and figure["s11_lg"] <= S11_AIM and figure["s21"] >= S21_AIM
+            and low <= figure["step"][0] and figure["step"][1] <= high
+            and low <= figure["step_mismatch"][0] and figure["step_mismatch"][1] <= high
+            and figure["mu"] > 1 and figure["env_mu"] > 1 and figure["env_s11"] <= -8 and figure["env_s21"] >= 12)
+
+
+def family_pick(rows):
+    """For each family, the circle row of least NF at RFIN that holds the S11 aim, else the best S11."""
+    picks = {}
+    for row in rows:
+        family = row["candidate"].family
+        picks.setdefault(family, []).append(row)
+    chosen = []
+    for family, members in picks.items():
+        usable = [row for row in members if row["s11_rfin"] <= S11_AIM]
+        if usable:
+            least = min(row["nf_rfin"] for row in usable)
+            chosen.append(max((row for row in usable if row["nf_rfin"] <= least + NF_TIE),
+                              key=lambda row: row["gain_rfin"]))
+        else:
+            chosen.append(min(members, key=lambda row: row["s11_rfin"]))
+    return chosen
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "design", "benches", "layout"],
+                           cwd=ROOT, capture_output=True, text=True)
+    name = head.stdout.strip() or "an unknown revision"
+    return name + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def format_row(label, lb, le, figure):
+    return (f"{label:<40} {lb * 1e9:5.2f} {le * 1e12:5.0f}"
+            f"  {figure['nf']:5.2f} {figure['nf_where']:<8}"
+            f" {figure['s11_hg']:6.2f} {figure['s11_hg_where']:<8} {figure['s11_lg']:6.2f} {figure['s11_lg_where']:<8}"
+            f" {figure['s21']:6.2f} {figure['s22']:6.2f}"
+            f"  {figure['step'][0]:5.2f}-{figure['step'][1]:5.2f} {figure['step_mismatch'][0]:5.2f}-"
+            f"{figure['step_mismatch'][1]:5.2f}"
+            f"  {figure['mu']:7.4f} {figure['mu_10_25']:7.4f} {figure['env_mu_10_25']:7.4f} {figure['env_mu']:7.4f}")
+
+
 def main():
     global CORE
     source = "extracted core" if len(sys.argv) > 1 else "schematic"
     CORE = sys.argv[1:] or SCHEMATIC
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        gamma_s = dict(zip(CORNERS, pool.map(source_reflection, CORNERS)))
-        jobs = [(le, shunt, gsel, corner) for shunt in SHUNT_SWEEP for le in LE_SWEEP
-                for gsel in (1, 0) for corner in CORNERS]
-        data = dict(zip(jobs, pool.map(lambda job: core_two_port(*job), jobs)))
-    ohms = shunt_ohms()
+        rows, data, gamma_s = circle_rows(pool)
 
-    rows = []
-    for shunt, resistance in zip(SHUNT_SWEEP, ohms):
-        for le in LE_SWEEP:
-            worst = np.max([reflection_db(gamma_s[corner], data[le, shunt, gsel, corner][1]).max(0)
-                            for gsel in (1, 0) for corner in CORNERS], axis=0)
-            pick = int(worst.argmin())
-            frequency, s, nfmin, gamma_opt, rn = data[le, shunt, 1, "tt"]
-            offset = np.abs(gamma_opt - np.conj(s[:, 0, 0])).mean()
-            nf = {corner: circles.noise_figure_gamma_db(gamma_s[corner][:, pick],
-                                                        *data[le, shunt, 1, corner][2:]).max()
-                  for corner in CORNERS}
-            gain = min(transducer_gain_db(gamma_s[corner][:, pick], data[le, shunt, 1, corner][1]).min()
-                       for corner in CORNERS)
-            rows.append(dict(shunt=shunt, ohms=resistance, le=le, lb=LB_SWEEP[pick], offset=offset,
-                             nf=max(nf.values()), nf_ss_hot=nf["ss_hot"], s11=worst[pick], gain=gain,
-                             pick=pick))
-
-    lines = [f"Written by design/input_match.py from ngspice runs of the {source}.",
-             "shunt (ohm)  Le (pH)  Lb (nH)  |Gopt - S11*| tt  NF max hg (dB)  NF ss_hot hg (dB)  S11 max (dB)"
-             "  GT min hg (dB)"]
+    lines = [f"Written by design/input_match.py (make circles) from ngspice runs of the {source} of commit "
+             f"{revision()}, with the RFIN diodes on VSSIO.", "",
+             "Circles: for each candidate and Le, the Lb of the best worst S11 over both modes and five corners,",
+             "from the two-port at RFIN. NF there is referred to a 290 K source and leaves out the loss of Lb",
+             "and the bond wire.", "",
+             f"{'candidate':<40} {'Lb nH':>5} {'Le pH':>5}  {'NF dB':>6} {'S11 dB':>7} {'GT dB':>6}"]
     for row in rows:
-        shown = f"{row['ohms']:11.0f}" if np.isfinite(row["ohms"]) else f"{'none':>11}"
-        lines.append(f"{shown}  {row['le'] * 1e12:7.0f}  {row['lb'] * 1e9:7.2f}  {row['offset']:16.3f}"
-                     f"  {row['nf']:14.2f}  {row['nf_ss_hot']:17.2f}  {row['s11']:12.2f}  {row['gain']:14.2f}")
-    lines += ["NF is the worst over all five corners (and at ss_hot), S11 the worst over both modes "
-              "and all five corners, at the RFIN plane. Lb is the best for the worst S11 at each Le.",
-              "GT is the least transducer gain in high gain over the band and all five corners, from RFIN.",
-              "NF comes from the two-port noise parameters and the source through Lb, bond wire and pad, "
-                 "so it leaves out the loss of Lb and the bond wire (about 0.2 dB)."]
+        lines.append(f"{row['candidate'].family + ', ' + row['candidate'].label:<40} {row['lb'] * 1e9:5.2f} "
+                     f"{row['le'] * 1e12:5.0f}  {row['nf_rfin']:6.2f} {row['s11_rfin']:7.2f} {row['gain_rfin']:6.2f}")
 
-    # The least worst-case NF among the choices that hold the match target,
-    # and of those within NF_TIE the most gain.
-    # A larger shunt needs a larger Le to hold S11, and Le costs gain, so the
-    # largest shunt that holds S11 is printed beside the choice, not taken.
-    usable = [row for row in rows if row["s11"] <= S11_TARGET]
-    if not usable:
-        raise SystemExit(f"no shunt, Le and Lb hold S11 at {S11_TARGET} dB")
-    least = min(row["nf"] for row in usable)
-    best = max((row for row in usable if row["nf"] <= least + NF_TIE), key=lambda row: row["gain"])
-    largest = max(usable, key=lambda row: (row["ohms"], -row["nf"]))
-    lines.append(f"largest shunt holding {S11_TARGET:g} dB: {largest['ohms']:.0f} ohm with Le = "
-                 f"{largest['le'] * 1e12:.0f} pH, NF {largest['nf']:.2f} dB, GT {largest['gain']:.2f} dB")
-    shown = f"{best['ohms']:.0f} ohm (l = {best['shunt'] * 1e6:.2f} um)" if best["shunt"] else "none"
-    lines.append(f"chosen: shunt {shown}, Le = {best['le'] * 1e12:.0f} pH, Lb = {best['lb'] * 1e9:.2f} nH")
+    # the signed-off input and the floor at today's Lb and Le, then each family's pick
+    judged = [("signed-off shunt 610 ohm, today's Lb, Le", CANDIDATES[0], 155e-12, 0.70e-9),
+              ("no shunt (floor), today's Lb, Le", Candidate("none", "no shunt", ["* no shunt"]), 155e-12, 0.70e-9)]
+    judged += [(f"{row['candidate'].family}, {row['candidate'].label}", row["candidate"], row["le"], row["lb"])
+               for row in family_pick(rows)]
+    results = []
+    for label, candidate, le, lb in judged:
+        print(f"input_match: benches of {label}, Lb {lb * 1e9:.2f} nH, Le {le * 1e12:.0f} pH", flush=True)
+        results.append((label, candidate, le, lb, judge(candidate.tag + f"_le{le * 1e12:.0f}p",
+                                                        top_level(candidate, le), lb)))
+
+    lines += ["", "Benches: signoff sim of sparam_hg, sparam_lg, noise_hg, gain_step and environment at the five "
+              "corners, and gain_step over", "20 mismatch samples at tt, each on a copy with the candidate. NF from "
+              ".noise (290 K source); S11, S21 and S22 in the band;", "step at 7.7 GHz over the corners and over "
+              "mismatch; mu from 0.1 to 30 GHz; mu10-25: the least of mu and mu' from 10 to 25 GHz, env10-25 the same",
+              "in the environment bench; env mu: environment bench, 0.1 to 100 GHz.", "",
+              f"{'candidate':<40} {'Lb':>5} {'Le':>5}  {'NF':>5} {'':<8} {'S11 hg':>6} {'':<8} {'S11 lg':>6} {'':<8}"
+              f" {'S21':>6} {'S22':>6}  {'step':>11} {'mismatch':>11}  {'mu':>7} {'mu10-25':>7} {'env10-25':>7} {'env mu':>7}"]
+    for label, candidate, le, lb, figure in results:
+        lines.append(format_row(label, lb, le, figure))
+
+    fitting = [result for result in results[2:] if meets(result[4])]
+    if fitting:
+        label, candidate, le, lb, figure = min(fitting, key=lambda result: result[4]["nf"])
+        lines.append(f"chosen: {label}, Lb {lb * 1e9:.2f} nH, Le {le * 1e12:.0f} pH, NF {figure['nf']:.2f} dB "
+                     f"at {figure['nf_where']}")
+        row = next(row for row in rows if row["candidate"] is candidate and row["le"] == le)
+        draw(data[candidate.tag, le, 1, "tt"], gamma_s["tt"][:, row["pick"]], le, lb, label, source)
+    else:
+        lines.append("chosen: none of the candidates meets every aim")
     print("\n".join(lines))
     (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
-    draw(data[best["le"], best["shunt"], 1, "tt"], gamma_s["tt"][:, best["pick"]], best["le"], best["lb"],
-         "hg", source)
 
 
 # ============================================================================
 # Smith chart at the band centre
 # ============================================================================
-def draw(mode_data, gamma_s, le, lb, mode, source):
+def draw(mode_data, gamma_s, le, lb, label, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -270,8 +476,8 @@ def draw(mode_data, gamma_s, le, lb, mode, source):
     axes.plot(np.conj(s[:, 0, 0]).real, np.conj(s[:, 0, 0]).imag, color="tab:red", lw=2, label="conj(S11), 7.125 to 8.4 GHz")
     axes.plot(gamma_s.real, gamma_s.imag, color="black", lw=2, label="source through Lb, bond wire and pad")
     axes.plot(gamma_s.real[centre], gamma_s.imag[centre], "ko")
-    axes.set_title(f"RFIN plane, {mode} mode, {source}, 7.7 GHz circles, Le {le * 1e12:.0f} pH, Lb {lb * 1e9:.2f} nH",
-                   fontsize=9)
+    axes.set_title(f"RFIN plane, high gain, tt, {source}, 7.7 GHz circles\n{label}, Le {le * 1e12:.0f} pH, "
+                   f"Lb {lb * 1e9:.2f} nH", fontsize=9)
     axes.legend(loc="lower left", fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "input_match.png", dpi=90)

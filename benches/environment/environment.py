@@ -34,6 +34,8 @@ SWEEP     = (100e6, 100e9)
 FLOOR_PH  = 30.0
 MODES     = ("hg", "lg")
 SWEEPS    = ("wide", "top", "band", "spot")
+OP_RETRIES = ("", "rshunt=1e10")
+OP_FAILED = "operating point could not be simulated"
 
 
 class BenchError(Exception):
@@ -239,11 +241,11 @@ def parse_ground(text: str, flag: str = "--ground-ph") -> list[float]:
     return values
 
 
-def write_deck(path: str, header: str, netlist: str, ground_ph: float, vssio_ph: float) -> None:
+def write_deck(path: str, header: str, netlist: str, ground_ph: float, vssio_ph: float, option: str = "") -> None:
     with open(DECK) as fh:
         lines = fh.read().splitlines()
     added = [f".include {header}", f".include {netlist}", f".param l_ground={ground_ph:g}p",
-             f".param l_vssio={vssio_ph:g}p"]
+             f".param l_vssio={vssio_ph:g}p"] + ([f".option {option}"] if option else [])
     with open(path, "w") as fh:
         fh.write("\n".join([lines[0]] + added + lines[1:]) + "\n")
 
@@ -257,13 +259,21 @@ def simulate(run_dir: str, header: str, netlist: str, ground_ph: float, vssio_ph
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
 
+    # With the RFIN diodes the operating point fails now and then from every
+    # start (ss_cold, ff_hot) with the sign-off's 1e11 ohm node shunts, so a
+    # failed one is tried again with 1e10 ohm, which moves Q1's base by 0.5 mV.
     deck = os.path.join(folder, "environment.sp")
-    write_deck(deck, header, netlist, ground_ph, vssio_ph)
     log_path = os.path.join(folder, "environment.log")
-    with open(log_path, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=fh, stderr=subprocess.STDOUT).returncode
-    with open(log_path) as fh:
-        errors = [line.strip() for line in fh if "error" in line.lower()]
+    for option in OP_RETRIES:
+        write_deck(deck, header, netlist, ground_ph, vssio_ph, option)
+        with open(log_path, "w") as fh:
+            rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=fh, stderr=subprocess.STDOUT).returncode
+        with open(log_path) as fh:
+            text = fh.read()
+        errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
+        if not (errors and OP_FAILED in text) or option == OP_RETRIES[-1]:
+            break
+        log(f"operating point failed at ground {ground_ph:g} pH, VSSIO {vssio_ph:g} pH; again with {OP_RETRIES[-1]}")
     if rc != 0 or errors:
         raise BenchError(f"{log_path}: ngspice exit {rc}" + (f", {errors[0]}" if errors else ""))
     missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]

@@ -8,10 +8,8 @@
 
 * The operating point starts with gmin stepping. The plain Newton start
 * failed in low gain at ff_hot with the supply inductor, and every fallback
-* after it failed as well. With the RFIN diodes the operating point at
-* ss_cold failed from every start with the 1e11 ohm node shunts of the
-* sign-off; 1e10 ohm converges and moves the base of Q1 by 0.5 mV.
-.option noopiter rshunt=1e10
+* after it failed as well.
+.option noopiter
 
 * ============================================================================
 * Supply and grounds of the IP
