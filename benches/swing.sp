@@ -44,6 +44,7 @@ rload   rfout 0            50
 
 * flattened names of the extracted core
 .save v(pin) v(rfout) v(xdut.xcore.xcascode_vq3) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
+.save v(rfin) @d.xdut.xesd.xesdvdd.diodevdd_2kv[id] @d.xdut.xesd.xesdvss.diodevss_2kv[id]
 .tran 5p {7*step - ramp} 0 5p
 
 * ============================================================================
@@ -65,6 +66,19 @@ foreach gain 1 0
   let vce_ref = v(xdut.xcore.vref)
   let pin_dbm = v(pin)
   wrdata swing_{$mode}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
+
+  * RFIN diodes at the top level, -13 dBm. The diode current holds the
+  * junction's displacement current, which averages out over the hold, so its
+  * mean is what the diodes rectify.
+  let esd_vdd = @d.xdut.xesd.xesdvdd.diodevdd_2kv[id]
+  let esd_vss = @d.xdut.xesd.xesdvss.diodevss_2kv[id]
+  meas tran rfin_high max v(rfin) from=182.4n to=212.4n
+  meas tran rfin_low min v(rfin) from=182.4n to=212.4n
+  meas tran esd_vdd_mean avg esd_vdd from=182.4n to=212.4n
+  meas tran esd_vss_mean avg esd_vss from=182.4n to=212.4n
+  let rfin_peak_v = max(rfin_high, -rfin_low)
+  let esd_rectified_na = max(abs(esd_vdd_mean), abs(esd_vss_mean)) * 1e9
+  print rfin_peak_v esd_rectified_na
 end
 .endc
 .end
