@@ -11,8 +11,8 @@
 * one unit at 200 uA runs at Q1's 0.2 mA per emitter unit
 xqref     vref     qbase    qemit    vss   npn13G2       Nx=1
 
-* 18.7 ohm, 30 times the 0.62 ohm DC resistance of Le
-xremit    qemit    vss      vss            rppd          w=20u    l=1.17u
+* 26.0 ohm, 30 times the 0.87 ohm DC resistance of Le
+xremit    qemit    vss      vss            rppd          w=20u    l=1.75u
 
 * Rb, 17.1 kohm, at the 17 kohm floor of the noise budget
 xrb       vref     base     vss            rppd          w=0.5u   l=33u

@@ -44,3 +44,21 @@ cpar    a   b              {cpar}
 lwire   a   mid            {l}
 rwire   mid b              0.3
 .ends bondwire
+
+* ============================================================================
+* On-chip spiral over a patterned ground shield, Q of 12 at 7.7 GHz
+* ============================================================================
+* The shield takes the oxide capacitance to its own ground without the
+* substrate's loss, so the coil keeps the Q of 12 of its series resistance.
+* Over bare substrate a 4 nH coil would lose most of it: 90 fF through
+* 300 ohm takes its Q at 7.7 GHz to about 1.4.
+.subckt spiral_shielded a b shield l=1n
+.param q       = 12
+.param f0      = 7.7e9
+.param rs      = {6.283185307*f0*l/q}
+.param cox     = {10e-15 + 20e-15*l/1e-9}
+lcoil   a   mid            {l}
+rcoil   mid b              {rs}
+coxa    a   shield         {cox}
+coxb    b   shield         {cox}
+.ends spiral_shielded

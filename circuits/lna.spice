@@ -9,15 +9,34 @@
 * ============================================================================
 * 31 x 31 um, 1.4 pF, small beside the base impedance yet within Cdec / 8
 xcin    rfin  base         cap_cmim    w=31u    l=31u
-* Le, Lb and the input shunt from the extracted core, for the least NF that
-* holds S11 at -9 dB over both modes and every corner
-xle     emit  vss   vss    spiral      l=155p
+* 215 pH with Lb of 0.62 nH holds mu and mu' above 1.0045 from 10 to 25 GHz
+* in the environment; less of either lets a mode near 19 GHz through
+xle     emit  vss   vss    spiral      l=215p
 
-* 610 ohm lowers the input Q, so S11 holds as Cje and fT move over the HBT
-* corners. A larger shunt needs a larger Le to hold the match, which costs
-* more S21 than the shunt saves in NF (0.6 dB for 0.03 dB at 789 ohm).
-xrin    rfin  vssio vssio  rppd        w=1u     l=2.1u
+* ----------------------------------------------------------------------------
+* Match
+* ----------------------------------------------------------------------------
+* Feedback from the tank holds the high-gain match, and its noise is divided
+* by the loop gain, where a shunt at RFIN adds its own in full.
+* 1.2 kohm
+xrfb    coll  fbmid vss    rppd        w=1u     l=4.4u
+* 70 fF blocks DC; a larger one takes mu below 1 near 10 GHz at ff_cold
+xcfb    fbmid base         cap_cmim    w=6.8u   l=6.8u
 
+* The steering pair sits inside the loop, so low gain keeps about a fifth of
+* the feedback and gets a shunt of its own, switched in by GSEL low: 280 ohm
+* and the switch's few tens of ohms. Off, the switch leaves a few fF at RFIN.
+xrlg    rfin  lgmid vssio  rppd        w=1u     l=0.8u
+xmlg    lgmid gselb vssio vssio  sg13_lv_nmos  w=10u  l=0.13u  as=3p    ad=3p    ps=20.6u  pd=20.6u
+xmgp    gselb gsel  vdd   vdd    sg13_lv_pmos  w=2u   l=0.13u  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+xmgn    gselb gsel  vss   vss    sg13_lv_nmos  w=1u   l=0.13u  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+
+* 5 kohm holds RFIN and the diodes at 0 V and damps a mode near 0.75 GHz
+xrdc    rfin  vssio vssio  rppd        w=1u     l=19.2u
+
+* ----------------------------------------------------------------------------
+* Protection
+* ----------------------------------------------------------------------------
 * ESD diodes at the pad, outside the drawn core
 xesd    rfin  vdd   vssio  protection
 

@@ -31,6 +31,7 @@ T0 = 290.0
 # aims of the input, at the five corners
 S11_AIM = -10.0
 S21_AIM = 14.0
+NF_AIM = 2.3
 NF_TIE = 0.05
 STEP = (12.0, 18.0)
 
@@ -69,29 +70,50 @@ def shunt(length, width=1.0):
 
 
 def dc_path():
-    # no shunt: 12 kohm keeps RFIN and the diodes at 0 V
-    return "xrin    rfin  vssio vssio  rppd        w=0.5u   l=20u"
+    return "xrdc    rfin  vssio vssio  rppd        w=1u     l=19.2u"
 
 
-def feedback(length, mim, width=1.0, source="coll", target="base"):
-    return [f"xrfb    {source}  fbmid vss    rppd        w={width:g}u     l={length:g}u",
-            f"xcfb    fbmid {target}         cap_cmim    w={mim:g}u    l={mim:g}u"]
+def feedback(length, mim):
+    return [f"xrfb    coll  fbmid vss    rppd        w=1u     l={length:g}u",
+            f"xcfb    fbmid base         cap_cmim    w={mim:g}u   l={mim:g}u"]
+
+
+def low_gain_shunt(length):
+    return [f"xrlg    rfin  lgmid vssio  rppd        w=1u     l={length:g}u",
+            "xmlg    lgmid gselb vssio vssio  sg13_lv_nmos  w=10u  l=0.13u  as=3p    ad=3p    ps=20.6u  pd=20.6u",
+            "xmgp    gselb gsel  vdd   vdd    sg13_lv_pmos  w=2u   l=0.13u  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u",
+            "xmgn    gselb gsel  vss   vss    sg13_lv_nmos  w=1u   l=0.13u  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u"]
 
 
 def resonator(nh):
-    return f"xlres   rfin  vssio vssio  spiral      l={nh:g}n"
+    # 600 fF blocks DC through the spiral
+    return [f"xlres   rfin  lres  vssio  spiral      l={nh:g}n",
+            "xcres   lres  vssio        cap_cmim    w=20u    l=20u"]
 
 
 def base_mim(side):
     return f"xcbe    base  emit         cap_cmim    w={side:g}u    l={side:g}u"
 
 
-LE_SWEEP = [130e-12, 155e-12, 180e-12, 210e-12]
+# rppd lengths at w = 1 um: 2.1 um is 610 ohm, 3.6 um 1.0 kohm, 4.4 um
+# 1.2 kohm, 5.6 um 1.5 kohm, 0.8 um 280 ohm; MIM sides of 5.2, 6.8 and 7.3 um
+# are 40, 70 and 80 fF
 CANDIDATES = [
-    # the signed-off shunt and the floor
-    *[Candidate("shunt", f"rppd 1 x {length:g} um", [shunt(length)], LE_SWEEP) for length in (2.1, 2.8, 3.5)],
-    Candidate("none", "12 kohm DC path", [dc_path()], LE_SWEEP),
+    *[Candidate("shunt", f"rppd {ohms} ohm", [shunt(length)], [155e-12, 185e-12, 215e-12])
+      for ohms, length in ((500, 1.7), (610, 2.1), (790, 2.8), (1000, 3.6))],
+    *[Candidate("resonator", f"spiral {nh:g} nH, 600 fF, 5 kohm", resonator(nh) + [dc_path()], [155e-12, 185e-12])
+      for nh in (3.5, 4.0, 5.0)],
+    *[Candidate("base MIM", f"{fF} fF base-emitter, rppd {ohms} ohm", [base_mim(side), shunt(length)],
+                [155e-12, 195e-12])
+      for fF, side in ((40, 5.2), (80, 7.3)) for ohms, length in ((1000, 3.6), (1500, 5.6))],
+    *[Candidate("feedback", f"{ohms} ohm, 70 fF from the tank, 5 kohm", feedback(length, 6.8) + [dc_path()],
+                [155e-12, 200e-12])
+      for ohms, length in ((1000, 3.6), (1200, 4.4), (1500, 5.6))],
+    *[Candidate("feedback, low-gain shunt", f"{ohms} ohm, 70 fF; {low} ohm in low gain",
+                feedback(length, 6.8) + low_gain_shunt(low_length) + [dc_path()], [200e-12, 215e-12])
+      for ohms, length in ((1000, 3.6), (1200, 4.4)) for low, low_length in ((220, 0.6), (280, 0.8), (380, 1.2))],
 ]
+BUILT = Candidate("built", "circuits/lna.spice as it is", None)
 
 
 # ============================================================================
@@ -128,15 +150,17 @@ def ngspice(name, body, corner):
 
 
 def top_level(candidate, le):
-    """circuits/lna.spice with Le and the input shunt's line replaced by the candidate's."""
+    """circuits/lna.spice with Le and its match section replaced by the candidate's."""
     text = (ROOT / "circuits/lna.spice").read_text()
+    if candidate.lines is None:
+        return text
     text, count = re.subn(r"(?m)^(xle\s.*\bl=)\S+", rf"\g<1>{le * 1e12:.1f}p", text)
     if count != 1:
         raise SystemExit("circuits/lna.spice: no single Le line to sweep")
-    text, count = re.subn(r"(?m)^xrin\s.*$", lambda _: "\n".join(candidate.lines), text)
-    if count != 1:
-        raise SystemExit("circuits/lna.spice: no single input shunt line to replace")
-    return text
+    section = re.search(r"(?ms)^\* Match\n\* -+\n(.*?)^\* -+\n\* Protection\n", text)
+    if not section:
+        raise SystemExit("circuits/lna.spice: no Match section ahead of the Protection section")
+    return text[:section.start(1)] + "\n".join(candidate.lines) + "\n\n" + text[section.end(1):]
 
 
 def includes(candidate, le):
@@ -194,7 +218,7 @@ def source_reflection(corner):
                   f"rport{index} port{index} 0 50",
                   f"itest{index} 0 rfin{index} dc 0 ac 1"]
     names = " ".join(f"v(rfin{index})" for index in range(len(LB_SWEEP)))
-    ngspice(f"source_{corner}", includes(CANDIDATES[0], LE_SWEEP[0]) + "\n".join(lines) + f"""
+    ngspice(f"source_{corner}", includes(BUILT, 0.0) + "\n".join(lines) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -383,13 +407,13 @@ def revision():
 
 
 def format_row(label, lb, le, figure):
-    return (f"{label:<40} {lb * 1e9:5.2f} {le * 1e12:5.0f}"
+    return (f"{label:<52} {lb * 1e9:5.2f} {le * 1e12:5.0f}"
             f"  {figure['nf']:5.2f} {figure['nf_where']:<8}"
             f" {figure['s11_hg']:6.2f} {figure['s11_hg_where']:<8} {figure['s11_lg']:6.2f} {figure['s11_lg_where']:<8}"
             f" {figure['s21']:6.2f} {figure['s22']:6.2f}"
             f"  {figure['step'][0]:5.2f}-{figure['step'][1]:5.2f} {figure['step_mismatch'][0]:5.2f}-"
             f"{figure['step_mismatch'][1]:5.2f}"
-            f"  {figure['mu']:7.4f} {figure['mu_10_25']:7.4f} {figure['env_mu_10_25']:7.4f} {figure['env_mu']:7.4f}")
+            f"  {figure['mu']:7.4f} {figure['mu_10_25']:7.4f} {figure['env_mu_10_25']:8.4f} {figure['env_mu']:7.4f}")
 
 
 def main():
@@ -405,43 +429,49 @@ def main():
              "Circles: for each candidate and Le, the Lb of the best worst S11 over both modes and five corners,",
              "from the two-port at RFIN. NF there is referred to a 290 K source and leaves out the loss of Lb",
              "and the bond wire.", "",
-             f"{'candidate':<40} {'Lb nH':>5} {'Le pH':>5}  {'NF dB':>6} {'S11 dB':>7} {'GT dB':>6}"]
+             f"{'candidate':<52} {'Lb nH':>5} {'Le pH':>5}  {'NF dB':>6} {'S11 dB':>7} {'GT dB':>6}"]
     for row in rows:
-        lines.append(f"{row['candidate'].family + ', ' + row['candidate'].label:<40} {row['lb'] * 1e9:5.2f} "
+        lines.append(f"{row['candidate'].family + ': ' + row['candidate'].label:<52} {row['lb'] * 1e9:5.2f} "
                      f"{row['le'] * 1e12:5.0f}  {row['nf_rfin']:6.2f} {row['s11_rfin']:7.2f} {row['gain_rfin']:6.2f}")
 
-    # the signed-off input and the floor at today's Lb and Le, then each family's pick
-    judged = [("signed-off shunt 610 ohm, today's Lb, Le", CANDIDATES[0], 155e-12, 0.70e-9),
-              ("no shunt (floor), today's Lb, Le", Candidate("none", "no shunt", ["* no shunt"]), 155e-12, 0.70e-9)]
-    judged += [(f"{row['candidate'].family}, {row['candidate'].label}", row["candidate"], row["le"], row["lb"])
+    # the signed-off shunt and the floor at the signed-off Lb and Le, each
+    # family's pick, then the input as built
+    built_le = float(re.search(r"(?m)^xle\s.*\bl=(\S+)p", (ROOT / "circuits/lna.spice").read_text()).group(1)) * 1e-12
+    built_lb = float(re.search(r"(?m)^\.subckt input_network .*\blb=(\S+)n",
+                               (ROOT / "circuits/input_network.spice").read_text()).group(1)) * 1e-9
+    judged = [("signed-off shunt, 610 ohm", Candidate("shunt", "signed-off", [shunt(2.1)]), 155e-12, 0.70e-9),
+              ("floor, no shunt", Candidate("none", "floor", ["* no shunt"]), 155e-12, 0.70e-9)]
+    judged += [(f"{row['candidate'].family}: {row['candidate'].label}", row["candidate"], row["le"], row["lb"])
                for row in family_pick(rows)]
+    judged.append(("built", BUILT, built_le, built_lb))
     results = []
     for label, candidate, le, lb in judged:
         print(f"input_match: benches of {label}, Lb {lb * 1e9:.2f} nH, Le {le * 1e12:.0f} pH", flush=True)
-        results.append((label, candidate, le, lb, judge(candidate.tag + f"_le{le * 1e12:.0f}p",
-                                                        top_level(candidate, le), lb)))
+        results.append((label, le, lb, judge(candidate.tag + f"_le{le * 1e12:.0f}p", top_level(candidate, le), lb)))
 
     lines += ["", "Benches: signoff sim of sparam_hg, sparam_lg, noise_hg, gain_step and environment at the five "
-              "corners, and gain_step over", "20 mismatch samples at tt, each on a copy with the candidate. NF from "
-              ".noise (290 K source); S11, S21 and S22 in the band;", "step at 7.7 GHz over the corners and over "
-              "mismatch; mu from 0.1 to 30 GHz; mu10-25: the least of mu and mu' from 10 to 25 GHz, env10-25 the same",
-              "in the environment bench; env mu: environment bench, 0.1 to 100 GHz.", "",
-              f"{'candidate':<40} {'Lb':>5} {'Le':>5}  {'NF':>5} {'':<8} {'S11 hg':>6} {'':<8} {'S11 lg':>6} {'':<8}"
-              f" {'S21':>6} {'S22':>6}  {'step':>11} {'mismatch':>11}  {'mu':>7} {'mu10-25':>7} {'env10-25':>7} {'env mu':>7}"]
-    for label, candidate, le, lb, figure in results:
+              "corners, and gain_step over 20", "mismatch samples at tt, each on a copy with the candidate and its Lb "
+              "and Le. Every candidate runs with the built core, whose Qref", "emitter resistor is set for the built "
+              "Le. NF from .noise (290 K source); S11, S21 and S22 in the band; step at 7.7 GHz", "over the corners "
+              "and over mismatch; mu from 0.1 to 30 GHz; mu10-25: the least of mu and mu' from 10 to 25 GHz; "
+              "env10-25", "the same in the environment bench; env mu: environment bench, 0.1 to 100 GHz.", "",
+              f"{'candidate':<52} {'Lb':>5} {'Le':>5}  {'NF':>5} {'':<8} {'S11 hg':>6} {'':<8} {'S11 lg':>6} {'':<8}"
+              f" {'S21':>6} {'S22':>6}  {'step':>11} {'mismatch':>11}  {'mu':>7} {'mu10-25':>7} {'env10-25':>8} "
+              f"{'env mu':>7}"]
+    for label, le, lb, figure in results:
         lines.append(format_row(label, lb, le, figure))
 
-    fitting = [result for result in results[2:] if meets(result[4])]
-    if fitting:
-        label, candidate, le, lb, figure = min(fitting, key=lambda result: result[4]["nf"])
-        lines.append(f"chosen: {label}, Lb {lb * 1e9:.2f} nH, Le {le * 1e12:.0f} pH, NF {figure['nf']:.2f} dB "
-                     f"at {figure['nf_where']}")
-        row = next(row for row in rows if row["candidate"] is candidate and row["le"] == le)
-        draw(data[candidate.tag, le, 1, "tt"], gamma_s["tt"][:, row["pick"]], le, lb, label, source)
-    else:
-        lines.append("chosen: none of the candidates meets every aim")
+    label, le, lb, figure = results[-1]
+    missed = [name for name, held in (("NF", figure["nf"] <= NF_AIM), ("S11", figure["s11_hg"] <= S11_AIM and
+                                      figure["s11_lg"] <= S11_AIM), ("S21", figure["s21"] >= S21_AIM)) if not held]
+    lines.append(f"built: NF {figure['nf']:.2f} dB at {figure['nf_where']} against the aim of {NF_AIM:g} dB; "
+                 f"aims missed: {', '.join(missed) or 'none'}; rows of the table: {'held' if meets(figure) else 'missed'}")
     print("\n".join(lines))
     (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
+
+    frequency, s, nfmin, gamma_opt, rn = core_two_port(BUILT, le, 1, "tt")
+    pick = int(np.abs(LB_SWEEP - lb).argmin())
+    draw((frequency, s, nfmin, gamma_opt, rn), gamma_s["tt"][:, pick], le, lb, "as built", source)
 
 
 # ============================================================================

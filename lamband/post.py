@@ -148,13 +148,22 @@ def _kind_sparam(args, run_dir):
     sweeps = [tp] + [read_s2p(_path(run_dir, name)) for name in args.wide or []]
     f_lo, f_hi = args.band
     tok = freq_token(args.freq)
-    return [
+    figs = [
         ("s21_min_db", _sparam.s21_min_db(tp, f_lo, f_hi)),
         ("s11_max_db", _sparam.s11_max_db(tp, f_lo, f_hi)),
         ("mu_min", min(_sparam.mu_min(sweep) for sweep in sweeps)),
-        ("mu_gain_min", _sparam.mu_gain_min(sweeps)),
-        (f"s21_{tok}_db", _sparam.s21_db_at(tp, args.freq)),
     ]
+
+    # A low-gain mode can lose at every frequency, and then there is no gain
+    # whose stability extraction could erode, so the figure is left out and
+    # the post says so.
+    if any(np.any(_sparam.s21_db(sweep) > 0) for sweep in sweeps):
+        figs.append(("mu_gain_min", _sparam.mu_gain_min(sweeps)))
+    else:
+        print("lamband.post sparam: |S21| is at or below 0 dB at every frequency, so mu_gain_min is not printed",
+              file=sys.stderr)
+    figs.append((f"s21_{tok}_db", _sparam.s21_db_at(tp, args.freq)))
+    return figs
 
 
 def _kind_step(args, run_dir):

@@ -415,7 +415,7 @@ for device in ["q1a", "q1b", "qref", "q1c"]:
     else:
         hbt(10, x, base_y, "casc", "base", "emit", 0, 1, casc_stubs, emit_straps)
         x += PITCH
-resistor(x + 2.0, base_y - 1.0, 20, 1.17, "qemit", "vss", 0, 1)
+resistor(x + 2.0, base_y - 1.0, 20, 1.75, "qemit", "vss", 0, 1)
 row1_end = x + 24.0
 
 # band 2: Q2 and Q3 interleaved about the centre, each with its own base

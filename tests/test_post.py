@@ -173,12 +173,15 @@ def test_noise_kind_on_ngspice_pads(tmp_path, ngspice, post, deck, loss):
 
 
 def test_sparam_kind_on_ngspice_pad(tmp_path, ngspice, post):
-    # A pad has no frequency of gain, so mu_gain_min fails the call and
-    # nothing is printed. Its other figures are checked in test_sparam.py.
+    # A pad has no frequency of gain, so mu_gain_min is left out with a note
+    # and the other figures are printed. Their values are checked in
+    # test_sparam.py.
     ngspice("pad6db_sp.cir", tmp_path)
     status, out, err = post(["sparam", "--file", "pad6db.s2p", *BAND], signoff_dir=tmp_path)
-    assert status == 1 and out == ""
-    assert "above 0 dB" in err
+    assert status == 0
+    assert [n for n, _ in figures(out)] == ["s21_min_db", "s11_max_db", "mu_min", "s21_7g7_db"]
+    assert figure_dict(out)["s21_min_db"] == pytest.approx(-6.0, abs=0.05)
+    assert "mu_gain_min is not printed" in err
 
 
 # ----------------------------------------------------------------------------
