@@ -91,6 +91,11 @@ def resonator(nh):
             "xcres   lres  vssio        cap_cmim    w=20u    l=20u"]
 
 
+def shielded(nh):
+    return [f"xlres   rfin  lres  vssio  spiral_shielded  l={nh:g}n",
+            "xcres   lres  vssio        cap_cmim    w=20u    l=20u"]
+
+
 def base_mim(side):
     return f"xcbe    base  emit         cap_cmim    w={side:g}u    l={side:g}u"
 
@@ -103,6 +108,9 @@ CANDIDATES = [
       for ohms, length in ((500, 1.7), (610, 2.1), (790, 2.8), (1000, 3.6))],
     *[Candidate("resonator", f"spiral {nh:g} nH, 600 fF, 5 kohm", resonator(nh) + [dc_path()], [155e-12, 185e-12])
       for nh in (3.5, 4.0, 5.0)],
+    *[Candidate("resonator, shielded", f"spiral {nh:g} nH, 600 fF, 5 kohm", shielded(nh) + [dc_path()],
+                [155e-12, 185e-12])
+      for nh in (3.5, 4.0)],
     *[Candidate("base MIM", f"{fF} fF base-emitter, rppd {ohms} ohm", [base_mim(side), shunt(length)],
                 [155e-12, 195e-12])
       for fF, side in ((40, 5.2), (80, 7.3)) for ohms, length in ((1000, 3.6), (1500, 5.6))],
