@@ -14,6 +14,7 @@ from .errors import MeasurementError
 __all__ = [
     "INPUT_KEYS",
     "OUTPUT_KEYS",
+    "REVERSE_KEYS",
     "NOISE_KEYS",
     "s_to_y",
     "input_admittance",
@@ -24,6 +25,7 @@ __all__ = [
     "reverse_admittance",
     "feedback_admittance",
     "model_y",
+    "feedback_branch",
     "fit_reverse",
     "fit_two_port",
     "fit_input",
@@ -39,6 +41,7 @@ __all__ = [
 ]
 
 INPUT_KEYS  = ("g_in", "c_in", "r_in", "l_in", "c_pi")
+REVERSE_KEYS = ("r_f", "c_f")
 OUTPUT_KEYS = ("g_t", "c_t", "l_t", "c_1", "c_2", "r_ser", "r_sh")
 NOISE_KEYS  = ("sv_in", "si_pi", "si_t")
 BASEBAND_KEYS = ("r_lf", "r_s", "c_lf")
@@ -47,6 +50,8 @@ BASEBAND_KEYS = ("r_lf", "r_s", "c_lf")
 INPUT_START  = (1.5e-3, 100e-15, 100.0, 0.2e-9, 0.25e-12)
 OUTPUT_START = (3e-3, 200e-15, 0.8e-9, 0.65e-12, 0.12e-12, 10.0, 600.0)
 BASEBAND_START = (4e3, 40.0, 1.8e-12)
+# the drawn feedback from the tank to the base, and a small coupling
+REVERSE_STARTS = ((1.2e3, 70e-15), (10.0, 2e-15))
 
 # A fit whose rms error, relative to the admittance, is above this fails.
 MAX_RELATIVE_RMS = 0.02
@@ -165,25 +170,36 @@ def reverse_transfer(p_out: dict, f) -> np.ndarray:
     return z_tap / (p_out["r_ser"] + z_tap) * z_tank / (z_c1 + z_tank)
 
 
-def reverse_admittance(p_out: dict, c_f: float, f) -> np.ndarray:
-    """Y12 of the model, c_f from the tank voltage into RFIN."""
+def feedback_branch(p: dict, f) -> np.ndarray:
+    """Admittance of the series r_f and c_f from the tank voltage into RFIN."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    return -1j * w * c_f * reverse_transfer(p_out, f)
+    jwc = 1j * w * p["c_f"]
+    return jwc / (1 + jwc * p["r_f"])
 
 
-def feedback_admittance(p_in: dict, p_out: dict, gm: float, c_f: float, f) -> np.ndarray:
-    """What the reverse path adds to Y11 with RFOUT shorted."""
+def reverse_admittance(p_out: dict, y_f, f) -> np.ndarray:
+    """Y12 of the model, the branch y_f from the tank voltage into RFIN."""
+    return -np.asarray(y_f) * reverse_transfer(p_out, f)
+
+
+def feedback_admittance(p_in: dict, p_out: dict, gm: float, y_f, f) -> np.ndarray:
+    """What the branch y_f adds to Y11 with RFOUT shorted.
+
+    The branch runs from RFIN to a copy of the tank voltage, so it loads
+    RFIN by itself and takes the tank's answer to RFIN's voltage with it.
+    """
     w = 2 * np.pi * np.asarray(f, dtype=float)
     y_branch = 1 / (1 / (1j * w * p_out["c_1"]) + 1 / (1j * w * p_out["c_2"] + 1 / p_out["r_ser"]))
     v_tank = -gm * input_transfer(p_in, f) / (_tank(p_out, w) + y_branch)
-    return -1j * w * c_f * v_tank
+    return np.asarray(y_f) * (1 - v_tank)
 
 
 def model_y(p: dict, f) -> np.ndarray:
     """Admittance matrices of the model, from one mode's parameters without their prefix."""
+    y_f = feedback_branch(p, f)
     y = np.zeros((len(f), 2, 2), complex)
-    y[:, 0, 0] = input_admittance(p, f) + feedback_admittance(p, p, p["gm"], p["c_f"], f)
-    y[:, 0, 1] = reverse_admittance(p, p["c_f"], f)
+    y[:, 0, 0] = input_admittance(p, f) + feedback_admittance(p, p, p["gm"], y_f, f)
+    y[:, 0, 1] = reverse_admittance(p, y_f, f)
     y[:, 1, 0] = forward_admittance(p, p, p["gm"], f)
     y[:, 1, 1] = output_admittance(p, f)
     return y
@@ -195,37 +211,64 @@ def fit_baseband(f, z) -> dict:
                         max_rms=MAX_BASEBAND_RMS)
 
 
-def fit_reverse(f, y12, p_out: dict) -> float:
-    """Coupling c_f from the tank into RFIN that best gives Y12."""
+def fit_reverse(f, y12, p_out: dict) -> dict:
+    """Branch r_f and c_f from the tank into RFIN that best gives Y12.
+
+    The branch is fitted from each of REVERSE_STARTS and the closer fit
+    kept; its rms miss relative to Y12 is returned as ``y12_rms``.
+    """
     f, y12 = _check_sweep(f, y12, "y12")
-    a = reverse_admittance(p_out, 1.0, f)
-    c_f = float(np.real(np.vdot(a, y12)) / np.real(np.vdot(a, a)))
-    if not (math.isfinite(c_f) and c_f >= 0):
-        raise MeasurementError(f"y12: the reverse coupling {c_f:.3g} F is not a capacitance")
-    return c_f
+    scale = np.abs(y12)
+    if np.real(np.vdot(reverse_admittance(p_out, 1j * 2 * np.pi * f, f), y12)) <= 0:
+        raise MeasurementError("y12: the reverse coupling is not a capacitance")
+
+    def residual(log_p):
+        y_f = feedback_branch(dict(zip(REVERSE_KEYS, np.exp(log_p))), f)
+        err = (reverse_admittance(p_out, y_f, f) - y12) / scale
+        return np.concatenate([err.real, err.imag])
+
+    best = None
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        for start in REVERSE_STARTS:
+            result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="lm",
+                                   max_nfev=4000)
+            rms = float(np.sqrt(np.mean(result.fun**2))) if np.all(np.isfinite(result.fun)) else math.inf
+            if result.success and (best is None or rms < best[0]):
+                best = (rms, result.x)
+    if best is None or not math.isfinite(best[0]):
+        raise MeasurementError("y12: no branch from the tank into RFIN fits")
+    p = dict(zip(REVERSE_KEYS, (float(v) for v in np.exp(best[1]))))
+    p["y12_rms"] = best[0]
+    return p
 
 
-def fit_two_port(f, y, f_ref: float, rounds: int = 8) -> dict:
+def fit_two_port(f, y, f_ref: float) -> dict:
     """Every small-signal parameter of one mode from the amplifier's Y-matrices.
 
-    Y22 gives the output, Y12 the reverse coupling, and Y11 less what that
-    coupling adds gives the input, with gm from Y21 at ``f_ref``. The input
-    and gm depend on each other through the coupling, so they are fitted in
-    turn a few times.
+    Y22 gives the output and Y12 the branch from the tank into RFIN. The
+    input is then fitted to all of Y11, the branch's part included, with gm
+    at each step the one that gives abs(Y21) at ``f_ref``: a feedback that
+    sets the match leaves no Y11 to fit without it.
     """
     y = np.asarray(y, dtype=complex)
     p = fit_output(f, y[:, 1, 1])
-    p["c_f"] = fit_reverse(f, y[:, 0, 1], p)
-    feedback = np.zeros(len(f), complex)
-    for _ in range(rounds):
-        p.update(fit_input(f, y[:, 0, 0] - feedback))
-        p["gm"], p["y21_spread_db"] = fit_gm(f, y[:, 1, 0], p, p, f_ref)
-        feedback = feedback_admittance(p, p, p["gm"], p["c_f"], f)
+    p.update(fit_reverse(f, y[:, 0, 1], p))
+    f, y11 = _check_sweep(f, y[:, 0, 0], "y11")
+    _, y21 = _check_sweep(f, y[:, 1, 0], "y21")
+    y_f = feedback_branch(p, f)
+
+    def model(q, f):
+        q = {**p, **q}
+        q["gm"], _ = fit_gm(f, y21, q, q, f_ref)
+        return input_admittance(q, f) + feedback_admittance(q, q, q["gm"], y_f, f)
+
+    p.update(_fit_network(f, y11, INPUT_KEYS, INPUT_START, model, "y11"))
+    p["gm"], p["y21_spread_db"] = fit_gm(f, y21, p, p, f_ref)
     return p
 
 
 def fit_input(f, y11) -> dict:
-    """Input network from the amplifier's Y11 with RFOUT shorted."""
+    """Input network alone from a Y11 with no reverse path."""
     return _fit_network(f, y11, INPUT_KEYS, INPUT_START, input_admittance, "y11")
 
 

@@ -7,7 +7,7 @@
 module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     inout rfin, rfout, vdd, vss, iref, en, gsel;
     electrical rfin, rfout, vdd, vss, iref, en, gsel;
-    electrical base, coll, tap, wake, lf, lfc;
+    electrical base, coll, tap, wake, lf, lfc, fbc, fbm;
     branch (rfin, base) input_branch;
     branch (coll, vss)  tank_coil;
 
@@ -35,7 +35,8 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real hg_c_2    = 0.1e-12   from (0:inf);
     parameter real hg_r_ser  = 10        from (0:inf);
     parameter real hg_r_sh   = 800       from (0:inf);
-    // reverse coupling from the tank voltage into RFIN
+    // branch of series r_f and c_f from the tank voltage into RFIN
+    parameter real hg_r_f    = 1e3       from (0:inf);
     parameter real hg_c_f    = 0         from [0:inf);
     // noise: series voltage at the input, current on c_pi, current at the tank
     parameter real hg_sv_in  = 0         from [0:inf);
@@ -58,6 +59,7 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real lg_c_2    = 0.1e-12   from (0:inf);
     parameter real lg_r_ser  = 10        from (0:inf);
     parameter real lg_r_sh   = 800       from (0:inf);
+    parameter real lg_r_f    = 1e3       from (0:inf);
     parameter real lg_c_f    = 0         from [0:inf);
     parameter real lg_sv_in  = 0         from [0:inf);
     parameter real lg_si_pi  = 0         from [0:inf);
@@ -87,7 +89,7 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     real high, awake, target;
     real x, v_j, rise_j, rise, swing, knee;
     real g_in, c_in, r_in, l_in, c_pi, gm, i_out, v_rf, v_sw;
-    real g_t, c_t, l_t, c_1, c_2, r_ser, r_sh, c_f;
+    real g_t, c_t, l_t, c_1, c_2, r_ser, r_sh, r_f, c_f;
     real sv_in, si_pi, si_t;
 
     analog begin
@@ -112,6 +114,7 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
         c_2   = high * hg_c_2   + (1 - high) * lg_c_2;
         r_ser = high * hg_r_ser + (1 - high) * lg_r_ser;
         r_sh  = high * hg_r_sh  + (1 - high) * lg_r_sh;
+        r_f   = high * hg_r_f   + (1 - high) * lg_r_f;
         c_f   = high * hg_c_f   + (1 - high) * lg_c_f;
         sv_in = high * hg_sv_in + (1 - high) * lg_sv_in;
         si_pi = high * hg_si_pi + (1 - high) * lg_si_pi;
@@ -157,8 +160,13 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
         I(tap, rfout)    <+ V(tap, rfout) / r_ser;
         I(rfout, vss)    <+ V(rfout, vss) / r_sh;
 
-        // reverse transmission, one way so that it adds no Miller load
-        I(rfin, vss)     <+ -c_f * ddt(V(coll, vss));
+        // Reverse transmission and feedback: r_f and c_f in series from a
+        // copy of the tank voltage into RFIN, so RFIN sees the branch and
+        // the tank's answer, and the tank, whose loss the fit of its own
+        // admittance already holds, is not loaded twice.
+        V(fbc, vss)      <+ V(coll, vss);
+        I(fbc, fbm)      <+ V(fbc, fbm) / r_f;
+        I(fbm, rfin)     <+ c_f * ddt(V(fbm, rfin));
 
         // supply and reference current while awake
         I(vdd, vss)      <+ awake * i_dd;

@@ -22,11 +22,12 @@ OUTPUT = {"g_t": 3.5e-3, "c_t": 250e-15, "l_t": 0.75e-9, "c_1": 0.7e-12, "c_2": 
           "r_ser": 11.0, "r_sh": 800.0}
 GM = 0.2
 C_F = 1.2e-15
+R_F = 300.0
 
 
-def synthetic_s(f=F, p_in=INPUT, p_out=OUTPUT, gm=GM, c_f=0.0):
+def synthetic_s(f=F, p_in=INPUT, p_out=OUTPUT, gm=GM, c_f=0.0, r_f=R_F):
     """S-parameters on 50 ohm of the model's two-port, unilateral with c_f = 0."""
-    return skrf.network.y2s(fit.model_y({**p_in, **p_out, "gm": gm, "c_f": c_f}, f), 50.0)
+    return skrf.network.y2s(fit.model_y({**p_in, **p_out, "gm": gm, "c_f": c_f, "r_f": r_f}, f), 50.0)
 
 
 # ============================================================================
@@ -71,19 +72,39 @@ def test_output_fit_recovers_the_admittance():
 
 def test_two_port_with_reverse_coupling_recovered():
     # The tap network is found only up to its near-equivalent forms, which
-    # scale gm and c_f together, so the input and the matrices are the answer.
+    # scale gm and the branch together, so the input and the matrices are the
+    # answer. The input comes through the branch fitted to Y12 in those
+    # forms, and so holds to 1e-4.
     y = fit.s_to_y(synthetic_s(c_f=C_F))
-    p = fit.fit_two_port(F, y, 7.7e9, rounds=12)
+    p = fit.fit_two_port(F, y, 7.7e9)
     for key, value in INPUT.items():
-        assert p[key] == pytest.approx(value, rel=1e-6), key
+        assert p[key] == pytest.approx(value, rel=1e-4), key
     assert np.allclose(fit.model_y(p, F), y, rtol=1e-4, atol=1e-9)
     assert p["y21_spread_db"] < 1e-3
 
 
 def test_reverse_coupling_twice_as_large():
-    one = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=C_F)), 7.7e9, rounds=12)
-    two = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=2 * C_F)), 7.7e9, rounds=12)
+    one = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=C_F)), 7.7e9)
+    two = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=2 * C_F)), 7.7e9)
     assert two["c_f"] / one["c_f"] == pytest.approx(2, rel=1e-3)
+
+
+def test_resistive_feedback_that_sets_the_match_recovered():
+    # 1.2 kohm and 70 fF from the tank, as drawn: the branch's part of Y11
+    # is larger than the input's own conductance, and the fit takes it in.
+    # The branch scales with the tap's near-equivalent forms, so the matrices
+    # are the answer: Y11, Y12 and Y22 closely, and Y21, which those forms
+    # carry to the tap less exactly, to 1 %. A fit of Y11 without the branch
+    # misses.
+    y = fit.s_to_y(synthetic_s(c_f=70e-15, r_f=1.2e3))
+    p = fit.fit_two_port(F, y, 7.7e9)
+    m = fit.model_y(p, F)
+    for i, j in ((0, 0), (0, 1), (1, 1)):
+        assert np.allclose(m[:, i, j], y[:, i, j], rtol=1e-4, atol=1e-9), (i, j)
+    assert np.allclose(m[:, 1, 0], y[:, 1, 0], rtol=1e-2)
+    assert p["y11_rms"] < 1e-4
+    with pytest.raises(MeasurementError, match="misses"):
+        fit.fit_input(F, y[:, 0, 0])
 
 
 def test_negative_reverse_coupling_fails():
@@ -405,7 +426,7 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path, mode):
                    check=True, capture_output=True)
     # the other mode carries different values, which must not leak in
     other = {key: 2 * value for key, value in {**INPUT, **OUTPUT}.items()}
-    values = {f"{mode}_{k}": v for k, v in {**INPUT, **OUTPUT, "gm": GM, "c_f": C_F}.items()}
+    values = {f"{mode}_{k}": v for k, v in {**INPUT, **OUTPUT, "gm": GM, "c_f": C_F, "r_f": R_F}.items()}
     values.update({f"{'lg' if mode == 'hg' else 'hg'}_{k}": v for k, v in other.items()})
     card = " ".join(f"{k}={v:.9g}" for k, v in values.items())
     deck = tmp_path / "model.sp"

@@ -343,7 +343,7 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
         f, _, bare, _ = xt[mode]
         p = fit.fit_two_port(f, fit.s_to_y(bare), F_REF)
         spread[mode] = p["y21_spread_db"]
-        for key in fit.INPUT_KEYS + fit.OUTPUT_KEYS + ("c_f", "gm"):
+        for key in fit.INPUT_KEYS + fit.OUTPUT_KEYS + fit.REVERSE_KEYS + ("gm",):
             params[f"{mode}_{key}"] = p[key]
 
     # input device at low frequency
