@@ -452,10 +452,17 @@ def main():
     judged += [(f"{row['candidate'].family}: {row['candidate'].label}", row["candidate"], row["le"], row["lb"])
                for row in family_pick(rows)]
     judged.append(("built", BUILT, built_le, built_lb))
+    # A candidate whose benches fail keeps its row, with the failure; the
+    # built input's must not fail.
     results = []
     for label, candidate, le, lb in judged:
         print(f"input_match: benches of {label}, Lb {lb * 1e9:.2f} nH, Le {le * 1e12:.0f} pH", flush=True)
-        results.append((label, le, lb, judge(candidate.tag + f"_le{le * 1e12:.0f}p", top_level(candidate, le), lb)))
+        try:
+            results.append((label, le, lb, judge(candidate.tag + f"_le{le * 1e12:.0f}p", top_level(candidate, le),
+                                                 lb)))
+        except SystemExit as exc:
+            print(f"input_match: benches of {label} failed: {exc}", flush=True)
+            results.append((label, le, lb, f"benches failed: {exc}"))
 
     lines += ["", "Benches: signoff sim of sparam_hg, sparam_lg, noise_hg, gain_step and environment at the five "
               "corners, and gain_step over 20", "mismatch samples at tt, each on a copy with the candidate and its Lb "
@@ -467,9 +474,15 @@ def main():
               f" {'S21':>6} {'S22':>6}  {'step':>11} {'mismatch':>11}  {'mu':>7} {'mu10-25':>7} {'env10-25':>8} "
               f"{'env mu':>7}"]
     for label, le, lb, figure in results:
-        lines.append(format_row(label, lb, le, figure))
+        if isinstance(figure, str):
+            lines.append(f"{label:<52} {lb * 1e9:5.2f} {le * 1e12:5.0f}  {figure}")
+        else:
+            lines.append(format_row(label, lb, le, figure))
 
     label, le, lb, figure = results[-1]
+    if isinstance(figure, str):
+        (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
+        raise SystemExit(f"input_match: the built input has no figures: {figure}")
     missed = [name for name, held in (("NF", figure["nf"] <= NF_AIM), ("S11", figure["s11_hg"] <= S11_AIM and
                                       figure["s11_lg"] <= S11_AIM), ("S21", figure["s21"] >= S21_AIM)) if not held]
     lines.append(f"built: NF {figure['nf']:.2f} dB at {figure['nf_where']} against the aim of {NF_AIM:g} dB; "
