@@ -45,6 +45,7 @@ rload   rfout 0            50
 * flattened names of the extracted core
 .save v(pin) v(rfout) v(xdut.xcore.xcascode_vq3) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
 .save v(rfin) @d.xdut.xesd.xesdvdd.diodevdd_2kv[id] @d.xdut.xesd.xesdvss.diodevss_2kv[id]
++ @d.xdut.xesd.xesdvdd.diodevdd_2kv[capcur] @d.xdut.xesd.xesdvss.diodevss_2kv[capcur]
 .tran 5p {7*step - ramp} 0 5p
 
 * ============================================================================
@@ -67,18 +68,19 @@ foreach gain 1 0
   let pin_dbm = v(pin)
   wrdata swing_{$mode}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
 
-  * RFIN diodes at the top level, -13 dBm. The diode current holds the
-  * junction's displacement current, which averages out over the hold, so its
-  * mean is what the diodes rectify.
-  let esd_vdd = @d.xdut.xesd.xesdvdd.diodevdd_2kv[id]
-  let esd_vss = @d.xdut.xesd.xesdvss.diodevss_2kv[id]
+  * RFIN diodes at the top level, -13 dBm. A diode's id holds its junction's
+  * displacement current as well, so capcur is taken off it, and the mean of
+  * what is left over the last 20 ns of the level (154 cycles) is its DC
+  * current, leakage and rectification together.
+  let esd_vdd = @d.xdut.xesd.xesdvdd.diodevdd_2kv[id] - @d.xdut.xesd.xesdvdd.diodevdd_2kv[capcur]
+  let esd_vss = @d.xdut.xesd.xesdvss.diodevss_2kv[id] - @d.xdut.xesd.xesdvss.diodevss_2kv[capcur]
   meas tran rfin_high max v(rfin) from=182.4n to=212.4n
   meas tran rfin_low min v(rfin) from=182.4n to=212.4n
-  meas tran esd_vdd_mean avg esd_vdd from=182.4n to=212.4n
-  meas tran esd_vss_mean avg esd_vss from=182.4n to=212.4n
+  meas tran esd_vdd_mean avg esd_vdd from=192.4n to=212.4n
+  meas tran esd_vss_mean avg esd_vss from=192.4n to=212.4n
   let rfin_peak_v = max(rfin_high, -rfin_low)
-  let esd_rectified_na = max(abs(esd_vdd_mean), abs(esd_vss_mean)) * 1e9
-  print rfin_peak_v esd_rectified_na
+  let esd_dc_pa = max(abs(esd_vdd_mean), abs(esd_vss_mean)) * 1e12
+  print rfin_peak_v esd_dc_pa
 end
 .endc
 .end
