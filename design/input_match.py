@@ -380,12 +380,21 @@ def judge(tag, lna_text, lb):
 # ============================================================================
 # Trade table
 # ============================================================================
+# limits of the specification's rows that the table carries
+ROW_NF = 4.0
+ROW_S11 = -8.0
+ROW_S21 = 12.0
+
+
 def meets(figure):
+    """Whether the rows that the table carries hold: NF, S11, S21, the step, mu and the environment's."""
     low, high = STEP
-    return (figure["s11_hg"] <= S11_AIM and figure["s11_lg"] <= S11_AIM and figure["s21"] >= S21_AIM
+    return (figure["nf"] <= ROW_NF and figure["s11_hg"] <= ROW_S11 and figure["s11_lg"] <= ROW_S11
+            and figure["s21"] >= ROW_S21
             and low <= figure["step"][0] and figure["step"][1] <= high
             and low <= figure["step_mismatch"][0] and figure["step_mismatch"][1] <= high
-            and figure["mu"] > 1 and figure["env_mu"] > 1 and figure["env_s11"] <= -8 and figure["env_s21"] >= 12)
+            and figure["mu"] >= 1 and figure["env_mu"] >= 1 and figure["env_s11"] <= ROW_S11
+            and figure["env_s21"] >= ROW_S21)
 
 
 def family_pick(rows):
@@ -486,7 +495,8 @@ def main():
     missed = [name for name, held in (("NF", figure["nf"] <= NF_AIM), ("S11", figure["s11_hg"] <= S11_AIM and
                                       figure["s11_lg"] <= S11_AIM), ("S21", figure["s21"] >= S21_AIM)) if not held]
     lines.append(f"built: NF {figure['nf']:.2f} dB at {figure['nf_where']} against the aim of {NF_AIM:g} dB; "
-                 f"aims missed: {', '.join(missed) or 'none'}; rows of the table: {'held' if meets(figure) else 'missed'}")
+                 f"aims missed: {', '.join(missed) or 'none'}; the specification's rows in the table: "
+                 f"{'held' if meets(figure) else 'missed'}")
     print("\n".join(lines))
     (ROOT / "doc" / "input_match.txt").write_text("\n".join(lines) + "\n")
 
