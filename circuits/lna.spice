@@ -9,7 +9,7 @@
 * ============================================================================
 * 31 x 31 um, 1.4 pF, small beside the base impedance yet within Cdec / 8
 xcin    rfin  base         cap_cmim    w=31u    l=31u
-* 215 pH with Lb of 0.62 nH holds mu and mu' above 1.0045 from 10 to 25 GHz
+* 215 pH with Lb of 0.62 nH holds mu and mu' at 1.0045 or more from 10 to 25 GHz
 * in the environment; less of either lets a mode near 19 GHz through
 xle     emit  vss   vss    spiral      l=215p
 

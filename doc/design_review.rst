@@ -27,8 +27,12 @@ capacitance-only extraction cannot see back by hand into copies of the
 extracted typical-corner S-parameter decks of commit 9533c4d, swept from 0.1
 to 100 GHz, and from a second review of the repairs that it planned, on the
 same decks at tt, ss_hot and ff_cold with ideal added parts. Their figures
-are the reviews' own. DR-23 to DR-30, DR-32 and DR-33 are repaired, with the
-runs named in their last column; DR-31 is open, with its fix still to come.
+are the reviews' own. DR-23 to DR-33 are repaired, with the runs named in
+their last column. Rows DR-34 to DR-42 come from the review of the design in
+its environment, on copies of the extracted decks of commit 5ae7cc3, and from
+a second review of the protected input and the modes that it proposed. Rows
+DR-43 to DR-45 were found while the protected input was built, with figures
+from the runs named in ``doc/failures.rst``, notes 47 to 55.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +214,7 @@ runs named in their last column; DR-31 is open, with its fix still to come.
        tones drift (failure note 23), and stay at reltol 1e-6, because 1e-4
        moved the IIP3 by 0.85 dB at tt.
      - The time of ``.ci/run`` on a fresh clone, 26.2 minutes at commit
-       58e2213 (README section 6).
+       58e2213; section 6 of the design notes gives the later runs.
    * - DR-22
      - low
      - The model compresses 5 dB later than the circuit (P1dB -11.6 against
@@ -316,9 +320,13 @@ runs named in their last column; DR-31 is open, with its fix still to come.
      - Feedback from the output side to the base matches high gain far
        better than low gain; it would trade the gain step and low-gain S11
        for high-gain S11.
-     - Open, fix still to come: the trade table of the input candidates
-       carries the gain step, high-gain S21 and low-gain S11 as columns.
-     - Not yet covered.
+     - The trade table of the input candidates carries the gain step over
+       the corners and over mismatch, high-gain S21 and low-gain S11 as
+       columns. Feedback alone left low-gain S11 at -6.59 dB (failure note
+       51), so the built input adds a shunt switched in for low gain
+       (DR-43).
+     - ``make circles`` (``doc/input_match.txt``); ``sparam_lg``,
+       ``gain_step`` and its mismatch row.
    * - DR-32
      - medium
      - A transistor two-tone at 40 MHz spacing at every corner in both modes
@@ -328,7 +336,7 @@ runs named in their last column; DR-31 is open, with its fix still to come.
        one level step and a small-signal run of the base node), and the
        fault aims at its gain step. The 40 MHz comparison is the bench
        ``model_close``, at tt only.
-     - CI time of a fresh clone's ``.ci/run`` (README, section 6).
+     - CI time of a fresh clone's ``.ci/run`` (Design notes, section 6).
    * - DR-33
      - medium
      - A ratio judged against the 105 C table at the highest-current corner
@@ -338,6 +346,116 @@ runs named in their last column; DR-31 is open, with its fix still to come.
        derated by Black's law from 105 C (halved at 125 C).
      - ``density`` at every corner in both modes, ``make rules``, and the
        derating cases of ``tests/test_density.py``.
+   * - DR-34
+     - medium
+     - The crossing record was of commit 6928b4a, before the split decaps,
+       the local decoupling and Q3's own return; run again on 5ae7cc3 its
+       worst NF was 2.83 dB at slow transistors and fast passives at 125 C,
+       above every sign-off corner.
+     - ``make crossings`` runs after every change of the core, with the
+       low-gain S-parameters and the environment bench among its benches,
+       and its record names the commit.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - DR-35
+     - low
+     - abs(S22) is about 0.7 from 1 to 100 GHz (-4.68 dB in the band at
+       ss_hot in high gain); a resistor that brings it to -10 dB costs
+       about 3.5 dB of S21.
+     - No row, because the output drives the on-chip second stage. The
+       datasheet gives S22 in both modes at every corner, and the trade
+       table carries it.
+     - Datasheet sections 4 and 5; ``doc/input_match.txt``.
+   * - DR-36
+     - medium
+     - In the environment at ff_cold mu' is 1.0045 at 18.2 GHz; any change
+       at the input that lowers it can break the mu rows without touching
+       the band.
+     - The trade table carries the least mu and mu' from 10 to 25 GHz, with
+       the ideal supply and in the environment. The built input keeps
+       1.0045 there; with Lb of 0.40 or 0.56 nH it fell to 0.998 and 1.0027
+       (failure note 53).
+     - ``doc/input_match.txt``; ``environment`` rows at every corner.
+   * - DR-37
+     - high
+     - RFIN had no ESD protection. The kit's 2 kV diodes on the signed-off
+       input took high-gain S11 to -6.05 dB and the worst NF to 2.91 dB at
+       ss_hot.
+     - ``circuits/protection.spice`` puts ``diodevdd_2kv`` and
+       ``diodevss_2kv`` at RFIN, outside the drawn core, and the input is
+       chosen with them in place (failure notes 47 to 53). The datasheet
+       states the cells, their rating and the supply clamp that the chip
+       must provide.
+     - Every bench that includes the top level; ``make circles``.
+   * - DR-38
+     - medium
+     - A bypass mode needs a switch on both RF pins, whose off state costs
+       high-gain S11 and whose on state cannot be matched.
+     - Not built (DR-41).
+     - None; no bypass is built.
+   * - DR-39
+     - high
+     - The diodes on the IP's ground with 40 pH in it made high gain
+       unstable at ff_cold (mu 0.937 at 16.6 GHz; 0.965 at 17.0 GHz with
+       the shunt already on its own return).
+     - Everything at RFIN returns to VSSIO, a ground pin of its own. The
+       environment bench puts 40 pH in VSS and runs VSSIO at 40 and 500 pH.
+     - ``environment`` rows in both modes at every corner.
+   * - DR-40
+     - medium
+     - With the diodes and no shunt the worst NF is 1.96 dB at ss_hot with
+       S11 of -5.2 dB, so an aim of 2.0 dB left nothing for the element that
+       holds the match.
+     - The aim is 2.3 dB with S11 of -10 dB in every mode and S21 of 14 dB,
+       with the floor as the first row of the trade table. The built input
+       gives 2.59 dB, -10.6 and -9.3 dB and 13.1 dB, and misses all three
+       aims (failure note 53).
+     - ``doc/input_match.txt``; ``noise_hg`` and the S-parameter benches.
+   * - DR-41
+     - medium
+     - A bypass cannot be matched through Lb, the bond wire and the pad (S11
+       of about -4 dB even through an ideal link), and its off state costs
+       high-gain S11.
+     - The bypass is not built: the UWB signals stay far below compression,
+       and out-of-band blockers have to be amplified with the wanted signal.
+     - None; no bypass is built.
+   * - DR-42
+     - medium
+     - The planted case proposed for the bypass moved high-gain S21 by only
+       0.13 to 0.38 dB, so no row would catch it.
+     - With the bypass gone the case goes too.
+     - None; no bypass is built.
+   * - DR-43
+     - medium
+     - Feedback from the tank holds high gain, but the steering pair sits
+       inside its loop, so low gain keeps about a fifth of the feedback and
+       its S11 stays at -6.6 dB at ss_hot.
+     - A 280 ohm shunt at RFIN to VSSIO through a 10 um NMOS, switched in by
+       GSEL low through an inverter at the top level, holds low gain, where
+       no row judges the NF. Off, the switch leaves a few fF at RFIN. It
+       also lowers low-gain S21 to below 0 dB at the hot corners, so the
+       S-parameter post leaves out its least mu over the frequencies with
+       gain where there are none (failure note 54).
+     - ``sparam_lg``, ``gain_step`` and its mismatch row, ``burst`` (the
+       change to low gain), ``environment``.
+   * - DR-44
+     - medium
+     - Without the shunt's damping, high gain in the environment has a mode
+       near 19 GHz at ff_cold with 40 pH in VSSIO: mu 0.925 with no shunt and
+       0.945 with feedback alone.
+     - Le and Lb are chosen with the environment's mu and mu' from 10 to
+       25 GHz as a column of the trade table: 215 pH and 0.62 nH.
+     - ``environment`` at every corner; ``make crossings``.
+   * - DR-45
+     - medium
+     - The model's input fit could not take an input whose match a feedback
+       from the tank sets: the model bench stopped at tt, the corner it was
+       run at, so the model rows had no figure (failure note 55).
+     - The model's reverse path is a branch of series r_f and c_f from a
+       copy of the tank voltage into RFIN, and the input is fitted to all of
+       Y11 with the branch in it.
+     - ``model`` and ``model_full`` at every corner (``model_agreement``,
+       ``model_step``, ``model_iip3``); the fit case of 1.2 kohm and 70 fF
+       in ``tests/test_fit.py``.
 
 2 Budgets
 =========

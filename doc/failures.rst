@@ -21,7 +21,11 @@ benches (``signoff sim signoff/lna.toml environment`` and ``density``), from
 from fault runs by hand, all on the extracted core, while the split base
 decaps, the local decoupling and Q3's own return were built on commit
 d2728d2, which renamed the ground node to vss. Note 36 comes from the
-model bench in the ``.ci/run`` of a fresh clone of commit ce4db19.
+model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
+54 come from ``signoff sim`` runs of the benches that each names on the
+extracted core with the RFIN diodes in place, on the commit or on copies of
+the commit that each names, and note 52 from the schematic. Notes 55 and 56
+name their own runs.
 
 1 Bench reference current three times too high
 ==============================================
@@ -654,3 +658,161 @@ gain (0.143 V) and the widest output scale (125 mV, against 93 mV at tt), so
 less of the model's third order comes from the junction that the base node
 acts on. The cause is not proven, and the case stays in the record as a
 miss; no row judges it.
+
+47 RFIN diodes on the signed-off input
+======================================
+
+The kit's ``diodevdd_2kv`` and ``diodevss_2kv`` at RFIN, on the signed-off
+input (610 ohm shunt, Lb 0.70 nH, Le 155 pH), took high-gain S11 to
+-6.05 dB and low-gain S11 to -6.19 dB at ss_hot (-8.01 and -8.14 dB at tt),
+high-gain S21 to 13.71 dB and the worst NF from 2.69 to 2.91 dB, all at
+ss_hot (``signoff sim signoff/lna.toml sparam_hg sparam_lg noise_hg gain_step
+environment --samples 0`` of commit 6259824, extracted core). The diodes add
+about 60 fF at RFIN beside the pad's 60 fF and the wire's 15 fF. With the
+diodes, the shunt and RFIN's wire load on VSSIO through 40 pH, the least mu of
+the environment bench was 1.0024. With the diodes alone moved back onto VSS
+(40 pH), high gain became unstable at ff_cold: mu 0.965 at 17.0 GHz with 40 pH
+in VSSIO and 0.977 with 500 pH (the environment bench on a copy of commit
+48d6996). Everything at RFIN returns to VSSIO, and the input was chosen again
+with the diodes in place (notes 49 to 53).
+
+48 Environment bench lost its operating point with the diodes
+=============================================================
+
+With the diodes in place the environment bench stopped at ss_cold with
+"Transient op failed, timestep too small" after gmin and source stepping,
+from every start that was tried: plain Newton, more gmin and source steps,
+other tolerances, and each inductor of the bench replaced by a short in turn.
+With 1e10 ohm node shunts in place of the sign-off's 1e11 ohm it converged,
+and Q1's base moved by 0.5 mV. A fixed 1e10 ohm then failed at ff_hot on
+another candidate, so the bench now tries the sign-off's shunts first and
+reruns a failed operating point once with 1e10 ohm, saying so in its log.
+
+49 The shunt alone cannot hold the match with the diodes
+========================================================
+
+First attempt at a worst NF of 2.3 dB with S11 of -10 dB. With the rppd
+shunt kept and Lb, Le and the shunt chosen again, no point held even the
+specification's -8 dB: the deepest worst S11 was -7.71 dB in high gain and
+-7.51 dB in low gain with 550 ohm, Le 195 pH and Lb 0.5 nH, at an NF of
+2.78 dB; 700 ohm with Le 175 pH gave 2.59 dB and -6.93 dB (``signoff sim`` of
+the four small-signal benches on copies of commit 48d6996 with each
+candidate, five corners for the finalists). Looking into RFIN the input is
+about 25 ohm in series with -60 to -94 ohm over the corners, while the pad,
+the diodes and the wire, about 135 fF at RFIN, lift the source that Lb and
+the bond wire present there towards 100 ohm. Only a series Lb is off chip,
+so the capacitance at RFIN bounds the real part that the port can see.
+
+50 A resonator or a base-emitter MIM costs more than it holds
+=============================================================
+
+Second attempt. A spiral of 3 to 5 nH from RFIN to VSSIO tunes out the
+capacitance at RFIN, but the coil model's oxide capacitance (10 fF plus 20 fF
+per nH) reaches the substrate through 300 ohm, which takes the Q of a 4 nH
+coil at 7.7 GHz to about 1.4. The best resonator, 5 nH with 600 fF in series
+and a 2 kohm shunt, held S11 at -11.07 and -10.42 dB at an NF of 3.42 dB, and
+at the same S11 every resonator lost 0.2 to 0.3 dB of NF to the shunt (the
+same copies as note 49). Over a patterned ground shield the spiral keeps the
+Q of 12 of its series resistance (``spiral_shielded``), and the NF at RFIN
+falls to 2.0 to 2.3 dB, but the worst S11 stays at -6.7 dB, because a
+lossless network cannot hold the match over the corners (``make circles``,
+``doc/input_match.txt``). A base-emitter MIM lowers Q1's effective fT: 120 fF
+with no shunt gave an NF of 2.88 dB with S11 of -4.54 dB, 40 fF with 1 kohm
+2.58 dB with -7.03 dB.
+
+51 Feedback alone matches high gain only
+========================================
+
+Third attempt. Feedback of 1.2 kohm and 70 fF from the tank to the base, with
+Le 155 pH and Lb 0.5 nH and a 5 kohm DC path at RFIN, gave an NF of 2.36 dB,
+high-gain S11 of -10.54 dB and S21 of 14.02 dB at ss_hot, but low-gain S11 of
+-6.59 dB, a step of 12.88 to 13.87 dB, and an environment mu of 0.945 at
+19 GHz at ff_cold (the same copies as note 49). The steering pair sits inside
+the loop, so low gain keeps about a fifth of the feedback's conductance. A
+DC block of 500 fF to 1 pF took high-gain mu to 0.49 near 10 GHz at ff_cold,
+and feedback from the tap or from RFOUT to 0.31 to 0.39. With only a 10 kohm
+DC path at RFIN, high-gain abs(S11) passed 1 near 0.75 GHz; 5 kohm holds it.
+
+52 A different Q1 does not help the match
+=========================================
+
+Q1 of 2, 4 or 5 instances at the same 6 mA was judged on the schematic core
+against the schematic's own baseline, because each would need a new layout
+(``signoff sim`` on copies of commit 48d6996 without the layout key). Four
+and five instances run at a lower fT that moves more over the corners:
+S11 and NF were worse and S21 at ss_hot fell by 1.5 to 2 dB. Two instances
+gained 0.65 dB of high-gain S11 and S21 but lost 0.17 dB of low-gain S11 and
+0.13 dB of NF, and the mirror then tracked worse (10.9 % bias error at
+ff_cold). On the same core, raising Le from 155 to 200 pH took the worst S11
+from -7.37 to -8.61 dB at the same NF, which the built input takes up.
+
+53 Feedback with a low-gain shunt leaves NF 0.29 dB over the aim
+================================================================
+
+Fourth attempt, built. The feedback of note 51 holds high gain, and a 280 ohm
+shunt at RFIN, switched in by GSEL low through an NMOS, holds low gain, where
+no row judges the NF. With Le 200 pH and Lb 0.40 nH, the Lb of the best S11,
+the environment's least mu' from 10 to 25 GHz was 0.998 at 18.6 GHz, and with
+Lb 0.56 nH 1.0027, below the 1.0045 of the signed-off design (the environment
+bench on copies of commit 48d6996). Le 215 pH with Lb 0.62 nH takes it back
+to 1.0045 over both VSSIO inductances (``doc/input_match.txt``) at the cost of
+about 0.25 dB of S21. That input
+gives a worst NF of 2.59 dB at ss_hot, 0.29 dB over the aim of 2.3 dB, with
+S11 of -10.6 dB in high gain and -9.3 dB in low gain and S21 of 13.1 dB
+(``doc/input_match.txt``). What remains is the price of the match with the
+diodes' capacitance at RFIN: the floor with no shunt is 1.96 dB and loses
+the match (-5.2 dB).
+
+Three variants at the same Lb and Le were judged afterwards by the trade
+study's benches (``judge`` of ``design/input_match.py`` on commit 3668852,
+extracted core, five corners): 1.2 kohm of feedback with a 220 ohm low-gain
+shunt gave 2.58 dB, S11 of -10.60 and -9.49 dB and S21 of 13.08 dB; 1 kohm
+with 220 ohm 2.66 dB, -11.80 and -9.58 dB and 12.89 dB; 1 kohm with 280 ohm
+2.67 dB, -11.83 and -9.42 dB and 12.88 dB. None holds low-gain S11 at -10 dB,
+which Lb sets: the study's pick of 1 kohm and 220 ohm at Lb 0.38 nH held
+-11.20 and -10.64 dB, but left the environment's least mu at 1.0002 and S21
+at 12.90 dB (``doc/input_match.txt``), so the built input keeps 1.2 kohm,
+280 ohm and Lb 0.62 nH.
+
+54 A low-gain mode without gain stopped the S-parameter post
+============================================================
+
+With the low-gain shunt, low-gain S21 stays below 0 dB at every frequency at
+ss_hot and ff_hot (least in the band -2.74 dB at ss_hot), because high-gain
+S21 is 13.1 dB there and the step 15.3 dB. The post's least mu over the
+frequencies with gain then had no frequency to take and failed the bench.
+Where a mode has no gain anywhere there is nothing for the extraction to
+erode, so the post leaves that figure out and says so, and prints the others.
+
+55 The model's input fit missed the feedback input
+=================================================
+
+With the feedback from the tank, the model bench stopped at tt, the corner
+it was run at: "y11: the fit misses by 0.128 rms relative to the data (at
+most 0.02)"
+(``signoff sim signoff/lna.toml model --corner tt`` of commit 5400d5f). The
+model carried the reverse path as a capacitance from the tank into RFIN whose
+load on RFIN it left to the input's shunt elements, and fitted the input to
+Y11 less that path's share in turns with gm. The feedback's 1.2 kohm sets
+the high-gain match, so Y11 without it is no network the input can take,
+and the first turn failed. The path is now a branch of series r_f and c_f
+from a copy of the tank voltage into RFIN, fitted to Y12, and the input is
+fitted to all of Y11 with the branch and its loop gain in it, gm at each step
+the one that gives abs(Y21) at 7.7 GHz. The fit at tt found 1.10 kohm and
+51 fF against the drawn 1.2 kohm and 70 fF, missed Y11 by 0.0078 rms, and the
+model's S21 at 7.7 GHz came within 0.107 dB of the transistors
+(``signoff sim signoff/lna.toml model --corner tt`` of commit 5be0ef7).
+
+56 The diodes' mean current held their displacement current
+===========================================================
+
+The swing bench printed 165 to 299 nA as what the RFIN diodes rectify at
+-13 dBm, where RFIN swings by 0.12 V and the diodes cannot conduct
+(the swing bench at the five corners on commit fa32883). ngspice's ``id`` of a
+diode holds its junction's displacement current, and the window began at the
+level's ramp, so its mean held the change of the junction's charge across
+the window. The bench now takes ``capcur`` off ``id`` and averages over
+154 whole cycles of the settled level; at tt the greater of the two is
+1.5 pA, the reverse leakage of ``diodevdd_2kv`` at VDD, and a test deck with
+one diode pair at 0.9 V peak gave 306 uA, so the figure does see conduction
+(``signoff sim signoff/lna.toml swing --corner tt`` of commit 3668852).
