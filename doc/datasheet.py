@@ -149,6 +149,10 @@ def mode_rows(run, mode):
         [run.figure("supply", c, "p_active_mw", index) for c in CORNERS])
     row("Greatest HBT Vce at input compression", "V", xc("swing"),
         [run.figure("swing", c, "vce_max_v", index) for c in CORNERS])
+    row("RFIN peak at -13 dBm", "V", xc("swing"),
+        [run.figure("swing", c, "rfin_peak_v", index) for c in CORNERS], 3)
+    row("Greater DC current of the two RFIN diodes at -13 dBm", "pA", xc("swing"),
+        [run.figure("swing", c, "esd_dc_pa", index) for c in CORNERS], 3)
     return rows
 
 
@@ -336,22 +340,27 @@ def main():
         "emitter units, gives the gain step. A diode-connected reference fed from",
         "IREF biases the input device through an rppd resistor, which a self-timed",
         "fast-charge path bypasses at enable. Power-down switches cut the bias and",
-        "hold the DC-blocked nodes.",
+        "hold the DC-blocked nodes. The kit's 2 kV HBM diodes protect RFIN and return",
+        "to a ground pin of their own, VSSIO. Feedback from the tank to the base of",
+        "the input device holds the high-gain match, and a shunt at RFIN switched in",
+        "by GSEL holds the low-gain match.",
         "",
         "Figures of the extracted core come from run A. The drawn core is simulated",
-        "from its layout with capacitance extracted, and the coils, Cin, the input",
-        "shunt and the output tap around it are the schematic's lumped parts. Model",
+        "from its layout with capacitance extracted, and the coils, Cin, the feedback,",
+        "the low-gain shunt, the RFIN diodes and the output tap around it are the",
+        "schematic's lumped parts. Model",
         "figures come from the Verilog-A model, fitted by the model bench at each",
         "corner of run A, and the longer model records from run C.",
         "",
         "::",
         "",
-        ' 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+',
+        ' 50 ohm   Lb 0.62 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+',
         ' port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD',
         '                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT',
-        '                                            610 ohm            |  Le 155 pH                                                     |     C2 152 fF, 10/500 ohm',
-        '                                            to GND             | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |',
-        '                                                               | base of Q3: 9 x (0.49 pF, 17 ohm)                              |',
+        '                                            | RFIN diodes      |  Le 215 pH                                                     |     C2 152 fF, 10/500 ohm',
+        '                                            | 5 kohm to VSSIO  | base of Q1 <- 70 fF, 1.2 kohm <- Q2 collector (feedback)       |',
+        '                                            | 280 ohm to VSSIO | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |',
+        '                                            |  in low gain     | base of Q3: 9 x (0.49 pF, 17 ohm)                              |',
         '                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |',
         '                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |',
         '                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |',
@@ -370,12 +379,13 @@ def main():
         out += [f"The model records of run C were made on commit {record_commit[:7]} "
                 f"({record_commit}), not on commit {short}.", ""]
     out += ["2 Pins", "======", ""]
-    out += table("The IP has seven pins. Logic levels are 0 V and VDD.",
+    out += table("The IP has eight pins. Logic levels are 0 V and VDD.",
                  ["Pin", "Kind", "Description"],
-                 [["RFIN", "RF in", "Chip side of the bond wire, DC blocked by Cin"],
+                 [["RFIN", "RF in", "Chip side of the bond wire, DC blocked by Cin, protected by the RFIN diodes"],
                   ["RFOUT", "RF out", "Capacitive tap of the output tank, 50 ohm"],
                   ["VDD", "supply", "1.425 to 1.575 V"],
-                  ["GND", "ground", "Substrate and emitter return"],
+                  ["VSS", "ground", "Substrate and emitter return (GND of the specification)"],
+                  ["VSSIO", "ground", "Return of the RFIN diodes and of everything at RFIN, bonded apart from VSS"],
                   ["IREF", "bias", "200 uA into the pin from a PMOS mirror"],
                   ["EN", "input", "1 is active, 0 is power-down"],
                   ["GSEL", "input", "1 is high gain, 0 is low gain"]], [10, 10, 60])
@@ -388,20 +398,41 @@ def main():
                   ["ss_hot", "ss", "1.425", "125", "wcs"],
                   ["ff_cold", "ff", "1.575", "-40", "bcs"],
                   ["ff_hot", "ff", "1.575", "125", "bcs"]])
-    out += ["The source is a 50 ohm port through Lb (0.70 nH, Q of 40), a 500 pH bond wire",
+    out += ["The source is a 50 ohm port through Lb (0.62 nH, Q of 40), a 500 pH bond wire",
             "and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror",
             "on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.", ""]
     ground_ph = run.figure("environment", "tt", "l_ground_ph")
+    vssio_ph = [run.figure("environment", "tt", "l_vssio_ph", pick=pick) for pick in (min, max)]
+    out += table("RFIN is protected by the kit's ESD cells below, placed beside the pad and outside the drawn "
+                 "core. Their rating is the one that the kit's names give them. No discharge is simulated.",
+                 ["Cell", "Between", "Rating", "Discharge it takes"],
+                 [["diodevdd_2kv", "RFIN to VDD", "2 kV HBM", "positive, into VDD"],
+                  ["diodevss_2kv", "VSSIO to RFIN", "2 kV HBM", "negative, from VSSIO"]], [16, 16, 12, 30])
+    out += ["A positive discharge reaches VSS only through a VDD-to-VSS clamp, which the chip's",
+            "supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the",
+            "low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that",
+            "Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,",
+            "mu is 0.965 at 17.0 GHz at ff_cold. The diodes' leakage is counted in the power-down",
+            "current of section 6, and their DC current at the swing bench's highest level, leakage and",
+            "rectification together, in sections 4 and 5.", ""]
     out += table("The amplifier holds the rows of section "
                  f"{ENV_SECTION} in the environment below, which the benches of the other sections "
                  "leave ideal.", ["Condition", "Value"],
                  [["Supply impedance at the VDD pin", "1 nH in series with 0.5 ohm, or less"],
-                  ["Shared inductance in series with the GND pin", f"{ground_ph:g} pH or less"],
+                  ["Shared inductance in series with the VSS pin", f"{ground_ph:g} pH or less"],
+                  ["Inductance in series with the VSSIO pin", f"{vssio_ph[0]:g} to {vssio_ph[1]:g} pH"],
                   ["Each on-chip AC-ground connection (base decaps, local decoupling, "
                    "Q3's collector return)", "twice the layout script's estimate, at least 30 pH"]],
                  [50, 40])
-    out += ["Above 40 pH of shared ground the least mu falls below 1 (0.979 at 45 pH, ff_cold,",
-            "``make ground``). Wires and vias that carry bias current are rated from the SG13G2",
+    out += ["Above 40 pH in VSS the least mu falls below 1: 0.993 at 17.0 GHz in high gain at",
+            "ff_cold with 45 pH in VSS and 40 pH in VSSIO (``python3 benches/environment/ground.py",
+            "--values 40,45,50,60 -j 8``, the command of ``make ground``, on the extracted core of",
+            "commit 8f7237b). With 40 pH in VSS every row of section "
+            f"{ENV_SECTION} held at every corner with 10 to 1000 pH",
+            "in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold (``signoff sim",
+            "signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same",
+            "commit); the sign-off runs VSSIO at 40 and 500 pH. Wires and vias that carry bias",
+            "current are rated from the SG13G2",
             "process specification's Maximum Current Densities, for 11 years at 105 C, and",
             "derated by Black's law at higher temperature, which halves the rating at 125 C:", ""]
     out += table("", ["Layer", "Rating at 105 C"],
@@ -454,7 +485,8 @@ def main():
     env_row("Gain step at 7.7 GHz", "dB", env, "step_db")
     env_row("Current against rating, high gain", "", dens, "density_ratio_hg", 3)
     env_row("Current against rating, low gain", "", dens, "density_ratio_lg", 3)
-    out += table(f"With VDD through 1 nH and 0.5 ohm, {ground_ph:g} pH in the ground and twice the "
+    out += table(f"With VDD through 1 nH and 0.5 ohm, {ground_ph:g} pH in VSS, {vssio_ph[0]:g} and "
+                 f"{vssio_ph[1]:g} pH in VSSIO (the worse of the two) and twice the "
                  "estimated inductance of each on-chip AC-ground connection (at least 30 pH), the "
                  "figures at each corner are listed below, with the greatest ratio of current to "
                  "the corner's rating over every wire and via group that carries bias current.",

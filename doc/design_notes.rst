@@ -161,7 +161,7 @@ In the five-corner run of the model bench of commit b1e8556 (``signoff sim signo
 3 Environment
 =============
 
-The sign-off extracts capacitance only and feeds the core from an ideal supply and ground, so the ``environment`` command bench (``benches/environment/environment.py``) copies the extracted core of each corner, puts an inductor in series with every decap of each on-chip AC-ground connection, and sweeps S-parameters from 0.1 to 100 GHz in both modes with VDD fed through 1 nH and 0.5 ohm and ``ground_ph`` of ``signoff/lna.toml`` in the IP's ground. Each inductor is twice the layout script's estimate for its net, and no less than 30 pH, the MIM's and the via stack's own inductance: 30 pH on each unit of the cascode base (estimate 11.1 pH), of Q3's base (11.1 pH) and of Q3's collector return (10.6 pH), and 42.46 pH on each half of the local decoupling (estimate 21.2 pH). The four ``env_`` rows of the table are its figures. ``make ground`` ran the bench at every corner with 30, 40, 45, 50, 60 and 80 pH of ground on the working tree of commit ce4db19 before its last change of via cuts (failure notes 33 and 34), and its 40 pH figures equal those of the ce4db19 run to the digits printed: every row held up to 40 pH, and at 45 pH the least mu was 0.979 at ff_cold, so the datasheet states 40 pH as the largest shared ground inductance. The same bench on the design as signed off before the repairs (commit d2728d2, only the 30 pH floor on its two base decaps) gave a least high-gain mu of -1.14, high-gain S21 of 7.39 dB and a gain step of -0.15 dB at ss_hot (failure note 27).
+The sign-off extracts capacitance only and feeds the core from an ideal supply and ground, so the ``environment`` command bench (``benches/environment/environment.py``) copies the extracted core of each corner, puts an inductor in series with every decap of each on-chip AC-ground connection, and sweeps S-parameters from 0.1 to 100 GHz in both modes with VDD fed through 1 nH and 0.5 ohm and ``ground_ph`` of ``signoff/lna.toml`` in the IP's ground. Each inductor is twice the layout script's estimate for its net, and no less than 30 pH, the MIM's and the via stack's own inductance: 30 pH on each unit of the cascode base (estimate 11.1 pH), of Q3's base (11.1 pH) and of Q3's collector return (10.6 pH), and 42.46 pH on each half of the local decoupling (estimate 21.2 pH). The four ``env_`` rows of the table are its figures. With the RFIN diodes, everything at RFIN returns to VSSIO, which the bench feeds through ``vssio_ph`` of its own (40 and 500 pH, each a run), beside ``ground_ph`` (40 pH) in VSS. On the extracted core of commit 8f7237b, ``python3 benches/environment/ground.py --values 40,45,50,60 -j 8`` (the command of ``make ground``) held every row at 40 pH in VSS, with a least mu of 1.0025, and at 45 pH the least mu was 0.993 at 17.0 GHz in high gain at ff_cold, so the datasheet states 40 pH as the largest VSS inductance; the design before the protected input held 40 pH with 1.0045 (commit ce4db19, where 45 pH gave 0.979). With 40 pH in VSS, ``signoff sim signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same commit held every row from 10 to 1000 pH in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold. With the diodes on VSS, high gain was unstable at ff_cold (failure note 47). The same bench on the design as signed off before the repairs (commit d2728d2, only the 30 pH floor on its two base decaps) gave a least high-gain mu of -1.14, high-gain S21 of 7.39 dB and a gain step of -0.15 dB at ss_hot (failure note 27).
 
 The planted case ``tests/cases/faults/cb_decap_block.patch`` draws the cascode base's decap again as one undamped 1.96 pF block beyond the end of the Q2 and Q3 row, in the schematic and the layout script; the layout script estimates 170.1 pH for it, and in the ce4db19 run the faults check caught it by ``env_mu``, -1.04 at ff_hot.
 
