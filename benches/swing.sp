@@ -20,9 +20,9 @@ rgsel   gsel_drive gsel    1k
 * with a time constant of about 11 ns (Rb and Cin, then the Qref loop), so a
 * hold of 30 ns leaves the Vce figures within a few mV of settled. The post
 * reads the last 4 ns window of each hold and the one before it. The
-* compression point lies between -17.91 and -15.97 dBm at every corner in both
-* modes, so the figures at compression come from the levels of -19 to
-* -15 dBm, and the top level of -13 dBm is one step beyond them.
+* compression point lies between -15.96 and -12.9 dBm at the corners in both
+* modes with the feedback input, and the post reads the figures at compression
+* between the two levels around it, -17 to -11 dBm; -11 dBm is the top level.
 .param hold = 30n
 .param ramp = 0.4n
 .param step = {hold + ramp}
@@ -33,7 +33,8 @@ bpin    pin   0            v = pwl(time,
 + {3*step},  -19,  {3*step + hold},  -19,
 + {4*step},  -17,  {4*step + hold},  -17,
 + {5*step},  -15,  {5*step + hold},  -15,
-+ {6*step},  -13,  {6*step + hold},  -13)
++ {6*step},  -13,  {6*step + hold},  -13,
++ {7*step},  -11,  {7*step + hold},  -11)
 
 * EMF of the 50 ohm source, twice the peak of the available wave
 btone   tone  0            v = 2 * sqrt(0.1 * pow(10, v(pin) / 10)) * sin(2 * pi * 7.7e9 * time)
@@ -46,7 +47,7 @@ rload   rfout 0            50
 .save v(pin) v(rfout) v(xdut.xcore.xcascode_vq3) v(xdut.coll) v(xdut.emit) v(xdut.xcore.xcascode_casc) v(xdut.xcore.vref)
 .save v(rfin) @d.xdut.xesd.xesdvdd.diodevdd_2kv[id] @d.xdut.xesd.xesdvss.diodevss_2kv[id]
 + @d.xdut.xesd.xesdvdd.diodevdd_2kv[capcur] @d.xdut.xesd.xesdvss.diodevss_2kv[capcur]
-.tran 5p {7*step - ramp} 0 5p
+.tran 5p {8*step - ramp} 0 5p
 
 * ============================================================================
 * Both gain modes
@@ -68,16 +69,16 @@ foreach gain 1 0
   let pin_dbm = v(pin)
   wrdata swing_{$mode}.dat v(rfout) vce_q1 vce_q2 vce_q3 vce_ref pin_dbm
 
-  * RFIN diodes at the top level, -13 dBm. A diode's id holds its junction's
+  * RFIN diodes at the top level, -11 dBm. A diode's id holds its junction's
   * displacement current as well, so capcur is taken off it, and the mean of
   * what is left over the last 20 ns of the level (154 cycles) is its DC
   * current, leakage and rectification together.
   let esd_vdd = @d.xdut.xesd.xesdvdd.diodevdd_2kv[id] - @d.xdut.xesd.xesdvdd.diodevdd_2kv[capcur]
   let esd_vss = @d.xdut.xesd.xesdvss.diodevss_2kv[id] - @d.xdut.xesd.xesdvss.diodevss_2kv[capcur]
-  meas tran rfin_high max v(rfin) from=182.4n to=212.4n
-  meas tran rfin_low min v(rfin) from=182.4n to=212.4n
-  meas tran esd_vdd_mean avg esd_vdd from=192.4n to=212.4n
-  meas tran esd_vss_mean avg esd_vss from=192.4n to=212.4n
+  meas tran rfin_high max v(rfin) from=212.8n to=242.8n
+  meas tran rfin_low min v(rfin) from=212.8n to=242.8n
+  meas tran esd_vdd_mean avg esd_vdd from=222.8n to=242.8n
+  meas tran esd_vss_mean avg esd_vss from=222.8n to=242.8n
   let rfin_peak_v = max(rfin_high, -rfin_low)
   let esd_dc_pa = max(abs(esd_vdd_mean), abs(esd_vss_mean)) * 1e12
   print rfin_peak_v esd_dc_pa

@@ -149,9 +149,9 @@ def mode_rows(run, mode):
         [run.figure("supply", c, "p_active_mw", index) for c in CORNERS])
     row("Greatest HBT Vce at input compression", "V", xc("swing"),
         [run.figure("swing", c, "vce_max_v", index) for c in CORNERS])
-    row("RFIN peak at -13 dBm", "V", xc("swing"),
+    row("RFIN peak at -11 dBm", "V", xc("swing"),
         [run.figure("swing", c, "rfin_peak_v", index) for c in CORNERS], 3)
-    row("Greater DC current of the two RFIN diodes at -13 dBm", "pA", xc("swing"),
+    row("Greater DC current of the two RFIN diodes at -11 dBm", "pA", xc("swing"),
         [run.figure("swing", c, "esd_dc_pa", index) for c in CORNERS], 3)
     return rows
 

@@ -802,6 +802,11 @@ the one that gives abs(Y21) at 7.7 GHz. The fit at tt found 1.10 kohm and
 51 fF against the drawn 1.2 kohm and 70 fF, missed Y11 by 0.0078 rms, and the
 model's S21 at 7.7 GHz came within 0.107 dB of the transistors
 (``signoff sim signoff/lna.toml model --corner tt`` of commit 5be0ef7).
+In the sign-off run of commit 90ed4f9 the fit of ss_hot then stopped at the
+limit of 4000 evaluations with a miss of 0.0132 rms, within its bound, while
+the input's shunt conductance crept towards zero in its log; it converges in
+5943, and a fit may now take 20000 (``signoff sim signoff/lna.toml model
+--corner ss_hot``, S21 within 0.081 dB).
 
 56 The diodes' mean current held their displacement current
 ===========================================================
@@ -816,3 +821,28 @@ the window. The bench now takes ``capcur`` off ``id`` and averages over
 1.5 pA, the reverse leakage of ``diodevdd_2kv`` at VDD, and a test deck with
 one diode pair at 0.9 V peak gave 306 uA, so the figure does see conduction
 (``signoff sim signoff/lna.toml swing --corner tt`` of commit 3668852).
+
+57 Compression above the swing bench's top level
+================================================
+
+In the sign-off run of commit 90ed4f9 the swing post found no 1 dB
+compression up to -13 dBm in high gain at ff_cold, where the gain at -13 dBm
+had fallen by 0.98 dB. The feedback from the tank linearises the input: the
+high-gain IIP3 at tt rose from -7.49 to -4.19 dBm in the same run. The sweep
+gains a level of -11 dBm, and P1dB at ff_cold is -12.93 dBm, with the
+greatest Vce 1.457 V there (``signoff sim signoff/lna.toml swing --corner
+ff_cold`` with the change). The RFIN diodes' figures move to the new top level.
+
+58 The probed operating point of the density bench needed gmin stepping
+=======================================================================
+
+In the same run the density bench stopped at ss_hot in high gain: the
+operating point with 486 probed terminals, started from the plain point's
+nodes, failed dynamic gmin stepping and converged by true gmin stepping,
+which the bench's log check read as a failure. A rerun with 1e10 ohm node
+shunts converged without stepping but moved VREF by 1.1 mV against the plain
+point, beyond the bench's 1 mV check, since every probe node gains a shunt.
+The probed point may now be reached by gmin stepping that ngspice notes as
+completed, and is then held to the plain point, which must still converge by
+itself; at ss_hot the greatest ratio is 0.709 (``signoff sim
+signoff/lna.toml density --corner ss_hot`` with the change).

@@ -56,6 +56,10 @@ REVERSE_STARTS = ((1.2e3, 70e-15), (10.0, 2e-15))
 # A fit whose rms error, relative to the admittance, is above this fails.
 MAX_RELATIVE_RMS = 0.02
 MIN_POINTS       = 8
+# Evaluations a fit may take. An element that tends to zero, such as the
+# input's shunt conductance beside the feedback, moves its log slowly, and
+# the input fit of ss_hot took 5943.
+MAX_EVALUATIONS  = 20000
 
 # The base node's impedance shows the reference's own resonance near 12 MHz
 # beside the three-element network, so its fit is allowed more.
@@ -144,7 +148,7 @@ def _fit_network(f, y, keys, start, model, what: str, max_rms: float = MAX_RELAT
     # The log of each value keeps every element positive.
     with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
         result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="lm",
-                               max_nfev=4000)
+                               max_nfev=MAX_EVALUATIONS)
     rms = float(np.sqrt(np.mean(result.fun**2))) if np.all(np.isfinite(result.fun)) else math.inf
     if not (result.success and rms <= max_rms):
         raise MeasurementError(
@@ -231,7 +235,7 @@ def fit_reverse(f, y12, p_out: dict) -> dict:
     with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
         for start in REVERSE_STARTS:
             result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="lm",
-                                   max_nfev=4000)
+                                   max_nfev=MAX_EVALUATIONS)
             rms = float(np.sqrt(np.mean(result.fun**2))) if np.all(np.isfinite(result.fun)) else math.inf
             if result.success and (best is None or rms < best[0]):
                 best = (rms, result.x)

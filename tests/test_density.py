@@ -332,6 +332,26 @@ def test_failed_operating_point_is_caught(tmp_path):
     module.check_log(str(log))
 
 
+def test_probed_point_reached_by_true_gmin_stepping(tmp_path):
+    # as the probed point of ss_hot logged it with the RFIN diodes
+    log = tmp_path / "density_hg_probed.log"
+    log.write_text("Note: Starting dynamic gmin stepping\n"
+                   "Warning: singular matrix:  check nodes probe_x87_s and vprobe_x87_s#branch\n"
+                   "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                   "Note: True gmin stepping completed\n")
+    module = bench()
+    assert module.check_log(str(log), stepping=True)
+    # the plain point must converge by itself
+    with pytest.raises(module.BenchError):
+        module.check_log(str(log))
+    # stepping that ends in a transient operating point still fails
+    log.write_text("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                   "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                   "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(module.BenchError):
+        module.check_log(str(log), stepping=True)
+
+
 # ============================================================================
 # Command line over the corners
 # ============================================================================

@@ -233,22 +233,37 @@ def run_deck(run_dir: str, mode: str, vdd: float, stage: str) -> dict[str, float
                               stderr=subprocess.STDOUT).returncode
     if code != 0:
         raise BenchError(f"density_{mode}_{stage}: ngspice exit {code}")
-    check_log(log_path)
+    # The probed point may need gmin stepping (at ss_hot with the RFIN diodes,
+    # even from the plain one's nodes); simulate() then holds it to the plain
+    # point, which must converge by itself.
+    if check_log(log_path, stepping=stage == "probed"):
+        log(f"{mode}: the probed operating point was reached by gmin stepping")
     return read_raw(raw)
 
 
-def check_log(path: str) -> None:
-    """Fail unless the operating point converged by itself.
+# the note of ngspice when gmin stepping has reached the operating point
+GMIN_DONE = "true gmin stepping completed"
+
+
+def check_log(path: str, stepping: bool = False) -> bool:
+    """Fail unless the operating point converged by itself, or, with
+    ``stepping``, by gmin stepping that ngspice notes as completed.
 
     A failed .op falls back to a transient operating point without an error,
     so the gmin and source stepping notes are read as well as the errors.
+    Returns whether the point was reached by gmin stepping.
     """
     with open(path, errors="replace") as handle:
         text = handle.read().lower()
+    stepped = stepping and GMIN_DONE in text
+    # dynamic gmin stepping that gave way to true gmin stepping, and the
+    # singular matrices met on the way, end in a converged point
+    allowed = ("dynamic gmin stepping failed", "singular matrix") if stepped else ()
     for mark in ("error", "transient op", "failed", "singular matrix", "timestep too small", "no convergence"):
-        if mark in text:
-            line = next(ln for ln in text.splitlines() if mark in ln)
-            raise BenchError(f"{os.path.basename(path)}: {line.strip()}")
+        for line in text.splitlines():
+            if mark in line and not any(note in line for note in allowed):
+                raise BenchError(f"{os.path.basename(path)}: {line.strip()}")
+    return stepped
 
 
 def read_raw(path: str) -> dict[str, float]:
