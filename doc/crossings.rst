@@ -104,6 +104,14 @@ stretch rows here and gate nothing.
      - mu, least from 0.1 to 30 GHz
      - 1 or more
    * -
+     - ``sparam_lg``
+     - Low-gain S11, greatest in the band
+     - -8 dB or less
+   * -
+     - ``sparam_lg``
+     - Low-gain mu, least from 0.1 to 30 GHz
+     - 1 or more
+   * -
      - ``noise_hg``
      - High-gain NF, greatest in the band
      - 4.0 dB or less
@@ -135,23 +143,28 @@ stretch rows here and gate nothing.
      - ``burst``
      - Least Vce of Q1 through the burst
      - 0.4 V or more
+   * - Whole IP
+     - ``environment``
+     - mu from 0.1 to 100 GHz in both modes, high-gain S21, S11 in both
+       modes and the gain step, with VDD through 1 nH and 0.5 ohm, 40 pH in
+       VSS and 40 and 500 pH in VSSIO
+     - as the environment rows of ``signoff/lna.toml``
 
 3 Results on the extracted core
 ===============================
 
-The crossings were run again on the drawn core, with each gate of the Rb
-bypass drawn as four fingers and the input shunt, Lb and Le chosen on that
-core, by ``signoff run crossings/crossings.toml -j 6`` (the command of ``make
-crossings`` with six simulations at a time) at commit 6928b4a. Every testbench
-simulates the core from its extracted layout. The verdict was SIGNOFF PASS,
-with all 9 binding rows and both stretch rows met, in 539 s on 8 cores.
+The crossings were run on the protected input, with the RFIN diodes on
+VSSIO, the feedback from the tank, the low-gain shunt, Le of 215 pH and Lb of
+0.62 nH, by ``make crossings`` (``signoff run crossings/crossings.toml -j 2``)
+on commit 90ed4f9, whose circuits are those of the sign-off run of the
+README. Every testbench simulates the core from its extracted layout. The
+verdict was SIGNOFF PASS, with all 15 binding rows and both stretch rows met,
+in 25.0 minutes on 8 cores shared with a sign-off run.
 
 The table below gives each row's worst figure at each corner, over both gain
-modes, every wake and both power-down phases. It was printed by ``python3
-doc/tables.py corners crossings/crossings.toml
-build/signoff/crossings/spec/values.csv`` from that run. An earlier version of
-that script printed the last value of a corner rather than its worst; the
-table of the previous run (commit 127c074) came from it and has been replaced.
+modes, every wake, both power-down phases and both VSSIO inductances. It was
+printed by ``python3 doc/tables.py corners crossings/crossings.toml
+build/signoff/crossings/spec/values.csv`` from that run.
 
 .. list-table::
    :header-rows: 1
@@ -166,102 +179,152 @@ table of the previous run (commit 127c074) came from it and has been replaced.
      - passive_bcs_ss_hot
    * - High-gain S21, least across 7.125 to 8.4 GHz (dB)
      - 12 dB or more
-     - 17.895
-     - 16.73
-     - 19.057
-     - 17.146
-     - 17.568
-     - 15.023
+     - 15.733
+     - 14.334
+     - 16.412
+     - 14.976
+     - 15.04
+     - 13.08
    * - High-gain S11, greatest across the band (dB)
      - -8 dB or less
-     - -11.97
-     - -11.071
-     - -10.059
-     - -10.385
-     - -12.805
-     - -11.928
+     - -13.978
+     - -18.294
+     - -13.024
+     - -12.885
+     - -20.973
+     - -13.812
+   * - Low-gain S11, greatest across the band (dB)
+     - -8 dB or less
+     - -11.662
+     - -13
+     - -12.687
+     - -10.905
+     - -14.12
+     - -10.857
+   * - Low-gain stability factor mu, least from 0.1 to 30 GHz
+     - 1 or more
+     - 1.0051
+     - 1.0052
+     - 1.0051
+     - 1.0051
+     - 1.0052
+     - 1.0052
    * - High-gain stability factor mu, least from 0.1 to 30 GHz
      - 1 or more
-     - 1.0048
-     - 1.0049
-     - 1.0049
-     - 1.0048
-     - 1.0049
-     - 1.0048
+     - 1.005
+     - 1.0051
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.0051
    * - High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band (dB)
      - 4 dB or less
-     - 1.4305
-     - 2.227
-     - 1.1823
-     - 2.0374
-     - 1.5607
-     - 2.7085
+     - 1.3461
+     - 1.9989
+     - 1.0459
+     - 1.9428
+     - 1.3811
+     - 2.5965
    * - High-gain S21 less low-gain S21 at 7.7 GHz (dB)
      - 12 to 18 dB
-     - 14.319
-     - 14.515
-     - 14.598
-     - 14.502
-     - 14.349
-     - 14.157
+     - 15.541
+     - 15.169
+     - 15.561
+     - 15.467
+     - 15.215
+     - 15.092
    * - Supply current with enable low (uA)
      - 1 uA or less
-     - 0.0054948
-     - 0.50438
-     - 0.012884
-     - 0.50388
-     - 0.0054812
-     - 0.056464
+     - 0.0068971
+     - 0.541
+     - 0.01694
+     - 0.54049
+     - 0.0068232
+     - 0.064664
    * - Emitter current of Q1 against N times IREF, both modes (%)
      - 20 % or less
-     - 7.0822
-     - 6.4488
-     - 9.9962
-     - 7.9816
-     - 4.8087
-     - 4.8334
+     - 7.9873
+     - 7.1357
+     - 11.889
+     - 8.9611
+     - 5.2335
+     - 4.9448
    * - Active supply power with the bias reference current included, both modes (mW)
      - 16 mW or less
-     - 9.0251
-     - 9.2036
-     - 9.496
-     - 9.2991
-     - 8.8876
-     - 7.7062
+     - 9.0947
+     - 9.259
+     - 9.6554
+     - 9.3776
+     - 8.9202
+     - 7.719
    * - From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst (ns)
      - 300 ns or less
-     - 197.68
-     - 141.1
-     - 181.5
-     - 207.66
-     - 125.2
-     - 142.22
+     - 184.34
+     - 130.07
+     - 182.72
+     - 190.66
+     - 126.32
+     - 142.1
    * - Transient tone gain at 7.7 GHz in high gain, whole circuit from enable (dB)
      - 12 dB or more
-     - 17.842
-     - 16.885
-     - 19.033
-     - 17.146
-     - 17.582
-     - 15.027
+     - 15.682
+     - 14.359
+     - 16.452
+     - 14.899
+     - 15.109
+     - 13.018
    * - Least collector-emitter voltage of Q1 through the burst, the model's floor (V)
      - 0.4 V or more
-     - 0.51277
-     - 0.68773
-     - 0.53603
-     - 0.68707
-     - 0.50608
-     - 0.65446
+     - 0.51225
+     - 0.68672
+     - 0.53398
+     - 0.68519
+     - 0.50595
+     - 0.65428
+   * - Stability factor mu, least from 0.1 to 100 GHz in both modes, with VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH)
+     - 1 or more
+     - 1.0025
+     - 1.0025
+     - 1.0024
+     - 1.0025
+     - 1.0026
+     - 1.0027
+   * - High-gain S21, least across 7.125 to 8.4 GHz, in the environment (dB)
+     - 12 dB or more
+     - 15.037
+     - 13.726
+     - 15.703
+     - 14.326
+     - 14.356
+     - 12.488
+   * - S11 in both modes, greatest across the band, in the environment (dB)
+     - -8 dB or less
+     - -11.995
+     - -13.369
+     - -12.111
+     - -11.209
+     - -14.56
+     - -11.065
+   * - High-gain S21 less low-gain S21 at 7.7 GHz, in the environment (dB)
+     - 12 to 18 dB
+     - 14.884
+     - 14.677
+     - 14.879
+     - 14.882
+     - 14.644
+     - 14.615
 
-No block stops working at a crossing and no row is missed. The least margin
-is again at passive_bcs_ss_hot, where high-gain S21 is 15.0 dB. The longest
-wake is 208 ns, at passive_wcs_ff_hot, where the one-shot's rppd and MIM sit at
-their wcs models. The Q1 bias error reaches 10.0 % at passive_wcs_ff_cold,
-against 7.1 % on the sign-off corners, and keeps half of its 20 % row. The
-power-down current reaches 0.50 uA at the two fast, hot corners, from the
-power-down from a cold start, against 0.31 uA at ff_hot at 1.5 V; its row
-is a stretch row of 1 uA. The least Vce of Q1 through the burst is 0.51 V at
-passive_bcs_ss_cold.
+No block stops working at a crossing and no row is missed. The worst NF is
+2.60 dB at passive_bcs_ss_hot, where slow HBTs at 125 C meet low-resistance
+passives, against 2.59 dB at the sign-off corner ss_hot; the crossing record
+of the design before the protected input gave 2.71 dB there (commit 6928b4a)
+and, run again on commit 5ae7cc3, 2.83 dB. High-gain S21 is least there too,
+13.08 dB, and 12.49 dB in the environment. The least mu in the environment
+is 1.0024 at passive_wcs_ff_cold. The Q1 bias error reaches 11.9 % at
+passive_wcs_ff_cold, against its row of 20 %. The longest wake is
+191 ns at passive_wcs_ff_hot. The power-down current reaches 0.54 uA at the
+two fast, hot corners, with the RFIN diodes' leakage in it; its row is a
+stretch row of 1 uA.
 
 4 Results on the first cut
 ==========================

@@ -355,7 +355,8 @@ from the runs named in ``doc/failures.rst``, notes 47 to 55.
      - ``make crossings`` runs after every change of the core, with the
        low-gain S-parameters and the environment bench among its benches,
        and its record names the commit.
-     - ``make crossings`` (``doc/crossings.rst``).
+     - ``make crossings`` on commit 90ed4f9 (``doc/crossings.rst``): every
+       row held, worst NF 2.60 dB at passive_bcs_ss_hot.
    * - DR-35
      - low
      - abs(S22) is about 0.7 from 1 to 100 GHz (-4.68 dB in the band at

@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 and 56
+the commit that each names, and note 52 from the schematic. Notes 55 to 59
 name their own runs.
 
 1 Bench reference current three times too high
@@ -828,7 +828,8 @@ one diode pair at 0.9 V peak gave 306 uA, so the figure does see conduction
 In the sign-off run of commit 90ed4f9 the swing post found no 1 dB
 compression up to -13 dBm in high gain at ff_cold, where the gain at -13 dBm
 had fallen by 0.98 dB. The feedback from the tank linearises the input: the
-high-gain IIP3 at tt rose from -7.49 to -4.19 dBm in the same run. The sweep
+high-gain IIP3 at tt rose from -7.49 dBm (the fresh-clone run of commit
+f1d710b) to -4.19 dBm in this run. The sweep
 gains a level of -11 dBm, and P1dB at ff_cold is -12.93 dBm, with the
 greatest Vce 1.457 V there (``signoff sim signoff/lna.toml swing --corner
 ff_cold`` with the change). The RFIN diodes' figures move to the new top level.
@@ -846,3 +847,18 @@ The probed point may now be reached by gmin stepping that ngspice notes as
 completed, and is then held to the plain point, which must still converge by
 itself; at ss_hot the greatest ratio is 0.709 (``signoff sim
 signoff/lna.toml density --corner ss_hot`` with the change).
+
+59 The steering fault moved the step only inside its limits
+===========================================================
+
+In the sign-off run of commit 440a3ab every row held, but the faults check
+failed: the planted case that draws three Q2 and eight Q3
+(``tests/cases/faults/steering_count.patch``) took the model's gain step to
+12.53 to 13.13 dB over the corners, inside the 12 to 18 dB of its row, against
+15.21 to 15.72 dB without it. The low-gain shunt lowers low-gain S21, so the
+step rose by about 1 dB with the feedback input, and the case's loss of
+2.7 dB no longer reaches 12 dB. The project row ``model_step`` now holds the
+model's step to the design target of 14.8 +/- 1.5 dB (13.3 to 16.3 dB),
+which the design meets at every corner with 0.58 dB to spare at ss_cold and
+the case misses at every corner. The specification's row ``gain_step`` keeps
+12 to 18 dB.
