@@ -412,7 +412,7 @@ def main():
             "supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the",
             "low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that",
             "Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,",
-            "mu is 0.965 at 17.0 GHz at ff_cold. The diodes' leakage is counted in the power-down",
+            "mu is 0.965 at 17.0 GHz at ff_cold (failure note 47). The diodes' leakage is counted in the power-down",
             "current of section 6, and their DC current at the swing bench's highest level, leakage and",
             "rectification together, in sections 4 and 5.", ""]
     out += table("The amplifier holds the rows of section "

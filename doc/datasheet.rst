@@ -16,22 +16,27 @@ noise and the 50 ohm input match. A current-steering pair, 2 against 9
 emitter units, gives the gain step. A diode-connected reference fed from
 IREF biases the input device through an rppd resistor, which a self-timed
 fast-charge path bypasses at enable. Power-down switches cut the bias and
-hold the DC-blocked nodes.
+hold the DC-blocked nodes. The kit's 2 kV HBM diodes protect RFIN and return
+to a ground pin of their own, VSSIO. Feedback from the tank to the base of
+the input device holds the high-gain match, and a shunt at RFIN switched in
+by GSEL holds the low-gain match.
 
 Figures of the extracted core come from run A. The drawn core is simulated
-from its layout with capacitance extracted, and the coils, Cin, the input
-shunt and the output tap around it are the schematic's lumped parts. Model
+from its layout with capacitance extracted, and the coils, Cin, the feedback,
+the low-gain shunt, the RFIN diodes and the output tap around it are the
+schematic's lumped parts. Model
 figures come from the Verilog-A model, fitted by the model bench at each
 corner of run A, and the longer model records from run C.
 
 ::
 
- 50 ohm   Lb 0.70 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
+ 50 ohm   Lb 0.62 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
  port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD
                                             |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT
-                                            610 ohm            |  Le 155 pH                                                     |     C2 152 fF, 10/500 ohm
-                                            to GND             | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
-                                                               | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
+                                            | RFIN diodes      |  Le 215 pH                                                     |     C2 152 fF, 10/500 ohm
+                                            | 5 kohm to VSSIO  | base of Q1 <- 70 fF, 1.2 kohm <- Q2 collector (feedback)       |
+                                            | 280 ohm to VSSIO | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
+                                            |  in low gain     | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
                                                                | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |
                                                                | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |
                                                                | Rb 17 kohm <- VREF <- Qref <- IREF                             |
@@ -39,7 +44,7 @@ corner of run A, and the longer model records from run C.
                                                                | power-down and gain-select switches                            |
                                                                +----------------------------------------------------------------+
 
-Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=f1d710b`` in the export of commit f1d710b (f1d710bfa7207d1a92cfe64d09fa1a51a9bd16cc). Folders are those of the export. Each table names the run and the bench of its figures.
+Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=b46e0b6`` in the export of commit b46e0b6 (b46e0b653af4ee40a2284bcf2199eb92616cb99f). Folders are those of the export. Each table names the run and the bench of its figures.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +71,12 @@ Every figure of this datasheet comes from one of the runs below, made by ``make 
      - ``build/gds/lna_core.gds``
      - GDS and rule figures
 
-The model records of run C were made on commit 0dfb9f1 (0dfb9f1bc3b0b21a3fb8416f4c6f533873f415e2), not on commit f1d710b.
+The model records of run C were made on commit 0dfb9f1 (0dfb9f1bc3b0b21a3fb8416f4c6f533873f415e2), not on commit b46e0b6.
 
 2 Pins
 ======
 
-The IP has seven pins. Logic levels are 0 V and VDD.
+The IP has eight pins. Logic levels are 0 V and VDD.
 
 .. list-table::
    :header-rows: 1
@@ -82,16 +87,19 @@ The IP has seven pins. Logic levels are 0 V and VDD.
      - Description
    * - RFIN
      - RF in
-     - Chip side of the bond wire, DC blocked by Cin
+     - Chip side of the bond wire, DC blocked by Cin, protected by the RFIN diodes
    * - RFOUT
      - RF out
      - Capacitive tap of the output tank, 50 ohm
    * - VDD
      - supply
      - 1.425 to 1.575 V
-   * - GND
+   * - VSS
      - ground
-     - Substrate and emitter return
+     - Substrate and emitter return (GND of the specification)
+   * - VSSIO
+     - ground
+     - Return of the RFIN diodes and of everything at RFIN, bonded apart from VSS
    * - IREF
      - bias
      - 200 uA into the pin from a PMOS mirror
@@ -141,9 +149,36 @@ Every figure holds for the conditions below. The five corners move the MOS proce
      - 125
      - bcs
 
-The source is a 50 ohm port through Lb (0.70 nH, Q of 40), a 500 pH bond wire
+The source is a 50 ohm port through Lb (0.62 nH, Q of 40), a 500 pH bond wire
 and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror
 on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.
+
+RFIN is protected by the kit's ESD cells below, placed beside the pad and outside the drawn core. Their rating is the one that the kit's names give them. No discharge is simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 30
+
+   * - Cell
+     - Between
+     - Rating
+     - Discharge it takes
+   * - diodevdd_2kv
+     - RFIN to VDD
+     - 2 kV HBM
+     - positive, into VDD
+   * - diodevss_2kv
+     - VSSIO to RFIN
+     - 2 kV HBM
+     - negative, from VSSIO
+
+A positive discharge reaches VSS only through a VDD-to-VSS clamp, which the chip's
+supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the
+low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that
+Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,
+mu is 0.965 at 17.0 GHz at ff_cold. The diodes' leakage is counted in the power-down
+current of section 6, and their DC current at the swing bench's highest level, leakage and
+rectification together, in sections 4 and 5.
 
 The amplifier holds the rows of section 7 in the environment below, which the benches of the other sections leave ideal.
 
@@ -155,13 +190,21 @@ The amplifier holds the rows of section 7 in the environment below, which the be
      - Value
    * - Supply impedance at the VDD pin
      - 1 nH in series with 0.5 ohm, or less
-   * - Shared inductance in series with the GND pin
+   * - Shared inductance in series with the VSS pin
      - 40 pH or less
+   * - Inductance in series with the VSSIO pin
+     - 40 to 500 pH
    * - Each on-chip AC-ground connection (base decaps, local decoupling, Q3's collector return)
      - twice the layout script's estimate, at least 30 pH
 
-Above 40 pH of shared ground the least mu falls below 1 (0.979 at 45 pH, ff_cold,
-``make ground``). Wires and vias that carry bias current are rated from the SG13G2
+Above 40 pH in VSS the least mu falls below 1: 0.993 at 17.0 GHz in high gain at
+ff_cold with 45 pH in VSS and 40 pH in VSSIO (``python3 benches/environment/ground.py
+--values 40,45,50,60 -j 8``, the command of ``make ground``, on the extracted core of
+commit 8f7237b). With 40 pH in VSS every row of section 7 held at every corner with 10 to 1000 pH
+in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold (``signoff sim
+signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same
+commit); the sign-off runs VSSIO at 40 and 500 pH. Wires and vias that carry bias
+current are rated from the SG13G2
 process specification's Maximum Current Densities, for 11 years at 105 C, and
 derated by Black's law at higher temperature, which halves the rating at 125 C:
 
@@ -199,43 +242,43 @@ The high gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - 17.42
-     - 17.46
-     - 14.49
-     - 19.04
-     - 17.09
+     - 15.15
+     - 15.73
+     - 13.07
+     - 15.64
+     - 14.37
      - extracted core, run A, sparam_hg
    * - S21 at 7.7 GHz
      - dB
-     - 18.38
-     - 18.58
-     - 15.68
-     - 19.79
-     - 17.89
+     - 15.47
+     - 16.01
+     - 13.60
+     - 16.08
+     - 14.71
      - extracted core, run A, sparam_hg
    * - NF, greatest in the band
      - dB
-     - 1.81
-     - 1.50
-     - 2.69
+     - 1.59
      - 1.35
-     - 2.29
+     - 2.59
+     - 1.09
+     - 1.99
      - extracted core, run A, noise_hg
    * - S11, greatest in the band
      - dB
-     - -11.32
-     - -11.35
-     - -9.17
-     - -10.42
-     - -10.82
+     - -16.61
+     - -13.98
+     - -10.62
+     - -17.04
+     - -18.70
      - extracted core, run A, sparam_hg
    * - S22, greatest in the band
      - dB
-     - -5.19
-     - -4.81
-     - -4.67
-     - -5.78
-     - -5.64
+     - -7.95
+     - -6.64
+     - -6.30
+     - -9.73
+     - -9.49
      - extracted core, run A, sparam_hg
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -247,23 +290,23 @@ The high gain figures at each corner are listed below.
      - extracted core, run A, sparam_hg
    * - Input 1 dB compression
      - dBm
-     - -16.9
-     - -17.0
-     - -17.3
+     - -14.7
+     - -15.3
      - -16.0
-     - -16.3
+     - -12.9
+     - -13.6
      - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - -2.7
-     - -3.7
-     - -2.4
-     - -3.5
-     - -2.7
+     - -1.2
+     - -2.3
+     - -1.0
+     - -0.8
+     - -0.3
      - extracted core, run A, model_full
    * - IIP3, tones 10 MHz apart at -30 dBm
      - dBm
-     - -7.5
+     - -4.2
      - 
      - 
      - 
@@ -282,16 +325,32 @@ The high gain figures at each corner are listed below.
      - 9.03
      - 8.55
      - 7.25
-     - 9.48
-     - 9.67
+     - 9.46
+     - 9.66
      - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
-     - 1.27
-     - 1.34
+     - 1.24
+     - 1.30
      - 1.08
-     - 1.51
-     - 1.18
+     - 1.46
+     - 1.15
+     - extracted core, run A, swing
+   * - RFIN peak at -11 dBm
+     - V
+     - 0.160
+     - 0.161
+     - 0.155
+     - 0.159
+     - 0.158
+     - extracted core, run A, swing
+   * - Greater DC current of the two RFIN diodes at -11 dBm
+     - pA
+     - 1.500
+     - 1.425
+     - 113.218
+     - 1.575
+     - 116.824
      - extracted core, run A, swing
 
 5 Low gain
@@ -313,43 +372,43 @@ The low gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - 3.08
-     - 3.23
-     - 0.42
-     - 4.50
-     - 2.67
+     - -0.75
+     - -0.51
+     - -2.74
+     - 0.18
+     - -1.21
      - extracted core, run A, sparam_lg
    * - S21 at 7.7 GHz
      - dB
-     - 3.97
-     - 4.27
-     - 1.52
-     - 5.22
-     - 3.40
+     - 0.10
+     - 0.47
+     - -1.73
+     - 0.90
+     - -0.49
      - extracted core, run A, sparam_lg
    * - NF, greatest in the band
      - dB
-     - 6.71
-     - 6.70
-     - 7.96
-     - 6.01
-     - 7.11
+     - 9.55
+     - 9.54
+     - 10.47
+     - 9.05
+     - 9.96
      - extracted core, run A, model_full
    * - S11, greatest in the band
      - dB
-     - -10.76
-     - -10.60
-     - -9.58
-     - -9.54
-     - -10.43
+     - -12.72
+     - -11.66
+     - -9.31
+     - -16.34
+     - -13.28
      - extracted core, run A, sparam_lg
    * - S22, greatest in the band
      - dB
-     - -5.81
-     - -5.47
-     - -5.18
-     - -6.50
-     - -6.21
+     - -7.24
+     - -6.62
+     - -6.26
+     - -8.35
+     - -7.97
      - extracted core, run A, sparam_lg
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -361,25 +420,25 @@ The low gain figures at each corner are listed below.
      - extracted core, run A, sparam_lg
    * - Input 1 dB compression
      - dBm
-     - -17.6
-     - -17.9
-     - -17.9
-     - -16.6
-     - -16.6
+     - -14.3
+     - -14.6
+     - -15.4
+     - -13.0
+     - -13.6
      - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - -3.1
-     - -4.4
-     - -1.3
-     - -4.0
-     - -1.5
+     - 0.2
+     - -0.7
+     - 0.3
+     - 0.2
+     - 1.8
      - extracted core, run A, model_full
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
      - 153
      - 184
-     - 208
+     - 207
      - 123
      - 129
      - extracted core, run A, burst
@@ -388,16 +447,32 @@ The low gain figures at each corner are listed below.
      - 9.52
      - 9.09
      - 7.41
-     - 10.16
-     - 10.28
+     - 10.15
+     - 10.27
      - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
-     - 0.94
-     - 1.01
+     - 0.95
+     - 1.02
      - 1.08
      - 0.91
-     - 0.98
+     - 1.00
+     - extracted core, run A, swing
+   * - RFIN peak at -11 dBm
+     - V
+     - 0.149
+     - 0.150
+     - 0.141
+     - 0.153
+     - 0.148
+     - extracted core, run A, swing
+   * - Greater DC current of the two RFIN diodes at -11 dBm
+     - pA
+     - 1.500
+     - 1.425
+     - 90.155
+     - 1.575
+     - 102.101
      - extracted core, run A, swing
 
 6 Gain step, power-down and mismatch
@@ -419,27 +494,27 @@ The gain step and the power-down current do not depend on the mode.
      - Source and bench
    * - Gain step at 7.7 GHz
      - dB
-     - 14.40
-     - 14.31
-     - 14.16
-     - 14.57
-     - 14.48
+     - 15.37
+     - 15.54
+     - 15.32
+     - 15.18
+     - 15.19
      - extracted core, run A, gain_step
    * - Power-down current, IREF included
      - uA
-     - 0.013
+     - 0.014
      - 0.007
-     - 0.057
-     - 0.019
-     - 0.314
+     - 0.065
+     - 0.025
+     - 0.354
      - extracted core, run A, supply
 
-Over 20 fixed-seed mismatch samples at tt the gain step lies between 13.68 and 15.46 dB (extracted core, run A, gain_step).
+Over 20 fixed-seed mismatch samples at tt the gain step lies between 14.53 and 16.21 dB (extracted core, run A, gain_step).
 
 7 Environment and current density
 =================================
 
-With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH), the figures at each corner are listed below, with the greatest ratio of current to the corner's rating over every wire and via group that carries bias current.
+With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the worse of the two) and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH), the figures at each corner are listed below, with the greatest ratio of current to the corner's rating over every wire and via group that carries bias current.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +533,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - 1.005
      - 1.005
      - 1.005
-     - 1.004
+     - 1.005
      - 1.005
      - extracted core, run A, environment
    * - Low-gain mu, least from 0.1 to 100 GHz
@@ -471,51 +546,51 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in the ground and twice the estimated i
      - extracted core, run A, environment
    * - High-gain S21, least in the band
      - dB
-     - 16.51
-     - 16.63
-     - 13.90
-     - 17.88
-     - 16.15
+     - 14.50
+     - 15.05
+     - 12.56
+     - 14.97
+     - 13.77
      - extracted core, run A, environment
    * - High-gain S11, greatest in the band
      - dB
-     - -15.03
-     - -15.09
-     - -11.89
-     - -12.35
-     - -14.37
+     - -16.75
+     - -13.92
+     - -11.60
+     - -14.30
+     - -20.02
      - extracted core, run A, environment
    * - Low-gain S11, greatest in the band
      - dB
-     - -11.69
-     - -11.48
-     - -10.11
-     - -10.17
-     - -11.33
+     - -13.10
+     - -12.00
+     - -9.50
+     - -17.02
+     - -13.66
      - extracted core, run A, environment
    * - Gain step at 7.7 GHz
      - dB
-     - 13.54
-     - 13.43
-     - 13.50
-     - 13.59
-     - 13.70
+     - 14.94
+     - 15.03
+     - 14.93
+     - 14.80
+     - 14.87
      - extracted core, run A, environment
    * - Current against rating, high gain
      - 
      - 0.425
      - 0.425
      - 0.709
-     - 0.436
-     - 0.865
+     - 0.434
+     - 0.864
      - extracted core, run A, density
    * - Current against rating, low gain
      - 
      - 0.425
      - 0.425
      - 0.709
-     - 0.436
-     - 0.866
+     - 0.435
+     - 0.865
      - extracted core, run A, density
 
 8 Behavioural model
@@ -547,88 +622,88 @@ Model figures of the model bench of run A are listed below, with the extracted c
      - ff_hot
    * - S21 at 7.7 GHz, high gain
      - dB
-     - 18.30 (18.38)
-     - 18.51 (18.58)
-     - 15.64 (15.68)
-     - 19.68 (19.79)
-     - 17.83 (17.89)
+     - 15.58 (15.47)
+     - 16.16 (16.01)
+     - 13.68 (13.60)
+     - 16.11 (16.08)
+     - 14.74 (14.71)
    * - NF, greatest in the band, high gain
      - dB
-     - 1.80 (1.81)
-     - 1.49 (1.50)
-     - 2.69 (2.69)
+     - 1.58 (1.59)
      - 1.34 (1.35)
-     - 2.29 (2.29)
+     - 2.58 (2.59)
+     - 1.08 (1.09)
+     - 1.98 (1.99)
    * - S11, greatest in the band, high gain
      - dB
-     - -11.70 (-11.32)
-     - -11.84 (-11.34)
-     - -9.40 (-9.17)
-     - -10.89 (-10.42)
-     - -11.07 (-10.82)
+     - -15.48 (-16.61)
+     - -12.95 (-13.98)
+     - -10.59 (-10.62)
+     - -14.08 (-17.04)
+     - -18.38 (-18.70)
    * - IIP3, tones 350 MHz apart, high gain
      - dBm
-     - -2.7 (-2.7)
-     - -3.8 (-3.7)
-     - -2.4 (-2.4)
-     - -3.5 (-3.5)
-     - -2.7 (-2.7)
+     - -1.2 (-1.2)
+     - -2.3 (-2.3)
+     - -1.1 (-1.0)
+     - -0.8 (-0.8)
+     - -0.3 (-0.3)
    * - S21 at 7.7 GHz, low gain
      - dB
-     - 3.97 (3.97)
-     - 4.27 (4.27)
-     - 1.52 (1.52)
-     - 5.22 (5.22)
-     - 3.40 (3.40)
+     - 0.08 (0.10)
+     - 0.44 (0.47)
+     - -1.75 (-1.73)
+     - 0.91 (0.90)
+     - -0.48 (-0.49)
    * - NF, greatest in the band, low gain
      - dB
-     - 6.72 (6.71)
-     - 6.71 (6.70)
-     - 7.99 (7.96)
-     - 6.02 (6.01)
-     - 7.12 (7.11)
+     - 9.39 (9.55)
+     - 9.43 (9.54)
+     - 10.49 (10.47)
+     - 9.04 (9.05)
+     - 9.84 (9.96)
    * - S11, greatest in the band, low gain
      - dB
-     - -10.79 (-10.76)
-     - -10.63 (-10.60)
-     - -9.60 (-9.58)
-     - -9.56 (-9.54)
-     - -10.45 (-10.43)
+     - -12.62 (-12.72)
+     - -11.63 (-11.66)
+     - -9.26 (-9.32)
+     - -16.38 (-16.34)
+     - -13.13 (-13.28)
    * - IIP3, tones 350 MHz apart, low gain
      - dBm
-     - -3.1 (-3.1)
-     - -4.4 (-4.4)
-     - -1.3 (-1.3)
-     - -4.0 (-4.0)
-     - -1.5 (-1.5)
+     - 0.2 (0.2)
+     - -0.7 (-0.7)
+     - 0.3 (0.3)
+     - 0.2 (0.2)
+     - 1.8 (1.8)
    * - Gain step at 7.7 GHz
      - dB
-     - 14.33
-     - 14.25
-     - 14.12
-     - 14.46
-     - 14.43
+     - 15.49
+     - 15.72
+     - 15.42
+     - 15.21
+     - 15.23
    * - Wake-up time constant
      - ns
      - 72.9
      - 95.9
-     - 121.5
-     - 56.7
+     - 120.9
+     - 56.6
      - 59.5
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 152 (153)
+     - 150 (153)
      - 183 (184)
      - 206 (207)
-     - 122 (124)
-     - 128 (129)
+     - 117 (124)
+     - 124 (129)
    * - S21 error at 7.7 GHz, worse mode
      - dB
-     - 0.076
-     - 0.069
-     - 0.039
-     - 0.113
-     - 0.061
+     - 0.107
+     - 0.150
+     - 0.081
+     - 0.034
+     - 0.038
 
 9 Model records
 ===============
@@ -841,7 +916,7 @@ The drawn core and the two kit rules measured on it by ``lamband.rules`` are lis
      - 109,467 um2
      - 
    * - Extracted wiring capacitance
-     - 2,071 fF
+     - 2,072 fF
      - 
    * - LU.b, farthest N+ point from a substrate tie
      - 18.590 um

@@ -31,8 +31,8 @@ are the reviews' own. DR-23 to DR-33 are repaired, with the runs named in
 their last column. Rows DR-34 to DR-42 come from the review of the design in
 its environment, on copies of the extracted decks of commit 5ae7cc3, and from
 a second review of the protected input and the modes that it proposed. Rows
-DR-43 to DR-45 were found while the protected input was built, with figures
-from the runs named in ``doc/failures.rst``, notes 47 to 55.
+DR-43 to DR-46 were found while the protected input was built, with figures
+from the runs named in ``doc/failures.rst``, notes 47 to 59.
 
 .. list-table::
    :header-rows: 1
@@ -457,6 +457,15 @@ from the runs named in ``doc/failures.rst``, notes 47 to 55.
      - ``model`` and ``model_full`` at every corner (``model_agreement``,
        ``model_step``, ``model_iip3``); the fit case of 1.2 kohm and 70 fF
        in ``tests/test_fit.py``.
+   * - DR-46
+     - medium
+     - With the feedback input the step is 15.2 to 15.7 dB, and a steering
+       pair of 3 against 8 gives 12.5 to 13.1 dB, which the 12 to 18 dB
+       rows pass, so the planted steering case caught nothing (failure
+       note 59).
+     - The model's step row holds the design target of 14.8 +/- 1.5 dB.
+     - ``model_step`` at every corner; the faults check of
+       ``signoff/lna.toml``.
 
 2 Budgets
 =========

@@ -778,8 +778,9 @@ at 12.90 dB (``doc/input_match.txt``), so the built input keeps 1.2 kohm,
 ============================================================
 
 With the low-gain shunt, low-gain S21 stays below 0 dB at every frequency at
-ss_hot and ff_hot (least in the band -2.74 dB at ss_hot), because high-gain
-S21 is 13.1 dB there and the step 15.3 dB. The post's least mu over the
+ss_hot and ff_hot (least in the band -2.74 dB at ss_hot and -1.21 dB at
+ff_hot, in the ``sparam_lg`` runs of the sign-off of commit b46e0b6), because
+high-gain S21 is 13.1 dB at ss_hot and the step 15.3 dB there. The post's least mu over the
 frequencies with gain then had no frequency to take and failed the bench.
 Where a mode has no gain anywhere there is nothing for the extraction to
 erode, so the post leaves that figure out and says so, and prints the others.
