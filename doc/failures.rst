@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 59
+the commit that each names, and note 52 from the schematic. Notes 55 to 60
 name their own runs.
 
 1 Bench reference current three times too high
@@ -863,3 +863,16 @@ model's step to the design target of 14.8 +/- 1.5 dB (13.3 to 16.3 dB),
 which the design meets at every corner with 0.58 dB to spare at ss_cold and
 the case misses at every corner. The specification's row ``gain_step`` keeps
 12 to 18 dB.
+
+60 Two model records stopped at their first time step
+=====================================================
+
+``make records REV=c07229a`` fitted the model with the feedback branch at
+every corner and wrote 258 values, but two one-tone transients stopped:
+high gain at ss_hot and low gain at ff_hot, each with "Timestep too small" at
+40 fs in the deck that runs the 17 levels from -40 to 0 dBm side by side, so
+that deck's compression record is missing at those two corners. The cause is
+not found; the other corners' one-tone decks, every two-tone deck and the
+model's small-signal runs completed, and the sign-off's model rows, which
+use their own decks, hold at every corner. ``doc/model_records.csv`` lists
+both failures.
