@@ -44,7 +44,7 @@ corner of run A, and the longer model records from run C.
                                                                | power-down and gain-select switches                            |
                                                                +----------------------------------------------------------------+
 
-Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=b46e0b6`` in the export of commit b46e0b6 (b46e0b653af4ee40a2284bcf2199eb92616cb99f). Folders are those of the export. Each table names the run and the bench of its figures.
+Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=fbe9d73`` in the export of commit fbe9d73 (fbe9d73cdfd4043c93ef191c04547e2d6767b1b4). Folders are those of the export. Each table names the run and the bench of its figures.
 
 .. list-table::
    :header-rows: 1
@@ -63,15 +63,15 @@ Every figure of this datasheet comes from one of the runs below, made by ``make 
      - ``build/signoff/lna_core``
      - PASS
    * - C
-     - make records, signoff sim signoff/lna.toml model_full and model/records.py at commit 0dfb9f1
+     - make records, signoff sim signoff/lna.toml model_full and model/records.py at commit c07229a
      - ``doc/model_records.csv``
-     - no failure
+     - 2 failures
    * - D
      - ``make gds``
      - ``build/gds/lna_core.gds``
      - GDS and rule figures
 
-The model records of run C were made on commit 0dfb9f1 (0dfb9f1bc3b0b21a3fb8416f4c6f533873f415e2), not on commit b46e0b6.
+The model records of run C were made on commit c07229a (c07229a810086dca4db1c2618f36181973923621), not on commit fbe9d73.
 
 2 Pins
 ======
@@ -176,7 +176,7 @@ A positive discharge reaches VSS only through a VDD-to-VSS clamp, which the chip
 supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the
 low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that
 Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,
-mu is 0.965 at 17.0 GHz at ff_cold. The diodes' leakage is counted in the power-down
+mu is 0.965 at 17.0 GHz at ff_cold (failure note 47). The diodes' leakage is counted in the power-down
 current of section 6, and their DC current at the swing bench's highest level, leakage and
 rectification together, in sections 4 and 5.
 
@@ -723,174 +723,177 @@ Records too long for CI come from the model at each corner (run C). Compression 
      - ff_hot
    * - S21 at 6 GHz, high gain
      - dB
-     - 17.35
-     - 17.94
-     - 15.05
-     - 18.29
-     - 16.40
+     - 13.89
+     - 14.59
+     - missing
+     - 14.23
+     - missing
    * - S21 at 7.125 GHz, high gain
      - dB
-     - 18.52
-     - 18.88
-     - 16.05
-     - 19.73
-     - 17.91
+     - 15.18
+     - 15.84
+     - missing
+     - 15.59
+     - missing
    * - S21 at 8.4 GHz, high gain
      - dB
-     - 17.37
-     - 17.42
-     - 14.46
-     - 18.97
-     - 17.04
+     - 15.63
+     - 16.02
+     - missing
+     - 16.53
+     - missing
    * - S21 at 9.5 GHz, high gain
      - dB
-     - 15.04
-     - 14.88
-     - 11.80
-     - 16.97
-     - 14.89
+     - 14.29
+     - 14.18
+     - missing
+     - 16.14
+     - missing
    * - NF at 6 GHz, high gain
      - dB
-     - 1.52
-     - 1.24
-     - 2.23
-     - 1.13
-     - 1.97
+     - 1.31
+     - 1.10
+     - missing
+     - 0.91
+     - missing
    * - NF at 9.5 GHz, high gain
      - dB
-     - 2.09
-     - 1.76
-     - 3.16
-     - 1.55
-     - 2.61
+     - 1.91
+     - 1.64
+     - missing
+     - 1.29
+     - missing
    * - Input 1 dB compression, high gain
      - dBm
-     - -16.0
-     - -16.0
-     - -16.7
-     - -15.4
-     - -15.7
+     - -14.7
+     - -15.2
+     - missing
+     - -14.3
+     - missing
    * - IIP3, tones 350 MHz apart at -30 dBm, high gain
      - dBm
-     - -2.9
-     - -4.0
-     - -2.9
-     - -3.8
-     - -2.9
+     - -1.4
+     - -2.7
+     - missing
+     - -1.1
+     - missing
    * - IIP3, tones 350 MHz apart at -15 dBm, high gain
      - dBm
-     - -5.8
-     - -5.9
      - -6.2
-     - -6.2
-     - -6.1
+     - -6.6
+     - missing
+     - -6.8
+     - missing
    * - IIP3, tones 10 MHz apart at -30 dBm, high gain
      - dBm
-     - -7.6
-     - -7.6
-     - -7.4
-     - -5.9
-     - -6.5
+     - -4.6
+     - -4.4
+     - missing
+     - -1.4
+     - missing
    * - IIP3, tones 40 MHz apart at -30 dBm, high gain
      - dBm
-     - -5.6
-     - -5.8
-     - -6.2
-     - -4.8
-     - -4.7
+     - -2.7
+     - -3.1
+     - missing
+     - -1.0
+     - missing
    * - IIP3, tones 350 MHz apart at -30 dBm, high gain
      - dBm
-     - -3.0
-     - -4.1
-     - -3.0
-     - -3.8
-     - -3.0
+     - -1.4
+     - -2.7
+     - missing
+     - -1.1
+     - missing
    * - S21 at 6 GHz, low gain
      - dB
-     - 2.99
-     - 3.71
-     - 0.82
-     - 3.97
-     - 1.93
+     - -1.40
+     - -0.59
+     - missing
+     - 0.47
+     - missing
    * - S21 at 7.125 GHz, low gain
      - dB
-     - 4.17
-     - 4.61
-     - 1.86
-     - 5.30
-     - 3.45
+     - 0.06
+     - 0.58
+     - missing
+     - 1.15
+     - missing
    * - S21 at 8.4 GHz, low gain
      - dB
-     - 3.08
-     - 3.22
-     - 0.43
-     - 4.50
-     - 2.67
+     - -0.47
+     - -0.32
+     - missing
+     - 0.10
+     - missing
    * - S21 at 9.5 GHz, low gain
      - dB
-     - 0.82
-     - 0.76
-     - -2.13
-     - 2.51
-     - 0.60
+     - -2.29
+     - -2.44
+     - missing
+     - -1.99
+     - missing
    * - NF at 6 GHz, low gain
      - dB
-     - 5.79
-     - 5.60
-     - 6.83
-     - 5.30
-     - 6.42
+     - 8.53
+     - 8.21
+     - missing
+     - 7.78
+     - missing
    * - NF at 9.5 GHz, low gain
      - dB
-     - 7.53
-     - 7.63
-     - 9.01
-     - 6.63
-     - 7.83
+     - 10.31
+     - 10.50
+     - missing
+     - 9.99
+     - missing
    * - Input 1 dB compression, low gain
      - dBm
-     - -14.0
-     - -13.5
-     - -14.2
+     - -11.4
+     - -11.4
+     - missing
      - -10.4
-     - -12.0
+     - missing
    * - IIP3, tones 350 MHz apart at -30 dBm, low gain
      - dBm
-     - -3.2
-     - -4.5
-     - -1.3
-     - -4.1
-     - -1.6
+     - 0.1
+     - -0.7
+     - missing
+     - 0.1
+     - missing
    * - IIP3, tones 350 MHz apart at -15 dBm, low gain
      - dBm
-     - -2.7
-     - -3.9
-     - -3.2
-     - -3.4
-     - -1.1
+     - 0.5
+     - -0.1
+     - missing
+     - -1.0
+     - missing
    * - IIP3, tones 10 MHz apart at -30 dBm, low gain
      - dBm
-     - -8.6
-     - -8.8
-     - -6.7
-     - -6.7
-     - -6.8
+     - -5.1
+     - -5.2
+     - missing
+     - -2.5
+     - missing
    * - IIP3, tones 40 MHz apart at -30 dBm, low gain
      - dBm
-     - -6.4
-     - -6.8
-     - -5.4
-     - -5.2
-     - -4.5
+     - -2.8
+     - -3.0
+     - missing
+     - -1.1
+     - missing
    * - IIP3, tones 350 MHz apart at -30 dBm, low gain
      - dBm
-     - -3.3
-     - -4.6
-     - -1.6
-     - -4.1
-     - -1.6
+     - 0.1
+     - -0.8
+     - missing
+     - 0.1
+     - missing
 
-The records list no failure.
+The records list these failures:
+
+* ss_hot: tone_hg: ngspice exit 1, Error: incomplete or empty netlist
+* ff_hot: tone_lg: ngspice exit 1, Error: incomplete or empty netlist
 
 Tone gain of the model against input level (run C):
 
