@@ -92,7 +92,7 @@ The commands run with the kit under `$PDK_ROOT` and need `signoff`, the sign-off
 | `make circles`, `make crossings`, `make ground` | the input trade study, the crossing corners and the VSS inductance sweep, outside CI |
 | `make records`, `make linearity-check`, `make datasheet` | model records, the 10 MHz two-tone check and the datasheet of an exported commit (`REV=commit`) |
 
-Its time on a fresh clone is given in design notes, section 6.
+On a fresh clone of commit 459f80e with an empty HOME, `.ci/run` took 20.5 minutes on 8 cores and both configurations ended SIGNOFF PASS with the lock compared (design notes, section 6).
 
 ## 5 Files
 
