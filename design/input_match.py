@@ -139,6 +139,11 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def shown(path):
+    """A path as the trade table and messages give it, from the checkout."""
+    return Path(path).resolve().relative_to(ROOT)
+
+
 def ngspice(name, body, corner):
     WORK.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck"]
@@ -154,7 +159,7 @@ def ngspice(name, body, corner):
     log = done.stdout + done.stderr
     (WORK / f"{name}.log").write_text(log)
     if done.returncode or re.search(r"(?im)^\s*error", log):
-        raise SystemExit(f"ngspice failed on {deck}, see {name}.log")
+        raise SystemExit(f"ngspice failed on {shown(deck)}, see {name}.log")
 
 
 def top_level(candidate, le):
@@ -303,12 +308,12 @@ def signoff_sim(folder, benches, out, extra):
     for bench in benches:
         runs = sorted(path for path in (folder / out / "spec" / bench).iterdir() if path.is_dir())
         if not runs:
-            raise SystemExit(f"{folder / out}: no run of {bench}")
+            raise SystemExit(f"{shown(folder / out)}: no run of {bench}")
         for run in runs:
             log = run / ("command.log" if bench == "environment" else "post.log")
             found = re.findall(r"(?m)^([a-z_0-9]+) = (\S+)$", log.read_text() if log.is_file() else "")
             if not found:
-                raise SystemExit(f"{log}: no figures (see {folder / out})")
+                raise SystemExit(f"{shown(log)}: no figures")
             for name, value in found:
                 figures.setdefault((bench, name), {}).setdefault(run.name, []).append(float(value))
     return figures
@@ -334,7 +339,7 @@ def judge(tag, lna_text, lb):
     spread = signoff_sim(folder, ["gain_step"], "build/signoff/mismatch", ["--corner", "tt"])
     samples = {run: values for run, values in spread["gain_step", "step_db"].items() if "sample" in run}
     if len(samples) != 20:
-        raise SystemExit(f"{folder}: {len(samples)} mismatch samples of gain_step, expected 20")
+        raise SystemExit(f"{shown(folder)}: {len(samples)} mismatch samples of gain_step, expected 20")
 
     figure = {}
     figure["nf"], figure["nf_where"] = worst(figures, ("noise_hg", "nf_max_db"), max)
@@ -351,7 +356,7 @@ def judge(tag, lna_text, lb):
     figure["env_s21"], _ = worst(figures, ("environment", "s21_min_db"), min)
     for key in [("environment", "mu_min")]:
         if len(figures[key]) != len(CORNERS):
-            raise SystemExit(f"{folder}: environment ran at {len(figures[key])} of {len(CORNERS)} corners")
+            raise SystemExit(f"{shown(folder)}: environment ran at {len(figures[key])} of {len(CORNERS)} corners")
 
     # S22 in the band and mu, mu' from 10 to 25 GHz, read from the benches' files
     s22 = []
@@ -372,7 +377,7 @@ def judge(tag, lna_text, lb):
         inside = (tp.f >= MU_BAND[0]) & (tp.f <= MU_BAND[1])
         environment.append(min(sparam.mu(tp.s[inside]).min(), sparam.mu_prime(tp.s[inside]).min()))
     if len(environment) < 2 * len(CORNERS):
-        raise SystemExit(f"{folder}: {len(environment)} wide sweeps of the environment bench")
+        raise SystemExit(f"{shown(folder)}: {len(environment)} wide sweeps of the environment bench")
     figure["env_mu_10_25"] = min(environment)
     return figure
 
