@@ -40,7 +40,7 @@ best S11), the signed-off shunt, the floor with no shunt and the built input
 are then run through the sign-off's own benches (``sparam_hg``, ``sparam_lg``,
 ``noise_hg``, ``gain_step`` over the corners and 20 mismatch samples, and
 ``environment``) on a copy with the candidate. Its second table, from the
-run on commit 9314e58, gives (worst over the five corners, extracted core):
+run on commit 35f06e2, gives (worst over the five corners, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ of its mismatch samples found no operating point.
 
    Noise circles and available-gain circles of the built input in high gain
    at 7.7 GHz, tt, extracted core, with the source point through Lb, the
-   bond wire and the pad (``make circles`` on commit 9314e58)
+   bond wire and the pad (``make circles`` on commit 35f06e2)
 
 2 Behavioural model against the transistors
 ===========================================

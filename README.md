@@ -78,7 +78,7 @@ The table gives the worst figure of each row over the five corners and, where th
 | High-gain S21 less low-gain S21 at 7.7 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 to 18 dB | 14.622 dB | ff_cold | extracted core | 14.779 |
 | High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5903 dB | ss_hot | extracted core | 1.5878 |
 
-The input was chosen for a worst NF of 2.3 dB with S11 of -10 dB in both modes and S21 of 14 dB. It gives 2.59 dB, 0.29 dB over that aim, with S11 of -10.62 and -9.31 dB and S21 of 13.07 dB, all at ss_hot, and every row holds. The diodes, pad and wire put about 135 fF at RFIN, where only Lb is off chip. With nothing to hold the match the NF is 1.96 dB with S11 of -5.2 dB, and every element that holds it over the corners costs noise. Feedback from the tank costs least (2.45 dB) but matches high gain only and leaves the environment unstable, so the built input adds the low-gain shunt and an Lb of 0.62 nH, which holds the environment's mu and mu' from 10 to 25 GHz at 1.0045 for 0.1 dB of NF. The trade table is `doc/input_match.txt` (`make circles` on commit 9314e58, design notes section 1, failure notes 47 to 53). At the crossing corners the worst NF is 2.60 dB (`make crossings` on commit 90ed4f9, `doc/crossings.rst`). S22 is no row, because the output drives the on-chip second stage (-6.3 dB in high gain at ss_hot, datasheet). `signoff/pending` holds no row.
+The input was chosen for a worst NF of 2.3 dB with S11 of -10 dB in both modes and S21 of 14 dB. It gives 2.59 dB, 0.29 dB over that aim, with S11 of -10.62 and -9.31 dB and S21 of 13.07 dB, all at ss_hot, and every row holds. The diodes, pad and wire put about 135 fF at RFIN, where only Lb is off chip. With nothing to hold the match the NF is 1.96 dB with S11 of -5.2 dB, and every element that holds it over the corners costs noise. Feedback from the tank costs least (2.45 dB) but matches high gain only and leaves the environment unstable, so the built input adds the low-gain shunt and an Lb of 0.62 nH, which holds the environment's mu and mu' from 10 to 25 GHz at 1.0045 for 0.1 dB of NF. The trade table is `doc/input_match.txt` (`make circles` on commit 35f06e2, design notes section 1, failure notes 47 to 53). At the crossing corners the worst NF is 2.60 dB (`make crossings` on commit 90ed4f9, `doc/crossings.rst`). S22 is no row, because the output drives the on-chip second stage (-6.3 dB in high gain at ss_hot, datasheet). `signoff/pending` holds no row.
 
 ## 4 Use
 
