@@ -19,6 +19,8 @@ ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0)
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Tone of -40 dBm available at 7.7 GHz, 50 ohm ports
@@ -31,7 +33,7 @@ vgate   gate  0            pwl(0 1 680n 1 681n 0 899n 0 900n 1)
 btone   tone  0            v = v(gate) * 6.325m * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 
 * The core comes back flat from extraction, so its inner nets are probed by

@@ -14,6 +14,8 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Source at 290 K, noiseless load
@@ -24,7 +26,7 @@ rgsel   gsel_drive gsel    1k
 vsource source 0           dc 0 ac 1
 rsource source port1       50 temp=-10.15
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50 noisy=0
 
 .control

@@ -17,10 +17,12 @@ ven     en_drive   0       pwl(0 0 300n 0 300.1n {vdd} 900n {vdd} 900.1n 0)
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       pwl(0 {vdd} 700n {vdd} 700.1n 0)
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 rport1  port1 0            50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rport2  rfout 0            50
 
 .save i(vdd) i(viref) v(vdd) @l.xdut.xle.lcoil[i]

@@ -11,6 +11,8 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Input levels
@@ -40,7 +42,7 @@ bpin    pin   0            v = pwl(time,
 btone   tone  0            v = 2 * sqrt(0.1 * pow(10, v(pin) / 10)) * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 
 * flattened names of the extracted core

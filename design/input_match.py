@@ -206,9 +206,11 @@ ven     en_drive   0       {{vdd}}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {'{vdd}' if gsel else 0}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 vport1  rfin  0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 .control
 set wr_singlescale
 set wr_vecnames

@@ -172,7 +172,11 @@ def _kind_step(args, run_dir):
     tok = freq_token(args.freq)
     a = _sparam.s21_db_at(hg, args.freq)
     b = _sparam.s21_db_at(lg, args.freq)
-    return [("step_db", a - b), (f"s21_hg_{tok}_db", a), (f"s21_lg_{tok}_db", b)]
+    figs = [("step_db", a - b), (f"s21_hg_{tok}_db", a), (f"s21_lg_{tok}_db", b)]
+    if args.mid:
+        m = _sparam.s21_db_at(read_s2p(_path(run_dir, args.mid)), args.freq)
+        figs += [("step_mid_db", a - m), (f"s21_mg_{tok}_db", m)]
+    return figs
 
 
 def _kind_noise(args, run_dir):
@@ -345,10 +349,12 @@ def _build_parser():
 
     # step
     sp = sub.add_parser("step", help="gain step between high- and low-gain S21",
-                        description="Prints step_db, s21_hg_<f>_db and s21_lg_<f>_db.")
+                        description="Prints step_db, s21_hg_<f>_db and s21_lg_<f>_db; with --mid also "
+                                    "step_mid_db (high less mid gain) and s21_mg_<f>_db.")
     common(sp)
     sp.add_argument("--high", required=True)
     sp.add_argument("--low", required=True)
+    sp.add_argument("--mid", help="mid-gain touchstone file")
     sp.add_argument("--freq", type=float, default=7.7e9)
 
     # noise

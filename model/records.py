@@ -61,13 +61,15 @@ ven     en_drive   0       {{vdd}}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {gsel}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 """
 
 COPY = """xiref{k}  iref{k}             bench_iref
 {source}
 rtone{k}  tone{k} port{k}     50
 xin{k}    port{k} rfin{k} 0   input_network
-xdut{k}   rfin{k} out{k} vdd 0 0 iref{k} en gsel  lna
+xdut{k}   rfin{k} out{k} vdd 0 0 iref{k} en gsel gmid  lna
 rload{k}  out{k} 0            50
 """
 

@@ -28,6 +28,8 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {gain_select}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Ports and device
@@ -35,7 +37,7 @@ rgsel   gsel_drive gsel    1k
 vport1  port1 0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd vss vssio iref en gsel  lna
+xdut    rfin rfout vdd vss vssio iref en gsel gmid  lna
 
 * ============================================================================
 * Sweeps

@@ -9,13 +9,15 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Application with a 50 ohm source, current into the core's base pin
 * ============================================================================
 rsource port  0            50
 xin     port  rfin  0      input_network
-xdut    rfin  rfout vdd 0 0 iref en gsel  lna
+xdut    rfin  rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 iinject 0     xdut.base    dc 0 ac 1
 

@@ -136,7 +136,7 @@ def write_wrapper(run_dir: str, name: str, corner: str, params: dict, subckt: st
         f"* {name}  model parameters at {corner}, written by benches/model/model.py",
         ".model lna_fit lamband_lna",
         *card,
-        f".subckt {subckt} rfin rfout vdd vss vssio iref en gsel",
+        f".subckt {subckt} rfin rfout vdd vss vssio iref en gsel gmid",
         "nlna    rfin rfout vdd vss iref en gsel  lna_fit",
         f".ends {subckt}",
     ]

@@ -11,6 +11,8 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Application: 50 ohm port through the input network
@@ -19,7 +21,7 @@ xiref1  iref1              bench_iref
 vport1  port1 0            dc 0 ac 1 portnum 1 z0 50
 vport2  out1  0            dc 0 ac 1 portnum 2 z0 50
 xin1    port1 rfin1 0      input_network
-xapp    rfin1 out1 vdd 0 0 iref1 en gsel  lna
+xapp    rfin1 out1 vdd 0 0 iref1 en gsel gmid  lna
 
 * ============================================================================
 * Bare amplifier: ports at RFIN and RFOUT
@@ -27,7 +29,7 @@ xapp    rfin1 out1 vdd 0 0 iref1 en gsel  lna
 xiref2  iref2              bench_iref
 vport3  rfin2 0            dc 0 ac 1 portnum 3 z0 50
 vport4  out2  0            dc 0 ac 1 portnum 4 z0 50
-xbare   rfin2 out2 vdd 0 0 iref2 en gsel  lna
+xbare   rfin2 out2 vdd 0 0 iref2 en gsel gmid  lna
 
 * ============================================================================
 * Noise: source at 290 K, noiseless load
@@ -37,7 +39,7 @@ xiref3  iref3              bench_iref
 vsource source 0           dc 0 ac 1
 rsource source port3       50 temp=-10.15
 xin3    port3 rfin3 0      input_network
-xnoise  rfin3 out3 vdd 0 0 iref3 en gsel  lna
+xnoise  rfin3 out3 vdd 0 0 iref3 en gsel gmid  lna
 rload   out3  0            50 noisy=0
 
 .control

@@ -9,6 +9,8 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * ============================================================================
 * Two tones of -30 dBm available each, 40 MHz apart
@@ -19,7 +21,7 @@ vtone1  tone1 0            sin(0 20m 7.7e9)
 vtone2  tone  tone1        sin(0 20m 7.74e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 
 .save v(rfout)

@@ -11,12 +11,14 @@ ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd})
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {vdd}
 rgsel   gsel_drive gsel    1k
+vgmid   gmid_drive 0       0
+rgmid   gmid_drive gmid    1k
 
 * -40 dBm available at 7.7 GHz
 vtone   tone  0            sin(0 6.325m 7.7e9)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
-xdut    rfin rfout vdd 0 0 iref en gsel  lna
+xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 
 .save v(rfout)
