@@ -32,7 +32,8 @@ their last column. Rows DR-34 to DR-42 come from the review of the design in
 its environment, on copies of the extracted decks of commit 5ae7cc3, and from
 a second review of the protected input and the modes that it proposed. Rows
 DR-43 to DR-46 were found while the protected input was built, with figures
-from the runs named in ``doc/failures.rst``, notes 47 to 59.
+from the runs named in ``doc/failures.rst``, notes 47 to 59. DR-47 onwards
+were found while the mid-gain mode and the drawn RF path were built.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +467,14 @@ from the runs named in ``doc/failures.rst``, notes 47 to 59.
      - The model's step row holds the design target of 14.8 +/- 1.5 dB.
      - ``model_step`` at every corner; the faults check of
        ``signoff/lna.toml``.
+   * - DR-47
+     - medium
+     - A mid group of two Q3 units, planned for 6.0 dB, gives a mid step of
+       4.9 to 5.1 dB with the feedback input, and 4.39 dB in the worst
+       mismatch sample, because the feedback compresses every step (failure
+       note 61).
+     - Three units in the mid group, 6.5 to 6.8 dB on the schematic.
+     - The mid-step rows at every corner and over mismatch.
 
 2 Budgets
 =========

@@ -876,3 +876,18 @@ not found; the other corners' one-tone decks, every two-tone deck and the
 model's small-signal runs completed, and the sign-off's model rows, which
 use their own decks, hold at every corner. ``doc/model_records.csv`` lists
 both failures.
+
+61 Two mid-group units gave a step of 5 dB
+==========================================
+
+The mid group was first two of Q3's nine units, which without feedback give
+20 log(4/2) = 6.0 dB below high gain. On the schematic of commit 3b7baf3's
+parent with two units, ``signoff sim signoff/lna.toml gain_step --schematic``
+gave a mid step of 4.86 to 5.13 dB over the five corners and 4.39 to 5.92 dB
+over the 20 mismatch samples at tt, 0.39 dB inside the 4 dB end of the
+project's row. The feedback from the tank to Q1's base lowers high-gain S21
+by more than mid-gain S21, because its loop gain falls with the share of the
+signal current that reaches the tank, so the step is compressed as the
+low-gain step is (DR-31). The mid group is three units, 20 log(5/2) = 8.0 dB
+without feedback, which gave 6.49 to 6.76 dB at tt, ss_hot and ff_cold and
+5.91 to 7.52 dB over the mismatch samples on the same schematic run.
