@@ -13,18 +13,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from lamband import noise, records, settle, sparam  # noqa: E402
-from lamband.errors import MeasurementError  # noqa: E402
-from lamband.io import read_s2p, read_wrdata, real_column  # noqa: E402
+from lamband.io import read_wrdata, real_column  # noqa: E402
 from lamband.rules import measure_file  # noqa: E402
+from tables import (ENVIRONMENT_ROWS, MODES, STEP_ROWS, Export, absent, figure_rows,  # noqa: E402
+                    mode_rows, number)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-MODES = {"hg": "high gain", "lg": "low gain"}
-BAND = (7.125e9, 8.4e9)
-ENV_SECTION = 7
-RECORD_SECTION = 9
-LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+ENV_SECTION = 8
+RECORD_SECTION = 10
 RECORD_HEAD = re.compile(r"^model records of commit ([0-9a-f]{40}), written by model/records\.py$")
 SPACINGS = (10e6, 40e6, 350e6)
 
@@ -42,46 +41,14 @@ def xc(bench):
 # ============================================================================
 # Sign-off run
 # ============================================================================
-def printed(folder):
-    """Figures printed in one run folder, in order, by name."""
-    found = {}
-    for name in ("run.log", "post.log", "command.log"):
-        path = folder / name
-        if not path.is_file():
-            continue
-        for line in path.read_text().splitlines():
-            match = LINE.match(line)
-            if match:
-                found.setdefault(match.group(1), []).append(float(match.group(2)))
-    return found
-
-
-class Run:
+class Run(Export):
     def __init__(self, folder):
-        self.folder = folder
-        self.spec = folder / "spec"
+        super().__init__(folder)
         for name in ("spec/values.csv", "report.json"):
             if not (folder / name).is_file():
                 raise SystemExit(f"{relative(folder)}: no {name}, the run did not finish")
         self.values = list(csv.DictReader(open(self.spec / "values.csv", newline="")))
         self.report = json.loads((folder / "report.json").read_text())
-
-    def figure(self, bench, corner, name, index=None, pick=max):
-        folder = self.spec / bench / corner
-        values = printed(folder).get(name)
-        if not values:
-            raise SystemExit(f"{folder}: no figure {name}")
-        return values[index] if index is not None else pick(values)
-
-    def sweep(self, bench, corner, name="band.s2p"):
-        return read_s2p(self.spec / bench / corner / name)
-
-
-def s22_max_db(tp):
-    try:
-        return records.s22_max_db(tp, *BAND)
-    except MeasurementError as exc:
-        raise SystemExit(f"{tp.path}: {exc}")
 
 
 def relative(path):
@@ -106,56 +73,6 @@ def table(intro, header, rows, widths=None):
     return out + [""]
 
 
-def number(value, digits=2):
-    return "" if value is None else f"{value:.{digits}f}"
-
-
-def mode_rows(run, mode):
-    sp = f"sparam_{mode}"
-    rows = []
-
-    def row(label, unit, source, values, digits=2):
-        rows.append([label, unit] + [number(v, digits) for v in values] + [source])
-
-    row("S21, least in the band", "dB", xc(sp),
-        [run.figure(sp, c, "s21_min_db") for c in CORNERS])
-    row("S21 at 7.7 GHz", "dB", xc(sp),
-        [run.figure(sp, c, "s21_7g7_db") for c in CORNERS])
-    if mode == "hg":
-        row("NF, greatest in the band", "dB", xc("noise_hg"),
-            [run.figure("noise_hg", c, "nf_max_db") for c in CORNERS])
-    else:
-        row("NF, greatest in the band", "dB", xc("model_full"),
-            [run.figure("model_full", c, "nf_lg_max_transistor_db") for c in CORNERS])
-    row("S11, greatest in the band", "dB", xc(sp),
-        [run.figure(sp, c, "s11_max_db") for c in CORNERS])
-    row("S22, greatest in the band", "dB", xc(sp),
-        [s22_max_db(run.sweep(sp, c)) for c in CORNERS])
-    row("mu, least from 0.1 to 30 GHz", "", xc(sp),
-        [run.figure(sp, c, "mu_min") for c in CORNERS], 3)
-    index = 0 if mode == "hg" else 1
-    row("Input 1 dB compression", "dBm", xc("swing"),
-        [run.figure("swing", c, "p1db_in_dbm", index) for c in CORNERS], 1)
-    row("IIP3, tones 350 MHz apart at -25 dBm", "dBm", xc("model_full"),
-        [run.figure("model_full", c, f"iip3_{mode}_transistor_dbm") for c in CORNERS], 1)
-    if mode == "hg":
-        tt = run.figure("linearity", "tt", "iip3_dbm")
-        rows.append(["IIP3, tones 10 MHz apart at -30 dBm", "dBm", number(tt, 1)]
-                    + [""] * (len(CORNERS) - 1) + [xc("linearity")])
-    wakes = [0, 1] if mode == "hg" else [2]
-    row("Wake-up, -40 dBm tone within 1 dB", "ns", xc("burst"),
-        [max(run.figure("burst", c, "t_wake_ns", k) for k in wakes) for c in CORNERS], 0)
-    row("Active power, IREF included", "mW", xc("supply"),
-        [run.figure("supply", c, "p_active_mw", index) for c in CORNERS])
-    row("Greatest HBT Vce at input compression", "V", xc("swing"),
-        [run.figure("swing", c, "vce_max_v", index) for c in CORNERS])
-    row("RFIN peak at -11 dBm", "V", xc("swing"),
-        [run.figure("swing", c, "rfin_peak_v", index) for c in CORNERS], 3)
-    row("Greater DC current of the two RFIN diodes at -11 dBm", "pA", xc("swing"),
-        [run.figure("swing", c, "esd_dc_pa", index) for c in CORNERS], 3)
-    return rows
-
-
 def model_rows(run):
     rows = []
     for mode in MODES:
@@ -169,14 +86,21 @@ def model_rows(run):
             xtor = [run.figure("model_full", c, name.format(m=mode, t="_transistor")) for c in CORNERS]
             rows.append([f"{label}, {MODES[mode]}", unit]
                         + [f"{number(a, digits)} ({number(b, digits)})" for a, b in zip(model, xtor)])
-    rows.append(["Gain step at 7.7 GHz", "dB"] + [number(run.figure("model_full", c, "step_db")) for c in CORNERS])
-    rows.append(["Wake-up time constant", "ns"] + [number(run.figure("model_full", c, "tau_wake_ns"), 1)
-                                                  for c in CORNERS])
-    rows.append(["Wake-up, -40 dBm tone within 1 dB", "ns"]
-                + [f"{number(run.figure('model_full', c, 't_wake_ns'), 0)} "
-                   f"({number(run.figure('model_full', c, 't_wake_transistor_ns'), 0)})" for c in CORNERS])
-    rows.append(["S21 error at 7.7 GHz, worse mode", "dB"]
+    rows.append(["Gain step at 7.7 GHz, high less low gain", "dB"]
+                + [number(run.figure("model_full", c, "step_db")) for c in CORNERS])
+    rows.append(["Mid-gain step at 7.7 GHz, high less mid gain", "dB"]
+                + [number(run.figure("model_full", c, "step_mid_db")) for c in CORNERS])
+    for mode, suffix in (("hg", ""), ("mg", "_mg")):
+        rows.append([f"Wake-up time constant, {MODES[mode]}", "ns"]
+                    + [number(run.figure("model_full", c, f"tau_wake{suffix}_ns"), 1) for c in CORNERS])
+        rows.append([f"Wake-up, -40 dBm tone within 1 dB, {MODES[mode]}", "ns"]
+                    + [f"{number(run.figure('model_full', c, f't_wake{suffix}_ns'), 0)} "
+                       f"({number(run.figure('model_full', c, f't_wake{suffix}_transistor_ns'), 0)})"
+                       for c in CORNERS])
+    rows.append(["S21 error at 7.7 GHz, worse of high and low gain", "dB"]
                 + [number(run.figure("model_full", c, "s21_error_db"), 3) for c in CORNERS])
+    rows.append(["S21 error at 7.7 GHz, mid gain", "dB"]
+                + [number(run.figure("model_full", c, "s21_mg_error_db"), 3) for c in CORNERS])
     return rows
 
 
@@ -210,6 +134,8 @@ def cell(value, digits=2):
 def record_rows(rows):
     out = []
     for mode in MODES:
+        if not any(r["mode"] == mode for r in rows):
+            raise SystemExit(f"the model records hold no {MODES[mode]}, so they predate it (make records)")
         for f in (6.0e9, 7.125e9, 8.4e9, 9.5e9):
             out.append([f"S21 at {f / 1e9:g} GHz, {MODES[mode]}", "dB"]
                        + [cell(record(rows, c, mode, "s21_db", f)) for c in CORNERS])
@@ -240,7 +166,7 @@ def plots(run, folder):
     # S21 and S11
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        for mode, style in (("hg", "-"), ("lg", "--")):
+        for mode, style in (("hg", "-"), ("mg", ":"), ("lg", "--")):
             tp = run.sweep(f"sparam_{mode}", corner)
             axes[0].plot(tp.f / 1e9, sparam.s21_db(tp), style, color=colours[corner],
                          label=corner if mode == "hg" else None)
@@ -248,7 +174,7 @@ def plots(run, folder):
     axes[0].set_ylabel("S21 (dB)")
     axes[1].set_ylabel("S11 (dB)")
     for ax in axes:
-        ax.set_xlabel("frequency (GHz), high gain solid, low gain dashed")
+        ax.set_xlabel("frequency (GHz), high gain solid, mid dotted, low dashed")
         ax.grid(True, alpha=0.3)
     axes[0].legend(fontsize=7)
     fig.tight_layout()
@@ -261,11 +187,12 @@ def plots(run, folder):
         tab = read_wrdata(run.spec / "noise_hg" / corner / "noise.dat")
         nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
         ax.plot(tab["frequency"] / 1e9, nf, color=colours[corner], label=corner)
-        tab = read_wrdata(run.spec / "model_full" / corner / "xtor_noise_lg.dat")
-        nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
-        inside = (tab["frequency"] >= 7.1e9) & (tab["frequency"] <= 8.45e9)
-        ax.plot(tab["frequency"][inside] / 1e9, nf[inside], "--", color=colours[corner])
-    ax.set_xlabel("frequency (GHz), high gain solid, low gain dashed")
+        for mode, style in (("mg", ":"), ("lg", "--")):
+            tab = read_wrdata(run.spec / "model_full" / corner / f"xtor_noise_{mode}.dat")
+            nf = noise.noise_figure_db(real_column(tab, "inoise_spectrum"))
+            inside = (tab["frequency"] >= 7.1e9) & (tab["frequency"] <= 8.45e9)
+            ax.plot(tab["frequency"][inside] / 1e9, nf[inside], style, color=colours[corner])
+    ax.set_xlabel("frequency (GHz), high gain solid, mid dotted, low dashed")
     ax.set_ylabel("NF (dB)")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
@@ -333,11 +260,13 @@ def main():
         "1 Description",
         "=============",
         "",
-        "lamband is a duty-cycled low-noise amplifier with two gain modes for the",
+        "lamband is a duty-cycled low-noise amplifier with three gain modes for the",
         "UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP",
         "SG13G2. An npn13G2 cascode with inductive emitter degeneration sets the",
         "noise and the 50 ohm input match. A current-steering pair, 2 against 9",
-        "emitter units, gives the gain step. A diode-connected reference fed from",
+        "emitter units, gives the gain step of low gain. Three of the nine steering",
+        "units have a base of their own, which GMID ties to the cascode base in high",
+        "gain for a mid-gain step of about 6.5 dB. A diode-connected reference fed from",
         "IREF biases the input device through an rppd resistor, which a self-timed",
         "fast-charge path bypasses at enable. Power-down switches cut the bias and",
         "hold the DC-blocked nodes. The kit's 2 kV HBM diodes protect RFIN and return",
@@ -356,7 +285,7 @@ def main():
         "",
         ' 50 ohm   Lb 0.62 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+',
         ' port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD',
-        '                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT',
+        '                                            |                  |  | emitter        Q3 9 x Nx=10, 3 in mid gain, 9 in low gain  ||     C1 634 fF -- RFOUT',
         '                                            | RFIN diodes      |  Le 215 pH                                                     |     C2 152 fF, 10/500 ohm',
         '                                            | 5 kohm to VSSIO  | base of Q1 <- 70 fF, 1.2 kohm <- Q2 collector (feedback)       |',
         '                                            | 280 ohm to VSSIO | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |',
@@ -379,7 +308,7 @@ def main():
         out += [f"The model records of run C were made on commit {record_commit[:7]} "
                 f"({record_commit}), not on commit {short}.", ""]
     out += ["2 Pins", "======", ""]
-    out += table("The IP has eight pins. Logic levels are 0 V and VDD.",
+    out += table("The IP has nine pins. Logic levels are 0 V and VDD.",
                  ["Pin", "Kind", "Description"],
                  [["RFIN", "RF in", "Chip side of the bond wire, DC blocked by Cin, protected by the RFIN diodes"],
                   ["RFOUT", "RF out", "Capacitive tap of the output tank, 50 ohm"],
@@ -388,7 +317,13 @@ def main():
                   ["VSSIO", "ground", "Return of the RFIN diodes and of everything at RFIN, bonded apart from VSS"],
                   ["IREF", "bias", "200 uA into the pin from a PMOS mirror"],
                   ["EN", "input", "1 is active, 0 is power-down"],
-                  ["GSEL", "input", "1 is high gain, 0 is low gain"]], [10, 10, 60])
+                  ["GSEL", "input", "1 is high or mid gain, 0 is low gain"],
+                  ["GMID", "input", "With GSEL high, 1 is mid gain and 0 is high gain"]], [10, 10, 60])
+    out += table("The gain mode follows EN, GSEL and GMID as listed below. Tied low, GMID leaves the "
+                 "two modes of the specification.", ["EN", "GSEL", "GMID", "Mode"],
+                 [["0", "x", "x", "power-down"], ["1", "1", "0", "high gain"],
+                  ["1", "1", "1", "mid gain, about 6.5 dB below high gain"],
+                  ["1", "0", "x", "low gain, 12 to 18 dB below high gain"]], [8, 8, 8, 50])
     out += ["3 Operating conditions", "======================", ""]
     out += table("Every figure holds for the conditions below. The five corners move the MOS "
                  "process, the rppd and MIM models and the HBT model together.",
@@ -446,20 +381,21 @@ def main():
         title = f"{number_of} {name.capitalize()}"
         out += [title, "=" * len(title), ""]
         out += table(f"The {name} figures at each corner are listed below.",
-                     ["Figure", "Unit"] + CORNERS + ["Source and bench"], mode_rows(run, mode),
+                     ["Figure", "Unit"] + CORNERS + ["Source and bench"], mode_rows(run, mode, CORNERS, xc),
                      [28, 6, 8, 8, 8, 8, 8, 22])
+        left_out = absent(mode)
+        if left_out:
+            out += [f"The swing, supply, linearity and burst benches do not run {name}, so its NF, IIP3 "
+                    "and wake-up come from the transistor runs of the model bench, and the rows below "
+                    "are not given:", ""] + [f"* {label}" for label in left_out] + [""]
         number_of += 1
 
-    title = f"{number_of} Gain step, power-down and mismatch"
+    title = f"{number_of} Gain steps, power-down and mismatch"
     out += [title, "=" * len(title), ""]
-    steps = [run.figure("gain_step", c, "step_db") for c in CORNERS]
-    off = [run.figure("supply", c, "i_off_ua") for c in CORNERS]
     mismatch = [float(r["value"]) for r in run.values if r["row"] == "gain_step_mismatch"]
-    out += table("The gain step and the power-down current do not depend on the mode.",
-                 ["Figure", "Unit"] + CORNERS + ["Source and bench"],
-                 [["Gain step at 7.7 GHz", "dB"] + [number(v) for v in steps] + [xc("gain_step")],
-                  ["Power-down current, IREF included", "uA"] + [number(v, 3) for v in off]
-                  + [xc("supply")]], [28, 6, 8, 8, 8, 8, 8, 22])
+    out += table("The gain steps and the power-down current at each corner are listed below.",
+                 ["Figure", "Unit"] + CORNERS + ["Source and bench"], figure_rows(run, STEP_ROWS, CORNERS, xc),
+                 [28, 6, 8, 8, 8, 8, 8, 22])
     if not mismatch:
         raise SystemExit("run A holds no mismatch sample of the gain step")
     out += [f"Over {len(mismatch)} fixed-seed mismatch samples at tt the gain step lies between "
@@ -469,22 +405,7 @@ def main():
     title = f"{number_of} Environment and current density"
     assert number_of == ENV_SECTION
     out += [title, "=" * len(title), ""]
-    env = xc("environment")
-    dens = xc("density")
-    rows = []
-
-    def env_row(label, unit, source, name, digits=2, index=None, pick=max):
-        rows.append([label, unit] + [number(run.figure(source.split(", ")[-1], c, name, index, pick), digits)
-                                     for c in CORNERS] + [source])
-
-    env_row("High-gain mu, least from 0.1 to 100 GHz", "", env, "mu_min_hg", 3)
-    env_row("Low-gain mu, least from 0.1 to 100 GHz", "", env, "mu_min_lg", 3)
-    env_row("High-gain S21, least in the band", "dB", env, "s21_min_db")
-    env_row("High-gain S11, greatest in the band", "dB", env, "s11_max_hg_db")
-    env_row("Low-gain S11, greatest in the band", "dB", env, "s11_max_lg_db")
-    env_row("Gain step at 7.7 GHz", "dB", env, "step_db")
-    env_row("Current against rating, high gain", "", dens, "density_ratio_hg", 3)
-    env_row("Current against rating, low gain", "", dens, "density_ratio_lg", 3)
+    rows = figure_rows(run, ENVIRONMENT_ROWS, CORNERS, xc)
     out += table(f"With VDD through 1 nH and 0.5 ohm, {ground_ph:g} pH in VSS, {vssio_ph[0]:g} and "
                  f"{vssio_ph[1]:g} pH in VSSIO (the worse of the two) and twice the "
                  "estimated inductance of each on-chip AC-ground connection (at least 30 pH), the "
@@ -498,7 +419,8 @@ def main():
     out += ["The Verilog-A model ``model/lna.va`` is compiled by OpenVAF. At each corner the",
             "model bench fits its input network, transconductance, output tank, reverse",
             "coupling, three noise sources, tanh limit and wake-up time constant to short",
-            "runs of the extracted core, then runs the model in the same decks. The",
+            "runs of the extracted core in each gain mode, then runs the model in the same",
+            "decks. GSEL and GMID select the mode's parameters as the pins select the mode. The",
             "two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that",
             "lets the tones drift while the base bias moves. The model's IIP3 against tone",
             f"spacing is given in section {RECORD_SECTION}, and the extracted core's with tones 10 MHz",
@@ -546,10 +468,10 @@ def main():
     number_of += 1
     title = f"{number_of} Curves"
     out += [title, "=" * len(title), ""]
-    out += ["S21 and S11 of the extracted core across the band in both modes at every corner",
+    out += ["S21 and S11 of the extracted core across the band in every mode at every corner",
             "(run A, sparam benches):", "", ".. image:: sparam.png", "",
-            "NF of the extracted core, high gain from noise_hg and low gain from the model",
-            "bench's transistor run (run A):", "", ".. image:: noise.png", "",
+            "NF of the extracted core, high gain from noise_hg and mid and low gain from the",
+            "model bench's transistor run (run A):", "", ".. image:: noise.png", "",
             "Tone at RFOUT through the burst at tt (extracted core, run A, burst):", "",
             ".. image:: burst.png", ""]
 

@@ -246,13 +246,15 @@ def fit_reverse(f, y12, p_out: dict) -> dict:
     return p
 
 
-def fit_two_port(f, y, f_ref: float) -> dict:
+def fit_two_port(f, y, f_ref: float, input_start: dict | None = None) -> dict:
     """Every small-signal parameter of one mode from the amplifier's Y-matrices.
 
     Y22 gives the output and Y12 the branch from the tank into RFIN. The
     input is then fitted to all of Y11, the branch's part included, with gm
     at each step the one that gives abs(Y21) at ``f_ref``: a feedback that
-    sets the match leaves no Y11 to fit without it.
+    sets the match leaves no Y11 to fit without it. The input fit starts
+    from INPUT_START, or from the INPUT_KEYS of ``input_start``, such as
+    another mode's fit of the same input device.
     """
     y = np.asarray(y, dtype=complex)
     p = fit_output(f, y[:, 1, 1])
@@ -266,7 +268,8 @@ def fit_two_port(f, y, f_ref: float) -> dict:
         q["gm"], _ = fit_gm(f, y21, q, q, f_ref)
         return input_admittance(q, f) + feedback_admittance(q, q, q["gm"], y_f, f)
 
-    p.update(_fit_network(f, y11, INPUT_KEYS, INPUT_START, model, "y11"))
+    start = INPUT_START if input_start is None else [input_start[key] for key in INPUT_KEYS]
+    p.update(_fit_network(f, y11, INPUT_KEYS, start, model, "y11"))
     p["gm"], p["y21_spread_db"] = fit_gm(f, y21, p, p, f_ref)
     return p
 

@@ -4,9 +4,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
-    inout rfin, rfout, vdd, vss, iref, en, gsel;
-    electrical rfin, rfout, vdd, vss, iref, en, gsel;
+module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel, gmid);
+    inout rfin, rfout, vdd, vss, iref, en, gsel, gmid;
+    electrical rfin, rfout, vdd, vss, iref, en, gsel, gmid;
     electrical base, coll, tap, wake, lf, lfc, fbc, fbm;
     branch (rfin, base) input_branch;
     branch (coll, vss)  tank_coil;
@@ -65,8 +65,30 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     parameter real lg_si_pi  = 0         from [0:inf);
     parameter real lg_si_t   = 0         from [0:inf);
 
+    parameter real mg_g_in   = 1.5e-3    from [0:inf);
+    parameter real mg_c_in   = 100e-15   from [0:inf);
+    parameter real mg_r_in   = 100       from (0:inf);
+    parameter real mg_l_in   = 0.2e-9    from (0:inf);
+    parameter real mg_c_pi   = 0.2e-12   from (0:inf);
+    parameter real mg_gm     = 0.1       from [0:inf);
+    parameter real mg_i_out  = 3e-3      from (0:inf);
+    parameter real mg_v_rf   = 0.1       from (0:inf);
+    parameter real mg_v_sw   = 1e3       from (0:inf);
+    parameter real mg_g_t    = 3e-3      from [0:inf);
+    parameter real mg_c_t    = 250e-15   from (0:inf);
+    parameter real mg_l_t    = 0.7e-9    from (0:inf);
+    parameter real mg_c_1    = 0.7e-12   from (0:inf);
+    parameter real mg_c_2    = 0.1e-12   from (0:inf);
+    parameter real mg_r_ser  = 10        from (0:inf);
+    parameter real mg_r_sh   = 800       from (0:inf);
+    parameter real mg_r_f    = 1e3       from (0:inf);
+    parameter real mg_c_f    = 0         from [0:inf);
+    parameter real mg_sv_in  = 0         from [0:inf);
+    parameter real mg_si_pi  = 0         from [0:inf);
+    parameter real mg_si_t   = 0         from [0:inf);
+
     // ========================================================================
-    // Input device at low frequency, shared by both modes
+    // Input device at low frequency, shared by every mode
     // ========================================================================
     // base current and thermal voltage of Q1
     parameter real i_b       = 8e-6      from [0:inf);
@@ -79,50 +101,60 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel);
     // ========================================================================
     // Enable, supply and reference pin
     // ========================================================================
-    parameter real tau_wake  = 80e-9     from (0:inf);
+    // wake time constant of high and low gain, and of mid gain
+    parameter real tau_wake    = 80e-9   from (0:inf);
+    parameter real mg_tau_wake = 80e-9   from (0:inf);
     parameter real i_dd      = 6e-3      from [0:inf);
     parameter real g_ref     = 2e-4      from [0:inf);
-    // logic threshold width of EN and GSEL, and the least supply that wakes
+    // logic threshold width of EN, GSEL and GMID, and the least supply that wakes
     parameter real v_edge    = 0.05      from (0:inf);
     parameter real v_on      = 1.0       from (0:inf);
 
-    real high, awake, target;
+    real high, middle, w_hg, w_mg, w_lg, awake, target, tau;
     real x, v_j, rise_j, rise, swing, knee;
     real g_in, c_in, r_in, l_in, c_pi, gm, i_out, v_rf, v_sw;
     real g_t, c_t, l_t, c_1, c_2, r_ser, r_sh, r_f, c_f;
     real sv_in, si_pi, si_t;
 
     analog begin
-        // mode and enable, each smooth between 0 and 1
+        // mode pins and enable, each smooth between 0 and 1
         high   = 0.5 * (1 + tanh((V(gsel, vss) - 0.5 * V(vdd, vss)) / v_edge));
+        middle = 0.5 * (1 + tanh((V(gmid, vss) - 0.5 * V(vdd, vss)) / v_edge));
         target = 0.5 * (1 + tanh((V(en, vss)   - 0.5 * V(vdd, vss)) / v_edge))
                * 0.5 * (1 + tanh((V(vdd, vss)  - v_on) / v_edge));
 
-        g_in  = high * hg_g_in  + (1 - high) * lg_g_in;
-        c_in  = high * hg_c_in  + (1 - high) * lg_c_in;
-        r_in  = high * hg_r_in  + (1 - high) * lg_r_in;
-        l_in  = high * hg_l_in  + (1 - high) * lg_l_in;
-        c_pi  = high * hg_c_pi  + (1 - high) * lg_c_pi;
-        gm    = high * hg_gm    + (1 - high) * lg_gm;
-        i_out = high * hg_i_out + (1 - high) * lg_i_out;
-        v_rf  = high * hg_v_rf  + (1 - high) * lg_v_rf;
-        v_sw  = high * hg_v_sw  + (1 - high) * lg_v_sw;
-        g_t   = high * hg_g_t   + (1 - high) * lg_g_t;
-        c_t   = high * hg_c_t   + (1 - high) * lg_c_t;
-        l_t   = high * hg_l_t   + (1 - high) * lg_l_t;
-        c_1   = high * hg_c_1   + (1 - high) * lg_c_1;
-        c_2   = high * hg_c_2   + (1 - high) * lg_c_2;
-        r_ser = high * hg_r_ser + (1 - high) * lg_r_ser;
-        r_sh  = high * hg_r_sh  + (1 - high) * lg_r_sh;
-        r_f   = high * hg_r_f   + (1 - high) * lg_r_f;
-        c_f   = high * hg_c_f   + (1 - high) * lg_c_f;
-        sv_in = high * hg_sv_in + (1 - high) * lg_sv_in;
-        si_pi = high * hg_si_pi + (1 - high) * lg_si_pi;
-        si_t  = high * hg_si_t  + (1 - high) * lg_si_t;
+        // Weight of each mode, as the mode table gives it. GMID counts only
+        // while GSEL is high, so with GMID low the two-mode model is left.
+        w_hg  = high * (1 - middle);
+        w_mg  = high * middle;
+        w_lg  = 1 - high;
 
-        // wake state: tau_wake * d(awake)/dt = target - awake
+        g_in  = w_hg * hg_g_in  + w_mg * mg_g_in  + w_lg * lg_g_in;
+        c_in  = w_hg * hg_c_in  + w_mg * mg_c_in  + w_lg * lg_c_in;
+        r_in  = w_hg * hg_r_in  + w_mg * mg_r_in  + w_lg * lg_r_in;
+        l_in  = w_hg * hg_l_in  + w_mg * mg_l_in  + w_lg * lg_l_in;
+        c_pi  = w_hg * hg_c_pi  + w_mg * mg_c_pi  + w_lg * lg_c_pi;
+        gm    = w_hg * hg_gm    + w_mg * mg_gm    + w_lg * lg_gm;
+        i_out = w_hg * hg_i_out + w_mg * mg_i_out + w_lg * lg_i_out;
+        v_rf  = w_hg * hg_v_rf  + w_mg * mg_v_rf  + w_lg * lg_v_rf;
+        v_sw  = w_hg * hg_v_sw  + w_mg * mg_v_sw  + w_lg * lg_v_sw;
+        g_t   = w_hg * hg_g_t   + w_mg * mg_g_t   + w_lg * lg_g_t;
+        c_t   = w_hg * hg_c_t   + w_mg * mg_c_t   + w_lg * lg_c_t;
+        l_t   = w_hg * hg_l_t   + w_mg * mg_l_t   + w_lg * lg_l_t;
+        c_1   = w_hg * hg_c_1   + w_mg * mg_c_1   + w_lg * lg_c_1;
+        c_2   = w_hg * hg_c_2   + w_mg * mg_c_2   + w_lg * lg_c_2;
+        r_ser = w_hg * hg_r_ser + w_mg * mg_r_ser + w_lg * lg_r_ser;
+        r_sh  = w_hg * hg_r_sh  + w_mg * mg_r_sh  + w_lg * lg_r_sh;
+        r_f   = w_hg * hg_r_f   + w_mg * mg_r_f   + w_lg * lg_r_f;
+        c_f   = w_hg * hg_c_f   + w_mg * mg_c_f   + w_lg * lg_c_f;
+        sv_in = w_hg * hg_sv_in + w_mg * mg_sv_in + w_lg * lg_sv_in;
+        si_pi = w_hg * hg_si_pi + w_mg * mg_si_pi + w_lg * lg_si_pi;
+        si_t  = w_hg * hg_si_t  + w_mg * mg_si_t  + w_lg * lg_si_t;
+        tau   = (1 - w_mg) * tau_wake + w_mg * mg_tau_wake;
+
+        // wake state: tau * d(awake)/dt = target - awake
         awake = V(wake, vss);
-        I(wake, vss) <+ 1e-3 * (awake - target) + 1e-3 * tau_wake * ddt(awake);
+        I(wake, vss) <+ 1e-3 * (awake - target) + 1e-3 * tau * ddt(awake);
 
         // input
         I(rfin, vss)     <+ g_in * V(rfin, vss) + c_in * ddt(V(rfin, vss));

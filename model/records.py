@@ -29,7 +29,9 @@ from lamband.io import read_wrdata, real_column    # noqa: E402
 from lamband.swing import compression_point        # noqa: E402
 
 CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-MODES    = ("hg", "lg")
+MODES    = bench.MODES
+# GSEL and GMID of each mode
+PINS     = {"hg": ("{vdd}", "0"), "mg": ("{vdd}", "{vdd}"), "lg": ("0", "0")}
 LEVELS   = np.arange(-40.0, 0.1, 2.5)       # available dBm, one tone
 # Two tones stop at -7.5 dBm a tone: at -5 dBm the junction's exponential of
 # the model, which has no series resistance, stalled the deck at ss_hot.
@@ -61,7 +63,7 @@ ven     en_drive   0       {{vdd}}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {gsel}
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       0
+vgmid   gmid_drive 0       {gmid}
 rgmid   gmid_drive gmid    1k
 """
 
@@ -75,6 +77,7 @@ rload{k}  out{k} 0            50
 
 HEADER = """# model records of commit {commit}, written by model/records.py
 # source: the Verilog-A model, fitted to the extracted core at each corner by the model bench of signoff sim signoff/lna.toml model_full (run {run} of that commit)
+# mode: hg high gain (GSEL 1, GMID 0), mg mid gain (GSEL 1, GMID 1), lg low gain (GSEL 0, GMID 0)
 # s21_db and nf_db: at the frequency in Hz (nf_db from .noise, 50 ohm source at 290 K)
 # tone_gain_db: one tone at 7.7 GHz, at the available input in dBm; p1db_in_dbm: available input at 1 dB compression
 # iip3_dbm: tones at 7.7 and 8.05 GHz, at the available input per tone in dBm, 3 to 11 ns record read with drifting tones
@@ -87,11 +90,12 @@ def peak(dbm: float) -> float:
     return 2 * float(twotone.dbm_to_vpeak(dbm))
 
 
-def level_deck(path, title, run_dir, gsel, sources, stop, name):
+def level_deck(path, title, run_dir, mode, sources, stop, name):
     """One copy of the application circuit for each source, in one transient."""
+    gsel, gmid = PINS[mode]
     text = DECK_HEAD.format(title=title, osdi=os.path.join(run_dir, "lna.osdi"),
                             header=os.path.join(run_dir, "header.spice"),
-                            card=os.path.join(run_dir, "lna_model.spice"), gsel=gsel)
+                            card=os.path.join(run_dir, "lna_model.spice"), gsel=gsel, gmid=gmid)
     for k, source in enumerate(sources):
         text += COPY.format(k=k, source=source.format(k=k))
     outputs = " ".join(f"v(out{k})" for k in range(len(sources)))
@@ -117,10 +121,9 @@ def corner_records(run_dir: str, corner: str, work: str):
     deck = bench.compose("small_signal", work,
                          bench.model_lines(run_dir, "lna_model.spice", os.path.join(run_dir, "header.spice")),
                          "small_signal.sp")
-    bench.ngspice(deck, work, ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
+    bench.ngspice(deck, work, bench.outputs("sp") + bench.outputs("noise"))
 
     for mode in MODES:
-        gsel = "{vdd}" if mode == "hg" else "0"
         f, app, _, inoise = bench.small_signal(work, mode)
         nf = noise.noise_figure_db(inoise)
         for spot in SPOTS:
@@ -131,7 +134,7 @@ def corner_records(run_dir: str, corner: str, work: str):
         sources = [f"vone{{k}}   tone{{k}} 0           sin(0 {peak(p):.6g} {F_TONE:g})" for p in LEVELS]
         name = f"tone_{mode}.dat"
         level_deck(os.path.join(work, f"tone_{mode}.sp"), f"one tone at {corner}, {mode}",
-                   run_dir, gsel, sources, "6n", name)
+                   run_dir, mode, sources, "6n", name)
         bench.ngspice(os.path.join(work, f"tone_{mode}.sp"), work, [name])
         tab = read_wrdata(os.path.join(work, name), min_rows=4)
         gains = []
@@ -150,7 +153,7 @@ def corner_records(run_dir: str, corner: str, work: str):
         sources = [two_tones(TONES[0], TONES[1], p) for p in LEVELS_2]
         name = f"twotone_{mode}.dat"
         deck = os.path.join(work, f"twotone_{mode}.sp")
-        level_deck(deck, f"two tones at {corner}, {mode}", run_dir, gsel, sources, "11n", name)
+        level_deck(deck, f"two tones at {corner}, {mode}", run_dir, mode, sources, "11n", name)
         bench.ngspice(deck, work, [name])
         tab = read_wrdata(os.path.join(work, name), min_rows=4)
         for k, p in enumerate(LEVELS_2):
@@ -166,7 +169,7 @@ def corner_records(run_dir: str, corner: str, work: str):
         stop = max(records.spacing_record(spacing, SETTLE, PERIODS)[1] for spacing in SPACINGS)
         name = f"spacing_{mode}.dat"
         deck = os.path.join(work, f"spacing_{mode}.sp")
-        level_deck(deck, f"two tones against spacing at {corner}, {mode}", run_dir, gsel, sources,
+        level_deck(deck, f"two tones against spacing at {corner}, {mode}", run_dir, mode, sources,
                    f"{stop:.6g}", name)
         bench.ngspice(deck, work, [name])
         tab = read_wrdata(os.path.join(work, name), min_rows=4)
@@ -205,10 +208,10 @@ def plot(rows, folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    title = {"hg": "high gain, model", "lg": "low gain, model"}
+    title = {"hg": "high gain, model", "mg": "mid gain, model", "lg": "low gain, model"}
 
     # compression
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    fig, axes = plt.subplots(1, len(MODES), figsize=(11, 3.2))
     for ax, mode in zip(axes, MODES):
         for corner in CORNERS:
             pts = [(r[3], r[4]) for r in rows if r[0] == corner and r[1] == mode and r[2] == "tone_gain_db"]
@@ -225,7 +228,7 @@ def plot(rows, folder):
     plt.close(fig)
 
     # IIP3 against spacing
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    fig, axes = plt.subplots(1, len(MODES), figsize=(11, 3.2))
     for ax, mode in zip(axes, MODES):
         for corner in CORNERS:
             pts = [(r[3] / 1e6, r[4]) for r in rows

@@ -83,6 +83,16 @@ def test_two_port_with_reverse_coupling_recovered():
     assert p["y21_spread_db"] < 1e-3
 
 
+def test_input_fit_from_another_start_agrees():
+    y = fit.s_to_y(synthetic_s(c_f=70e-15, r_f=1.2e3))
+    first = fit.fit_two_port(F, y, 7.7e9)
+    again = fit.fit_two_port(F, y, 7.7e9, input_start={**INPUT, "c_pi": 2 * INPUT["c_pi"]})
+    for key in fit.INPUT_KEYS + ("gm",):
+        assert again[key] == pytest.approx(first[key], rel=1e-3), key
+    with pytest.raises(KeyError):
+        fit.fit_two_port(F, y, 7.7e9, input_start={"g_in": 1e-3})
+
+
 def test_reverse_coupling_twice_as_large():
     one = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=C_F)), 7.7e9)
     two = fit.fit_two_port(F, fit.s_to_y(synthetic_s(c_f=2 * C_F)), 7.7e9)
@@ -404,10 +414,11 @@ pre_osdi {osdi}
 vdd     vdd   0            1.5
 ven     en    0            1.5
 vgsel   gsel  0            {gsel}
+vgmid   gmid  0            {gmid}
 riref   iref  0            5k
 vport1  rfin  0            dc 0 ac 1 portnum 1 z0 50
 vport2  rfout 0            dc 0 ac 1 portnum 2 z0 50
-nlna    rfin rfout vdd 0 iref en gsel  lna_fit
+nlna    rfin rfout vdd 0 iref en gsel gmid  lna_fit
 .control
 set wr_singlescale
 set wr_vecnames
@@ -419,18 +430,20 @@ wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
 
 
 @pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not installed")
-@pytest.mark.parametrize("mode", ["hg", "lg"])
-def test_verilog_a_model_matches_the_fit_equations(tmp_path, mode):
+# mode, GSEL and GMID; GMID counts only in high gain
+@pytest.mark.parametrize("mode, gsel, gmid", [("hg", 1.5, 0), ("mg", 1.5, 1.5), ("lg", 0, 0), ("lg", 0, 1.5)])
+def test_verilog_a_model_matches_the_fit_equations(tmp_path, mode, gsel, gmid):
     osdi = tmp_path / "lna.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "lna.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    # the other mode carries different values, which must not leak in
-    other = {key: 2 * value for key, value in {**INPUT, **OUTPUT}.items()}
-    values = {f"{mode}_{k}": v for k, v in {**INPUT, **OUTPUT, "gm": GM, "c_f": C_F, "r_f": R_F}.items()}
-    values.update({f"{'lg' if mode == 'hg' else 'hg'}_{k}": v for k, v in other.items()})
+    # the other modes carry different values, which must not leak in
+    values = {}
+    for scale, other in zip((2, 3), [m for m in ("hg", "mg", "lg") if m != mode]):
+        values.update({f"{other}_{k}": scale * v for k, v in {**INPUT, **OUTPUT}.items()})
+    values.update({f"{mode}_{k}": v for k, v in {**INPUT, **OUTPUT, "gm": GM, "c_f": C_F, "r_f": R_F}.items()})
     card = " ".join(f"{k}={v:.9g}" for k, v in values.items())
     deck = tmp_path / "model.sp"
-    deck.write_text(MODEL_DECK.format(osdi=osdi, card=card, gsel="1.5" if mode == "hg" else "0"))
+    deck.write_text(MODEL_DECK.format(osdi=osdi, card=card, gsel=gsel, gmid=gmid))
     proc = subprocess.run([NGSPICE, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                           timeout=60)
     assert proc.returncode == 0, proc.stdout + proc.stderr

@@ -200,6 +200,18 @@ def test_datasheet_refuses_garbled_records(tmp_path):
     assert sheet.read_records(path)[:2] == (commit, ["ss_hot: the model bench did not finish"])
 
 
+def test_datasheet_refuses_records_without_mid_gain():
+    sheet = load("doc/datasheet.py", "datasheet")
+    rows = [{"corner": "tt", "mode": mode, "figure": "s21_db", "at": "7.125e9", "value": "17.8"}
+            for mode in ("hg", "lg")]
+    with pytest.raises(SystemExit, match="no mid gain"):
+        sheet.record_rows(rows)
+    rows.append({"corner": "tt", "mode": "mg", "figure": "s21_db", "at": "7.125e9", "value": "11.2"})
+    table = {row[0]: row[2] for row in sheet.record_rows(rows)}
+    assert table["S21 at 7.125 GHz, mid gain"] == "11.20"
+    assert table["S21 at 6 GHz, mid gain"] == "missing"
+
+
 def test_model_bench_that_failed(tmp_path):
     check = load("benches/linearity_check/check.py", "linearity_check")
     cards = tmp_path / "spec" / "model_full" / "tt"

@@ -26,12 +26,17 @@ set wr_singlescale
 set wr_vecnames
 op
 * probes hg
+set supply = $&v(vdd)
 ac dec 20 1e6 1e9
 let z_real = real(v(xdut.base))
 let z_imag = imag(v(xdut.base))
 let g_real = real(l.xdut.xle.lcoil#branch / v(xdut.base))
 let g_imag = imag(l.xdut.xle.lcoil#branch / v(xdut.base))
 wrdata base_hg.dat z_real z_imag g_real g_imag
+alter vgmid dc=$supply
+op
+* probes mg
+alter vgmid dc=0
 alter vgsel dc=0
 op
 * probes lg

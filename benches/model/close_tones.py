@@ -17,7 +17,7 @@ from lamband.errors import MeasurementError  # noqa: E402
 
 def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
     deck, _, _ = model.CLOSE["40"]
-    outputs = [f"{deck}_hg.dat", f"{deck}_lg.dat"]
+    outputs = model.outputs(deck, model.CLOSE_MODES)
 
     # The transistor run is the longest and needs no fit, so it runs beside it.
     model.log("transistor two tones 40 MHz apart, beside the fit")
@@ -27,18 +27,18 @@ def run(run_dir: str, corner: str) -> list[tuple[str, float]]:
         params, _ = model.fit_model(run_dir, corner, wake=False)
     finally:
         model.ngspice_finish(run_dir, job)
-    xtor = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.MODES}
+    xtor = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.CLOSE_MODES}
 
     model.log("model two tones 40 MHz apart")
     model.write_wrapper(run_dir, "lna_model.spice", corner, params)
     model.ngspice(model.compose(deck, run_dir, model.model_lines(run_dir, "lna_model.spice"), f"model_{deck}.sp"),
                   run_dir, outputs)
-    found = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.MODES}
+    found = {mode: model.close_iip3_of(run_dir, "40", mode) for mode in model.CLOSE_MODES}
 
     out = []
-    for mode in model.MODES:
+    for mode in model.CLOSE_MODES:
         out += [(f"iip3_40_{mode}_dbm", found[mode]), (f"iip3_40_{mode}_transistor_dbm", xtor[mode])]
-    out.append(("iip3_40_error_db", max(abs(found[mode] - xtor[mode]) for mode in model.MODES)))
+    out.append(("iip3_40_error_db", max(abs(found[mode] - xtor[mode]) for mode in model.CLOSE_MODES)))
     return out
 
 

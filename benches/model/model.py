@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 
@@ -19,7 +20,7 @@ from lamband.io import TwoPort, read_wrdata, real_column  # noqa: E402
 
 F_REF     = 7.7e9
 BAND      = (7.125e9, 8.4e9)
-MODES     = ("hg", "lg")
+MODES     = ("hg", "mg", "lg")
 BENCHES   = os.path.join(ROOT, "benches", "model")
 MODEL_VA  = os.path.join(ROOT, "model", "lna.va")
 
@@ -29,9 +30,13 @@ TONE_DBM  = -25.0
 RECORD    = (3e-9, 11e-9)
 CLOSE     = {"40": ("twotone_40", 7.74e9, (20e-9, 70e-9)), "10": ("twotone_10", 7.71e9, (20e-9, 220e-9))}
 CLOSE_DBM = -30.0
-STEP_DBM  = {"hg": -16.0, "lg": -10.0}
+# The close-tone decks keep the two modes of the specification, because their
+# transistor run takes about two minutes a mode.
+CLOSE_MODES = ("hg", "lg")
+STEP_DBM  = {"hg": -16.0, "mg": -13.0, "lg": -10.0}
 STEP_WINDOW = (8e-9, 12e-9)
 WAKE      = (20e-9, 340e-9)
+WAKES     = {"hg": "wake.dat", "mg": "wake_mg.dat"}
 WAKE_PEAK = 3.1623e-3
 
 # swing limits tried by the compression fit, V on the model's tank
@@ -67,6 +72,22 @@ def compose(name: str, run_dir: str, dut: list[str], out: str) -> str:
     with open(path, "w") as fh:
         fh.write("\n".join(deck) + "\n")
     return path
+
+
+def mid_gain_wake(path: str) -> str:
+    """The wake deck at ``path`` rewritten for mid gain, GMID tied high; returns its path."""
+    with open(path) as fh:
+        text = fh.read()
+    edits = ((re.compile(r"^(vgmid\s+gmid_drive\s+0\s+)0\s*$", re.M), r"\g<1>pwl(0 0 5n {vdd})"),
+             (re.compile(r"^wrdata wake\.dat ", re.M), f"wrdata {WAKES['mg']} "))
+    for pattern, replacement in edits:
+        text, count = pattern.subn(replacement, text)
+        if count != 1:
+            raise BenchError(f"{path}: {count} lines match {pattern.pattern}, need one")
+    mid = path.replace(".sp", "_mg.sp")
+    with open(mid, "w") as fh:
+        fh.write(text)
+    return mid
 
 
 def transistor_lines() -> list[str]:
@@ -137,7 +158,7 @@ def write_wrapper(run_dir: str, name: str, corner: str, params: dict, subckt: st
         ".model lna_fit lamband_lna",
         *card,
         f".subckt {subckt} rfin rfout vdd vss vssio iref en gsel gmid",
-        "nlna    rfin rfout vdd vss iref en gsel  lna_fit",
+        "nlna    rfin rfout vdd vss iref en gsel gmid  lna_fit",
         f".ends {subckt}",
     ]
     with open(os.path.join(run_dir, name), "w") as fh:
@@ -194,19 +215,58 @@ def step_loss_of(run_dir: str, mode: str, s21_db: float) -> float:
     return float(s21_db - gain)
 
 
-def input_devices(netlist: str) -> dict[str, list[str]]:
-    """Instances of Q1 (base on ``base``, emitter on ``emit``) and Q2 (collector on ``coll``, base on ``cb``)."""
-    found = {"q1": [], "q2": []}
+def subcircuits(netlist: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Ports and instance lines of each subcircuit, lower case, continuation lines joined."""
     with open(netlist) as fh:
+        lines = []
         for line in fh:
-            fields = line.lower().split()
-            if len(fields) < 6 or not fields[0].startswith("x") or fields[5] != "npn13g2":
-                continue
-            c, b, e = fields[1:4]
-            if b == "base" and e == "emit":
-                found["q1"].append(fields[0])
-            elif c == "coll" and b == "cb":
-                found["q2"].append(fields[0])
+            line = line.strip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt":
+            current = fields[1]
+            found[current] = ([name for name in fields[2:] if "=" not in name], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif current and fields[0].startswith("x"):
+            found[current][1].append(fields)
+    return found
+
+
+def input_devices(netlist: str, cell: str = "lna_core") -> dict[str, list[str]]:
+    """Instance paths in ``cell`` of Q1 (base on ``base``, emitter on ``emit``) and Q2 (collector on
+    ``coll``, base on ``cb``), through the schematic's hierarchy or in the flat extracted core."""
+    cells = subcircuits(netlist)
+    found = {"q1": [], "q2": []}
+    if cell not in cells:
+        raise BenchError(f"{netlist}: no subcircuit {cell}")
+
+    def walk(name: str, path: str, nets: dict[str, str], depth: int) -> None:
+        if depth > 8:
+            raise BenchError(f"{netlist}: subcircuit {name} nests too deep")
+        ports, instances = cells[name]
+        for fields in instances:
+            params = [k for k, field in enumerate(fields) if "=" in field]
+            end = params[0] if params else len(fields)
+            model, pins = fields[end - 1], [nets.get(pin, path + pin) for pin in fields[1:end - 1]]
+            if model == "npn13g2" and len(pins) >= 3:
+                c, b, e = pins[:3]
+                if b == "base" and e == "emit":
+                    found["q1"].append(path + fields[0])
+                elif c == "coll" and b == "cb":
+                    found["q2"].append(path + fields[0])
+            elif model in cells:
+                inner = dict(zip(cells[model][0], pins))
+                walk(model, path + fields[0] + ".", inner, depth + 1)
+
+    # nets of the cell keep their names at every level, inner nets get their path
+    top_ports = cells[cell][0]
+    walk(cell, "", {port: port for port in top_ports}, 0)
     if not (found["q1"] and found["q2"]):
         raise BenchError(f"{netlist}: found {len(found['q1'])} Q1 and {len(found['q2'])} Q2 units")
     return found
@@ -265,8 +325,13 @@ def base_node_of(run_dir: str, q1_gm: float) -> dict[str, float]:
     return p
 
 
-def wake_of(run_dir: str):
-    path = os.path.join(run_dir, "wake.dat")
+def outputs(stem: str, modes=MODES) -> list[str]:
+    """Files ``stem``_mode.dat that a deck of benches/model writes, one a mode."""
+    return [f"{stem}_{mode}.dat" for mode in modes]
+
+
+def wake_of(run_dir: str, mode: str = "hg"):
+    path = os.path.join(run_dir, WAKES[mode])
     tab = read_wrdata(path, min_rows=4)
     return settle.settling_time(tab["time"], real_column(tab, "v(rfout)", path), F_REF, WAKE[0], WAKE[1])
 
@@ -312,15 +377,18 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
     with open(baseband, "w") as fh:
         fh.write(text)
     runs = [(compose("small_signal", run_dir, xtor, "xtor_small_signal.sp"),
-             ["op.dat", "sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])]
+             ["op.dat"] + outputs("sp") + outputs("noise"))]
     if large:
         runs += [
-            (baseband, ["op_hg.dat", "op_lg.dat", "base_hg.dat"]),
-            (compose("twotone", run_dir, xtor, "xtor_twotone.sp"), ["twotone_hg.dat", "twotone_lg.dat"]),
-            (compose("step", run_dir, xtor, "xtor_step.sp"), ["step_hg.dat", "step_lg.dat"]),
+            (baseband, outputs("op") + ["base_hg.dat"]),
+            (compose("twotone", run_dir, xtor, "xtor_twotone.sp"), outputs("twotone")),
+            (compose("step", run_dir, xtor, "xtor_step.sp"), outputs("step")),
         ]
     if large and wake:
-        runs.append((compose("wake", run_dir, xtor, "xtor_wake.sp"), ["wake.dat"]))
+        # The mid-gain wake is a deck of its own beside the high-gain one, so
+        # the wakes take no longer than the two-tone.
+        deck = compose("wake", run_dir, xtor, "xtor_wake.sp")
+        runs += [(deck, [WAKES["hg"]]), (mid_gain_wake(deck), [WAKES["mg"]])]
     ngspice_all(run_dir, runs)
 
     xt = {mode: small_signal(run_dir, mode) for mode in MODES}
@@ -328,7 +396,7 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
     for name in os.listdir(run_dir):
         if name.startswith(("sp_", "noise_")) and name.endswith(".dat"):
             os.replace(os.path.join(run_dir, name), os.path.join(run_dir, "xtor_" + name))
-    wake_xtor = wake_of(run_dir) if large and wake else None
+    wake_xtor = {mode: wake_of(run_dir, mode) for mode in WAKES} if large and wake else None
     if large:
         bias = bias_of(run_dir)
         base = base_node_of(run_dir, bias["q1_gm"])
@@ -339,9 +407,13 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
     # small-signal fit
     params = {}
     spread = {}
+    fitted = {}
     for mode in MODES:
         f, _, bare, _ = xt[mode]
-        p = fit.fit_two_port(f, fit.s_to_y(bare), F_REF)
+        # Mid gain has high gain's input device, so its input fit starts from
+        # high gain's, which cuts it from seconds to milliseconds.
+        p = fit.fit_two_port(f, fit.s_to_y(bare), F_REF, input_start=fitted.get("hg") if mode == "mg" else None)
+        fitted[mode] = p
         spread[mode] = p["y21_spread_db"]
         for key in fit.INPUT_KEYS + fit.OUTPUT_KEYS + fit.REVERSE_KEYS + ("gm",):
             params[f"{mode}_{key}"] = p[key]
@@ -359,7 +431,8 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
 
     # enable, supply and reference pin; the small-signal deck holds three copies
     if wake_xtor is not None:
-        params["tau_wake"] = fit.wake_tau(wake_xtor.t_settle, settle_at=0.95 * (WAKE[1] - WAKE[0]))
+        for mode, key in (("hg", "tau_wake"), ("mg", "mg_tau_wake")):
+            params[key] = fit.wake_tau(wake_xtor[mode].t_settle, settle_at=0.95 * (WAKE[1] - WAKE[0]))
     params["i_dd"] = -float(real_column(op, "i(vdd)")[0]) / 3
     params["g_ref"] = 200e-6 / float(real_column(op, "v(iref2)")[0])
 
@@ -375,8 +448,7 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
         for mode in MODES:
             for key in fit.NOISE_KEYS:
                 trial[f"{mode}_{key}"] = NOISE_UNITS[key] if key == source else 0.0
-        model_runs(run_dir, corner, trial, source, "small_signal",
-                   ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])
+        model_runs(run_dir, corner, trial, source, "small_signal", outputs("sp") + outputs("noise"))
         for mode in MODES:
             sweep = small_signal(run_dir, mode)
             factor[source, mode] = noise.noise_factor(sweep[3])
@@ -403,7 +475,7 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
         trial = dict(params)
         trial.update({f"{mode}_v_rf": scales[mode] for mode in MODES})
         rounds.append(scales)
-        model_runs(run_dir, corner, trial, f"twotone_{len(rounds)}", "twotone", ["twotone_hg.dat", "twotone_lg.dat"])
+        model_runs(run_dir, corner, trial, f"twotone_{len(rounds)}", "twotone", outputs("twotone"))
         return {mode: iip3_of(run_dir, mode) for mode in MODES}
 
     scales, _ = fit.scale_to_iip3(two_tone, {mode: params[f"{mode}_v_rf"] for mode in MODES}, iip3_xtor)
@@ -417,7 +489,7 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
         trial = dict(params)
         trial.update({f"{mode}_v_sw": limits[mode] for mode in MODES})
         steps.append(limits)
-        model_runs(run_dir, corner, trial, f"step_{len(steps)}", "step", ["step_hg.dat", "step_lg.dat"])
+        model_runs(run_dir, corner, trial, f"step_{len(steps)}", "step", outputs("step"))
         return {mode: step_loss_of(run_dir, mode, s21_model[mode]) for mode in MODES}
 
     limits, _ = fit.swing_for_compression(level_step, loss_xtor, *SWING_RANGE)
@@ -442,21 +514,21 @@ def run(run_dir: str, corner: str, large: bool) -> list[tuple[str, float]]:
     log("model runs")
     write_wrapper(run_dir, "lna_model.spice", corner, params)
     final = model_lines(run_dir, "lna_model.spice")
-    runs = [(compose("small_signal", run_dir, final, "model_small_signal.sp"),
-             ["sp_hg.dat", "sp_lg.dat", "noise_hg.dat", "noise_lg.dat"])]
+    runs = [(compose("small_signal", run_dir, final, "model_small_signal.sp"), outputs("sp") + outputs("noise"))]
     if large:
-        runs += [(compose("twotone", run_dir, final, "model_twotone.sp"), ["twotone_hg.dat", "twotone_lg.dat"]),
-                 (compose("step", run_dir, final, "model_step.sp"), ["step_hg.dat", "step_lg.dat"]),
-                 (compose("wake", run_dir, final, "model_wake.sp"), ["wake.dat"])]
+        runs += [(compose("twotone", run_dir, final, "model_twotone.sp"), outputs("twotone")),
+                 (compose("step", run_dir, final, "model_step.sp"), outputs("step")),
+                 (compose("wake", run_dir, final, "model_wake.sp"), [WAKES["hg"]])]
+        runs.append((mid_gain_wake(runs[-1][0]), [WAKES["mg"]]))
         for deck, _, _ in CLOSE.values():
-            runs.append((compose(deck, run_dir, final, f"model_{deck}.sp"), [f"{deck}_hg.dat", f"{deck}_lg.dat"]))
+            runs.append((compose(deck, run_dir, final, f"model_{deck}.sp"), outputs(deck, CLOSE_MODES)))
     ngspice_all(run_dir, runs)
     md = {mode: small_signal(run_dir, mode) for mode in MODES}
 
     # small-signal figures
     s21 = {}
     out = []
-    errors = []
+    errors = {}
     for mode in MODES:
         f, app, _, inoise = md[mode]
         fx, app_x, _, inoise_x = xt[mode]
@@ -464,7 +536,7 @@ def run(run_dir: str, corner: str, large: bool) -> list[tuple[str, float]]:
         xtor_tp = TwoPort(fx, app_x, 50.0, f"xtor_sp_{mode}.dat")
         s21[mode] = sparam.s21_db_at(model_tp, F_REF)
         s21_x = sparam.s21_db_at(xtor_tp, F_REF)
-        errors.append(abs(s21[mode] - s21_x))
+        errors[mode] = abs(s21[mode] - s21_x)
         out += [
             (f"s21_{mode}_db", s21[mode]),
             (f"s21_{mode}_transistor_db", s21_x),
@@ -475,21 +547,25 @@ def run(run_dir: str, corner: str, large: bool) -> list[tuple[str, float]]:
             (f"y21_spread_{mode}_db", found["spread"][mode]),
             (f"noise_fit_error_{mode}_pct", 100 * found["noise_error"][mode]),
         ]
-    out += [("s21_error_db", max(errors)), ("step_db", s21["hg"] - s21["lg"])]
+    # The specification's row holds high and low gain, mid gain has its own.
+    out += [("s21_error_db", max(errors[mode] for mode in ("hg", "lg"))), ("s21_mg_error_db", errors["mg"]),
+            ("step_db", s21["hg"] - s21["lg"]), ("step_mid_db", s21["hg"] - s21["mg"])]
     if not large:
         return out
 
     # large-signal figures
     iip3_model = {mode: iip3_of(run_dir, mode) for mode in MODES}
-    close = {(spacing, mode): close_iip3_of(run_dir, spacing, mode) for spacing in CLOSE for mode in MODES}
+    close = {(spacing, mode): close_iip3_of(run_dir, spacing, mode) for spacing in CLOSE for mode in CLOSE_MODES}
     loss_model = {mode: step_loss_of(run_dir, mode, s21_of(md[mode])) for mode in MODES}
-    wake_model = wake_of(run_dir)
+    wake_model = {mode: wake_of(run_dir, mode) for mode in WAKES}
     for mode in MODES:
         out += [
             (f"iip3_{mode}_dbm", iip3_model[mode]),
             (f"iip3_{mode}_transistor_dbm", found["iip3"][mode]),
-            (f"iip3_40_{mode}_dbm", close["40", mode]),
-            (f"iip3_10_{mode}_dbm", close["10", mode]),
+        ]
+        if mode in CLOSE_MODES:
+            out += [(f"iip3_40_{mode}_dbm", close["40", mode]), (f"iip3_10_{mode}_dbm", close["10", mode])]
+        out += [
             (f"step_loss_{mode}_db", loss_model[mode]),
             (f"step_loss_{mode}_transistor_db", found["loss"][mode]),
             (f"v_rf_{mode}_mv", 1e3 * params[f"{mode}_v_rf"]),
@@ -501,8 +577,11 @@ def run(run_dir: str, corner: str, large: bool) -> list[tuple[str, float]]:
         ("junction_share", found["base"]["junction_share"]),
         ("fit_runs", found["two_tone_runs"] + found["step_runs"]),
         ("tau_wake_ns", params["tau_wake"] * 1e9),
-        ("t_wake_ns", wake_model.t_settle * 1e9),
-        ("t_wake_transistor_ns", found["wake"].t_settle * 1e9),
+        ("t_wake_ns", wake_model["hg"].t_settle * 1e9),
+        ("t_wake_transistor_ns", found["wake"]["hg"].t_settle * 1e9),
+        ("tau_wake_mg_ns", params["mg_tau_wake"] * 1e9),
+        ("t_wake_mg_ns", wake_model["mg"].t_settle * 1e9),
+        ("t_wake_mg_transistor_ns", found["wake"]["mg"].t_settle * 1e9),
     ]
     return out
 

@@ -47,17 +47,26 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata op.dat i(vdd) v(iref2)
+set supply = $&v(vdd)
 sp lin 36 6e9 9.5e9
 wrdata sp_hg.dat s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 noise v(out3) vsource lin 36 6e9 9.5e9
 setplot noise1
 wrdata noise_hg.dat inoise_spectrum onoise_spectrum
 
+alter vgmid dc=$supply
+sp lin 36 6e9 9.5e9
+wrdata sp_mg.dat s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+noise v(out3) vsource lin 36 6e9 9.5e9
+setplot noise3
+wrdata noise_mg.dat inoise_spectrum onoise_spectrum
+
+alter vgmid dc=0
 alter vgsel dc=0
 sp lin 36 6e9 9.5e9
 wrdata sp_lg.dat s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 noise v(out3) vsource lin 36 6e9 9.5e9
-setplot noise3
+setplot noise5
 wrdata noise_lg.dat inoise_spectrum onoise_spectrum
 .endc
 .end

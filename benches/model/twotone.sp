@@ -13,7 +13,7 @@ vgmid   gmid_drive 0       0
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
-* Two tones of -25 dBm available each, 350 MHz apart
+* Two tones of -25 dBm available each, 350 MHz apart, in each gain mode
 * ============================================================================
 * The products fall at 7.35 and 8.4 GHz. The base bias still moves under
 * the tones in the 3 to 11 ns record, so the post fits each tone and product
@@ -25,7 +25,7 @@ xin     port1 rfin  0      input_network
 xdut    rfin rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
 
-.save v(rfout)
+.save v(rfout) v(vdd)
 .options reltol=1e-6 vntol=1e-10 abstol=1e-14
 .tran 4p 11n 0 4p
 
@@ -34,6 +34,12 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata twotone_hg.dat v(rfout)
+let level = v(vdd)[0]
+set supply = $&level
+alter vgmid dc=$supply
+run
+wrdata twotone_mg.dat v(rfout)
+alter vgmid dc=0
 alter vgsel dc=0
 run
 wrdata twotone_lg.dat v(rfout)

@@ -67,7 +67,47 @@ def noise_table(f_ghz, nf_db, rs=50.0):
     return wrdata_text(["frequency", "inoise_spectrum", "onoise_spectrum"], [f, inoise, onoise])
 
 
+def export_case() -> None:
+    """A sign-off run folder of one full corner (tt) and a partial one (ff_cold)."""
+    logs = {
+        ("sparam_hg", "tt", "post.log"): "s21_min_db = 15.1\ns11_max_db = -10.2\nmu_min = 1.004\ns21_7g7_db = 15.6\n",
+        ("sparam_mg", "tt", "post.log"): "s21_min_db = 8.9\ns11_max_db = -11.3\nmu_min = 1.006\ns21_7g7_db = 9.2\n",
+        ("sparam_lg", "tt", "post.log"): "s21_min_db = 0.4\ns11_max_db = -12.5\nmu_min = 1.2\ns21_7g7_db = 0.8\n",
+        ("noise_hg", "tt", "post.log"): "nf_max_db = 2.31\n",
+        ("model_full", "tt", "command.log"): "model: transistor runs\nnf_mg_max_transistor_db = 4.47\n"
+                                            "nf_lg_max_transistor_db = 9.12\niip3_hg_transistor_dbm = 0.6\n"
+                                            "iip3_mg_transistor_dbm = 2.3\niip3_lg_transistor_dbm = 0.8\n"
+                                            "t_wake_mg_transistor_ns = 150.2\n",
+        ("swing", "tt", "post.log"): "p1db_in_dbm = -14.5\nvce_max_v = 1.48\nrfin_peak_v = 0.21\nesd_dc_pa = 1.5\n"
+                                     "p1db_in_dbm = -8.5\nvce_max_v = 1.51\nrfin_peak_v = 0.35\nesd_dc_pa = 2.5\n",
+        ("linearity", "tt", "post.log"): "iip3_dbm = -7.5\n",
+        # wakes: cold and warm high gain, then low gain
+        ("burst", "tt", "post.log"): "t_wake_ns = 120\nt_wake_ns = 180\nt_wake_ns = 170\n",
+        ("supply", "tt", "run.log"): "i_off_ua = 0.2\ni_off_ua = 0.3\np_active_mw = 9.5\np_active_mw = 9.6\n",
+        ("gain_step", "tt", "post.log"): "step_db = 14.5\nstep_mid_db = 6.6\n",
+        # the environment without its mid-gain figures
+        ("environment", "tt", "command.log"): "mu_min_hg = 1.01\nmu_min_lg = 1.02\ns21_min_db = 14.9\n"
+                                              "s11_max_hg_db = -9.5\ns11_max_lg_db = -10.5\nstep_db = 14.4\n",
+        ("density", "tt", "command.log"): "density_ratio_hg = 0.8\ndensity_ratio_lg = 0.7\n",
+        # ff_cold lacks mid gain's S21 at 7.7 GHz
+        ("sparam_mg", "ff_cold", "post.log"): "s21_min_db = 8.1\ns11_max_db = -11.0\nmu_min = 1.003\n",
+    }
+    for (bench, corner, name), text in logs.items():
+        folder = os.path.join(HERE, "export", "spec", bench, corner)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, name), "w", encoding="utf-8") as fh:
+            fh.write(text)
+
+    # S22 of 0.5, 0.25 and 0.1 from 7 to 8.5 GHz, 0.9 at 6.5 and 9 GHz
+    f = [6.5, 7.0, 7.25, 7.5, 7.75, 8.0, 8.25, 8.5, 9.0]
+    for mode, s22 in (("hg", 0.5), ("mg", 0.25), ("lg", 0.1)):
+        rows = [(x * 1e9, 0.3, 5.0, 0.01, s22 if 7.0 <= x <= 8.5 else 0.9) for x in f]
+        _w(os.path.join("export", "spec", f"sparam_{mode}", "tt", "band.s2p"), s2p_text(rows, f"S22 of {mode}"))
+
+
 def main():
+    export_case()
+
     # band picks
     f = [7.0, 7.25, 7.5, 7.75, 8.0, 8.25, 8.5]
 
