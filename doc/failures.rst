@@ -876,3 +876,27 @@ not found; the other corners' one-tone decks, every two-tone deck and the
 model's small-signal runs completed, and the sign-off's model rows, which
 use their own decks, hold at every corner. ``doc/model_records.csv`` lists
 both failures.
+
+61 The model bench found no Q2 on the schematic
+===============================================
+
+``signoff sim signoff/lna.toml model --corner tt --schematic`` on commit
+3b7baf3 stopped with "found 3 Q1 and 0 Q2 units". The bench looked for Q1
+and Q2 by their nets in the flat extracted netlist, where Q2's collector is
+``coll``. In the schematic Q2 sits in ``cascode``, whose port ``out`` the
+core wires to ``coll``, so the bench could not run while the drawn core
+lacked the mid group. It now follows the subcircuits down from ``lna_core``
+and names each device by its path, which finds the same three Q1 and two Q2
+units in the schematic and in the flat extracted core.
+
+62 The mid-gain two-tone ran in high gain
+=========================================
+
+The first ``model_full`` run with mid gain stopped at tt (schematic) with
+"Error: supply: no such variable" in the transistor two-tone. The deck read
+the supply for GMID with ``set supply = $&v(vdd)[0]``, which gave one value
+after a 40 ps test transient but "set: too many args" after the 11 ns one,
+so ngspice substitutes more than the indexed point. The alter that followed then
+failed, so the mid-gain run repeated high gain, and only the error line in
+the log stopped the bench. The decks now copy the value into a one-point
+vector first (``let level = v(vdd)[0]``).

@@ -84,7 +84,7 @@ def mid_gain_wake(path: str) -> str:
         text, count = pattern.subn(replacement, text)
         if count != 1:
             raise BenchError(f"{path}: {count} lines match {pattern.pattern}, need one")
-    mid = path.replace(".sp", "_mg.sp")
+    mid = os.path.splitext(path)[0] + "_mg.sp"
     with open(mid, "w") as fh:
         fh.write(text)
     return mid
@@ -249,8 +249,7 @@ def input_devices(netlist: str, cell: str = "lna_core") -> dict[str, list[str]]:
     def walk(name: str, path: str, nets: dict[str, str], depth: int) -> None:
         if depth > 8:
             raise BenchError(f"{netlist}: subcircuit {name} nests too deep")
-        ports, instances = cells[name]
-        for fields in instances:
+        for fields in cells[name][1]:
             params = [k for k, field in enumerate(fields) if "=" in field]
             end = params[0] if params else len(fields)
             model, pins = fields[end - 1], [nets.get(pin, path + pin) for pin in fields[1:end - 1]]
@@ -265,8 +264,7 @@ def input_devices(netlist: str, cell: str = "lna_core") -> dict[str, list[str]]:
                 walk(model, path + fields[0] + ".", inner, depth + 1)
 
     # nets of the cell keep their names at every level, inner nets get their path
-    top_ports = cells[cell][0]
-    walk(cell, "", {port: port for port in top_ports}, 0)
+    walk(cell, "", {port: port for port in cells[cell][0]}, 0)
     if not (found["q1"] and found["q2"]):
         raise BenchError(f"{netlist}: found {len(found['q1'])} Q1 and {len(found['q2'])} Q2 units")
     return found
