@@ -886,8 +886,9 @@ and Q2 by their nets in the flat extracted netlist, where Q2's collector is
 ``coll``. In the schematic Q2 sits in ``cascode``, whose port ``out`` the
 core wires to ``coll``, so the bench could not run while the drawn core
 lacked the mid group. It now follows the subcircuits down from ``lna_core``
-and names each device by its path, which finds the same three Q1 and two Q2
-units in the schematic and in the flat extracted core.
+and names each device by its path. It finds the three Q1 and two Q2 units of
+the schematic, and the devices of a flat netlist such as the extracted
+core's (``tests/test_model_bench.py``).
 
 62 The mid-gain two-tone ran in high gain
 =========================================
@@ -900,3 +901,17 @@ so ngspice substitutes more than the indexed point. The alter that followed then
 failed, so the mid-gain run repeated high gain, and only the error line in
 the log stopped the bench. The decks now copy the value into a one-point
 vector first (``let level = v(vdd)[0]``).
+
+63 The high-gain input fit missed at ff_cold on the schematic
+=============================================================
+
+``signoff sim signoff/lna.toml model --corner ff_cold --schematic`` on commit
+08b5f4a stopped in high gain with "y11: the fit misses by 0.0212 rms relative
+to the data (at most 0.02)". Started from its own values, and again from the
+mid-gain and the low-gain fits, the input reached the same 2.12 % rms, so the
+model's input with its feedback branch does not follow the schematic's
+high-gain Y11 at ff_cold within the fit's limit. Mid and low gain fit within
+1.06 % and 0.46 % there. The limit is kept, because the bench judges the
+extracted core, on which the two-mode model met it at every corner in the
+sign-off runs. The model's figures at ff_cold in section 2 of the design notes
+come from a run with the limit at 2.5 % in an uncommitted copy.
