@@ -65,6 +65,9 @@ module lamband_lna(rfin, rfout, vdd, vss, iref, en, gsel, gmid);
     parameter real lg_si_pi  = 0         from [0:inf);
     parameter real lg_si_t   = 0         from [0:inf);
 
+    // Mid gain. The mid group takes its share of Q1's current, so gm and
+    // i_out fall together, and the feedback from the tank, whose loop gain
+    // falls with them, moves the input, so the mode has a set of its own.
     parameter real mg_g_in   = 1.5e-3    from [0:inf);
     parameter real mg_c_in   = 100e-15   from [0:inf);
     parameter real mg_r_in   = 100       from (0:inf);
