@@ -31,7 +31,7 @@ RECORD    = (3e-9, 11e-9)
 CLOSE     = {"40": ("twotone_40", 7.74e9, (20e-9, 70e-9)), "10": ("twotone_10", 7.71e9, (20e-9, 220e-9))}
 CLOSE_DBM = -30.0
 # The close-tone decks keep the two modes of the specification, because their
-# transistor run takes about two minutes a mode.
+# transistor run takes about 1.5 minutes a mode.
 CLOSE_MODES = ("hg", "lg")
 STEP_DBM  = {"hg": -16.0, "mg": -13.0, "lg": -10.0}
 STEP_WINDOW = (8e-9, 12e-9)

@@ -43,7 +43,7 @@ A positive discharge at RFIN goes into VDD, from which a VDD-to-VSS clamp that t
 
 ## 3 Results
 
-The table gives the worst figure of each row over the five corners and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from `signoff run signoff/lna.toml` and `signoff/lna_core.toml`, made by `make datasheet REV=fbe9d73` in an export of commit fbe9d73, both SIGNOFF PASS (an export has no `../shared`, so the lock is compared by `.ci/run`). Every bench simulates the core from its extracted layout (capacitance only) with the parts around it as lumped parts. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same runs.
+The table gives the worst figure of each row over the five corners and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from `signoff run signoff/lna.toml` and `signoff/lna_core.toml`, made by `make datasheet REV=fbe9d73` in an export of commit fbe9d73, both SIGNOFF PASS (an export has no `../shared`, so the lock is compared by `.ci/run`). Every bench simulates the core from its extracted layout (capacitance only) with the parts around it as lumped parts. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same runs. `python3 doc/tables.py modes signoff/lna.toml build/signoff/lna` prints the figures of high, mid and low gain at every corner from a run folder, and fails on a figure that the run did not print.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
