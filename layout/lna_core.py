@@ -359,18 +359,21 @@ CHANNELS = [
     [("vss", 1.0, "ptap1"), ("qemit", TRACK, None), ("qbase", TRACK, None), ("", 0.6, None),
      ("base", TRACK, None), ("", 0.6, None), ("emit", 7.0, None)],
     [("vss", 1.0, "ptap1"), ("vref", TRACK, None), ("cb", 0.6, None), ("q3b", 0.6, None),
-     ("", 0.6, None), ("casc", 7.0, None)],
+     ("q3m", TRACK, None), ("", 0.6, None), ("casc", 7.0, None)],
     [("vss", 1.0, "ptap1"), ("vq3", 6.0, None), ("coll", 7.0, None), ("vdd", 6.0, None), ("comp", TRACK, None),
      ("bypass", TRACK, None), ("bypassq", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("store", TRACK, None), ("q3b", TRACK, None), ("branch", TRACK, None),
-     ("ramp", TRACK, None), ("lowgate", TRACK, None)],
+     ("ramp", TRACK, None), ("lowgate", TRACK, None), ("q3m", TRACK, None), ("nand1", TRACK, None),
+     ("midgate", TRACK, None)],
     [("vss", 1.0, "ptap1"), ("vdd", 6.0, None), ("qbase", TRACK, None), ("", 0.6, None), ("vref", TRACK, None),
      ("", 0.6, None), ("base", TRACK, None), ("", 0.6, None), ("iref", TRACK, None), ("en", TRACK, None),
      ("enb", TRACK, None), ("enp", TRACK, None), ("gsel", TRACK, None), ("gselb", TRACK, None),
      ("gselp", TRACK, None), ("lowgate", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None),
      ("fill", TRACK, None), ("branch", TRACK, None), ("ramp", TRACK, None),
      ("stage1", TRACK, None), ("stage2", TRACK, None), ("fast", TRACK, None), ("fastb", TRACK, None),
-     ("bypass", TRACK, None), ("bypassq", TRACK, None)],
+     ("bypass", TRACK, None), ("bypassq", TRACK, None), ("gmid", TRACK, None), ("gmidb", TRACK, None),
+     ("nand1", TRACK, None), ("midb", TRACK, None), ("midp", TRACK, None), ("midgate", TRACK, None),
+     ("q3m", TRACK, None), ("fillm", TRACK, None)],
     [("vdd", 6.0, "ntap1"), ("vss", 1.0, None), ("vref", TRACK, None), ("", 0.6, None),
      ("store", TRACK, None), ("q3b", TRACK, None), ("cb", TRACK, None), ("bypass", TRACK, None),
      ("bypassq", TRACK, None), ("branch", TRACK, None)],
@@ -418,20 +421,22 @@ for device in ["q1a", "q1b", "qref", "q1c"]:
 resistor(x + 2.0, base_y - 1.0, 20, 1.75, "qemit", "vss", 0, 1)
 row1_end = x + 24.0
 
-# band 2: Q2 and Q3 interleaved about the centre, each with its own base
-# decap unit above it, and each Q3 with its own collector decap above that
+# band 2: Q2, Q3 and Q3's mid group interleaved about the centre, each with
+# its own base decap unit above it, and each Q3 with its own collector decap
+# above that
 row2_y = channel_span[1][1] + 4.5
-order = ["q3", "q3", "q3", "q3", "q2", "q3", "q2", "q3", "q3", "q3", "q3"]
+order = ["q3", "q3", "q3", "mid", "q2", "mid", "q2", "mid", "q3", "q3", "q3"]
+BASE = {"q2": "cb", "q3": "q3b", "mid": "q3m"}
 RETURN_DX = 2.65
 LINK_DX = 10.4
 x = X0 + 3.4
-units = {"q2": 0, "q3": 0}
+units = {"cb": 0, "q3b": 0, "q3m": 0, "vq3": 0}
 for device in order:
     coll = "coll" if device == "q2" else "vq3"
-    base = "cb" if device == "q2" else "q3b"
+    base = BASE[device]
     hbt(10, x, row2_y, coll, base, "casc", 1, 2, casc_stubs, emit_straps)
-    units[device] += 1
-    name = f"{base}.{units[device]}"
+    units[base] += 1
+    name = f"{base}.{units[base]}"
 
     # damping rppd, its lower head on the vss strip below it
     if device == "q2":
@@ -452,13 +457,14 @@ for device in order:
                            ("m4", bottom[1] - high_y, 0.4), ("m3", low_y - (row2_y + 4.6), 0.4)])
 
     # collector decap of Q3, tapped up into the channel above
-    if device == "q3":
+    if device != "q2":
         plate, bottom = cmim(x - 3.1, row2_y + 30.0, 22, 30, 1.5, 21.5, up=True)
         for (px, py), net in [(plate, "vq3"), (bottom, "vss")]:
             stack(px, py, 2, 4)
             pin(net, 2, px, py, STUB, True)
         run = track_y[2]["vq3"] - plate[1]
-        ac_ground(f"vq3.{units[device]}", "vq3", [("tm1", 6.4, 2.0), ("m2", run, STUB), ("m5", 4.6, 1.0),
+        units["vq3"] += 1
+        ac_ground(f"vq3.{units['vq3']}", "vq3", [("tm1", 6.4, 2.0), ("m2", run, STUB), ("m5", 4.6, 1.0),
                                                    ("m2", track_y[2]["vss"] - bottom[1], STUB)])
     x += PITCH
 row2_end = x
@@ -519,6 +525,8 @@ resistor(x, res_y + 20.0, 1, 1.6, "vdd", "cb", 2, 3)
 x += 4.0
 resistor(x, res_y + 20.0, 0.5, 4.6, "q3b", "fill", 2, 3)
 x += 4.0
+resistor(x, res_y + 20.0, 0.5, 4.6, "q3m", "fillm", 2, 3)
+x += 4.0
 
 # Q3's collector feed, 14 ohm; its 4.9 mA of low gain needs wide heads and stubs
 resistor(x, res_y + 20.0, 24, 1.0, "vq3", "vdd", 2, 3, stub=6.0)
@@ -545,6 +553,12 @@ NMOS = [
     ("nstage2", 0.3, 0.13, 1, "stage2", "stage1", "vss"),
     ("nfast", 0.5, 0.13, 1, "fast", "stage2", "vss"),
     ("nfastb", 0.5, 0.13, 1, "fastb", "fast", "vss"),
+    ("ngmid", 0.5, 0.13, 1, "gmidb", "gmid", "vss"),
+    ("nnand1", 1, 0.13, 1, "midb", "gsel", "nand1"),
+    ("nnand2", 1, 0.13, 1, "nand1", "gmidb", "vss"),
+    ("nmid2", 1, 0.13, 1, "midp", "midb", "vss"),
+    ("nmlow", 0.15, 3, 1, "midgate", "midb", "vss"),
+    ("nmhigh", 1, 0.13, 1, "q3m", "midp", "vss"),
 ]
 PMOS = [
     ("prb1", 18, 0.13, 4, "bypass", "enb", "vref"),
@@ -565,6 +579,13 @@ PMOS = [
     ("pstage2", 0.6, 0.13, 1, "stage2", "stage1", "vdd"),
     ("pfast", 1, 0.13, 1, "fast", "stage2", "vdd"),
     ("pfastb", 1, 0.13, 1, "fastb", "fast", "vdd"),
+    ("pgmid", 1, 0.13, 1, "gmidb", "gmid", "vdd"),
+    ("pnand1", 1, 0.13, 1, "midb", "gsel", "vdd"),
+    ("pnand2", 1, 0.13, 1, "midb", "gmidb", "vdd"),
+    ("pmid2", 0.15, 1, 1, "midp", "midb", "vdd"),
+    ("pmlow", 1, 0.13, 1, "midgate", "midb", "vdd"),
+    ("pcbm", 10, 0.2, 2, "q3m", "midgate", "cb"),
+    ("pfillm", 0.5, 0.13, 1, "fillm", "midp", "vdd"),
 ]
 nmos_top = channel_span[3][0] - 2.0
 mos_x0 = x
@@ -587,7 +608,7 @@ box("nwell", mos_x0 - 0.5, pmos_y - 1.6, pmos_end + 0.5, well_top)
 
 # MIMs of the one-shot and the low-gain delay, beside the MOS rows
 x = max(band3_end, pmos_end) + 4.0
-for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss")]:
+for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss"), (20, "midgate", "vss")]:
     mim(x, res_y + 3.5, side, plate, bottom, 2)
     x += side + 6.0
 
@@ -628,7 +649,7 @@ for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1)
 # ============================================================================
 # Tracks, stubs, trunks and ties
 # ============================================================================
-PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel"]
+PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel", "gmid"]
 # vref's trunk is wide enough for two cuts where it meets each track
 WIDE = {"vdd": 6.0, "vss": 2.0, "vref": 0.8}
 TRACK_WIDTH = [dict((n, w) for n, w, tie in tracks if n) for tracks in CHANNELS]

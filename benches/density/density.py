@@ -18,7 +18,8 @@ from lamband import rules                 # noqa: E402
 from lamband.errors import MeasurementError  # noqa: E402
 
 GEOMETRY = os.path.join(ROOT, "build", "gds", "lna_core.wires.json")
-MODES    = {"hg": True, "lg": False}
+# GSEL and GMID of each gain mode
+MODES    = {"hg": (True, False), "lg": (False, False), "mg": (True, True)}
 INCLUDES = ["circuits/coils.spice", "circuits/input_network.spice", "circuits/lna.spice", "circuits/protection.spice",
             "benches/fixture.spice"]
 
@@ -151,7 +152,7 @@ def probe_netlist(source: str, target: str) -> list[dict]:
 def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
     """Deck of one operating point: stage "plain" runs the extracted netlist as
     it is, stage "probed" the probed copy, started from the plain one's nodes."""
-    gsel = vdd if MODES[mode] else 0.0
+    gsel, gmid = (vdd if level else 0.0 for level in MODES[mode])
     netlist = "lna_core.spice" if stage == "plain" else "probed.spice"
     start = [f".include {os.path.join(run_dir, f'nodeset_{mode}.spice')}"] if stage == "probed" else []
     lines = [
@@ -168,7 +169,7 @@ def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
         "ren     en_drive   en      1k",
         f"vgsel   gsel_drive 0       {gsel:.6g}",
         "rgsel   gsel_drive gsel    1k",
-        "vgmid   gmid_drive 0       0",
+        f"vgmid   gmid_drive 0       {gmid:.6g}",
         "rgmid   gmid_drive gmid    1k",
         "",
         "rport1  port1 0            50",

@@ -32,7 +32,7 @@ BAND      = (7.125e9, 8.4e9)
 F_STEP    = 7.7e9
 SWEEP     = (100e6, 100e9)
 FLOOR_PH  = 30.0
-MODES     = ("hg", "lg")
+MODES     = ("hg", "mg", "lg")
 SWEEPS    = ("wide", "top", "band", "spot")
 OP_RETRIES = ("", "rshunt=1e10")
 OP_FAILED = "operating point could not be simulated"
@@ -318,10 +318,12 @@ def measure(folder: str) -> list[tuple[str, float]]:
     for mode in MODES:
         out.append((f"s11_max_{mode}_db", s11[mode]))
 
-    high, low = tp["hg", "spot"], tp["lg", "spot"]
+    high, mid, low = tp["hg", "spot"], tp["mg", "spot"], tp["lg", "spot"]
     out += [
         ("step_db", sparam.gain_step_db(high, low, F_STEP)),
+        ("step_mid_db", sparam.gain_step_db(high, mid, F_STEP)),
         ("s21_hg_7g7_db", sparam.s21_db_at(high, F_STEP)),
+        ("s21_mg_7g7_db", sparam.s21_db_at(mid, F_STEP)),
         ("s21_lg_7g7_db", sparam.s21_db_at(low, F_STEP)),
     ]
     return out

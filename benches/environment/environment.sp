@@ -4,7 +4,7 @@
 .include circuits/lna.spice
 .include circuits/protection.spice
 .include benches/fixture.spice
-.param gain_select={vdd}
+.param gain_select={vdd} mid_on=0
 
 * The operating point starts with gmin stepping. The plain Newton start
 * failed in low gain at ff_hot with the supply inductor, and every fallback
@@ -28,7 +28,7 @@ ven     en_drive   0       {vdd}
 ren     en_drive   en      1k
 vgsel   gsel_drive 0       {gain_select}
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       0
+vgmid   gmid_drive 0       {mid_on * vdd}
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
@@ -55,7 +55,19 @@ wrs2p band_hg.s2p
 sp lin 5 7.6e9 7.8e9
 wrs2p spot_hg.s2p
 
+alterparam mid_on=1
+reset
+sp dec 100 100e6 100e9
+wrs2p wide_mg.s2p
+sp lin 3 99.8e9 100e9
+wrs2p top_mg.s2p
+sp lin 52 7.1e9 8.42e9
+wrs2p band_mg.s2p
+sp lin 5 7.6e9 7.8e9
+wrs2p spot_mg.s2p
+
 alterparam gain_select=0
+alterparam mid_on=0
 reset
 sp dec 100 100e6 100e9
 wrs2p wide_lg.s2p
