@@ -2,7 +2,7 @@
 # Makefile  simulation and sign-off of lamband
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
-BENCHES := burst swing linearity model model_full model_close environment supply density sparam_hg gain_step sparam_lg noise_hg
+BENCHES := burst swing linearity model model_full model_close environment supply density sparam_hg gain_step sparam_lg sparam_mg noise_hg
 CORNER  ?= tt
 JOBS    ?= 8
 GROUND  ?= 5,10,15,20,30,40,50,75,100
@@ -45,7 +45,7 @@ build/lna.osdi: model/lna.va
 	openvaf model/lna.va -o $@
 
 # LU.b and wide-metal spacing, measured on the drawn core, then the current
-# density of its wires and vias in both modes at every corner. The corner
+# density of its wires and vias in every gain mode at every corner. The corner
 # table is printed even when signoff sim has already failed a corner.
 rules: gds
 	$(PYTHON) -m lamband.rules build/gds/lna_core.gds lna_core

@@ -13,13 +13,19 @@
 * 610 ns, 240 ns power-down from 680 ns, low-gain wake at 920 ns. Each wake
 * has 280 ns, 70 ns more than the slowest wake, and the envelope is flat over
 * the last 28 ns that give its settled level.
+*
+* Then every other change of mode while enabled, each held 100 ns or more:
+* high gain at 1200 ns, mid gain at 1300 ns, high gain at 1420 ns, a 40 ns
+* power-down from 1520 ns in which GMID rises, mid-gain wake at 1560 ns, low
+* gain at 1840 ns and mid gain at 1940 ns.
 vdd     vdd   0            pwl(0 0 5n {vdd})
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 680n {vdd} 680.1n 0 920n 0 920.1n {vdd})
+ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 680n {vdd} 680.1n 0 920n 0 920.1n {vdd}
++                          1520n {vdd} 1520.1n 0 1560n 0 1560.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0)
+vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0 1200n 0 1200.1n {vdd} 1840n {vdd} 1840.1n 0 1940n 0 1940.1n {vdd})
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       0
+vgmid   gmid_drive 0       pwl(0 0 1300n 0 1300.1n {vdd} 1420n {vdd} 1420.1n 0 1540n 0 1540.1n {vdd})
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
@@ -40,7 +46,7 @@ rload   rfout 0            50
 * their flattened names (xcascode_casc, xbias_fast), which are labelled.
 .save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
 * 13 points a period of the tone, which the lock-in of the post resolves
-.tran 10p 1200n 0 10p
+.tran 10p 2040n 0 10p
 
 .control
 set wr_singlescale

@@ -76,11 +76,11 @@ xcmlow    midgate  vss                     cap_cmim      w=20u    l=20u
 * holds q3m at ground outside mid and low gain
 xnmhigh   q3m      midp     vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
 
-* mid switch, 3 of the 9 units' base current through 10 um keeps the same
-* drop as the low-gain switch
+* mid switch, 2 of the 9 units' base current through 10 um keeps the drop
+* under that of the low-gain switch
 xpcbm     q3m      midgate  cb       vdd   sg13_lv_pmos  w=10u    l=0.2u   ng=2   as=3p     ad=3p     ps=20.6u  pd=20.6u
 
-* q3m fill, 2.4 kohm into the mid group's 1.5 pF, about 4 ns
+* q3m fill, 2.4 kohm into the mid group's 1.0 pF, about 2.4 ns
 xpfillm   fillm    midp     vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xrfillm   fillm    q3m      vss            rppd          w=0.5u   l=4.6u
 

@@ -21,6 +21,8 @@ from .io import read_s2p, read_wrdata, real_column
 
 __all__ = ["main", "freq_token", "format_figure", "parse_wakes", "parse_columns"]
 
+MODES = ("hg", "mg", "lg")
+
 
 class UsageError(MeasurementError):
     """A bad option value, reported like a measurement error but with status 2."""
@@ -45,7 +47,7 @@ def format_figure(v: float) -> str:
     return s
 
 
-def parse_wakes(text: str):
+def parse_wakes(text: str, what: str = "wake"):
     """List of (t_edge, t_end, mode) from "t_edge,t_end,mode;..."."""
     wakes = []
     for part in text.split(";"):
@@ -54,19 +56,19 @@ def parse_wakes(text: str):
             continue
         fields = [x.strip() for x in part.split(",")]
         if len(fields) != 3:
-            raise UsageError(f"wake {part!r}: expected t_edge,t_end,mode")
+            raise UsageError(f"{what} {part!r}: expected t_edge,t_end,mode")
         try:
             t_edge, t_end = float(fields[0]), float(fields[1])
         except ValueError:
-            raise UsageError(f"wake {part!r}: times must be numbers") from None
+            raise UsageError(f"{what} {part!r}: times must be numbers") from None
         mode = fields[2].lower()
-        if mode not in ("hg", "lg"):
-            raise UsageError(f"wake {part!r}: mode must be hg or lg, got {fields[2]!r}")
+        if mode not in MODES:
+            raise UsageError(f"{what} {part!r}: mode must be one of {', '.join(MODES)}, got {fields[2]!r}")
         if not (math.isfinite(t_edge) and math.isfinite(t_end)) or not t_end > t_edge:
-            raise UsageError(f"wake {part!r}: t_end must come after t_edge")
+            raise UsageError(f"{what} {part!r}: t_end must come after t_edge")
         wakes.append((t_edge, t_end, mode))
     if not wakes:
-        raise UsageError("no wakes given")
+        raise UsageError(f"no {what}s given")
     return wakes
 
 
@@ -250,9 +252,25 @@ def _window_values(t, y, t0, t1, what):
     return y[sel]
 
 
+def _extremes(tab, cols, path, t, t_edge, t_end):
+    """Peak supply current, peak Q2 emitter current and least Vce of Q1 in a window."""
+    figs = []
+    if "i_vdd" in cols:
+        y = _window_values(t, real_column(tab, cols["i_vdd"], path), t_edge, t_end, cols["i_vdd"])
+        figs.append(("i_vdd_peak_ma", float(np.max(np.abs(y))) * 1e3))
+    if "i_q2e" in cols:
+        y = _window_values(t, real_column(tab, cols["i_q2e"], path), t_edge, t_end, cols["i_q2e"])
+        figs.append(("i_q2_emitter_peak_ma", float(np.max(y)) * 1e3))
+    if "vce_q1" in cols:
+        y = _window_values(t, real_column(tab, cols["vce_q1"], path), t_edge, t_end, cols["vce_q1"])
+        figs.append(("vce_q1_min_v", float(np.min(y))))
+    return figs
+
+
 def _kind_burst(args, run_dir):
     path = _path(run_dir, args.file)
     wakes = parse_wakes(args.wakes)
+    changes = parse_wakes(args.changes, "change") if args.changes else []
     given = parse_columns(args.columns, _BURST_KEYS)
 
     # table and columns
@@ -275,15 +293,7 @@ def _kind_burst(args, run_dir):
         figs.append((f"gain_{mode}_db", _settle.gain_db(r.level, args.vin_peak)))
 
         # optional column extremes
-        if "i_vdd" in cols:
-            y = _window_values(t, real_column(tab, cols["i_vdd"], path), t_edge, t_end, cols["i_vdd"])
-            figs.append(("i_vdd_peak_ma", float(np.max(np.abs(y))) * 1e3))
-        if "i_q2e" in cols:
-            y = _window_values(t, real_column(tab, cols["i_q2e"], path), t_edge, t_end, cols["i_q2e"])
-            figs.append(("i_q2_emitter_peak_ma", float(np.max(y)) * 1e3))
-        if "vce_q1" in cols:
-            y = _window_values(t, real_column(tab, cols["vce_q1"], path), t_edge, t_end, cols["vce_q1"])
-            figs.append(("vce_q1_min_v", float(np.min(y))))
+        figs += _extremes(tab, cols, path, t, t_edge, t_end)
 
         # tone through and after the fast-charge pulse
         if "pulse" in cols:
@@ -298,6 +308,17 @@ def _kind_burst(args, run_dir):
             figs.append(("pulse_ns", (t_fall - t_rise) * 1e9))
             figs.append(("tone_in_pulse_db", in_pulse))
             figs.append(("tone_after_pulse_db", after))
+
+    # changes of gain mode while enabled, each settled by the end of its window
+    for n, (t_edge, t_end, mode) in enumerate(changes, start=1):
+        try:
+            r = _settle.settling_time(t, vout, args.tone, t_edge, t_end, tol_db=args.tol_db,
+                                      settle_span=args.settle_span)
+        except MeasurementError as exc:
+            raise MeasurementError(f"change {n} ({t_edge:.6g}..{t_end:.6g} s, to {mode}): {exc}") from None
+        figs.append(("t_change_ns", r.t_settle * 1e9))
+        figs.append((f"gain_change_{mode}_db", _settle.gain_db(r.level, args.vin_peak)))
+        figs += _extremes(tab, cols, path, t, t_edge, t_end)
     return figs
 
 
@@ -370,16 +391,20 @@ def _build_parser():
 
     # burst
     sp = sub.add_parser("burst", help="wake-up time and tone gain per wake",
-                        description="Prints t_wake_ns and gain_hg_db or gain_lg_db for each wake, "
+                        description="Prints t_wake_ns and gain_hg_db, gain_mg_db or gain_lg_db for each wake, "
                         "then i_vdd_peak_ma, i_q2_emitter_peak_ma and vce_q1_min_v where those "
                         "columns exist. With a pulse column it adds pulse_ns, tone_in_pulse_db and "
                         "tone_after_pulse_db, the tone against its settled level over the end of the "
-                        "pulse and at its least after the pulse.")
+                        "pulse and at its least after the pulse. Each change of gain mode in --changes "
+                        "then prints t_change_ns and gain_change_<mode>_db, the settling time and tone "
+                        "gain after the change, and the same column extremes over its window.")
     common(sp)
     sp.add_argument("--file", required=True)
     sp.add_argument("--tone", type=float, required=True)
     sp.add_argument("--vin-peak", type=float, required=True)
-    sp.add_argument("--wakes", required=True, help='"t_edge,t_end,hg|lg;..."')
+    sp.add_argument("--wakes", required=True, help='"t_edge,t_end,hg|mg|lg;..."')
+    sp.add_argument("--changes", help='changes of gain mode while enabled, "t_edge,t_end,hg|mg|lg;..." '
+                                      'with the mode after the change')
     sp.add_argument("--columns", action="append", help="KEY=NAME,... keys: " + ", ".join(_BURST_KEYS))
     sp.add_argument("--settle-span", type=float, default=None,
                     help="span (s) at the end of each window for the settled level (last 10%%)")

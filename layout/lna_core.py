@@ -425,7 +425,7 @@ row1_end = x + 24.0
 # its own base decap unit above it, and each Q3 with its own collector decap
 # above that
 row2_y = channel_span[1][1] + 4.5
-order = ["q3", "q3", "q3", "mid", "q2", "mid", "q2", "mid", "q3", "q3", "q3"]
+order = ["q3", "q3", "q3", "mid", "q2", "q3", "q2", "mid", "q3", "q3", "q3"]
 BASE = {"q2": "cb", "q3": "q3b", "mid": "q3m"}
 RETURN_DX = 2.65
 LINK_DX = 10.4

@@ -47,8 +47,12 @@ def test_format_figure_plain_and_never_nan():
 
 
 def test_parse_wakes():
-    w = parse_wakes("1e-9, 3e-7, hg; 4e-7,7e-7,LG;")
-    assert w == [(1e-9, 3e-7, "hg"), (4e-7, 7e-7, "lg")]
+    w = parse_wakes("1e-9, 3e-7, hg; 4e-7,7e-7,LG; 8e-7,9e-7,mg")
+    assert w == [(1e-9, 3e-7, "hg"), (4e-7, 7e-7, "lg"), (8e-7, 9e-7, "mg")]
+
+    # the list's own name in its messages
+    with pytest.raises(MeasurementError, match="change"):
+        parse_wakes("3e-7,1e-9,hg", "change")
 
     # refused
     for bad in ("1e-9,3e-7", "1e-9,3e-7,mid", "3e-7,1e-9,hg", "a,b,hg", ""):
@@ -345,6 +349,46 @@ def test_burst_kind_absent_tone_fails_and_prints_nothing(tmp_path, post):
     assert status != 0
     assert out == ""
     assert "wake 2" in err and "tone absent" in err
+
+
+def change_burst_file(path, tau, edge, change, end):
+    """A high-gain wake at ``edge``, then mid gain from ``change``: the tone
+    falls from 50 mV to 25 mV with ``tau``, and Vce of Q1 dips by 0.3 V 5 ns
+    after each edge."""
+    rng = np.random.default_rng(3)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(T / 40, T / 20, int(end / (T / 40)) + 10))))
+    t = np.append(t[t < end], end)
+    env = np.where(t < edge, 0.0, 0.05 * (1 - np.exp(-(t - edge) / 2e-9)))
+    after = t >= change
+    env[after] = 0.025 * (1 + np.exp(-(t[after] - change) / tau))
+    vce = 1.0 - 0.3 * bump(t, edge + 5e-9) - 0.5 * bump(t, change + 5e-9)
+    write_wrdata(path, ["time", "v(out)", "vce_q1"], [t, env * np.sin(2 * np.pi * F0 * t) + 0.75, vce])
+
+
+def test_burst_kind_changes_of_mode(tmp_path, post):
+    change_burst_file(tmp_path / "tran.dat", 10e-9, 10e-9, 250e-9, 400e-9)
+    argv = ["burst", "--file", "tran.dat", "--tone", F0, "--vin-peak", 0.01, "--wakes", "10e-9,250e-9,hg",
+            "--changes", "250e-9,400e-9,mg"]
+    status, out, err = post(argv, signoff_dir=tmp_path)
+    assert status == 0, err
+    figs = figures(out)
+    assert [n for n, _ in figs] == ["t_wake_ns", "gain_hg_db", "vce_q1_min_v",
+                                    "t_change_ns", "gain_change_mg_db", "vce_q1_min_v"]
+
+    # settling after the change, its gain and its own Vce dip
+    change = dict(figs[3:])
+    assert change["t_change_ns"] == pytest.approx(10 * math.log(1 / (10 ** (1 / 20) - 1)), abs=0.05)
+    assert change["gain_change_mg_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert change["vce_q1_min_v"] == pytest.approx(0.5, abs=1e-3)
+    assert dict(figs[:3])["vce_q1_min_v"] == pytest.approx(0.7, abs=1e-3)
+
+    # a window too short to give a settled level
+    status, out, err = post(argv[:-1] + ["250e-9,252e-9,mg"], signoff_dir=tmp_path)
+    assert status == 1 and out == "" and "change 1" in err
+
+    # a mode that does not exist
+    status, out, err = post(argv[:-1] + ["250e-9,400e-9,mid"], signoff_dir=tmp_path)
+    assert status == 2 and out == "" and "change" in err
 
 
 def test_burst_kind_on_ngspice(tmp_path, ngspice, post):
