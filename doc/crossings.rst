@@ -112,6 +112,14 @@ stretch rows here and gate nothing.
      - Low-gain mu, least from 0.1 to 30 GHz
      - 1 or more
    * -
+     - ``sparam_mg``
+     - Mid-gain S11, greatest in the band
+     - -8 dB or less
+   * -
+     - ``sparam_mg``
+     - Mid-gain mu, least from 0.1 to 30 GHz
+     - 1 or more
+   * -
      - ``noise_hg``
      - High-gain NF, greatest in the band
      - 4.0 dB or less
@@ -119,6 +127,10 @@ stretch rows here and gate nothing.
      - ``gain_step``
      - High-gain less low-gain S21 at 7.7 GHz
      - 12 to 18 dB
+   * -
+     - ``gain_step``
+     - High-gain less mid-gain S21 at 7.7 GHz
+     - 4 to 8 dB
    * -
      - ``supply``
      - Power-down current (stretch)
@@ -145,8 +157,8 @@ stretch rows here and gate nothing.
      - 0.4 V or more
    * - Whole IP
      - ``environment``
-     - mu from 0.1 to 100 GHz in both modes, high-gain S21, S11 in both
-       modes and the gain step, with VDD through 1 nH and 0.5 ohm, 40 pH in
+     - mu from 0.1 to 100 GHz in every gain mode, high-gain S21, S11 in
+       every gain mode and both gain steps, with VDD through 1 nH and 0.5 ohm, 40 pH in
        VSS and 40 and 500 pH in VSSIO
      - as the environment rows of ``signoff/lna.toml``
 
