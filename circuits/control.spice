@@ -76,8 +76,8 @@ xcmlow    midgate  vss                     cap_cmim      w=20u    l=20u
 * holds q3m at ground outside mid and low gain
 xnmhigh   q3m      midp     vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
 
-* mid switch, 2 of the 9 units' base current through 10 um keeps the drop
-* under that of the low-gain switch
+* mid switch, a third of the low-gain switch for the base current of the
+* mid group's 2 units; in mid gain it drops 0.75 mV at tt and 2.4 mV at ss_hot
 xpcbm     q3m      midgate  cb       vdd   sg13_lv_pmos  w=10u    l=0.2u   ng=2   as=3p     ad=3p     ps=20.6u  pd=20.6u
 
 * q3m fill, 2.4 kohm into the mid group's 1.0 pF, about 2.4 ns

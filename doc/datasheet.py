@@ -282,7 +282,7 @@ def plots(run, folder):
     ax.plot(t_env[::step] * 1e9, 1e3 * env[::step], color="k")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("RFOUT tone (mV peak)")
-    ax.set_title("burst at tt: cold, warm and low-gain wakes", fontsize=9)
+    ax.set_title("burst at tt: wakes in every gain mode and the changes between them", fontsize=9)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(folder / "burst.png", dpi=80)

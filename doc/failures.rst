@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 60
+the commit that each names, and note 52 from the schematic. Notes 55 to 62
 name their own runs.
 
 1 Bench reference current three times too high
@@ -876,3 +876,35 @@ not found; the other corners' one-tone decks, every two-tone deck and the
 model's small-signal runs completed, and the sign-off's model rows, which
 use their own decks, hold at every corner. ``doc/model_records.csv`` lists
 both failures.
+
+61 Three mid units put the mid step above its window
+=====================================================
+
+With the mid group of three Q3 units drawn (commit 0233ae5), the extracted
+core gave a mid step of 7.35, 7.41 and 7.11 dB at tt, ss_hot and ff_cold, and
+6.45 to 8.01 dB over the 20 mismatch samples at tt, beyond the 8 dB of its row
+(``signoff sim signoff/lna.toml gain_step --corner tt,ss_hot,ff_cold``). The
+three units had been chosen on the schematic, where the mid step was 6.68 dB
+at tt, but the extracted core raises both steps by about 0.7 dB (the gain step
+at tt is 15.40 dB extracted against 14.63 dB on the schematic). The mid
+group is now two units, as the first plan had it, and the extracted mid step
+is 5.60, 5.68 and 5.38 dB at the same corners and 4.91 to 6.29 dB over
+mismatch at tt (the same command on commit 1636d70). Two units also keep
+the mid-gain S11 inside its row: at ss_hot it is -8.04 dB, while the
+extracted netlist of that run with a third unit moved onto the mid base gave
+-7.66 dB.
+
+62 Two planted cases no longer applied after the split of Q3
+============================================================
+
+Once Q3 was split into its two groups, ``git apply --check`` refused
+``tests/cases/faults/steering_count.patch`` and ``cb_decap_block.patch``,
+because the lines of the cascode netlist and of the band 2 loop of the layout
+script that they rest on had changed. Both were written again against commit
+1636d70. The steering case now draws the centre Q3 unit of the row as a
+third Q2, which keeps the common centroid, and the model's step falls to
+12.88 dB at tt, below the 13.3 dB of its row (``signoff sim signoff/lna.toml
+model --corner tt`` on a patched copy). With the cascode base's decap as one
+block, the environment bench gives a high-gain mu of -1.02 at tt (the same
+command with ``environment``).
+
