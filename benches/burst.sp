@@ -10,22 +10,23 @@
 * ============================================================================
 * Supply up with Cdec empty, cold high-gain wake at 20 ns, 30 ns power-down
 * (shorter than the one-shot), warm high-gain wake at 330 ns, low gain from
-* 610 ns, 240 ns power-down from 680 ns, low-gain wake at 920 ns. Each wake
+* 610 ns, 240 ns power-down from 760 ns, low-gain wake at 1000 ns. Each wake
 * has 280 ns, 70 ns more than the slowest wake, and the envelope is flat over
 * the last 28 ns that give its settled level.
 *
-* Then every other change of mode while enabled, each held 100 ns or more:
-* high gain at 1200 ns, mid gain at 1300 ns, high gain at 1420 ns, a 40 ns
-* power-down from 1520 ns in which GMID rises, mid-gain wake at 1560 ns, low
-* gain at 1840 ns and mid gain at 1940 ns.
+* Then every other change of mode while enabled: high gain at 1280 ns, mid
+* gain at 1380 ns, high gain at 1500 ns, a 40 ns power-down from 1600 ns in
+* which GMID rises, mid-gain wake at 1640 ns, low gain at 1920 ns and mid gain
+* at 2020 ns. A change to low gain settles 61 ns after its edge at ss_cold,
+* so every change is held 100 ns or more, and the first one 150 ns.
 vdd     vdd   0            pwl(0 0 5n {vdd})
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 680n {vdd} 680.1n 0 920n 0 920.1n {vdd}
-+                          1520n {vdd} 1520.1n 0 1560n 0 1560.1n {vdd})
+ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 760n {vdd} 760.1n 0 1000n 0 1000.1n {vdd}
++                          1600n {vdd} 1600.1n 0 1640n 0 1640.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0 1200n 0 1200.1n {vdd} 1840n {vdd} 1840.1n 0 1940n 0 1940.1n {vdd})
+vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0 1280n 0 1280.1n {vdd} 1920n {vdd} 1920.1n 0 2020n 0 2020.1n {vdd})
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       pwl(0 0 1300n 0 1300.1n {vdd} 1420n {vdd} 1420.1n 0 1540n 0 1540.1n {vdd})
+vgmid   gmid_drive 0       pwl(0 0 1380n 0 1380.1n {vdd} 1500n {vdd} 1500.1n 0 1620n 0 1620.1n {vdd})
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
@@ -35,7 +36,7 @@ rgmid   gmid_drive gmid    1k
 * that the steps there grow to the 10 ps limit instead of the tone's 4 ps.
 * It is back 20 ns before the low-gain wake, so the input network is in its
 * steady state at the enable edge.
-vgate   gate  0            pwl(0 1 680n 1 681n 0 899n 0 900n 1)
+vgate   gate  0            pwl(0 1 760n 1 761n 0 979n 0 980n 1)
 btone   tone  0            v = v(gate) * 6.325m * sin(2 * pi * 7.7e9 * time)
 rtone   tone  port1        50
 xin     port1 rfin  0      input_network
@@ -46,7 +47,7 @@ rload   rfout 0            50
 * their flattened names (xcascode_casc, xbias_fast), which are labelled.
 .save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
 * 13 points a period of the tone, which the lock-in of the post resolves
-.tran 10p 2040n 0 10p
+.tran 10p 2120n 0 10p
 
 .control
 set wr_singlescale

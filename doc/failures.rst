@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 62
+the commit that each names, and note 52 from the schematic. Notes 55 to 63
 name their own runs.
 
 1 Bench reference current three times too high
@@ -907,4 +907,19 @@ third Q2, which keeps the common centroid, and the model's step falls to
 model --corner tt`` on a patched copy). With the cascode base's decap as one
 block, the environment bench gives a high-gain mu of -1.02 at tt (the same
 command with ``environment``).
+
+63 The first change to low gain was cut short by the power-down
+================================================================
+
+With the mode changes of the burst first added after its low-gain wake
+(commit 4db20eb), ``signoff sim signoff/lna.toml burst --corner ss_cold``
+stopped in its post: the change from high to low gain at 610 ns, read until
+the power-down at 680 ns, had not settled, and its envelope moved 0.48 dB over
+the last 7 ns of the window against the 0.25 dB allowed. At ss_cold low gain
+is reached 61 ns after the edge, once the low-gain switch has closed. The
+power-down now starts at 760 ns and the low-gain wake and every later phase
+80 ns later, so that change is read for 150 ns. At tt and ss_cold every wake
+and every change then gives its figures, and the least Vce of Q1 over them
+is 0.502 V at ss_cold, in the change from mid to high gain (the same command
+at tt and ss_cold on the commit that added this note).
 
