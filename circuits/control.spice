@@ -47,7 +47,7 @@ xnhigh    q3b      gselp    vss      vss   sg13_lv_nmos  w=1u     l=0.13u       
 * step. L of 0.2 um holds its ff_hot leakage to about 0.1 uA.
 xpcb      q3b      lowgate  cb       vdd   sg13_lv_pmos  w=30u    l=0.2u   ng=6   as=9p     ad=9p     ps=60.6u  pd=60.6u
 
-* q3b fill, 2.4 kohm, about 7 ns into its 2.9 pF
+* q3b fill, 2.4 kohm, about 8 ns into its 3.4 pF
 xpfill    fill     gselp    vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xrfill    fill     q3b      vss            rppd          w=0.5u   l=4.6u
 
@@ -76,11 +76,11 @@ xcmlow    midgate  vss                     cap_cmim      w=20u    l=20u
 * holds q3m at ground outside mid and low gain
 xnmhigh   q3m      midp     vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
 
-* mid switch, 3 of the 9 units' base current through 10 um keeps the same
-* drop as the low-gain switch
+* mid switch, a third of the low-gain switch for the base current of the
+* mid group's 2 units; in mid gain it drops 0.75 mV at tt and 2.4 mV at ss_hot
 xpcbm     q3m      midgate  cb       vdd   sg13_lv_pmos  w=10u    l=0.2u   ng=2   as=3p     ad=3p     ps=20.6u  pd=20.6u
 
-* q3m fill, 2.4 kohm into the mid group's 1.5 pF, about 4 ns
+* q3m fill, 2.4 kohm into the mid group's 1.0 pF, about 2.4 ns
 xpfillm   fillm    midp     vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xrfillm   fillm    q3m      vss            rppd          w=0.5u   l=4.6u
 

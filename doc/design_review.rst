@@ -469,11 +469,12 @@ were found while the mid-gain mode and the drawn RF path were built.
        ``signoff/lna.toml``.
    * - DR-47
      - medium
-     - A mid group of two Q3 units, planned for 6.0 dB, gives a mid step of
-       4.9 to 5.1 dB with the feedback input, and 4.39 dB in the worst
-       mismatch sample, because the feedback compresses every step (failure
-       note 61).
-     - Three units in the mid group, 6.5 to 6.8 dB on the schematic.
+     - The mid step is not the 20 log(4/2) = 6.0 dB of two Q3 units. The
+       feedback from the tank compresses every step, so two units give 4.9
+       to 5.1 dB on the schematic, and the extracted core raises both steps
+       by about 0.7 dB, where three units give 7.35 dB at tt and 8.01 dB in
+       the worst mismatch sample (failure notes 61 and 65).
+     - Two units, chosen on the extracted core.
      - The mid-step rows at every corner and over mismatch.
 
 2 Budgets

@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 60
+the commit that each names, and note 52 from the schematic. Notes 55 to 63
 name their own runs.
 
 1 Bench reference current three times too high
@@ -888,9 +888,10 @@ over the 20 mismatch samples at tt, 0.39 dB inside the 4 dB end of the
 project's row. The feedback from the tank to Q1's base lowers high-gain S21
 by more than mid-gain S21, because its loop gain falls with the share of the
 signal current that reaches the tank, so the step is compressed as the
-low-gain step is (DR-31). The mid group is three units, 20 log(5/2) = 8.0 dB
-without feedback, which gave 6.49 to 6.76 dB at tt, ss_hot and ff_cold and
-5.91 to 7.52 dB over the mismatch samples on the same schematic run.
+low-gain step is (DR-31). The mid group was made three units, 20 log(5/2) =
+8.0 dB without feedback, which gave 6.49 to 6.76 dB at tt, ss_hot and ff_cold
+and 5.91 to 7.52 dB over the mismatch samples on the same schematic run. The
+extracted core then took it above its window, and note 65 returns it to two.
 62 The model bench found no Q2 on the schematic
 ===============================================
 
@@ -929,3 +930,49 @@ high-gain Y11 at ff_cold within the fit's limit. Mid and low gain fit within
 extracted core, on which the two-mode model met it at every corner in the
 sign-off runs. The model's figures at ff_cold in section 2 of the design notes
 come from a run with the limit at 2.5 % in an uncommitted copy.
+65 Three mid units put the mid step above its window
+=====================================================
+
+With the mid group of three Q3 units drawn (commit 0233ae5), the extracted
+core gave a mid step of 7.35, 7.41 and 7.11 dB at tt, ss_hot and ff_cold, and
+6.45 to 8.01 dB over the 20 mismatch samples at tt, beyond the 8 dB of its row
+(``signoff sim signoff/lna.toml gain_step --corner tt,ss_hot,ff_cold``). The
+three units had been chosen on the schematic, where the mid step was 6.68 dB
+at tt, but the extracted core raises both steps by about 0.7 dB (the gain step
+at tt is 15.40 dB extracted against 14.63 dB on the schematic). The mid
+group is now two units, as the first plan had it, and the extracted mid step
+is 5.60, 5.68 and 5.38 dB at the same corners and 4.91 to 6.29 dB over
+mismatch at tt (the same command on commit 1636d70). Two units also keep
+the mid-gain S11 inside its row: at ss_hot it is -8.04 dB, while the
+extracted netlist of that run with a third unit moved onto the mid base gave
+-7.66 dB.
+
+66 Two planted cases no longer applied after the split of Q3
+============================================================
+
+Once Q3 was split into its two groups, ``git apply --check`` refused
+``tests/cases/faults/steering_count.patch`` and ``cb_decap_block.patch``,
+because the lines of the cascode netlist and of the band 2 loop of the layout
+script that they rest on had changed. Both were written again against commit
+1636d70. The steering case now draws the centre Q3 unit of the row as a
+third Q2, which keeps the common centroid, and the model's step falls to
+12.88 dB at tt, below the 13.3 dB of its row (``signoff sim signoff/lna.toml
+model --corner tt`` on a patched copy). With the cascode base's decap as one
+block, the environment bench gives a high-gain mu of -1.02 at tt (the same
+command with ``environment``).
+
+67 The first change to low gain was cut short by the power-down
+================================================================
+
+With the mode changes of the burst first added after its low-gain wake
+(commit 4db20eb), ``signoff sim signoff/lna.toml burst --corner ss_cold``
+stopped in its post: the change from high to low gain at 610 ns, read until
+the power-down at 680 ns, had not settled, and its envelope moved 0.48 dB over
+the last 7 ns of the window against the 0.25 dB allowed. At ss_cold low gain
+is reached 61 ns after the edge, once the low-gain switch has closed. The
+power-down now starts at 760 ns and the low-gain wake and every later phase
+80 ns later, so that change is read for 150 ns. At tt and ss_cold every wake
+and every change then gives its figures, and the least Vce of Q1 over them
+is 0.502 V at ss_cold, in the change from mid to high gain (the same command
+at tt and ss_cold on the commit that added this note).
+
