@@ -40,7 +40,7 @@ xrdc    rfin  vssio vssio  rppd        w=1u     l=19.2u
 * ESD diodes at the pad, outside the drawn core
 xesd    rfin  vdd   vssio  protection
 
-xcore   base emit coll vdd vss iref en gsel gmid    lna_core
+xcore   base emit coll vdd vss iref en gsel    lna_core
 
 * ============================================================================
 * Output tank and tap
