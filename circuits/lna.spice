@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* lna.spice  low-noise amplifier with its coils and DC blocks
+* lna.spice  low-noise amplifier with its coils and ESD diodes
 * ----------------------------------------------------------------------------
 
 .subckt lna rfin rfout vdd vss vssio iref en gsel gmid
@@ -7,69 +7,19 @@
 * ============================================================================
 * Input
 * ============================================================================
-* 31 x 31 um, 1.4 pF, small beside the base impedance yet within Cdec / 8
-xcin    rfin  base         cap_cmim    w=31u    l=31u
 * 215 pH with Lb of 0.62 nH holds mu and mu' at 1.0045 or more from 10 to 25 GHz
 * in the environment; less of either lets a mode near 19 GHz through
 xle     emit  vss   vss    spiral      l=215p
 
-* ----------------------------------------------------------------------------
-* Match
-* ----------------------------------------------------------------------------
-* Feedback from the tank holds the high-gain match, and its noise is divided
-* by the loop gain, where a shunt at RFIN adds its own in full.
-* 1.2 kohm
-xrfb    coll  fbmid vss    rppd        w=1u     l=4.4u
-* 70 fF blocks DC; a larger one takes mu below 1 near 10 GHz at ff_cold
-xcfb    fbmid base         cap_cmim    w=6.8u   l=6.8u
-
-* The steering pair sits inside the loop, so low gain keeps about a fifth of
-* the feedback and gets a shunt of its own, switched in by GSEL low: 280 ohm
-* and the switch's few tens of ohms. Off, the switch leaves a few fF at RFIN.
-xrlg    rfin  lgmid vssio  rppd        w=1u     l=0.8u
-xmlg    lgmid gselb vssio vssio  sg13_lv_nmos  w=10u  l=0.13u  as=3p    ad=3p    ps=20.6u  pd=20.6u
-xmgp    gselb gsel  vdd   vdd    sg13_lv_pmos  w=2u   l=0.13u  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
-xmgn    gselb gsel  vss   vss    sg13_lv_nmos  w=1u   l=0.13u  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
-
-* 5 kohm holds RFIN and the diodes at 0 V and damps a mode near 0.75 GHz
-xrdc    rfin  vssio vssio  rppd        w=1u     l=19.2u
-
-* ----------------------------------------------------------------------------
-* Protection
-* ----------------------------------------------------------------------------
 * ESD diodes at the pad, outside the drawn core
 xesd    rfin  vdd   vssio  protection
 
-xcore   base emit coll vdd vss iref en gsel    lna_core
+xcore   rfin rfout emit coll vdd vss vssio iref en gsel    lna_core
 
 * ============================================================================
-* Output tank and tap
+* Output tank
 * ============================================================================
 * 0.97 nH resonates with the tap and the collector near 7.7 GHz
 xlout   vdd   coll  vss    spiral      l=0.97n
-
-* The tap raises the 55 ohm port load to a tank of 86 ohm at ss_hot and
-* 90 ohm at ff_cold, the most for which Q2 stays under 1.55 V at input
-* compression. It gives 1 dB more S21 at ss_hot than a 68 ohm tank.
-* 634 fF, centres the band at ss_hot
-xc1     coll  tap          cap_cmim    w=20.5u  l=20.5u
-* 152 fF, sets the tap ratio
-xc2     tap   vss          cap_cmim    w=10u    l=10u
-
-* Port loss keeps abs(S22) under 0.84 at every frequency, so mu stays above 1
-* at both ends of the sweep.
-* 10 ohm in series
-xrser   tap   rfout vss    rppd        w=20u    l=0.5u
-* 500 ohm to ground
-xrsh    rfout vss   vss    rppd        w=2u     l=3.6u
-
-* ============================================================================
-* Estimated wire loads outside the core
-* ============================================================================
-* RFIN runs over the pad ring's ground
-xwrfin  rfin  vssio        cparasitic  c=15f
-xwcoll  coll  vss          cparasitic  c=20f
-xwtap   tap   vss          cparasitic  c=10f
-xwrfout rfout vss          cparasitic  c=15f
 
 .ends lna

@@ -2,7 +2,8 @@
 * lna_core.spice  drawn core of the low-noise amplifier
 * ----------------------------------------------------------------------------
 
-.subckt lna_core base emit coll vdd vss iref en gsel
+.subckt lna_core rfin rfout emit coll vdd vss vssio iref en gsel
+xrfpath   rfin base coll rfout vdd vss vssio gsel          rfpath
 xcascode  base emit coll cb q3b vdd vss                    cascode
 xbias     vref base enp enb vdd vss                        bias
 xcontrol  iref vref base en gsel cb q3b enp enb vdd vss    control

@@ -250,8 +250,9 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to,
     spot.rect("m1", sources[0][0] - 0.1, high + 0.45, sources[-1][2], high + 0.75)
     sx, sy = (sources[0][0] + sources[0][2]) / 2, high + 0.6
     px, py = spot.at(sx, sy)
-    stack(px, py, 1, 2, group=device, net=source, carries=terminal(model, "s"))
-    pin_to(source, source_to, px, py, terminal(model, "s"), (device, "s"))
+    if source_to is not None:
+        stack(px, py, 1, 2, group=device, net=source, carries=terminal(model, "s"))
+        pin_to(source, source_to, px, py, terminal(model, "s"), (device, "s"))
 
     # drain strips down to a Metal2 bus
     drains = strips[1::2]
@@ -305,14 +306,20 @@ def partial_inductance_ph(layer, length, width):
     return rules.partial_inductance_h(length, width, rules.THICKNESS_UM[LAYER_NAME[layer]]) * 1e12
 
 
-def ac_ground(name, net, pieces):
-    """One decap's connection, as (layer, length, width) bars in series."""
+def ac_ground(name, net, pieces, returns=None, device=None):
+    """One decap's connection, as (layer, length, width) bars in series.
+
+    A connection with `returns` is that of one `device` between `net` and
+    the ground it names, rather than of every decap on `net`.
+    """
     length = sum(piece[1] for piece in pieces)
     henry = sum(partial_inductance_ph(layer, run, width) for layer, run, width in pieces if run > 0)
     widest = max(pieces, key=lambda piece: piece[1])
     ACGROUND.append({"name": name, "net": net, "layer": LAYER_NAME[widest[0]], "length_um": round(length, 2),
                      "width_um": widest[2], "thickness_um": rules.THICKNESS_UM[LAYER_NAME[widest[0]]],
                      "inductance_ph": round(henry, 2)})
+    if returns:
+        ACGROUND[-1].update({"return": returns, "device": device})
 
 
 def cmim(x, y, w, l, plate_dx, bottom_dx, up=False):
@@ -391,6 +398,23 @@ for tracks in CHANNELS:
     track_y.append(rows)
     channel_span.append((start, y))
     y += BAND_HEIGHT[len(channel_span) - 1]
+
+# RF channel, channel 5, under the input band below channel 0
+RF_BAND = 50.0
+RF_TRACKS = [("vss", 1.0, "ptap1"), ("vdd", TRACK, None), ("gsel", TRACK, None), ("lgate", TRACK, None),
+             ("lgmid", TRACK, None), ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
+             ("vssio", 2.0, None)]
+CHANNELS.append(RF_TRACKS)
+y = -RF_BAND - sum(width + SPACE for net, width, tie in RF_TRACKS) - SPACE
+rows = {}
+start = y
+y += SPACE
+for net, width, tie in RF_TRACKS:
+    if net:
+        rows[net] = y + width / 2
+    y += width + SPACE
+track_y.append(rows)
+channel_span.append((start, y))
 
 # ============================================================================
 # Bands
@@ -626,9 +650,144 @@ for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1)
     box("m1", column_x + 0.23, y0 - 0.6, column_x + 0.55, y1 + 0.6)
 
 # ============================================================================
+# RF path
+# ============================================================================
+# Nothing here carries bias current: Cin, Cfb and C1 block DC, RFIN and the
+# tap sit at 0 V through Rdc and Rsh, and the switch and its inverter carry
+# leakage only. The wires below therefore get no current-density entries.
+PIN_TEXT = {"m3": layout.layer(30, 25), "tm1": layout.layer(126, 25)}
+
+
+def label(net, layer, x, y):
+    top.shapes(PIN_TEXT[layer]).insert(pya.DText(net, x, y))
+
+
+def top_via(x, y):
+    """Metal1 up to TopMetal1 at one point."""
+    stack(x, y, 1, 5, width=1.0, height=1.0)
+    box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box("tm1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Input band, between channel 5 and channel 0
+# ----------------------------------------------------------------------------
+# The inverter and the switch sit next to the channel 0 ptap strip, which
+# holds their N+ within LU.b.
+mos("nmos", 36.0, -6.0, "1u", "0.13u", 1, "lgate", "gsel", "vss", (5, False), (5, False), (0, True))
+mos("pmos", 39.0, -7.0, "2u", "0.13u", 1, "lgate", "gsel", "vdd", (5, False), (5, False), None)
+box("m1", 38.97, -4.55, 42.33, -4.25)
+place(pcell("ntap1", w="1u", l="1.5u"), 41.4, -6.3)
+box("m1", 41.47, -5.0, 42.33, -4.25)
+box("nwell", 38.3, -7.8, 43.0, -4.2)
+stack(41.9, -5.5, 1, 4)
+pin("vdd", 5, 41.9, -5.5, STUB, False)
+
+# low-gain switch, its source brought out beside it to VSSIO
+mos("nmos", 45.0, -15.0, "10u", "0.13u", 1, "lgmid", "lgate", "vssio", (5, False), (5, False), None)
+box("m1", 44.97, -4.55, 47.4, -4.25)
+stack(47.1, -4.4, 1, 4)
+pin("vssio", 5, 47.1, -4.4, 0.6, False)
+switch_return = -4.4 - track_y[5]["vssio"]
+
+# RFIN: Cin's top plate and a TopMetal1 stub to the heads of Rlg and Rdc,
+# over a Metal4 plate on VSSIO. Cin's bottom plate, with the larger
+# capacitance to the substrate, is the base.
+RFIN_Y = -27.5
+resistor(48.5, RFIN_Y - 1.08, 1, 0.8, "lgmid", "", 5, 0, pin_top=False)
+heads = resistor(50.5, RFIN_Y - 19.48, 1, 19.2, "vssio", "", 5, 0, pin_top=False)
+rdc_return = heads["bottom"][1] - track_y[5]["vssio"]
+for x in (49.0, 51.0):
+    top_via(x, RFIN_Y)
+box("tm1", 48.0, RFIN_Y - 2.5, 56.5, RFIN_Y + 2.5)
+box("m4", 52.3, RFIN_Y - 3.5, 55.0, RFIN_Y + 3.5)
+pin("vssio", 5, 53.6, RFIN_Y - 3.5, 1.0, False)
+label("rfin", "tm1", 53.0, RFIN_Y)
+
+CIN_X, CIN_Y, CIN = 56.0, -42.0, 31.0
+place(pcell("cmim", w=f"{CIN}u", l=f"{CIN}u"), CIN_X, CIN_Y)
+for x in (CIN_X + 14.0, CIN_X + 28.0):
+    edge = CIN_Y + CIN
+    box("m5", x - 0.5, edge + 0.6, x + 0.5, edge + 5.2)
+    box("via4", x - CUT / 2, edge + 4.8 - CUT / 2, x + CUT / 2, edge + 4.8 + CUT / 2)
+    stack(x, edge + 4.8, 2, 4)
+    pin("base", 0, x, edge + 4.8, 1.0, True)
+
+# feedback, Cfb next to the base track and Rfb beside it; coll arrives on
+# channel 5 from the output block
+plate, bottom = cmim(91.0, -22.0, 6.8, 6.8, 1.5, 5.8, up=True)
+stack(*plate, 2, 4)
+pin("base", 0, *plate, STUB, True)
+heads = resistor(99.0, bottom[1] - 4.68, 1, 4.4, "collfb", "", 5, 0, pin_top=False)
+stack(heads["top"][0], bottom[1], 1, 4)
+box("m4", bottom[0] - 0.2, bottom[1] - 0.2, heads["top"][0] + 0.2, bottom[1] + 0.2)
+label("base", "m3", 60.0, track_y[0]["base"])
+
+# ----------------------------------------------------------------------------
+# Output block, right of band 2 between channel 1 and channel 2
+# ----------------------------------------------------------------------------
+# C1's bottom plate meets the coll track through a plate of Metal4 as wide
+# as the capacitor, so the tank, C1 and Q2 share one wide node. The
+# feedback leaves from its left end down to channel 5.
+OUT_X = row2_end + 5.4
+coll_y = track_y[2]["coll"]
+vss_y = track_y[2]["vss"]
+C1_SIDE = 20.5
+c1_y = vss_y - 4.3 - C1_SIDE
+place(pcell("cmim", w=f"{C1_SIDE}u", l=f"{C1_SIDE}u"), OUT_X, c1_y)
+box("m5", OUT_X, c1_y + C1_SIDE, OUT_X + C1_SIDE, c1_y + C1_SIDE + 2.6)
+cuts("via4", OUT_X, c1_y + C1_SIDE + 1.0, OUT_X + C1_SIDE, c1_y + C1_SIDE + 2.6)
+box("m4", OUT_X - 3.7, c1_y + C1_SIDE + 0.8, OUT_X + C1_SIDE, coll_y)
+pin("coll", 2, OUT_X + (C1_SIDE - 3.7) / 2, coll_y + 3.5, C1_SIDE + 3.7, False)
+pin("collfb", 5, OUT_X - 3.4, c1_y + C1_SIDE + 1.0, 0.6, False)
+
+# C2 beside C1, top plates joined on TopMetal1 as the tap, bottom plate
+# up to the vss track of channel 2
+C2_SIDE = 10.0
+c2_x = OUT_X + C1_SIDE + 2.6
+c2_y = c1_y + C1_SIDE - C2_SIDE
+place(pcell("cmim", w=f"{C2_SIDE}u", l=f"{C2_SIDE}u"), c2_x, c2_y)
+box("tm1", OUT_X + C1_SIDE - 1.0, c2_y, c2_x + 1.0, c2_y + C2_SIDE)
+c2_return_x = c2_x + C2_SIDE - 1.0
+box("m5", c2_return_x - 0.5, c2_y + C2_SIDE + 0.6, c2_return_x + 0.5, c2_y + C2_SIDE + 2.9)
+box("via4", c2_return_x - CUT / 2, c2_y + C2_SIDE + 2.5 - CUT / 2, c2_return_x + CUT / 2,
+    c2_y + C2_SIDE + 2.5 + CUT / 2)
+stack(c2_return_x, c2_y + C2_SIDE + 2.5, 2, 4)
+pin("vss", 2, c2_return_x, c2_y + C2_SIDE + 2.5, 1.0, True)
+c2_return = vss_y - (c2_y + C2_SIDE)
+label("tap", "tm1", c2_x + 2.0, c2_y + 2.0)
+
+# Rsh right of C2, its vss head under the track; Rser below C2, its tap
+# head up to the tap plate and its RFOUT head across to Rsh
+rsh_x = c2_x + C2_SIDE + 2.0
+heads = resistor(rsh_x, c2_y + C2_SIDE + 2.5 - 3.88, 2, 3.6, "", "vss", 2, 2, pin_bottom=False)
+rsh_return = vss_y - heads["top"][1]
+rsh_low = heads["bottom"]
+rser_y = c2_y - 4.0
+heads = resistor(c2_x, rser_y, 20, 0.5, "", "", 2, 2, pin_bottom=False, pin_top=False)
+for x in (c2_x + 2.0, c2_x + 5.0, c2_x + 8.0):
+    top_via(x, heads["top"][1])
+box("tm1", c2_x, heads["top"][1] - 1.0, c2_x + C2_SIDE, c2_y + 1.0)
+rfout_x = rsh_low[0] + 3.0
+stack(rfout_x, heads["bottom"][1], 1, 2)
+stack(rsh_low[0], rsh_low[1], 1, 2, width=2.0)
+box("m2", rfout_x - 0.5, heads["bottom"][1] - 0.2, rfout_x + 0.5, rsh_low[1] + 0.2)
+box("m2", rsh_low[0] - 1.0, rsh_low[1] - 0.2, rfout_x + 0.5, rsh_low[1] + 0.2)
+rfout_y = (heads["bottom"][1] + rsh_low[1]) / 2
+stack(rfout_x, rfout_y, 2, 3, width=1.0, height=1.0)
+label("rfout", "m3", rfout_x, rfout_y)
+
+# AC-ground returns of the RF path, each to its own ground
+ac_ground("tap.c2", "tap", [("m5", 2.3, 1.0), ("m2", c2_return - 2.5, 1.0)], "vss", "cap_cmim")
+ac_ground("rfout.rsh", "rfout", [("m2", rsh_return, 2.0)], "vss", "rppd")
+ac_ground("rfin.rdc", "rfin", [("m4", rdc_return, STUB)], "vssio", "rppd")
+ac_ground("lgmid.mlg", "lgmid", [("m1", 2.1, 0.3), ("m4", switch_return, 0.6)], "vssio", "sg13_lv_nmos")
+rf_tie_end = 105.0
+
+# ============================================================================
 # Tracks, stubs, trunks and ties
 # ============================================================================
-PORTS = ["base", "emit", "coll", "vdd", "vss", "iref", "en", "gsel"]
+PORTS = ["rfin", "rfout", "emit", "coll", "vdd", "vss", "vssio", "iref", "en", "gsel"]
 # vref's trunk is wide enough for two cuts where it meets each track
 WIDE = {"vdd": 6.0, "vss": 2.0, "vref": 0.8}
 TRACK_WIDTH = [dict((n, w) for n, w, tie in tracks if n) for tracks in CHANNELS]
@@ -651,7 +810,7 @@ for net, channel, px, py, width, from_below, carries, group in pins:
     low, high = span.get((channel, net), (px, px))
     span[(channel, net)] = (min(low, px - width / 2), max(high, px + width / 2))
 
-tie_end = [row1_end + 2.0, row2_end, row2_end, max(band3_end, pmos_end) + 1.0]
+tie_end = [row1_end + 2.0, row2_end, row2_end, max(band3_end, pmos_end) + 1.0, None, rf_tie_end]
 ties = []
 for channel, tracks in enumerate(CHANNELS):
     net, width, tie = tracks[0]
@@ -717,7 +876,7 @@ for channel, net, tie, x_start, x_end, kind_width in ties:
 # ============================================================================
 # Labels
 # ============================================================================
-INNER = ["casc", "vref", "fast", "vq3"]
+INNER = ["base", "casc", "vref", "fast", "vq3"]
 done = set()
 for (channel, net), (low, high) in sorted(span.items()):
     if net in done or (net not in PORTS and net not in INNER):

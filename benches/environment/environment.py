@@ -37,6 +37,11 @@ SWEEPS    = ("wide", "top", "band", "spot")
 OP_RETRIES = ("", "rshunt=1e10")
 OP_FAILED = "operating point could not be simulated"
 
+# Terminals of each device kind that may carry a return, by position on its
+# instance line; an rppd's third terminal is the substrate and a MOS gate or
+# body never returns a signal.
+RETURN_TERMINALS = {"cap_cmim": (0, 1), "rppd": (0, 1), "sg13_lv_nmos": (0, 2)}
+
 
 class BenchError(Exception):
     """A file, a netlist or a simulation of the bench that failed."""
@@ -49,8 +54,13 @@ def log(text: str) -> None:
 # ============================================================================
 # Geometry file
 # ============================================================================
-def read_acground(path: str, cell: str = CELL) -> dict[str, float]:
-    """Largest ``inductance_ph`` of each AC-ground net of the layout, in file order."""
+def read_acground(path: str, cell: str = CELL) -> dict[tuple[str, str, str], float]:
+    """Largest ``inductance_ph`` of each AC-ground connection kind, in file order.
+
+    A plain entry serves every decap of its net and is keyed (net, "", "").
+    An entry with ``return`` and ``device`` serves the devices of that kind
+    between its net and the ground it names, keyed (net, return, device).
+    """
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such file (make gds writes it)")
     try:
@@ -69,7 +79,7 @@ def read_acground(path: str, cell: str = CELL) -> dict[str, float]:
     if not entries:
         raise BenchError(f"{path}: the 'acground' list is empty")
 
-    largest: dict[str, float] = {}
+    largest: dict[tuple[str, str, str], float] = {}
     for number, entry in enumerate(entries, start=1):
         where = f"{path}: acground entry {number}"
         if not isinstance(entry, dict):
@@ -82,7 +92,14 @@ def read_acground(path: str, cell: str = CELL) -> dict[str, float]:
             raise BenchError(f"{where}: garbled: 'inductance_ph' is not a number")
         if not math.isfinite(value) or value <= 0:
             raise BenchError(f"{where}: 'inductance_ph' is {value}, expected a positive number")
-        largest[net] = max(largest.get(net, 0.0), float(value))
+        returns = entry.get("return", "")
+        device = entry.get("device", "")
+        if not isinstance(returns, str) or not isinstance(device, str) or bool(returns) != bool(device):
+            raise BenchError(f"{where}: garbled: 'return' and 'device' must be given together as names")
+        if device and device not in RETURN_TERMINALS:
+            raise BenchError(f"{where}: device {device!r} is not one of {', '.join(RETURN_TERMINALS)}")
+        key = (net, returns, device)
+        largest[key] = max(largest.get(key, 0.0), float(value))
     return largest
 
 
@@ -174,10 +191,16 @@ def ground_decaps(text: str, acground: dict[str, float], cell: str = CELL):
     if GROUND not in ports:
         raise BenchError(f".subckt {cell} has no port {GROUND}")
 
-    # layout nets to extracted nets
+    # layout nets to extracted nets, decaps and device returns apart
     wanted: dict[str, tuple[str, float]] = {}
-    for layout_net, largest in acground.items():
+    returns: dict[tuple[str, str, str], tuple[str, float]] = {}
+    for (layout_net, ground, device), largest in acground.items():
         net = map_net(layout_net, nets)
+        if ground:
+            if ground not in ports:
+                raise BenchError(f".subckt {cell} has no port {ground} for the return of {layout_net!r}")
+            returns[(net, ground, device)] = (layout_net, inductance_ph(largest))
+            continue
         if net == GROUND:
             raise BenchError(f"layout net {layout_net!r} is the ground itself")
         value = inductance_ph(largest)
@@ -189,6 +212,12 @@ def ground_decaps(text: str, acground: dict[str, float], cell: str = CELL):
     out = lines[:start + 1]
     for line in lines[start + 1:end]:
         tokens = line.split()
+        found = device_return(tokens, returns, nets)
+        if found:
+            edited, inductor, entry = found
+            out += [edited, inductor]
+            placed.append(entry)
+            continue
         if len(tokens) < 4 or tokens[0][0].lower() != "x" or tokens[3].lower() != "cap_cmim":
             out.append(line)
             continue
@@ -208,14 +237,45 @@ def ground_decaps(text: str, acground: dict[str, float], cell: str = CELL):
         tokens[1:3] = [node if plate == other else plate for plate in plates]
         out.append(" ".join(tokens))
         out.append(f"L{node} {node} {other} {value:.6g}p")
-        placed.append((layout_net, net, tokens[0], other, value))
+        placed.append((layout_net, net, tokens[0], other, value, ""))
     out += lines[end:]
 
-    # every AC-ground net must have been found
+    # every AC-ground net and return must have been found
     for net, (layout_net, _) in wanted.items():
-        if not any(entry[1] == net for entry in placed):
+        if not any(entry[1] == net and not entry[5] for entry in placed):
             raise BenchError(f"layout net {layout_net!r} ({net}) has no cap_cmim in the netlist")
+    for (net, ground, device), (layout_net, _) in returns.items():
+        if not any(entry[1] == net and entry[5] == ground for entry in placed):
+            raise BenchError(f"layout net {layout_net!r} ({net}) has no {device} returning to {ground}")
     return "\n".join(out) + "\n", placed
+
+
+def device_return(tokens: list[str], returns: dict, nets: set[str]):
+    """An instance between a net and its return ground, with an inductor in the return.
+
+    Returns the edited line, the inductor line and the placed entry, or None.
+    """
+    if len(tokens) < 4 or tokens[0][0].lower() != "x":
+        return None
+    terminals = element_nets(tokens)
+    device = tokens[len(terminals) + 1].lower()
+    if device not in RETURN_TERMINALS:
+        return None
+    for (net, ground, kind), (layout_net, value) in returns.items():
+        if kind != device:
+            continue
+        ends = [terminals[k] for k in RETURN_TERMINALS[kind]]
+        if sorted(ends) != sorted([net, ground]):
+            continue
+        node = f"{tokens[0].lower()}_acground"
+        if node in nets:
+            raise BenchError(f"node {node} is already in the netlist")
+        position = RETURN_TERMINALS[kind][ends.index(ground)] + 1
+        edited = list(tokens)
+        edited[position] = node
+        return (" ".join(edited), f"L{node} {node} {ground} {value:.6g}p",
+                (layout_net, net, tokens[0], ground, value, ground))
+    return None
 
 
 # ============================================================================
@@ -344,9 +404,9 @@ def run(run_dir: str, header: str, netlist: str, wires: str, grounds: list[float
         fh.write(text)
 
     inductors = {}
-    for layout_net, net, instance, other, value in placed:
+    for layout_net, net, instance, other, value, ground in placed:
         log(f"{instance} on {net} (layout {layout_net}): {value:g} pH to {other}")
-        inductors[figure_name(layout_net)] = value
+        inductors[figure_name(layout_net + ("_" + ground if ground else ""))] = value
 
     # the figures of every VSSIO inductance go into one file for each ground
     lines = []

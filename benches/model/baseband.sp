@@ -13,13 +13,13 @@ vgmid   gmid_drive 0       0
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
-* Application with a 50 ohm source, current into the core's base pin
+* Application with a 50 ohm source, current into the core's base node
 * ============================================================================
 rsource port  0            50
 xin     port  rfin  0      input_network
 xdut    rfin  rfout vdd 0 0 iref en gsel gmid  lna
 rload   rfout 0            50
-iinject 0     xdut.base    dc 0 ac 1
+iinject 0     xdut.xcore.base    dc 0 ac 1
 
 .control
 set wr_singlescale
@@ -27,10 +27,10 @@ set wr_vecnames
 op
 * probes hg
 ac dec 20 1e6 1e9
-let z_real = real(v(xdut.base))
-let z_imag = imag(v(xdut.base))
-let g_real = real(l.xdut.xle.lcoil#branch / v(xdut.base))
-let g_imag = imag(l.xdut.xle.lcoil#branch / v(xdut.base))
+let z_real = real(v(xdut.xcore.base))
+let z_imag = imag(v(xdut.xcore.base))
+let g_real = real(l.xdut.xle.lcoil#branch / v(xdut.xcore.base))
+let g_imag = imag(l.xdut.xle.lcoil#branch / v(xdut.xcore.base))
 wrdata base_hg.dat z_real z_imag g_real g_imag
 alter vgsel dc=0
 op
