@@ -38,13 +38,14 @@ xrdc    rfin  vssio vss    rppd        w=1u     l=19.2u
 * ============================================================================
 * Output tap
 * ============================================================================
-* The tap raises the 55 ohm port load to a tank of 86 ohm at ss_hot and
-* 90 ohm at ff_cold, the most for which Q2 stays under 1.55 V at input
-* compression. It gives 1 dB more S21 at ss_hot than a 68 ohm tank.
-* 634 fF, centres the band at ss_hot; its bottom plate is the collector's
-xc1     tap   coll         cap_cmim    w=20.5u  l=20.5u
-* 152 fF, sets the tap ratio
-xc2     tap   vss          cap_cmim    w=10u    l=10u
+* The tap raises the 55 ohm port load into the tank; the ratio is the most
+* for which Q2 stays under 1.6 V at input compression (1.57 V at ff_cold on
+* the extracted core).
+* 437 fF, with the drawn collector wiring centres the band at ss_hot; its
+* bottom plate is the collector's
+xc1     tap   coll         cap_cmim    w=17u  l=17u
+* 137 fF, sets the tap ratio
+xc2     tap   vss          cap_cmim    w=9.5u   l=9.5u
 
 * Port loss keeps abs(S22) under 0.84 at every frequency, so mu stays above 1
 * at both ends of the sweep.

@@ -876,3 +876,23 @@ not found; the other corners' one-tone decks, every two-tone deck and the
 model's small-signal runs completed, and the sign-off's model rows, which
 use their own decks, hold at every corner. ``doc/model_records.csv`` lists
 both failures.
+
+61 The drawn RF path detuned the tank and cost input match
+=========================================================
+
+Drawing Cin, the feedback, the low-gain shunt, the tap and the RFOUT
+resistors into the core replaced the estimated wire loads with extracted
+ones. On the extracted core (``signoff sim signoff/lna.toml sparam_hg
+sparam_lg noise_hg --corner tt,ss_hot,ff_cold --samples 0``, with the sizes
+of the lumped path) the high-gain peak fell to 7.15 GHz at ss_hot, so the
+worst high-gain S21 dropped from 13.07 to 12.43 dB and high-gain S11 rose from
+-10.62 to -9.01 dB, low-gain S11 from -9.31 to -8.85 dB, all at ss_hot. The
+cause is the collector's own wiring: 192 fF from the extraction, most of it
+the 7 um track out to C1 beside band 2 and the feedback's run down to Rfb
+beside Q1's base. C1 was cut from 20.5 to 17 um (437 fF) and C2 from 10 to
+9.5 um (137 fF), which re-centres the band and keeps the tap ratio within
+the swing row. C1 of 15 um alone gave 13.50 dB and -10.82 dB but took Q2 to
+1.73 V at ff_cold. With the trim the worst figures are S21 13.01 dB,
+high-gain S11 -9.80 dB, low-gain S11 -8.95 dB and Q2 at 1.57 V. The worst NF
+rose from 2.59 to 2.75 dB at ss_hot and does not move with C1; it is not
+mended.

@@ -268,7 +268,8 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to,
     dx = (drains[-1][0] + drains[-1][2]) / 2
     spot.rect("m2", (drains[0][0] + drains[0][2]) / 2 - 0.2, dy - 0.18, dx + 0.2, dy + 0.18)
     px, py = spot.at(dx, dy)
-    pin_to(drain, drain_to, px, py, terminal(model, "d"), (device, "d"))
+    if drain_to is not None:
+        pin_to(drain, drain_to, px, py, terminal(model, "d"), (device, "d"))
     return cell.dbbox().width()
 
 
@@ -401,8 +402,8 @@ for tracks in CHANNELS:
 
 # RF channel, channel 5, under the input band below channel 0
 RF_BAND = 50.0
-RF_TRACKS = [("vss", 1.0, "ptap1"), ("vdd", TRACK, None), ("gsel", TRACK, None), ("lgate", TRACK, None),
-             ("lgmid", TRACK, None), ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
+RF_TRACKS = [("vss", 1.0, "ptap1"), ("vdd", 6.0, None), ("gsel", TRACK, None), ("lgate", TRACK, None),
+             ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
              ("vssio", 2.0, None)]
 CHANNELS.append(RF_TRACKS)
 y = -RF_BAND - sum(width + SPACE for net, width, tie in RF_TRACKS) - SPACE
@@ -654,7 +655,8 @@ for column_x, low, high in [(X0 - 2.0, 0, 1), (X0 - 2.0, 1, 2), (row1_end, 0, 1)
 # ============================================================================
 # Nothing here carries bias current: Cin, Cfb and C1 block DC, RFIN and the
 # tap sit at 0 V through Rdc and Rsh, and the switch and its inverter carry
-# leakage only. The wires below therefore get no current-density entries.
+# leakage only. The current-density entries that the helpers write for these
+# wires read leakage, except the coll and vdd tracks, which carry whole nets.
 PIN_TEXT = {"m3": layout.layer(30, 25), "tm1": layout.layer(126, 25)}
 
 
@@ -684,22 +686,31 @@ stack(41.9, -5.5, 1, 4)
 pin("vdd", 5, 41.9, -5.5, STUB, False)
 
 # low-gain switch, its source brought out beside it to VSSIO
-mos("nmos", 45.0, -15.0, "10u", "0.13u", 1, "lgmid", "lgate", "vssio", (5, False), (5, False), None)
+mos("nmos", 45.0, -15.0, "10u", "0.13u", 1, "lgmid", "lgate", "vssio", None, (5, False), None)
 box("m1", 44.97, -4.55, 47.4, -4.25)
 stack(47.1, -4.4, 1, 4)
 pin("vssio", 5, 47.1, -4.4, 0.6, False)
 switch_return = -4.4 - track_y[5]["vssio"]
 
+# Rlg sits against the switch's drain. lgmid reaches RFIN through 280 ohm
+# only, so every fF of its wiring to a ground is a lossy shunt at the input:
+# routed through channel 5, its 10 fF cost 0.16 dB of NF at ss_hot.
+drain_y = -15.0 + 4.825
+heads = resistor(47.9, drain_y - 1.08, 1, 0.8, "", "", 5, 0, pin_bottom=False, pin_top=False)
+stack(heads["top"][0], drain_y, 1, 2, width=1.0)
+box("m2", 45.46, drain_y - 0.18, heads["top"][0], drain_y + 0.18)
+rlg_rfin = heads["bottom"]
+
 # RFIN: Cin's top plate and a TopMetal1 stub to the heads of Rlg and Rdc,
 # over a Metal4 plate on VSSIO. Cin's bottom plate, with the larger
 # capacitance to the substrate, is the base.
 RFIN_Y = -27.5
-resistor(48.5, RFIN_Y - 1.08, 1, 0.8, "lgmid", "", 5, 0, pin_top=False)
 heads = resistor(50.5, RFIN_Y - 19.48, 1, 19.2, "vssio", "", 5, 0, pin_top=False)
 rdc_return = heads["bottom"][1] - track_y[5]["vssio"]
-for x in (49.0, 51.0):
-    top_via(x, RFIN_Y)
-box("tm1", 48.0, RFIN_Y - 2.5, 56.5, RFIN_Y + 2.5)
+for x, y in [(51.0, RFIN_Y), rlg_rfin]:
+    top_via(x, y)
+box("tm1", 47.4, RFIN_Y - 2.5, 56.5, RFIN_Y + 2.5)
+box("tm1", 47.4, RFIN_Y, 49.4, rlg_rfin[1] + 1.0)
 box("m4", 52.3, RFIN_Y - 3.5, 55.0, RFIN_Y + 3.5)
 pin("vssio", 5, 53.6, RFIN_Y - 3.5, 1.0, False)
 label("rfin", "tm1", 53.0, RFIN_Y)
@@ -732,7 +743,7 @@ label("base", "m3", 60.0, track_y[0]["base"])
 OUT_X = row2_end + 5.4
 coll_y = track_y[2]["coll"]
 vss_y = track_y[2]["vss"]
-C1_SIDE = 20.5
+C1_SIDE = 17
 c1_y = vss_y - 4.3 - C1_SIDE
 place(pcell("cmim", w=f"{C1_SIDE}u", l=f"{C1_SIDE}u"), OUT_X, c1_y)
 box("m5", OUT_X, c1_y + C1_SIDE, OUT_X + C1_SIDE, c1_y + C1_SIDE + 2.6)
@@ -743,7 +754,7 @@ pin("collfb", 5, OUT_X - 3.4, c1_y + C1_SIDE + 1.0, 0.6, False)
 
 # C2 beside C1, top plates joined on TopMetal1 as the tap, bottom plate
 # up to the vss track of channel 2
-C2_SIDE = 10.0
+C2_SIDE = 9.5
 c2_x = OUT_X + C1_SIDE + 2.6
 c2_y = c1_y + C1_SIDE - C2_SIDE
 place(pcell("cmim", w=f"{C2_SIDE}u", l=f"{C2_SIDE}u"), c2_x, c2_y)
@@ -872,6 +883,14 @@ for channel, net, tie, x_start, x_end, kind_width in ties:
         if all(abs(tx - px) > w / 2 + 0.6 for px, w in crossing):
             stack(tx, ty, 1, 3)
         tx += 4.0
+
+# The feedback's own track in channel 5 is part of coll, and carries Rfb's
+# current only, not the collector's.
+for entry in WIRES + list(VIA_GROUPS.values()):
+    if entry["net"] == "collfb":
+        entry["net"] = "coll"
+        if entry["carries"] == "net":
+            entry["carries"] = terminal("rppd", "a", size="w=1 l=4.4")
 
 # ============================================================================
 # Labels

@@ -45,7 +45,8 @@ AGREE_REL = 1e-2
 # A terminal above this carries a bias current; below it, leakage.
 BIAS_A = 1e-6
 
-GROUND = "vss"
+# both grounds of the core are node 0 of this deck
+GROUNDS = ("vss", "vssio")
 
 
 class BenchError(Exception):
@@ -194,12 +195,12 @@ def node_voltage(values: dict[str, float], net: str) -> float:
     """Voltage of a net of the core, looked up through the levels above it.
 
     The core's ports carry the names of the nets of lna that they join, and
-    lna's ports the names of the deck's nodes; the ground is node 0.
+    lna's ports the names of the deck's nodes; both grounds are node 0.
     """
     for key in (f"v(xdut.xcore.{net})", f"v(xdut.{net})", f"v({net})"):
         if key in values:
             return values[key]
-    if net == GROUND:
+    if net in GROUNDS:
         return 0.0
     raise BenchError(f"net {net!r} of the core has no voltage in the operating point")
 
@@ -239,28 +240,32 @@ def run_deck(run_dir: str, mode: str, vdd: float, stage: str) -> dict[str, float
     # even from the plain one's nodes); simulate() then holds it to the plain
     # point, which must converge by itself.
     if check_log(log_path, stepping=stage == "probed"):
-        log(f"{mode}: the probed operating point was reached by gmin stepping")
+        log(f"{mode}: the probed operating point was reached by gmin or source stepping")
     return read_raw(raw)
 
 
-# the note of ngspice when gmin stepping has reached the operating point
+# the notes of ngspice when gmin or source stepping has reached the
+# operating point
 GMIN_DONE = "true gmin stepping completed"
+SOURCE_DONE = "source stepping completed"
 
 
 def check_log(path: str, stepping: bool = False) -> bool:
     """Fail unless the operating point converged by itself, or, with
-    ``stepping``, by gmin stepping that ngspice notes as completed.
+    ``stepping``, by gmin or source stepping that ngspice notes as completed.
 
     A failed .op falls back to a transient operating point without an error,
     so the gmin and source stepping notes are read as well as the errors.
-    Returns whether the point was reached by gmin stepping.
+    Returns whether the point was reached by stepping.
     """
     with open(path, errors="replace") as handle:
         text = handle.read().lower()
-    stepped = stepping and GMIN_DONE in text
-    # dynamic gmin stepping that gave way to true gmin stepping, and the
-    # singular matrices met on the way, end in a converged point
-    allowed = ("dynamic gmin stepping failed", "singular matrix") if stepped else ()
+    stepped = stepping and (GMIN_DONE in text or SOURCE_DONE in text)
+    # dynamic gmin stepping that gave way to true gmin stepping, or true gmin
+    # stepping that gave way to source stepping (ss_hot with the RF path
+    # drawn), and the singular matrices met on the way, end in a converged
+    # point that simulate() then holds to the plain one
+    allowed = ("dynamic gmin stepping failed", "true gmin stepping failed", "singular matrix") if stepped else ()
     for mark in ("error", "transient op", "failed", "singular matrix", "timestep too small", "no convergence"):
         for line in text.splitlines():
             if mark in line and not any(note in line for note in allowed):
