@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 60
+the commit that each names, and note 52 from the schematic. Notes 55 to 62
 name their own runs.
 
 1 Bench reference current three times too high
@@ -883,16 +883,41 @@ both failures.
 Drawing Cin, the feedback, the low-gain shunt, the tap and the RFOUT
 resistors into the core replaced the estimated wire loads with extracted
 ones. On the extracted core (``signoff sim signoff/lna.toml sparam_hg
-sparam_lg noise_hg --corner tt,ss_hot,ff_cold --samples 0``, with the sizes
-of the lumped path) the high-gain peak fell to 7.15 GHz at ss_hot, so the
-worst high-gain S21 dropped from 13.07 to 12.43 dB and high-gain S11 rose from
--10.62 to -9.01 dB, low-gain S11 from -9.31 to -8.85 dB, all at ss_hot. The
-cause is the collector's own wiring: 192 fF from the extraction, most of it
-the 7 um track out to C1 beside band 2 and the feedback's run down to Rfb
-beside Q1's base. C1 was cut from 20.5 to 17 um (437 fF) and C2 from 10 to
-9.5 um (137 fF), which re-centres the band and keeps the tap ratio within
-the swing row. C1 of 15 um alone gave 13.50 dB and -10.82 dB but took Q2 to
-1.73 V at ff_cold. With the trim the worst figures are S21 13.01 dB,
-high-gain S11 -9.80 dB, low-gain S11 -8.95 dB and Q2 at 1.57 V. The worst NF
-rose from 2.59 to 2.75 dB at ss_hot and does not move with C1; it is not
-mended.
+sparam_lg noise_hg --corner tt,ss_hot,ff_cold --samples 0`` on commit
+3e1b19f, sizes of the lumped path) the high-gain peak fell to 7.15 GHz at
+ss_hot, so the worst high-gain S21 dropped from 13.07 to 12.43 dB, high-gain
+S11 rose from -10.62 to -9.01 dB, low-gain S11 from -9.31 to -8.85 dB and NF
+from 2.59 to 2.75 dB, all at ss_hot. Three causes were found.
+
+- The collector's own wiring, 192 fF in the extraction against 122 fF
+  before, most of it the 7 um track out to C1 beside band 2 and the
+  feedback's run down to Rfb beside Q1's base. C1 was cut from 20.5 to 17 um
+  (437 fF) and C2 from 10 to 9.5 um (137 fF), which re-centres the band and
+  keeps the tap ratio within the swing row. C1 of 15 um alone gave 13.50 dB
+  and -10.82 dB but took Q2 to 1.73 V at ff_cold.
+- lgmid routed through channel 5: its 10 fF to the grounds hang on RFIN
+  through Rlg's 280 ohm as a lossy shunt and cost 0.16 dB of NF at ss_hot.
+  Rlg now sits against the switch's drain.
+- The base's capacitance to vss rose from 22 to 37 fF, most of it Cin's
+  bottom plate. Taking 15 fF off it in the extracted netlist gave high-gain
+  S11 of -11.16 dB and low-gain S11 of -9.72 dB at ss_hot. Cin was moved
+  2.5 um nearer channel 0 and given one base stub of 0.3 um in place of two
+  of 1 um, which leaves 35 fF.
+
+With these mends (same command, on the commit that adds this note) the worst figures are
+S21 13.20 dB, high-gain S11 -10.18 dB, low-gain S11 -9.03 dB and NF 2.60 dB,
+all at ss_hot, with Q2 at 1.57 V at ff_cold. A feedback resistor of 1.04
+kohm in place of 1.2 kohm gave high-gain S11 of -10.85 dB for 0.05 dB more
+NF and was not taken.
+
+62 The probed operating point of the density bench needed source stepping
+==========================================================================
+
+With the RF path drawn, ``signoff sim signoff/lna.toml density --corner
+ss_hot`` stopped in high gain: true gmin stepping failed on the probed copy
+of the extracted core and source stepping completed, which the bench refused
+as a failed operating point. The plain operating point converges by itself
+and the probed one must agree with it at every biased net, so the bench now
+accepts a probed point that source stepping reached as it accepted one that
+gmin stepping reached. The worst ratio is then 0.709 at ss_hot, on the
+emitter track.

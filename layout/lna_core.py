@@ -401,7 +401,7 @@ for tracks in CHANNELS:
     y += BAND_HEIGHT[len(channel_span) - 1]
 
 # RF channel, channel 5, under the input band below channel 0
-RF_BAND = 50.0
+RF_BAND = 43.0
 RF_TRACKS = [("vss", 1.0, "ptap1"), ("vdd", 6.0, None), ("gsel", TRACK, None), ("lgate", TRACK, None),
              ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
              ("vssio", 2.0, None)]
@@ -704,7 +704,7 @@ rlg_rfin = heads["bottom"]
 # RFIN: Cin's top plate and a TopMetal1 stub to the heads of Rlg and Rdc,
 # over a Metal4 plate on VSSIO. Cin's bottom plate, with the larger
 # capacitance to the substrate, is the base.
-RFIN_Y = -27.5
+RFIN_Y = -21.0
 heads = resistor(50.5, RFIN_Y - 19.48, 1, 19.2, "vssio", "", 5, 0, pin_top=False)
 rdc_return = heads["bottom"][1] - track_y[5]["vssio"]
 for x, y in [(51.0, RFIN_Y), rlg_rfin]:
@@ -712,17 +712,19 @@ for x, y in [(51.0, RFIN_Y), rlg_rfin]:
 box("tm1", 47.4, RFIN_Y - 2.5, 56.5, RFIN_Y + 2.5)
 box("tm1", 47.4, RFIN_Y, 49.4, rlg_rfin[1] + 1.0)
 box("m4", 52.3, RFIN_Y - 3.5, 55.0, RFIN_Y + 3.5)
+box("m4", 46.8, RFIN_Y - 3.5, 50.2, RFIN_Y + 3.5)
+box("m4", 46.8, RFIN_Y, 49.4, rlg_rfin[1] - 0.8)
 pin("vssio", 5, 53.6, RFIN_Y - 3.5, 1.0, False)
 label("rfin", "tm1", 53.0, RFIN_Y)
 
-CIN_X, CIN_Y, CIN = 56.0, -42.0, 31.0
+CIN_X, CIN_Y, CIN = 56.0, -39.5, 31.0
 place(pcell("cmim", w=f"{CIN}u", l=f"{CIN}u"), CIN_X, CIN_Y)
-for x in (CIN_X + 14.0, CIN_X + 28.0):
+for x in (CIN_X + 28.0,):
     edge = CIN_Y + CIN
     box("m5", x - 0.5, edge + 0.6, x + 0.5, edge + 5.2)
     box("via4", x - CUT / 2, edge + 4.8 - CUT / 2, x + CUT / 2, edge + 4.8 + CUT / 2)
     stack(x, edge + 4.8, 2, 4)
-    pin("base", 0, x, edge + 4.8, 1.0, True)
+    pin("base", 0, x, edge + 4.8, STUB, True)
 
 # feedback, Cfb next to the base track and Rfb beside it; coll arrives on
 # channel 5 from the output block

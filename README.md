@@ -7,19 +7,21 @@ lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver
 Everything inside the dashed box is the drawn core `lna_core`; the parts around it are the schematic's lumped parts.
 
 ```
- 50 ohm   Lb 0.62 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
- port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD
-                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT
-                                            | RFIN diodes      |  Le 215 pH                                                     |     C2 152 fF, 10/500 ohm
-                                            | 5 kohm to VSSIO  | base of Q1 <- 70 fF, 1.2 kohm <- Q2 collector (feedback)       |
-                                            | 280 ohm to VSSIO | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
-                                            |  in low gain     | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
-                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |
-                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |
-                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |
-                                                               | one-shot bypass, Cdec 14.7 pF                                  |
-                                                               | power-down and gain-select switches                            |
-                                                               +----------------------------------------------------------------+
+ 50 ohm   Lb 0.62 nH   bond wire   pad             +------------------------------ lna_core ------------------------------+
+ port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --| Cin 1.4 pF to the base of Q1 3 x Nx=10                              |-- COLL -- Lout 0.97 nH -- VDD
+                                            |          | 5 kohm, and 280 ohm in low gain, from RFIN to VSSIO                |-- EMIT -- Le 215 pH -- VSS
+                                            | RFIN     | Q2 2 x Nx=10 on Q1, Q3 9 x Nx=10 takes the current in low gain     |-- RFOUT
+                                            | diodes   | feedback: Q2 collector, 1.2 kohm, 70 fF, base of Q1                |
+                                                       | output tap: C1 437 fF from the collector, C2 137 fF to VSS,        |
+                                                       |   10 ohm to RFOUT, 500 ohm from RFOUT to VSS                       |
+                                                       | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)                  |
+                                                       | base of Q3: 9 x (0.49 pF, 17 ohm)                                  |
+                                                       | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                       |
+                                                       | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm            |
+                                                       | Rb 17 kohm <- VREF <- Qref <- IREF                                 |
+                                                       | one-shot bypass, Cdec 14.7 pF                                      |
+                                                       | power-down and gain-select switches                                |
+                                                       +--------------------------------------------------------------------+
 ```
 
 The RFIN diodes (`diodevdd_2kv` to VDD, `diodevss_2kv` from VSSIO), the 5 kohm DC path and the low-gain shunt return to VSSIO, because capacitance from RFIN into the ground that Le shares makes high gain unstable. `doc/design_notes.rst` describes the input, the model, the environment, the current density and the layout, and `doc/failures.rst` every design failure met.
