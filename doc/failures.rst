@@ -904,8 +904,8 @@ from 2.59 to 2.75 dB, all at ss_hot. Three causes were found.
   2.5 um nearer channel 0 and given one base stub of 0.3 um in place of two
   of 1 um, which leaves 35 fF.
 
-With these mends (same command, on the commit that adds this note) the worst figures are
-S21 13.20 dB, high-gain S11 -10.18 dB, low-gain S11 -9.03 dB and NF 2.60 dB,
+With these mends (same command, on commit 18e75e3) the worst figures are
+S21 13.19 dB, high-gain S11 -10.12 dB, low-gain S11 -8.99 dB and NF 2.60 dB,
 all at ss_hot, with Q2 at 1.57 V at ff_cold. A feedback resistor of 1.04
 kohm in place of 1.2 kohm gave high-gain S11 of -10.85 dB for 0.05 dB more
 NF and was not taken.
