@@ -921,3 +921,17 @@ and the probed one must agree with it at every biased net, so the bench now
 accepts a probed point that source stepping reached as it accepted one that
 gmin stepping reached. The worst ratio is then 0.709 at ss_hot, on the
 emitter track.
+
+63 The model's close-tone IIP3 missed its row in low gain
+=========================================================
+
+On commit 4ffdaba, ``signoff sim signoff/lna.toml model_close --corner tt``
+gave a model IIP3 with tones 40 MHz apart of -2.95 dBm in low gain against
+-1.91 dBm from the transistors, an error of 1.04 dB against the 1 dB of the
+row ``model_iip3_close``; the same run on commit 2add13e, before the RF path
+was drawn, gave 0.80 dB (-2.75 against -1.95 dBm). The transistors moved by
+0.04 dB. The model's low-gain two-port fit landed on another solution (gm of
+38 mS against 18 mS, input inductance of 1.03 nH against 4.59 nH), and the
+output exponential that is scaled to the 350 MHz two-tone then gives a
+different close-tone figure. Every other model row holds at tt, ss_hot and
+ff_cold. The fit is not mended; the row stands in the pending list.
