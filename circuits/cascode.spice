@@ -2,7 +2,7 @@
 * cascode.spice  input cascode and steering pair
 * ----------------------------------------------------------------------------
 
-.subckt cascode base emit out cb q3b vdd vss
+.subckt cascode base emit out cb q3b q3m vdd vss
 
 * input device, 3 x Nx=10 at 6 mA (0.2 mA per emitter) puts the noise
 * optimum near 110 + j90 ohm, which the pad and Lb reach from 50 ohm
@@ -15,16 +15,21 @@ xq1c   casc base emit vss  npn13G2  Nx=10
 xq2a   out  cb   casc vss  npn13G2  Nx=10
 xq2b   out  cb   casc vss  npn13G2  Nx=10
 
-* steering device, 9:2 area to Q2 gives 20 log(11/2) = 14.8 dB
+* steering device, 9:2 area to Q2 gives 20 log(11/2) = 14.8 dB in low gain.
+* Six units on q3b and the mid group of three on q3m; low gain ties both.
 xq3a   vq3  q3b  casc vss  npn13G2  Nx=10
 xq3b   vq3  q3b  casc vss  npn13G2  Nx=10
 xq3c   vq3  q3b  casc vss  npn13G2  Nx=10
 xq3d   vq3  q3b  casc vss  npn13G2  Nx=10
 xq3e   vq3  q3b  casc vss  npn13G2  Nx=10
 xq3f   vq3  q3b  casc vss  npn13G2  Nx=10
-xq3g   vq3  q3b  casc vss  npn13G2  Nx=10
-xq3h   vq3  q3b  casc vss  npn13G2  Nx=10
-xq3i   vq3  q3b  casc vss  npn13G2  Nx=10
+
+* mid group, 3:2 to Q2 would give 20 log(5/2) = 8.0 dB; the feedback from the
+* tank, whose loop gain falls with the tank's share, takes it to 6.5 to 6.8 dB
+* (2 units gave 4.9 to 5.1 dB)
+xq3g   vq3  q3m  casc vss  npn13G2  Nx=10
+xq3h   vq3  q3m  casc vss  npn13G2  Nx=10
+xq3i   vq3  q3m  casc vss  npn13G2  Nx=10
 
 * cascode base, about 500 ohm drops 12 mV of base current
 xrcb   vdd  cb   vss       rppd     w=1u  l=1.6u
@@ -44,8 +49,8 @@ xrcba  cbda vss  vss       rppd     w=20u l=0.5u
 xccbb  cb   cbdb           cap_cmim w=22u l=30u
 xrcbb  cbdb vss  vss       rppd     w=20u l=0.5u
 
-* Q3, 4.4 pF in all holds its base against its small RF beta, so the step
-* reaches 14.4 dB rather than 13.6 dB; 17 ohm a unit
+* Q3, 4.4 pF in all (2.9 pF on q3b, 1.5 pF on q3m) holds its base against its
+* small RF beta, so the step reaches 14.4 dB rather than 13.6 dB; 17 ohm a unit
 xcq3a  q3b  q3da           cap_cmim w=22u l=15u
 xrq3a  q3da vss  vss       rppd     w=12u l=0.5u
 xcq3b  q3b  q3db           cap_cmim w=22u l=15u
@@ -58,11 +63,11 @@ xcq3e  q3b  q3de           cap_cmim w=22u l=15u
 xrq3e  q3de vss  vss       rppd     w=12u l=0.5u
 xcq3f  q3b  q3df           cap_cmim w=22u l=15u
 xrq3f  q3df vss  vss       rppd     w=12u l=0.5u
-xcq3g  q3b  q3dg           cap_cmim w=22u l=15u
+xcq3g  q3m  q3dg           cap_cmim w=22u l=15u
 xrq3g  q3dg vss  vss       rppd     w=12u l=0.5u
-xcq3h  q3b  q3dh           cap_cmim w=22u l=15u
+xcq3h  q3m  q3dh           cap_cmim w=22u l=15u
 xrq3h  q3dh vss  vss       rppd     w=12u l=0.5u
-xcq3i  q3b  q3di           cap_cmim w=22u l=15u
+xcq3i  q3m  q3di           cap_cmim w=22u l=15u
 xrq3i  q3di vss  vss       rppd     w=12u l=0.5u
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * control.spice  power-down and gain-select switches
 * ----------------------------------------------------------------------------
 
-.subckt control iref vref base en gsel cb q3b enp enb vdd vss
+.subckt control iref vref base en gsel gmid cb q3b q3m enp enb vdd vss
 
 * ----------------------------------------------------------------------------
 * power-down
@@ -47,8 +47,41 @@ xnhigh    q3b      gselp    vss      vss   sg13_lv_nmos  w=1u     l=0.13u       
 * step. L of 0.2 um holds its ff_hot leakage to about 0.1 uA.
 xpcb      q3b      lowgate  cb       vdd   sg13_lv_pmos  w=30u    l=0.2u   ng=6   as=9p     ad=9p     ps=60.6u  pd=60.6u
 
-* q3b fill, 2.4 kohm, about 11 ns into the 4.5 pF decap
+* q3b fill, 2.4 kohm, about 7 ns into its 2.9 pF
 xpfill    fill     gselp    vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xrfill    fill     q3b      vss            rppd          w=0.5u   l=4.6u
+
+* ----------------------------------------------------------------------------
+* mid gain
+* ----------------------------------------------------------------------------
+* The mid group diverts whenever GSEL is low or GMID is high: midb is
+* NAND(gsel, gmidb). Its switches copy those of q3b, so it is filled from VDD
+* before it is tied to the cascode base, and let go of at once.
+xngmid    gmidb    gmid     vss      vss   sg13_lv_nmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+xpgmid    gmidb    gmid     vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xnnand1   midb     gsel     nand1    vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xnnand2   nand1    gmidb    vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xpnand1   midb     gsel     vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xpnand2   midb     gmidb    vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+
+* midp falls fast and rises slowly, as gselp does
+xnmid2    midp     midb     vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xpmid2    midp     midb     vdd      vdd   sg13_lv_pmos  w=0.15u  l=1u            as=0.045p ad=0.045p ps=0.9u   pd=0.9u
+
+* midgate closes the mid switch 17 to 54 ns late, as lowgate does
+xnmlow    midgate  midb     vss      vss   sg13_lv_nmos  w=0.15u  l=3u            as=0.045p ad=0.045p ps=0.9u   pd=0.9u
+xpmlow    midgate  midb     vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+xcmlow    midgate  vss                     cap_cmim      w=20u    l=20u
+
+* holds q3m at ground outside mid and low gain
+xnmhigh   q3m      midp     vss      vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
+
+* mid switch, 3 of the 9 units' base current through 10 um keeps the same
+* drop as the low-gain switch
+xpcbm     q3m      midgate  cb       vdd   sg13_lv_pmos  w=10u    l=0.2u   ng=2   as=3p     ad=3p     ps=20.6u  pd=20.6u
+
+* q3m fill, 2.4 kohm into the mid group's 1.5 pF, about 4 ns
+xpfillm   fillm    midp     vdd      vdd   sg13_lv_pmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+xrfillm   fillm    q3m      vss            rppd          w=0.5u   l=4.6u
 
 .ends control

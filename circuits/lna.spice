@@ -14,7 +14,7 @@ xle     emit  vss   vss    spiral      l=215p
 * ESD diodes at the pad, outside the drawn core
 xesd    rfin  vdd   vssio  protection
 
-xcore   rfin rfout emit coll vdd vss vssio iref en gsel    lna_core
+xcore   rfin rfout emit coll vdd vss vssio iref en gsel gmid    lna_core
 
 * ============================================================================
 * Output tank
