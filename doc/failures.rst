@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 63
+the commit that each names, and note 52 from the schematic. Notes 55 to 70
 name their own runs.
 
 1 Bench reference current three times too high
@@ -976,3 +976,61 @@ and every change then gives its figures, and the least Vce of Q1 over them
 is 0.502 V at ss_cold, in the change from mid to high gain (the same command
 at tt and ss_cold on the commit that added this note).
 
+68 The drawn RF path detuned the tank and cost input match
+=========================================================
+
+Drawing Cin, the feedback, the low-gain shunt, the tap and the RFOUT
+resistors into the core replaced the estimated wire loads with extracted
+ones. On the extracted core (``signoff sim signoff/lna.toml sparam_hg
+sparam_lg noise_hg --corner tt,ss_hot,ff_cold --samples 0`` on commit
+3e1b19f, sizes of the lumped path) the high-gain peak fell to 7.15 GHz at
+ss_hot, so the worst high-gain S21 dropped from 13.07 to 12.43 dB, high-gain
+S11 rose from -10.62 to -9.01 dB, low-gain S11 from -9.31 to -8.85 dB and NF
+from 2.59 to 2.75 dB, all at ss_hot. Three causes were found.
+
+- The collector's own wiring, 192 fF in the extraction against 122 fF
+  before, most of it the 7 um track out to C1 beside band 2 and the
+  feedback's run down to Rfb beside Q1's base. C1 was cut from 20.5 to 17 um
+  (437 fF) and C2 from 10 to 9.5 um (137 fF), which re-centres the band and
+  keeps the tap ratio within the swing row. C1 of 15 um alone gave 13.50 dB
+  and -10.82 dB but took Q2 to 1.73 V at ff_cold.
+- lgmid routed through channel 5: its 10 fF to the grounds hang on RFIN
+  through Rlg's 280 ohm as a lossy shunt and cost 0.16 dB of NF at ss_hot.
+  Rlg now sits against the switch's drain.
+- The base's capacitance to vss rose from 22 to 37 fF, most of it Cin's
+  bottom plate. Taking 15 fF off it in the extracted netlist gave high-gain
+  S11 of -11.16 dB and low-gain S11 of -9.72 dB at ss_hot. Cin was moved
+  2.5 um nearer channel 0 and given one base stub of 0.3 um in place of two
+  of 1 um, which leaves 35 fF.
+
+With these mends (same command, on commit 18e75e3) the worst figures are
+S21 13.19 dB, high-gain S11 -10.12 dB, low-gain S11 -8.99 dB and NF 2.60 dB,
+all at ss_hot, with Q2 at 1.57 V at ff_cold. A feedback resistor of 1.04
+kohm in place of 1.2 kohm gave high-gain S11 of -10.85 dB for 0.05 dB more
+NF and was not taken.
+
+69 The probed operating point of the density bench needed source stepping
+==========================================================================
+
+With the RF path drawn, ``signoff sim signoff/lna.toml density --corner
+ss_hot`` stopped in high gain: true gmin stepping failed on the probed copy
+of the extracted core and source stepping completed, which the bench refused
+as a failed operating point. The plain operating point converges by itself
+and the probed one must agree with it at every biased net, so the bench now
+accepts a probed point that source stepping reached as it accepted one that
+gmin stepping reached. The worst ratio is then 0.709 at ss_hot, on the
+emitter track.
+
+70 The model's close-tone IIP3 missed its row in low gain
+=========================================================
+
+On commit 4ffdaba, ``signoff sim signoff/lna.toml model_close --corner tt``
+gave a model IIP3 with tones 40 MHz apart of -2.95 dBm in low gain against
+-1.91 dBm from the transistors, an error of 1.04 dB against the 1 dB of the
+row ``model_iip3_close``; the same run on commit 2add13e, before the RF path
+was drawn, gave 0.80 dB (-2.75 against -1.95 dBm). The transistors moved by
+0.04 dB. The model's low-gain two-port fit landed on another solution (gm of
+38 mS against 18 mS, input inductance of 1.03 nH against 4.59 nH), and the
+output exponential that is scaled to the 350 MHz two-tone then gives a
+different close-tone figure. Every other model row holds at tt, ss_hot and
+ff_cold. The fit is not mended; the row stands in the pending list.
