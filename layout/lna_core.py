@@ -631,11 +631,12 @@ pmos_end = x
 well_top = track_y[4]["vdd"] + 0.5 + 1.2
 box("nwell", mos_x0 - 0.5, pmos_y - 1.6, pmos_end + 0.5, well_top)
 
-# MIMs of the one-shot and the low-gain delay, beside the MOS rows
+# MIMs of the delays and the one-shot, beside the MOS rows. The one-shot's
+# taps straddle the coll plate of the output block below it.
 x = max(band3_end, pmos_end) + 4.0
-for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss"), (20, "midgate", "vss")]:
+for side, plate, bottom in [(20, "lowgate", "vss"), (20, "midgate", "vss"), (36.5, "ramp", "vss")]:
     mim(x, res_y + 3.5, side, plate, bottom, 2)
-    x += side + 6.0
+    x += side + 4.0
 
 # band 5: Cdec and the local supply decoupling, plates tapped down into the
 # last channel
@@ -928,10 +929,74 @@ for (channel, net), (low, high) in sorted(span.items()):
     top.shapes(LABEL).insert(pya.DText(net, high - 0.2, ty))
 
 # ============================================================================
+# LEF abstract
+# ============================================================================
+LEF = os.path.join(ROOT, "build", "gds", "lna_core.lef")
+LEF_METALS = [("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"), ("m4", "Metal4"), ("m5", "Metal5"),
+              ("tm1", "TopMetal1")]
+PIN_KIND = {"rfin": ("INPUT", "ANALOG"), "rfout": ("OUTPUT", "ANALOG"), "emit": ("INOUT", "ANALOG"),
+            "coll": ("INOUT", "ANALOG"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
+            "vssio": ("INOUT", "GROUND"), "iref": ("INPUT", "ANALOG"), "en": ("INPUT", "SIGNAL"),
+            "gsel": ("INPUT", "SIGNAL"), "gmid": ("INPUT", "SIGNAL")}
+
+
+def rectangles(region):
+    for piece in region.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+        rect = piece.bbox()
+        yield [round(value * layout.dbu, 3) for value in (rect.left, rect.bottom, rect.right, rect.top)]
+
+
+def write_lef(path):
+    """Size, each port as the labelled shape of its metal, and every other piece of metal as OBS."""
+    metal = {name: pya.Region(top.begin_shapes_rec(LAYER[name])).merged() for name, _ in LEF_METALS}
+    pin_shapes = {}
+    for layer, text_layer in PIN_TEXT.items():
+        for shape in top.shapes(text_layer).each():
+            net = shape.text_string
+            if net not in PORTS:
+                continue
+            x, y = shape.text_pos.x, shape.text_pos.y
+            found = metal[layer].interacting(pya.Region(pya.Box(x - 1, y - 1, x + 1, y + 1)))
+            if found.is_empty():
+                raise SystemExit(f"lna_core.py: label {net} is on no {LAYER_NAME[layer]}")
+            pin_shapes[net] = (layer, found)
+    missing = sorted(set(PORTS) - set(pin_shapes))
+    if missing:
+        raise SystemExit(f"lna_core.py: no label for {', '.join(missing)}")
+    bbox = top.dbbox()
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;",
+             "END UNITS", "", "MACRO lna_core", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN lna_core 0 0 ;",
+             f"  SIZE {bbox.right:.3f} BY {bbox.top:.3f} ;", "  SYMMETRY X Y ;"]
+    for net in PORTS:
+        direction, use = PIN_KIND[net]
+        layer, region = pin_shapes[net]
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  f"      LAYER {LAYER_NAME[layer]} ;"]
+        lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rectangles(region)]
+        lines += ["    END", f"  END {net}"]
+    lines.append("  OBS")
+    for name, lef_name in LEF_METALS:
+        region = metal[name].dup()
+        for layer, pinned in pin_shapes.values():
+            if layer == name:
+                region -= pinned
+        lines.append(f"    LAYER {lef_name} ;")
+        lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rectangles(region)]
+    lines += ["  END", "END lna_core", "", "END LIBRARY", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    print(f"lna_core: LEF abstract, {len(pin_shapes)} pins, {path}")
+
+
+# ============================================================================
 # Output
 # ============================================================================
+# the abstract's origin is the core's lower left corner
+corner = top.dbbox()
+top.transform(pya.DTrans(-corner.left, -corner.bottom))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+write_lef(LEF)
 bbox = top.dbbox()
 print(f"lna_core: {bbox.width():.1f} um x {bbox.height():.1f} um, {GDS}")
 
