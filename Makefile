@@ -65,7 +65,8 @@ crossings: deps gds
 	signoff run crossings/crossings.toml -j 2
 
 # Input shunt, Lb and Le from the noise and available-gain circles of the
-# extracted core
+# extracted core. The candidates replace the lumped match of the top level,
+# so the study stops since the RF path is drawn into the core.
 circles: deps gds
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) design/input_match.py build/extracted/lna_core.spice

@@ -171,6 +171,9 @@ def top_level(candidate, le):
     if count != 1:
         raise SystemExit("circuits/lna.spice: no single Le line to sweep")
     section = re.search(r"(?ms)^\* Match\n\* -+\n(.*?)^\* -+\n\* Protection\n", text)
+    if not section and (ROOT / "circuits/rfpath.spice").is_file():
+        raise SystemExit("circuits/lna.spice: the match is drawn into the core (circuits/rfpath.spice), so a "
+                         "candidate needs a layout of its own; the study runs on commits before the RF path was drawn")
     if not section:
         raise SystemExit("circuits/lna.spice: no Match section ahead of the Protection section")
     return text[:section.start(1)] + "\n".join(candidate.lines) + "\n\n" + text[section.end(1):]
