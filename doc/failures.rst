@@ -918,8 +918,6 @@ the power-down at 680 ns, had not settled, and its envelope moved 0.48 dB over
 the last 7 ns of the window against the 0.25 dB allowed. At ss_cold low gain
 is reached 61 ns after the edge, once the low-gain switch has closed. The
 power-down now starts at 760 ns and the low-gain wake and every later phase
-80 ns later, so that change is read for 150 ns. At tt and ss_cold every wake
-and every change then gives its figures, and the least Vce of Q1 over them
-is 0.502 V at ss_cold, in the change from mid to high gain (the same command
-at tt and ss_cold on the commit that added this note).
+80 ns later, so that change is read for 150 ns. At ss_hot the later change
+from mid to low gain took 78.6 ns of its 100 ns, so it is held 150 ns as well.
 
