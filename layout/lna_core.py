@@ -465,7 +465,7 @@ for device in order:
         run = track_y[2]["vq3"] - plate[1]
         units["vq3"] += 1
         ac_ground(f"vq3.{units['vq3']}", "vq3", [("tm1", 6.4, 2.0), ("m2", run, STUB), ("m5", 4.6, 1.0),
-                                                   ("m2", track_y[2]["vss"] - bottom[1], STUB)])
+                                                 ("m2", track_y[2]["vss"] - bottom[1], STUB)])
     x += PITCH
 row2_end = x
 
@@ -606,7 +606,8 @@ pmos_end = x
 well_top = track_y[4]["vdd"] + 0.5 + 1.2
 box("nwell", mos_x0 - 0.5, pmos_y - 1.6, pmos_end + 0.5, well_top)
 
-# MIMs of the one-shot and the low-gain delay, beside the MOS rows
+# MIMs of the one-shot and of the low-gain and mid-gain delays, beside the
+# MOS rows
 x = max(band3_end, pmos_end) + 4.0
 for side, plate, bottom in [(36.5, "ramp", "vss"), (20, "lowgate", "vss"), (20, "midgate", "vss")]:
     mim(x, res_y + 3.5, side, plate, bottom, 2)
