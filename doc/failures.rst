@@ -920,4 +920,8 @@ is reached 61 ns after the edge, once the low-gain switch has closed. The
 power-down now starts at 760 ns and the low-gain wake and every later phase
 80 ns later, so that change is read for 150 ns. At ss_hot the later change
 from mid to low gain took 78.6 ns of its 100 ns, so it is held 150 ns as well.
+With both changes, every wake and change gives its figures at tt, ss_cold,
+ss_hot and ff_hot, and the least Vce of Q1 over them is 0.502 V at ss_cold,
+in the change from mid to high gain (the same command at those corners on
+commit b37d556).
 
