@@ -490,7 +490,7 @@ for device in order:
         run = track_y[2]["vq3"] - plate[1]
         units["vq3"] += 1
         ac_ground(f"vq3.{units['vq3']}", "vq3", [("tm1", 6.4, 2.0), ("m2", run, STUB), ("m5", 4.6, 1.0),
-                                                   ("m2", track_y[2]["vss"] - bottom[1], STUB)])
+                                                 ("m2", track_y[2]["vss"] - bottom[1], STUB)])
     x += PITCH
 row2_end = x
 
