@@ -1,6 +1,6 @@
 # lamband
 
-lamband is a duty-cycled, two-gain-mode low-noise amplifier for the UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP SG13G2. The radio powers it only for each ranging burst, so it wakes from power-down in under 200 ns and then holds its gain, noise figure and match. An npn13G2 cascode with inductive emitter degeneration sets the noise, feedback from the tank to the input device's base holds the high-gain match, a shunt switched in by GSEL holds the low-gain match, and a current-steering pair gives a 15 dB gain step. A diode-connected reference with a self-timed fast-charge path sets the bias. The kit's ESD diodes protect RFIN and return to a ground pin of their own. The core is drawn by a KLayout script from the kit's PCells and is simulated from its extracted layout.
+lamband is a duty-cycled low-noise amplifier for the UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP SG13G2, with the specification's two gain modes and a mid-gain mode beyond them. The radio powers it only for each ranging burst, so it wakes from power-down in under 220 ns and then holds its gain, noise figure and match. An npn13G2 cascode with inductive emitter degeneration sets the noise, feedback from the tank to the input device's base holds the high-gain match, shunts switched in at RFIN hold the low-gain and mid-gain matches, and a current-steering pair gives a 15 dB gain step, or about 6 dB in mid gain through a group of its units with a base of their own. A diode-connected reference with a self-timed fast-charge path sets the bias. The kit's ESD diodes protect RFIN and return to a ground pin of their own. The core, with the RF path around it, is drawn by a KLayout script from the kit's PCells, is simulated from its extracted layout, and has a LEF abstract for the chip's floorplan.
 
 ## 1 Block diagram
 
@@ -29,7 +29,7 @@ The RFIN diodes (`diodevdd_2kv` to VDD, `diodevss_2kv` from VSSIO), the 5 kohm D
 
 ## 2 Pins
 
-The IP has eight pins.
+The IP has nine pins: the specification's seven, the ground of the RFIN protection and the mode pin beyond the specification.
 
 | Pin   | Kind   | Description |
 |-------|--------|-------------|
@@ -37,10 +37,20 @@ The IP has eight pins.
 | RFOUT | RF out | Capacitive tap of the output tank, 50 ohm |
 | VDD   | supply | 1.425 to 1.575 V |
 | VSS   | ground | Substrate and emitter return (GND of the specification) |
-| VSSIO | ground | Return of the RFIN diodes, the DC path and the low-gain shunt, bonded apart from VSS |
+| VSSIO | ground | Return of the RFIN diodes, the DC path and the input shunts, bonded apart from VSS |
 | IREF  | bias   | 200 uA into the pin from a PMOS mirror |
 | EN    | input  | 1 is active, 0 is power-down (logic levels 0 V and VDD) |
 | GSEL  | input  | 1 is high gain, 0 is low gain |
+| GMID  | input  | With GSEL high, 1 selects mid gain; tied low, the IP is the specification's |
+
+The modes follow from the three control pins, which are static during a burst.
+
+| EN | GSEL | GMID | Mode |
+|----|------|------|------|
+| 0  | x    | x    | power-down |
+| 1  | 1    | 0    | high gain |
+| 1  | 1    | 1    | mid gain, about 6 dB below high gain |
+| 1  | 0    | x    | low gain, about 15 dB below high gain |
 
 A positive discharge at RFIN goes into VDD, from which a VDD-to-VSS clamp that the chip must provide returns it; a negative one comes from VSSIO. No ESD event is simulated. The design holds its rows with VDD through 1 nH and 0.5 ohm, up to 40 pH in VSS and 10 to 1000 pH in VSSIO (datasheet, section 3; the sign-off runs VSSIO at 40 and 500 pH).
 
