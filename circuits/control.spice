@@ -2,7 +2,7 @@
 * control.spice  power-down and gain-select switches
 * ----------------------------------------------------------------------------
 
-.subckt control iref vref base en gsel gmid cb q3b q3m enp enb vdd vss
+.subckt control iref vref base en gsel gmid cb q3b q3m midb enp enb vdd vss
 
 * ----------------------------------------------------------------------------
 * power-down
@@ -55,8 +55,9 @@ xrfill    fill     q3b      vss            rppd          w=0.5u   l=4.6u
 * mid gain
 * ----------------------------------------------------------------------------
 * The mid group diverts whenever GSEL is low or GMID is high: midb is
-* NAND(gsel, gmidb). Its switches copy those of q3b, so it is filled from VDD
-* before it is tied to the cascode base, and let go of at once.
+* NAND(gsel, gmidb), and also switches in the mid-gain shunt at RFIN. Its
+* switches copy those of q3b, so it is filled from VDD before it is tied to
+* the cascode base, and let go of at once.
 xngmid    gmidb    gmid     vss      vss   sg13_lv_nmos  w=0.5u   l=0.13u         as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
 xpgmid    gmidb    gmid     vdd      vdd   sg13_lv_pmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
 xnnand1   midb     gsel     nand1    vss   sg13_lv_nmos  w=1u     l=0.13u         as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u

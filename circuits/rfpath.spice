@@ -2,7 +2,7 @@
 * rfpath.spice  input coupling, feedback, low-gain shunt and output tap
 * ----------------------------------------------------------------------------
 
-.subckt rfpath rfin base coll rfout vdd vss vssio gsel
+.subckt rfpath rfin base coll rfout vdd vss vssio gsel midb
 
 * ============================================================================
 * Input
@@ -31,6 +31,16 @@ xrlg    rfin  lgmid vss    rppd        w=1u     l=0.8u
 xmlg    lgmid lgate vssio vss    sg13_lv_nmos  w=10u  l=0.13u  as=3p    ad=3p    ps=20.6u  pd=20.6u
 xmgp    lgate gsel  vdd   vdd    sg13_lv_pmos  w=2u   l=0.13u  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
 xmgn    lgate gsel  vss   vss    sg13_lv_nmos  w=1u   l=0.13u  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+
+* Mid gain keeps less loop gain than high gain and misses its match, so it
+* takes a shunt of its own through Rlg, switched in by midb (high in mid and
+* low gain): about 515 ohm in all at ss_hot, 465 at tt. R2 carries the larger
+* share, because the switch's resistance rises with the corner. Off in high
+* gain, the switch is a lossy load on RFIN that grows with its width.
+* 118 ohm at ss_hot
+xr2     lgmid mgmid vss    rppd        w=2u     l=0.6u
+* 103 ohm at ss_hot; 8 um cost 0.04 dB more of high-gain NF there
+xmmg    mgmid midb  vssio vss    sg13_lv_nmos  w=6u   l=0.13u  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
 
 * 5 kohm holds RFIN and the diodes at 0 V and damps a mode near 0.75 GHz
 xrdc    rfin  vssio vss    rppd        w=1u     l=19.2u

@@ -213,7 +213,7 @@ The ``density`` command bench (``benches/density/density.py``) takes the operati
 
 ``layout/lna_core.py`` (``make gds``) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3; above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows.
 
-The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measures 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector.
+The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measures 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector.
 
 Before the RF path was drawn, the core measured 340.7 um by 321.3 um, 109,467 um² (``make gds`` and the ``lna_core.area_um2`` figure of ``signoff run signoff/lna_core.toml`` in the ce4db19 run), and its wiring adds 2.07 pF, of which 176 fF sit on the cascode node and 55 fF on the base of Q1 (the ``lna_core.wiring_fF`` figure, and the capacitors on each net of ``build/signoff/lna_core/netlists/lna_core.spice`` of that run). The GDS is built into ``build/`` and never committed.
 
@@ -253,7 +253,7 @@ The script measures two kit rules on its own geometry with ``lamband/rules.py`` 
      - 5 um or more
      - no such line
 
-The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and via group that carries bias current, with its layer, its width or cut count and the net or device terminal whose current it carries, for the density bench, and each on-chip AC-ground connection with its drawn path. For each connection it prints the drawn length and the partial self-inductance of a straight bar of that length, width and metal thickness (``lamband.rules``, with the metal thicknesses of the SG13G2 process specification), which the environment bench doubles. The RF path's four connections are those of one device to a ground of its own (``return`` and ``device`` in the file), and the bench puts its inductor in that device's return alone. On commit ce4db19, and for the RF path on commit 18e75e3:
+The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and via group that carries bias current, with its layer, its width or cut count and the net or device terminal whose current it carries, for the density bench, and each on-chip AC-ground connection with its drawn path. For each connection it prints the drawn length and the partial self-inductance of a straight bar of that length, width and metal thickness (``lamband.rules``, with the metal thicknesses of the SG13G2 process specification), which the environment bench doubles. The RF path's five connections are those of one device to a ground of its own (``return`` and ``device`` in the file), and the bench puts its inductor in that device's return alone. On commit ce4db19, for the RF path on commit 18e75e3 and for the mid-gain switch on the commit that added failure note 71:
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +298,10 @@ The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and v
      - 1
      - 42.3 um
      - 39.6 pH
+   * - Mid-gain switch's source to VSSIO (mgmid.mmg)
+     - 1
+     - 31.8 um
+     - 20.8 pH
 
 .. figure:: lna_core.png
 

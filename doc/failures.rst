@@ -1034,3 +1034,80 @@ was drawn, gave 0.80 dB (-2.75 against -1.95 dBm). The transistors moved by
 output exponential that is scaled to the 350 MHz two-tone then gives a
 different close-tone figure. Every other model row holds at tt, ss_hot and
 ff_cold. The fit is not mended; the row stands in the pending list.
+
+71 Mid gain missed its input match on the extracted core
+========================================================
+
+On commit 38e32e9, ``signoff sim signoff/lna.toml gain_step sparam_mg
+--corner tt,ss_hot,ff_cold`` on the extracted core gave a mid-gain S11 of
+-7.53 dB at ss_hot against the row's -8 dB (-9.01 dB at tt, -9.19 dB at
+ff_cold). The feedback's loop gain falls with the share of the signal
+current that reaches the tank, so it holds the mid-gain match less well
+than the high-gain one. The mid step was 5.83, 5.86 and 5.59 dB and
+high-gain S21 at 7.7 GHz 16.02, 14.01 and 16.67 dB (tt, ss_hot, ff_cold).
+An ideal resistor from RFIN to ground in the mid-gain deck of the same core
+gave an S11 at ss_hot of -9.34 dB for 400 ohm, -8.90 dB for 600 ohm and
+-8.51 dB for 900 ohm.
+
+Mid gain now has a shunt of its own that reuses Rlg: R2 (rppd, 2 by 0.6 um)
+from lgmid to mgmid and an NMOS switch from mgmid to VSSIO, gated by midb,
+which is high in mid and low gain. R2 takes the larger share of the branch,
+because the switch's resistance rises most at ss_hot. Off in high gain, the
+switch is a lossy load on RFIN that grows with its width: on the schematic
+(``signoff sim signoff/lna.toml noise_hg --schematic --corner ss_hot``) the
+worst high-gain NF was 2.42 dB with an 8 um switch, 2.37 dB with 5 um and
+2.30 dB with 0.3 um. Two sizes were drawn and run on the extracted core.
+
+- An 8 um switch: mid-gain S11 -9.64 dB at ss_hot, mid step 6.88 dB at tt
+  and 6.28 to 7.56 dB over 20 mismatch samples there, but a worst
+  high-gain NF of 2.79 dB at ss_hot against 2.61 dB on commit 38e32e9
+  (``signoff sim signoff/lna.toml noise_hg sparam_hg --corner
+  tt,ss_hot,ff_cold`` on both).
+- A 6 um switch, which is kept: the figures below.
+
+The figures of the kept sizes come from the extracted core of the commit
+that added this note, and the baselines from that of commit 38e32e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (command)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Mid-gain S11, dB (``sparam_mg``)
+     - -13.46
+     - -9.55
+     - -16.64
+   * - Mid step, dB (``gain_step``)
+     - 6.86
+     - 6.60
+     - 6.83
+   * - High-gain NF, worst, dB (``noise_hg``)
+     - 1.69 (1.59)
+     - 2.75 (2.61)
+     - 1.15 (1.08)
+   * - High-gain S11, dB (``sparam_hg``)
+     - -13.88 (-13.86)
+     - -9.64 (-9.93)
+     - -13.46 (-12.63)
+   * - High-gain S21 at 7.7 GHz, dB (``gain_step``)
+     - 15.94 (16.02)
+     - 13.89 (14.01)
+     - 16.62 (16.67)
+   * - Low-gain S11, dB (``sparam_lg``)
+     - -11.96
+     - -8.97
+     - -14.94
+
+Each command is ``signoff sim signoff/lna.toml BENCH --corner
+tt,ss_hot,ff_cold -j 3``, with the baseline in brackets. Mid-gain mu is at
+least 1.0050 at all five corners. At ss_cold and ff_hot the mid step is 7.03 and 6.65
+dB and mid-gain S11 -12.00 and -14.34 dB. Over 20 mismatch samples at tt
+(``signoff sim signoff/lna.toml gain_step --corner tt --samples 20``) the mid
+step spans 6.27 to 7.54 dB and the gain step 15.03 to 16.88 dB. The
+environment bench (``signoff sim signoff/lna.toml environment --corner
+tt,ss_hot,ff_cold -j 3``) gives a worst S11 of -9.15 dB (low gain, ss_hot),
+-10.28 dB in mid gain, mu of at least 1.0022, a gain step of 14.78 to 15.06
+dB and a mid step of 6.28 to 6.54 dB. The mid-gain shunt costs 0.14 dB of
+high-gain NF and 0.12 dB of high-gain S21 at ss_hot.

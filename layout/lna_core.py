@@ -241,7 +241,8 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, drain_to, gate_to, source_to,
     spot.rect("m1", gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
     px, py = spot.at(gx, gy)
     stack(px, py, 1, 2)
-    pin_to(gate, gate_to, px, py)
+    if gate_to is not None:
+        pin_to(gate, gate_to, px, py)
 
     # source strips up to a Metal1 bus
     sources = strips[0::2]
@@ -406,7 +407,7 @@ for tracks in CHANNELS:
 # RF channel, channel 5, under the input band below channel 0
 RF_BAND = 43.0
 RF_TRACKS = [("vss", 1.0, "ptap1"), ("vdd", 6.0, None), ("gsel", TRACK, None), ("lgate", TRACK, None),
-             ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
+             ("midb", TRACK, None), ("", 0.6, None), ("collfb", 0.6, None), ("", 0.6, None),
              ("vssio", 2.0, None)]
 CHANNELS.append(RF_TRACKS)
 y = -RF_BAND - sum(width + SPACE for net, width, tie in RF_TRACKS) - SPACE
@@ -722,11 +723,37 @@ heads = resistor(47.9, drain_y - 1.08, 1, 0.8, "", "", 5, 0, pin_bottom=False, p
 stack(heads["top"][0], drain_y, 1, 2, width=1.0)
 box("m2", 45.46, drain_y - 0.18, heads["top"][0], drain_y + 0.18)
 rlg_rfin = heads["bottom"]
+RFIN_Y = -21.0
+
+# Mid-gain shunt: R2 beside Rlg, from lgmid up to mgmid, and its switch
+# mirrored right of it, drain level with R2's upper head. The switch's
+# source drops onto the VSSIO plate under RFIN. Its gate climbs on Metal3
+# over the low-gain switch and falls on Metal4 left of it to channel 5,
+# because the way down on the right passes RFIN.
+heads = resistor(50.0, drain_y + 0.28, 2, 0.6, "", "", 5, 0, pin_bottom=False, pin_top=False)
+stack(heads["bottom"][0], drain_y, 1, 2, width=1.0)
+box("m2", rlg_rfin[0], drain_y - 0.18, heads["bottom"][0], drain_y + 0.18)
+mgmid_y = heads["top"][1]
+stack(heads["top"][0], mgmid_y, 1, 2, width=1.0)
+SHUNT_W = 6.0
+SHUNT_X, SHUNT_Y = 53.2, mgmid_y + (SHUNT_W - 0.35) / 2
+mos("nmos", SHUNT_X, SHUNT_Y, f"{SHUNT_W:g}u", "0.13u", 1, "mgmid", "midb", "vssio", None, None, None, mirror=True)
+box("m2", heads["top"][0], mgmid_y - 0.18, SHUNT_X + 0.86, mgmid_y + 0.18)
+source_x, source_y = SHUNT_X + 0.15, SHUNT_Y - SHUNT_W - 0.6
+stack(source_x, source_y, 1, 4)
+box("m4", source_x - 0.3, RFIN_Y + 3.5, source_x + 0.3, source_y + 0.2)
+shunt_drop = source_y - (RFIN_Y + 3.5)
+gate_x, gate_y = SHUNT_X - 0.19, SHUNT_Y + 0.56
+MIDB_X, MIDB_Y = 43.3, -3.3
+stack(gate_x, gate_y, 2, 3)
+box("m3", gate_x - 0.15, gate_y, gate_x + 0.15, MIDB_Y + 0.15)
+box("m3", MIDB_X - 0.2, MIDB_Y - 0.15, gate_x + 0.15, MIDB_Y + 0.15)
+stack(MIDB_X, MIDB_Y, 3, 4)
+pin("midb", 5, MIDB_X, MIDB_Y, STUB, False)
 
 # RFIN: Cin's top plate and a TopMetal1 stub to the heads of Rlg and Rdc,
 # over a Metal4 plate on VSSIO. Cin's bottom plate, with the larger
 # capacitance to the substrate, is the base.
-RFIN_Y = -21.0
 heads = resistor(50.5, RFIN_Y - 19.48, 1, 19.2, "vssio", "", 5, 0, pin_top=False)
 rdc_return = heads["bottom"][1] - track_y[5]["vssio"]
 for x, y in [(51.0, RFIN_Y), rlg_rfin]:
@@ -737,6 +764,7 @@ box("m4", 52.3, RFIN_Y - 3.5, 55.0, RFIN_Y + 3.5)
 box("m4", 46.8, RFIN_Y - 3.5, 50.2, RFIN_Y + 3.5)
 box("m4", 46.8, RFIN_Y, 49.4, rlg_rfin[1] - 0.8)
 pin("vssio", 5, 53.6, RFIN_Y - 3.5, 1.0, False)
+plate_return = RFIN_Y - 3.5 - track_y[5]["vssio"]
 label("rfin", "tm1", 53.0, RFIN_Y)
 
 CIN_X, CIN_Y, CIN = 56.0, -39.5, 31.0
@@ -817,6 +845,8 @@ ac_ground("tap.c2", "tap", [("m5", 2.3, 1.0), ("m2", c2_return - 2.5, 1.0)], "vs
 ac_ground("rfout.rsh", "rfout", [("m2", rsh_return, 2.0)], "vss", "rppd")
 ac_ground("rfin.rdc", "rfin", [("m4", rdc_return, STUB)], "vssio", "rppd")
 ac_ground("lgmid.mlg", "lgmid", [("m1", 2.1, 0.3), ("m4", switch_return, 0.6)], "vssio", "sg13_lv_nmos")
+ac_ground("mgmid.mmg", "mgmid", [("m4", shunt_drop, 0.6), ("m4", 7.0, 2.7), ("m4", plate_return, 1.0)],
+          "vssio", "sg13_lv_nmos")
 rf_tie_end = 105.0
 
 # ============================================================================
