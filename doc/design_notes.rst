@@ -158,7 +158,7 @@ The Verilog-A model ``model/lna.va`` (``make model``) is fitted at each corner t
 
 In the five-corner run of the model bench of commit b1e8556 (``signoff sim signoff/lna.toml model -j 5``) its S21 at 7.7 GHz agreed with the transistors within 0.113 dB and its NF within 0.023 dB, and its S11 within 0.03 dB in low gain but only within 0.50 dB in high gain (failure note 36); no row judges the model's S11. The high-gain gain lost at -16 dBm agrees within 0.05 dB at every corner. In low gain the model needs no swing limit except at ss_hot and loses up to 0.71 dB more than the transistors at -10 dBm (3.50 against 2.79 dB at tt). ``make linearity-check`` of commit fc6fc5e (``doc/linearity_check.csv``) found the model's IIP3 with tones 10 MHz apart within 1 dB of the extracted core in nine of the ten cases of corner and mode, from 0.07 dB at tt in high gain to 0.85 dB at ss_cold in low gain, and 1.91 dB optimistic in low gain at ss_hot (-6.69 against -8.61 dBm), where the record marks the miss; the committed model before it was 2.8 to 7.1 dB optimistic in every case. The ``model_close`` bench fits the model at tt and runs it beside the extracted core with tones 40 MHz apart, and the project row ``model_iip3_close`` holds the difference to 1 dB; the fault that draws three Q2 and eight Q3 (``tests/cases/faults/steering_count.patch``) aims at the gain step of ``model``, the short bench (failure note 44). ``make records``, ``make linearity-check`` and ``make datasheet`` work on an export of a named commit (README, section 4), and the committed records, linearity check and datasheet name the commit whose runs made them.
 
-Mid gain has a parameter set of its own (prefix ``mg_``), fitted at each corner from the same decks: every model deck runs high, mid and low gain in turn, raising GMID for mid gain, and the mid-gain wake is the wake deck with GMID tied high, run beside the high-gain one. GSEL and GMID weight the three sets as the mode table of the architecture gives them (GMID counts only while GSEL is high), so with GMID low the model's equations are those of the two-mode model, and the small-signal figures of high and low gain came out unchanged to the seven printed digits at tt. The large-signal fit moves every mode's scale in the same rounds, so the exponential scales of high and low gain moved by up to 0.005 % at tt and their model IIP3 by less than 0.001 dB. The mid-gain input fit starts from the high-gain one, because Q1 is the same device, which takes it from 7.6 s to 0.02 s. The project row ``model_mid_gain`` holds the mid-gain S21 at 7.7 GHz to 0.5 dB, and ``model_iip3`` takes mid gain into its 350 MHz comparison. The close-tone decks keep high and low gain, because their transistor run takes about 1.5 minutes a mode: ``model_close`` took 200 s at tt on the schematic with the three-mode fit beside that run, and held its row with 0.67 dB (``signoff sim signoff/lna.toml model_close --corner tt --schematic`` on commit 410a384). With mid gain the model bench took 10.6 s at tt (9.6 s before) and ``model_full`` 132 s (99 s before), on the schematic. The mid-gain figures of the model are listed below against the schematic, with the transistors' from the same bench in brackets (``signoff sim signoff/lna.toml model_full --corner CORNER --schematic`` on commit 08b5f4a). At ff_cold the high-gain input fit misses its limit on the schematic, so that column comes from a run with the limit raised (failure note 64).
+Mid gain has a parameter set of its own (prefix ``mg_``), fitted at each corner from the same decks: every model deck runs high, mid and low gain in turn, raising GMID for mid gain, and the mid-gain wake is the wake deck with GMID tied high, run beside the high-gain one. GSEL and GMID weight the three sets as the mode table of the architecture gives them (GMID counts only while GSEL is high), so with GMID low the model's equations are those of the two-mode model, and the small-signal figures of high and low gain came out unchanged to the seven printed digits at tt. The large-signal fit moves every mode's scale in the same rounds, so the exponential scales of high and low gain moved by up to 0.005 % at tt and their model IIP3 by less than 0.001 dB. The mid-gain input fit starts from the high-gain one, because Q1 is the same device, which takes it from 7.6 s to 0.02 s. Its shunt conductance starts from the default instead, because mid gain has a shunt of its own at RFIN (failure note 71). The project row ``model_mid_gain`` holds the mid-gain S21 at 7.7 GHz to 0.5 dB, and ``model_iip3`` takes mid gain into its 350 MHz comparison. The close-tone decks keep high and low gain, because their transistor run takes about 1.5 minutes a mode: ``model_close`` took 200 s at tt on the schematic with the three-mode fit beside that run, and held its row with 0.67 dB (``signoff sim signoff/lna.toml model_close --corner tt --schematic`` on commit 410a384). With mid gain the model bench took 10.6 s at tt (9.6 s before) and ``model_full`` 132 s (99 s before), on the schematic. The mid-gain figures of the model are listed below against the schematic, with the transistors' from the same bench in brackets (``signoff sim signoff/lna.toml model_full --corner CORNER --schematic`` on commit 08b5f4a). At ff_cold the high-gain input fit misses its limit on the schematic, so that column comes from a run with the limit raised (failure note 64).
 
 .. list-table::
    :header-rows: 1

@@ -1111,3 +1111,13 @@ tt,ss_hot,ff_cold -j 3``) gives a worst S11 of -9.15 dB (low gain, ss_hot),
 -10.28 dB in mid gain, mu of at least 1.0022, a gain step of 14.78 to 15.06
 dB and a mid step of 6.28 to 6.54 dB. The mid-gain shunt costs 0.14 dB of
 high-gain NF and 0.12 dB of high-gain S21 at ss_hot.
+
+With the shunt, ``signoff sim signoff/lna.toml model --corner
+tt,ss_hot,ff_cold -j 3`` stopped at tt and ff_cold: the mid-gain input fit,
+started from the high-gain one, ended 0.10 rms off Y11 at tt (0.13 at
+ff_cold) against the 0.02 allowed. High gain's shunt conductance g_in is
+near zero (2e-12 S at tt), mid gain's now about 1.1 mS, and the fit moves
+the log of an element that far only slowly. The mid-gain fit now takes g_in
+from the default start and the rest from high gain; the same command then
+met model_agreement (0.14 dB), model_step and model_mid_gain (0.05 dB),
+all at ss_hot.

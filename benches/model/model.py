@@ -409,8 +409,13 @@ def fit_model(run_dir: str, corner: str, large: bool = True, wake: bool = True) 
     for mode in MODES:
         f, _, bare, _ = xt[mode]
         # Mid gain has high gain's input device, so its input fit starts from
-        # high gain's, which cuts it from seconds to milliseconds.
-        p = fit.fit_two_port(f, fit.s_to_y(bare), F_REF, input_start=fitted.get("hg") if mode == "mg" else None)
+        # high gain's, which cuts it from seconds to milliseconds. g_in starts
+        # from the default, because mid gain has a shunt of its own at RFIN:
+        # from high gain's near-zero value the fit stopped 0.10 rms off at tt.
+        start = None
+        if mode == "mg":
+            start = dict(fitted["hg"], g_in=fit.INPUT_START[fit.INPUT_KEYS.index("g_in")])
+        p = fit.fit_two_port(f, fit.s_to_y(bare), F_REF, input_start=start)
         fitted[mode] = p
         spread[mode] = p["y21_spread_db"]
         for key in fit.INPUT_KEYS + fit.OUTPUT_KEYS + fit.REVERSE_KEYS + ("gm",):
