@@ -253,7 +253,7 @@ The script measures two kit rules on its own geometry with ``lamband/rules.py`` 
      - 5 um or more
      - no such line
 
-The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and via group that carries bias current, with its layer, its width or cut count and the net or device terminal whose current it carries, for the density bench, and each on-chip AC-ground connection with its drawn path. For each connection it prints the drawn length and the partial self-inductance of a straight bar of that length, width and metal thickness (``lamband.rules``, with the metal thicknesses of the SG13G2 process specification), which the environment bench doubles. The RF path's five connections are those of one device to a ground of its own (``return`` and ``device`` in the file), and the bench puts its inductor in that device's return alone. On commit ce4db19, for the RF path on commit 18e75e3 and for the mid-gain switch on the commit that added failure note 71:
+The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and via group that carries bias current, with its layer, its width or cut count and the net or device terminal whose current it carries, for the density bench, and each on-chip AC-ground connection with its drawn path. For each connection it prints the drawn length and the partial self-inductance of a straight bar of that length, width and metal thickness (``lamband.rules``, with the metal thicknesses of the SG13G2 process specification), which the environment bench doubles. The RF path's five connections are those of one device to a ground of its own (``return`` and ``device`` in the file), and the bench puts its inductor in that device's return alone. On commit ce4db19, for the RF path on commit 18e75e3 and for the mid-gain switch on commit f872da7:
 
 .. list-table::
    :header-rows: 1

@@ -1067,8 +1067,8 @@ worst high-gain NF was 2.42 dB with an 8 um switch, 2.37 dB with 5 um and
   tt,ss_hot,ff_cold`` on both).
 - A 6 um switch, which is kept: the figures below.
 
-The figures of the kept sizes come from the extracted core of the commit
-that added this note, and the baselines from that of commit 38e32e9.
+The figures of the kept sizes come from the extracted core of commit
+f872da7, and the baselines from that of commit 38e32e9.
 
 .. list-table::
    :header-rows: 1
