@@ -32,8 +32,9 @@ their last column. Rows DR-34 to DR-42 come from the review of the design in
 its environment, on copies of the extracted decks of commit 5ae7cc3, and from
 a second review of the protected input and the modes that it proposed. Rows
 DR-43 to DR-46 were found while the protected input was built, with figures
-from the runs named in ``doc/failures.rst``, notes 47 to 59. DR-47 onwards
-were found while the mid-gain mode and the drawn RF path were built.
+from the runs named in ``doc/failures.rst``, notes 47 to 59. DR-47 to DR-50
+were found while the mid-gain mode and the drawn RF path were built, with
+figures from the runs named in ``doc/failures.rst``, notes 61 to 71.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +477,35 @@ were found while the mid-gain mode and the drawn RF path were built.
        the worst mismatch sample (failure notes 61 and 65).
      - Two units, chosen on the extracted core.
      - The mid-step rows at every corner and over mismatch.
+   * - DR-48
+     - medium
+     - Mid gain keeps only part of the feedback's match, because the loop
+       gain falls with the tank's share of the signal current: mid-gain S11
+       is -7.53 dB at ss_hot on the extracted core (failure note 71).
+     - A mid-gain shunt at RFIN that reuses the low-gain shunt's resistor,
+       with a second resistor and a 6 um switch of its own to VSSIO, about
+       515 ohm at ss_hot. Its off capacitance costs 0.14 dB of high-gain NF
+       at ss_hot.
+     - ``s11_mg``, ``env_s11`` in every mode, ``noise_hg``.
+   * - DR-49
+     - high
+     - Drawn into the core, the RF path carries more capacitance than the
+       estimated wire loads: 192 fF on the collector against 122 fF, so the
+       high-gain peak fell to 7.15 GHz at ss_hot and S21 to 12.43 dB, and
+       37 fF from the base to the substrate, which cost 1.6 dB of
+       high-gain S11 (failure note 68).
+     - C1 and C2 trimmed to 17 and 9.5 um, Cin nearer the base track on one
+       narrow stub, Rlg against its switch.
+     - The S-parameter and noise rows on the extracted core.
+   * - DR-50
+     - high
+     - RFIN's own wiring lands on the substrate, which is VSS, and so closes
+       the loop through the shared ground that DR-39 found with the diodes.
+     - RFIN is drawn short on TopMetal1 over a Metal4 plate on VSSIO, and
+       every part at RFIN returns to VSSIO, which taps no substrate; the
+       resistor bodies leave 5.9 fF from RFIN to VSS in the extraction.
+     - ``env_mu`` in every mode, with the RF path's returns under their own
+       inductances.
 
 2 Budgets
 =========
