@@ -492,8 +492,8 @@ figures from the runs named in ``doc/failures.rst``, notes 61 to 71.
      - Drawn into the core, the RF path carries more capacitance than the
        estimated wire loads: 192 fF on the collector against 122 fF, so the
        high-gain peak fell to 7.15 GHz at ss_hot and S21 to 12.43 dB, and
-       37 fF from the base to the substrate, which cost 1.6 dB of
-       high-gain S11 (failure note 68).
+       37 fF from the base to the substrate; high-gain S11 rose from -10.62
+       to -9.01 dB there (failure note 68).
      - C1 and C2 trimmed to 17 and 9.5 um, Cin nearer the base track on one
        narrow stub, Rlg against its switch.
      - The S-parameter and noise rows on the extracted core.
