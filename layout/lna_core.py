@@ -1012,6 +1012,10 @@ def write_lef(path):
                 region -= pinned
         lines.append(f"    LAYER {lef_name} ;")
         lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rectangles(region)]
+
+    # no chip wiring over RFIN, the base and the collector
+    bbox = top.dbbox()
+    lines += ["    LAYER TopMetal2 ;", f"      RECT 0.000 0.000 {bbox.right:.3f} {bbox.top:.3f} ;"]
     lines += ["  END", "END lna_core", "", "END LIBRARY", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
