@@ -9,7 +9,7 @@ Everything inside the dashed box is the drawn core `lna_core`; the parts around 
 ```
  50 ohm   Lb 0.62 nH   bond wire   pad             +------------------------------ lna_core ------------------------------+
  port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --| Cin 1.4 pF to the base of Q1 3 x Nx=10                              |-- COLL -- Lout 0.97 nH -- VDD
-                                            |          | 5 kohm, and 280 ohm in low gain, from RFIN to VSSIO                |-- EMIT -- Le 215 pH -- VSS
+                                            |          | 5 kohm to VSSIO, 280 ohm in low gain, 490 ohm in mid gain          |-- EMIT -- Le 215 pH -- VSS
                                             | RFIN     | Q2 2 x Nx=10 on Q1, Q3 9 x Nx=10: 2 take the current in mid gain,  |-- RFOUT
                                             | diodes   |   all 9 in low gain                                                |
                                                        | feedback: Q2 collector, 1.2 kohm, 70 fF, base of Q1                |
