@@ -25,7 +25,7 @@ Everything inside the dashed box is the drawn core `lna_core`; the parts around 
                                                        +--------------------------------------------------------------------+
 ```
 
-The RFIN diodes (`diodevdd_2kv` to VDD, `diodevss_2kv` from VSSIO), the 5 kohm DC path and the low-gain shunt return to VSSIO, because capacitance from RFIN into the ground that Le shares makes high gain unstable. `doc/design_notes.rst` describes the input, the model, the environment, the current density and the layout, and `doc/failures.rst` every design failure met.
+The RFIN diodes (`diodevdd_2kv` to VDD, `diodevss_2kv` from VSSIO), the 5 kohm DC path and the low-gain and mid-gain shunts return to VSSIO, because capacitance from RFIN into the ground that Le shares makes high gain unstable. `doc/design_notes.rst` describes the input, the model, the environment, the current density and the layout, and `doc/failures.rst` every design failure met.
 
 ## 2 Pins
 
