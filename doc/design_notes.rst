@@ -211,7 +211,7 @@ The ``density`` command bench (``benches/density/density.py``) takes the operati
 5 Layout of the core
 ====================
 
-``layout/lna_core.py`` (``make gds``) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 Q3 Q2 Q3 Q2 Q3 Q3 Q3 Q3; above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows.
+``layout/lna_core.py`` (``make gds``) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 M Q2 Q3 Q2 M Q3 Q3 Q3, where M is a unit of the mid group (section 7); above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows.
 
 The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measures 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector.
 
@@ -302,6 +302,8 @@ The script also writes ``build/gds/lna_core.wires.json``: every drawn wire and v
      - 1
      - 31.8 um
      - 20.8 pH
+
+The script also writes the core's LEF abstract, ``build/gds/lna_core.lef``, which ``signoff/lna_core.toml`` lists for the sign-off's LEF check. The macro is a block of the core's size, with its origin at the drawing's lower left corner, so the script moves the drawing there before it writes the GDS. Each of the eleven ports is the labelled shape of its net on its own metal (RFIN on TopMetal1, the others on Metal3), every other piece of metal from Metal1 to TopMetal1 is an obstruction, and TopMetal2, which the core does not use, is obstructed over the whole core, so that no chip wiring crosses RFIN, the base or the collector.
 
 .. figure:: lna_core.png
 
