@@ -150,7 +150,7 @@ def probe_netlist(source: str, target: str) -> list[dict]:
 # ============================================================================
 # Operating points
 # ============================================================================
-def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
+def write_deck(run_dir: str, mode: str, vdd: float, stage: str, options: str = "") -> str:
     """Deck of one operating point: stage "plain" runs the extracted netlist as
     it is, stage "probed" the probed copy, started from the plain one's nodes."""
     gsel, gmid = (vdd if level else 0.0 for level in MODES[mode])
@@ -163,6 +163,7 @@ def write_deck(run_dir: str, mode: str, vdd: float, stage: str) -> str:
         f".include {os.path.join(run_dir, netlist)}",
         *[f".include {os.path.join(ROOT, path)}" for path in INCLUDES],
         *start,
+        *([f".options {options}"] if options else []),
         "",
         f"vdd     vdd   0            {vdd:.6g}",
         "xiref   iref               bench_iref",
@@ -225,8 +226,8 @@ def write_nodeset(run_dir: str, mode: str, values: dict[str, float], devices: li
         handle.write("\n".join(lines) + "\n")
 
 
-def run_deck(run_dir: str, mode: str, vdd: float, stage: str) -> dict[str, float]:
-    deck = write_deck(run_dir, mode, vdd, stage)
+def run_deck(run_dir: str, mode: str, vdd: float, stage: str, options: str = "") -> dict[str, float]:
+    deck = write_deck(run_dir, mode, vdd, stage, options)
     raw = os.path.join(run_dir, f"op_{mode}_{stage}.raw")
     if os.path.exists(raw):
         os.remove(raw)
@@ -244,6 +245,8 @@ def run_deck(run_dir: str, mode: str, vdd: float, stage: str) -> dict[str, float
         log(f"{mode}: the probed operating point was reached by gmin or source stepping")
     return read_raw(raw)
 
+
+PROBED_RETRY = "rshunt=1e10"
 
 # the notes of ngspice when gmin or source stepping has reached the
 # operating point
@@ -315,7 +318,16 @@ def read_raw(path: str) -> dict[str, float]:
 def simulate(run_dir: str, mode: str, vdd: float, devices: list[dict]) -> list[rules.Terminal]:
     plain = run_deck(run_dir, mode, vdd, "plain")
     write_nodeset(run_dir, mode, plain, devices)
-    values = run_deck(run_dir, mode, vdd, "probed")
+
+    # With the mid-gain shunt, every stepping failed on the probed copy in mid
+    # gain at ff_hot. The retry ties each node to ground through 10 Gohm, at
+    # most 0.16 nA against the 1 nA of the checks below, which still hold the
+    # probed point to the plain one.
+    try:
+        values = run_deck(run_dir, mode, vdd, "probed")
+    except BenchError as error:
+        log(f"{mode}: {error}; probed operating point again with rshunt=1e10")
+        values = run_deck(run_dir, mode, vdd, "probed", PROBED_RETRY)
 
     # the probes must not move the circuit: the deck's sources carry the same
     # currents, and every net on which a terminal carries a bias current sits
