@@ -246,7 +246,7 @@ def run_deck(run_dir: str, mode: str, vdd: float, stage: str, options: str = "")
     return read_raw(raw)
 
 
-PROBED_RETRY = "rshunt=1e10"
+PROBED_RETRY = "itl1=1000 itl6=1000"
 
 # the notes of ngspice when gmin or source stepping has reached the
 # operating point
@@ -320,13 +320,13 @@ def simulate(run_dir: str, mode: str, vdd: float, devices: list[dict]) -> list[r
     write_nodeset(run_dir, mode, plain, devices)
 
     # With the mid-gain shunt, every stepping failed on the probed copy in mid
-    # gain at ff_hot. The retry ties each node to ground through 10 Gohm, at
-    # most 0.16 nA against the 1 nA of the checks below, which still hold the
-    # probed point to the plain one.
+    # gain at ff_hot within ngspice's 100 iterations. The retry allows more,
+    # which moves no solution, and the checks below still hold the probed
+    # point to the plain one.
     try:
         values = run_deck(run_dir, mode, vdd, "probed")
     except BenchError as error:
-        log(f"{mode}: {error}; probed operating point again with rshunt=1e10")
+        log(f"{mode}: {error}; probed operating point again with {PROBED_RETRY}")
         values = run_deck(run_dir, mode, vdd, "probed", PROBED_RETRY)
 
     # the probes must not move the circuit: the deck's sources carry the same
