@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 70
+the commit that each names, and note 52 from the schematic. Notes 55 to 73
 name their own runs.
 
 1 Bench reference current three times too high
@@ -1035,7 +1035,11 @@ was drawn, gave 0.80 dB (-2.75 against -1.95 dBm). The transistors moved by
 38 mS against 18 mS, input inductance of 1.03 nH against 4.59 nH), and the
 output exponential that is scaled to the 350 MHz two-tone then gives a
 different close-tone figure. Every other model row holds at tt, ss_hot and
-ff_cold. The fit is not mended; the row stands in the pending list.
+ff_cold. With the mid-gain shunt (run ``signoff run signoff/lna.toml`` of
+commit 5959ebb) the error is 1.05 dB. Starting the low-gain input fit from
+high gain's, as the mid-gain fit starts, gave the same solution and the same
+1.05 dB (``signoff sim signoff/lna.toml model_close --corner tt``), so it was
+not kept. The row stands in the pending list with its best figure.
 
 71 Mid gain missed its input match on the extracted core
 ========================================================
@@ -1123,3 +1127,28 @@ the log of an element that far only slowly. The mid-gain fit now takes g_in
 from the default start and the rest from high gain; the same command then
 met model_agreement (0.14 dB), model_step and model_mid_gain (0.05 dB),
 all at ss_hot.
+
+72 The density bench's probed point failed in mid gain at ff_hot
+================================================================
+
+In the run ``signoff run signoff/lna.toml`` of commit 5959ebb, with the
+mid-gain shunt, the density bench stopped at ff_hot: in mid gain the probed
+copy of the extracted core went through dynamic gmin stepping, true gmin
+stepping and source stepping, each failing, and ngspice gave up on the
+operating point. The plain point converged. A retry with every node tied to
+ground through 10 Gohm failed the same way, while one with 1000 iterations
+(``itl1`` and ``itl6``) in place of 100 converged by dynamic gmin stepping.
+The bench now retries the probed point once with those iterations, and
+still holds it to the plain point; ``signoff sim signoff/lna.toml density
+--corner ff_hot`` then gave a worst ratio of 0.865.
+
+73 The planted cb decap block shorted the collector to ground
+============================================================
+
+In the same run the faults check could not judge
+``tests/cases/faults/cb_decap_block.patch``: its 1.96 pF block, drawn just
+beyond band 2, landed on the output block that the drawn RF path put there,
+and the patched core's collector was shorted to VSS. The block now sits
+beyond the output block; on a patched copy of commit 22a33f2, LVS and DRC
+pass and the environment bench gives a high-gain mu of -1.04 at tt against
+its row's 1.
