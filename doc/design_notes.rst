@@ -315,3 +315,46 @@ The script also writes the core's LEF abstract, ``build/gds/lna_core.lef``, whic
 On a fresh clone of commit 459f80e, with the protected input, ``.ci/run`` with an empty HOME took 20.5 minutes on 8 cores with nothing else running and ended with exit status 0: ``signoff run signoff/lna.toml`` ended SIGNOFF PASS with the lock compared, its benches in 956 s and its faults check in 207 s, and ``signoff/lna_core.toml`` SIGNOFF PASS. The earlier runs are described below.
 
 ``make sim`` and the last three run at most ``JOBS`` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. ``.ci/run`` checks that the tools and the kit are there, prints ``signoff/pending`` and runs ``make check``. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of ``signoff run signoff/lna.toml``, 32 s for its faults check, under 30 s for ``signoff/lna_core.toml``, and the rest for pytest, the layout and ``make rules``. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in ``signoff sim`` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. ``make sim`` runs every bench of ``signoff/lna.toml`` in one ``signoff sim`` call. On a fresh clone of commit a63754c with an empty HOME it took 8.5 minutes on 8 cores, package install and layout included, and printed every bench's figures at tt.
+
+7 Mid gain
+==========
+
+Mid gain splits the steering device. Two of Q3's nine units (xq3h and xq3i) take their bases from a net of their own, q3m, each with its own damped 0.49 pF decap drawn against its base like every other unit, and sit in the common-centroid row beside Q2's two units. With GSEL and GMID high, the control ties q3m to the cascode base while the other seven units stay grounded, so Q2 and the mid group share the signal current and the tank loses about half of it. Low gain ties both groups, so its step is the one of nine units against two. The mid group's switches copy those of q3b: a NAND of GSEL and the inverted GMID gives midb, which is high in mid and low gain, q3m is filled from VDD through 2.4 kohm, and the 10 um PMOS to the cascode base closes 17 to 54 ns later, so that the cascode base is never pulled down.
+
+Two units give 20 log(4/2) = 6.0 dB without feedback. The feedback from the tank compresses every step, because its loop gain falls with the tank's share, and the extraction raises both steps by about 0.7 dB, so three units, chosen on the schematic, took the extracted mid step beyond 8 dB over mismatch and two are kept (failure notes 61 and 65). For the same reason the feedback holds the mid-gain match less well than the high-gain one, and mid gain has a shunt of its own at RFIN: a second rppd of 2 by 0.6 um and a 6 um NMOS switch to VSSIO, driven by midb, hang on the low-gain shunt's inner node, so the branch is about 465 ohm at tt and 515 ohm at ss_hot. Off in high gain, the switch's capacitance hangs on RFIN through 280 ohm and costs 0.14 dB of high-gain NF at ss_hot (failure note 71).
+
+The figures below are the worst over the five corners of the sign-off run of commit 22a33f2 (``make datasheet REV=22a33f2``), on the extracted core; the mismatch figures come from 20 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Project row
+     - Worst
+     - Where
+   * - Mid step, high less mid gain at 7.7 GHz
+     - 4 to 8 dB
+     - 6.60 to 7.03 dB
+     - ss_hot, ss_cold
+   * - Mid step over mismatch
+     - 4 to 8 dB
+     - 6.27 to 7.54 dB
+     - tt
+   * - Mid-gain S11 across the band
+     - -8 dB or less
+     - -9.55 dB
+     - ss_hot
+   * - Mid-gain mu, 0.1 to 30 GHz
+     - 1 or more
+     - 1.0050
+     - ss_cold
+   * - Mid step in the environment bench
+     - 4 to 8 dB
+     - 6.28 to 6.67 dB
+     - ss_hot, ss_cold
+   * - Model mid-gain S21 against the transistors
+     - 0.5 dB or less
+     - 0.051 dB
+     - ss_hot
+
+In the environment bench, mid gain's least mu is 1.0029 and its greatest S11 -10.28 dB (ss_hot). The burst bench raises GMID in high gain, lowers it again, wakes once in mid gain and changes from mid to low gain and back, after the wakes of the specification: the mid-gain wake takes 124 to 210 ns, like the others, the slowest change of mode settles in 81 ns (high to low gain at ss_hot), and the least Vce of Q1 through every change is 0.485 V at ss_cold.
