@@ -165,16 +165,18 @@ stretch rows here and gate nothing.
 3 Results on the extracted core
 ===============================
 
-The crossings were run on the protected input, with the RFIN diodes on
-VSSIO, the feedback from the tank, the low-gain shunt, Le of 215 pH and Lb of
-0.62 nH, by ``make crossings`` (``signoff run crossings/crossings.toml -j 2``)
-on commit 90ed4f9, whose circuits are those of the sign-off run of the
-README. Every testbench simulates the core from its extracted layout. The
-verdict was SIGNOFF PASS, with all 15 binding rows and both stretch rows met,
-in 25.0 minutes on 8 cores shared with a sign-off run.
+The crossings were run on the design with the mid-gain mode and the RF path
+drawn into the core (the mid group of two Q3 units, the mid-gain shunt, the
+RFIN diodes on VSSIO, the feedback from the tank, the low-gain shunt, Le of
+215 pH and Lb of 0.62 nH) by ``make crossings`` (``signoff run
+crossings/crossings.toml -j 2``) on commit 5959ebb, whose circuits are those
+of the sign-off run of the README. Every testbench simulates the core from
+its extracted layout. The verdict was SIGNOFF PASS, with all 19 rows met
+(two of them stretch rows), in 66 minutes on 8 cores shared with two
+sign-off runs and the model records.
 
-The table below gives each row's worst figure at each corner, over both gain
-modes, every wake, both power-down phases and both VSSIO inductances. It was
+The table below gives each row's worst figure at each corner, over every gain
+mode, every wake, both power-down phases and both VSSIO inductances. It was
 printed by ``python3 doc/tables.py corners crossings/crossings.toml
 build/signoff/crossings/spec/values.csv`` from that run.
 
@@ -191,35 +193,35 @@ build/signoff/crossings/spec/values.csv`` from that run.
      - passive_bcs_ss_hot
    * - High-gain S21, least across 7.125 to 8.4 GHz (dB)
      - 12 dB or more
-     - 15.733
-     - 14.334
-     - 16.412
-     - 14.976
-     - 15.04
-     - 13.08
+     - 15.896
+     - 14.676
+     - 16.793
+     - 15.12
+     - 15.413
+     - 13.127
    * - High-gain S11, greatest across the band (dB)
      - -8 dB or less
-     - -13.978
-     - -18.294
-     - -13.024
-     - -12.885
-     - -20.973
-     - -13.812
+     - -11.906
+     - -15.653
+     - -10.997
+     - -11.351
+     - -16.177
+     - -12.601
    * - Low-gain S11, greatest across the band (dB)
      - -8 dB or less
-     - -11.662
-     - -13
-     - -12.687
-     - -10.905
-     - -14.12
-     - -10.857
+     - -11.029
+     - -12.234
+     - -11.907
+     - -10.403
+     - -13.134
+     - -10.348
    * - Low-gain stability factor mu, least from 0.1 to 30 GHz
      - 1 or more
      - 1.0051
-     - 1.0052
      - 1.0051
      - 1.0051
-     - 1.0052
+     - 1.0051
+     - 1.0051
      - 1.0052
    * - High-gain stability factor mu, least from 0.1 to 30 GHz
      - 1 or more
@@ -229,114 +231,146 @@ build/signoff/crossings/spec/values.csv`` from that run.
      - 1.005
      - 1.005
      - 1.0051
+   * - Mid-gain S11, greatest across the band (dB)
+     - -8 dB or less
+     - -11.997
+     - -13.995
+     - -12.502
+     - -11.216
+     - -15.336
+     - -11.483
+   * - Mid-gain stability factor mu, least from 0.1 to 30 GHz
+     - 1 or more
+     - 1.005
+     - 1.0051
+     - 1.005
+     - 1.005
+     - 1.0051
+     - 1.0051
    * - High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band (dB)
      - 4 dB or less
-     - 1.3461
-     - 1.9989
-     - 1.0459
-     - 1.9428
-     - 1.3811
-     - 2.5965
+     - 1.4386
+     - 2.1069
+     - 1.1193
+     - 2.0682
+     - 1.4621
+     - 2.7356
    * - High-gain S21 less low-gain S21 at 7.7 GHz (dB)
      - 12 to 18 dB
-     - 15.541
-     - 15.169
-     - 15.561
-     - 15.467
-     - 15.215
-     - 15.092
+     - 15.815
+     - 15.405
+     - 15.802
+     - 15.657
+     - 15.555
+     - 15.386
+   * - High-gain S21 less mid-gain S21 at 7.7 GHz (dB)
+     - 4 to 8 dB
+     - 7.0329
+     - 6.6348
+     - 7.0053
+     - 6.7526
+     - 6.9285
+     - 6.5676
    * - Supply current with enable low (uA)
      - 1 uA or less
-     - 0.0068971
-     - 0.541
-     - 0.01694
-     - 0.54049
-     - 0.0068232
-     - 0.064664
+     - 0.0075031
+     - 0.63953
+     - 0.022129
+     - 0.63901
+     - 0.007407
+     - 0.070285
    * - Emitter current of Q1 against N times IREF, both modes (%)
      - 20 % or less
-     - 7.9873
-     - 7.1357
-     - 11.889
-     - 8.9611
-     - 5.2335
-     - 4.9448
+     - 2.936
+     - 2.2526
+     - 2.7397
+     - 2.7302
+     - 2.3099
+     - 4.9787
    * - Active supply power with the bias reference current included, both modes (mW)
      - 16 mW or less
-     - 9.0947
-     - 9.259
-     - 9.6554
-     - 9.3776
-     - 8.9202
-     - 7.719
+     - 8.6951
+     - 8.857
+     - 8.8899
+     - 8.8701
+     - 8.6848
+     - 7.5877
    * - From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst (ns)
      - 300 ns or less
-     - 184.34
-     - 130.07
-     - 182.72
-     - 190.66
-     - 126.32
-     - 142.1
+     - 202.16
+     - 144.49
+     - 183.78
+     - 212.41
+     - 138.2
+     - 145.07
    * - Transient tone gain at 7.7 GHz in high gain, whole circuit from enable (dB)
      - 12 dB or more
-     - 15.682
-     - 14.359
-     - 16.452
-     - 14.899
-     - 15.109
-     - 13.018
+     - 16.024
+     - 14.775
+     - 16.835
+     - 15.216
+     - 15.554
+     - 13.329
    * - Least collector-emitter voltage of Q1 through the burst, the model's floor (V)
      - 0.4 V or more
-     - 0.51225
-     - 0.68672
-     - 0.53398
-     - 0.68519
-     - 0.50595
-     - 0.65428
-   * - Stability factor mu, least from 0.1 to 100 GHz in both modes, with VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH)
+     - 0.48535
+     - 0.63363
+     - 0.48101
+     - 0.64345
+     - 0.47646
+     - 0.64297
+   * - Stability factor mu, least from 0.1 to 100 GHz in every gain mode, with VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH)
      - 1 or more
-     - 1.0025
-     - 1.0025
+     - 1.0022
+     - 1.0023
+     - 1.0022
      - 1.0024
+     - 1.0022
      - 1.0025
-     - 1.0026
-     - 1.0027
    * - High-gain S21, least across 7.125 to 8.4 GHz, in the environment (dB)
      - 12 dB or more
-     - 15.037
-     - 13.726
-     - 15.703
-     - 14.326
-     - 14.356
-     - 12.488
-   * - S11 in both modes, greatest across the band, in the environment (dB)
+     - 15.195
+     - 14.049
+     - 16.051
+     - 14.414
+     - 14.7
+     - 12.581
+   * - S11 in every gain mode, greatest across the band, in the environment (dB)
      - -8 dB or less
-     - -11.995
-     - -13.369
-     - -12.111
-     - -11.209
-     - -14.56
-     - -11.065
+     - -11.379
+     - -12.614
+     - -10.547
+     - -10.708
+     - -13.587
+     - -10.561
    * - High-gain S21 less low-gain S21 at 7.7 GHz, in the environment (dB)
      - 12 to 18 dB
-     - 14.884
-     - 14.677
-     - 14.879
-     - 14.882
-     - 14.644
-     - 14.615
+     - 15.174
+     - 14.83
+     - 15.134
+     - 15.102
+     - 14.891
+     - 14.841
+   * - High-gain S21 less mid-gain S21 at 7.7 GHz, in the environment (dB)
+     - 4 to 8 dB
+     - 6.6655
+     - 6.3858
+     - 6.6242
+     - 6.4546
+     - 6.5982
+     - 6.3258
 
 No block stops working at a crossing and no row is missed. The worst NF is
-2.60 dB at passive_bcs_ss_hot, where slow HBTs at 125 C meet low-resistance
-passives, against 2.59 dB at the sign-off corner ss_hot; the crossing record
-of the design before the protected input gave 2.71 dB there (commit 6928b4a)
-and, run again on commit 5ae7cc3, 2.83 dB. High-gain S21 is least there too,
-13.08 dB, and 12.49 dB in the environment. The least mu in the environment
-is 1.0024 at passive_wcs_ff_cold. The Q1 bias error reaches 11.9 % at
-passive_wcs_ff_cold, against its row of 20 %. The longest wake is
-191 ns at passive_wcs_ff_hot. The power-down current reaches 0.54 uA at the
-two fast, hot corners, with the RFIN diodes' leakage in it; its row is a
-stretch row of 1 uA.
+2.74 dB at passive_bcs_ss_hot, where slow HBTs at 125 C meet low-resistance
+passives, against 2.75 dB at the sign-off corner ss_hot; before the mid-gain
+mode and the drawn RF path the record gave 2.60 dB there (commit 90ed4f9).
+High-gain S21 is least there too, 13.13 dB, and 12.58 dB in the environment.
+The mid step stays within 6.57 to 7.03 dB, and 6.33 to 6.67 dB in the
+environment. The least mu in the environment is 1.0022, at three of the
+crossings. The longest wake is 212 ns at passive_wcs_ff_hot, and the least
+Vce of Q1 through the burst 0.476 V at passive_bcs_ss_cold. The power-down
+current reaches 0.64 uA at the two fast, hot corners, with the RFIN diodes'
+leakage in it; its row is a stretch row of 1 uA.
 
 4 Results on the first cut
 ==========================
