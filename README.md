@@ -91,7 +91,7 @@ The table gives the worst figure of each row over the five corners and, where th
 | High-gain S21 less low-gain S21 at 7.7 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 to 18 dB | 14.622 dB | ff_cold | extracted core | 14.779 |
 | High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5903 dB | ss_hot | extracted core | 1.5878 |
 
-The input was chosen for a worst NF of 2.3 dB with S11 of -10 dB in both modes and S21 of 14 dB. It gives 2.59 dB, 0.29 dB over that aim, with S11 of -10.62 and -9.31 dB and S21 of 13.07 dB, all at ss_hot, and every row holds. The diodes, pad and wire put about 135 fF at RFIN, where only Lb is off chip. With nothing to hold the match the NF is 1.96 dB with S11 of -5.2 dB, and every element that holds it over the corners costs noise. Feedback from the tank costs least (2.45 dB) but matches high gain only and leaves the environment unstable, so the built input adds the low-gain shunt and an Lb of 0.62 nH, which holds the environment's mu and mu' from 10 to 25 GHz at 1.0045 for 0.1 dB of NF. The trade table is `doc/input_match.txt` (`make circles` on commit 35f06e2, design notes section 1, failure notes 47 to 53). At the crossing corners the worst NF is 2.60 dB (`make crossings` on commit 90ed4f9, `doc/crossings.rst`). S22 is no row, because the output drives the on-chip second stage (-6.3 dB in high gain at ss_hot, datasheet). `signoff/pending` holds no row.
+The input was chosen for a worst NF of 2.3 dB with S11 of -10 dB in every mode and S21 of 14 dB. It gives 2.75 dB at ss_hot, 0.45 dB over that aim, with S11 of -9.64, -9.55 and -8.97 dB in high, mid and low gain and S21 of 12.95 dB, all at ss_hot, and every row of the specification holds. The diodes, pad and wire put about 135 fF at RFIN, where only Lb is off chip, and every element that holds the match over the corners costs noise: the trade table of the lumped input is `doc/input_match.txt` (`make circles` on commit 35f06e2, design notes section 1), which gave 2.59 dB. Drawing the RF path into the core cost 0.02 dB (failure note 68), and the mid-gain shunt's switch, off in high gain, 0.14 dB (failure note 71). Mid gain is about 6.6 to 7.0 dB below high gain at every corner and 6.3 to 7.5 dB over mismatch (design notes, section 7). At the crossing corners the worst NF is 2.74 dB (`make crossings` on commit 5959ebb, `doc/crossings.rst`). S22 is no row, because the output drives the on-chip second stage (datasheet). `signoff/pending` holds one project row, `model_iip3_close`: with the RF path drawn the model's low-gain fit lands on another solution and its IIP3 with tones 40 MHz apart is 1.05 dB off the transistors at tt, against 1 dB (failure note 70).
 
 ## 4 Use
 
@@ -101,8 +101,8 @@ The commands run with the kit under `$PDK_ROOT` and need `signoff`, the sign-off
 |---------|--------------|
 | `.ci/run` | checks the tools and the kit, prints `signoff/pending`, runs `make check` (pytest, layout, kit rules, `signoff run` of both configurations) |
 | `make sim` | every bench at one corner (`CORNER=tt`) and the results table |
-| `make gds`, `make rules` | the drawn core, its kit-rule figures, AC-ground inductances and current density |
-| `make circles`, `make crossings`, `make ground` | the input trade study, the crossing corners and the VSS inductance sweep, outside CI |
+| `make gds`, `make rules` | the drawn core and its LEF abstract, its kit-rule figures, AC-ground inductances and current density |
+| `make circles`, `make crossings`, `make ground` | the input trade study (it stops since the match is drawn into the core), the crossing corners and the VSS inductance sweep, outside CI |
 | `make records`, `make linearity-check`, `make datasheet` | model records, the 10 MHz two-tone check and the datasheet of an exported commit (`REV=commit`) |
 
 On a fresh clone of commit 459f80e with an empty HOME, `.ci/run` took 20.5 minutes on 8 cores and both configurations ended SIGNOFF PASS with the lock compared (design notes, section 6).
