@@ -2,7 +2,7 @@
 # Makefile  simulation and sign-off of lamband
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
-BENCHES := burst swing linearity model model_full model_close environment supply density sparam_hg gain_step sparam_lg sparam_mg noise_hg
+BENCHES := burst burst_modes swing linearity model model_full model_close environment supply density sparam_hg gain_step sparam_lg sparam_mg noise_hg
 CORNER  ?= tt
 JOBS    ?= 8
 GROUND  ?= 5,10,15,20,30,40,50,75,100

@@ -12,21 +12,16 @@
 * (shorter than the one-shot), warm high-gain wake at 330 ns, low gain from
 * 610 ns, 240 ns power-down from 760 ns, low-gain wake at 1000 ns. Each wake
 * has 280 ns, 70 ns more than the slowest wake, and the envelope is flat over
-* the last 28 ns that give its settled level.
-*
-* Then every other change of mode while enabled: high gain at 1280 ns, mid
-* gain at 1380 ns, high gain at 1500 ns, a 40 ns power-down from 1600 ns in
-* which GMID rises, mid-gain wake at 1640 ns, low gain at 1920 ns and mid gain
-* at 2070 ns. A change to low gain settles up to 81 ns after its edge
-* (ss_hot), so it is held 150 ns, and every other change 100 ns or more.
+* the last 28 ns that give its settled level. A change to low gain settles up
+* to 81 ns after its edge (ss_hot), so it is held 150 ns. The other changes
+* of mode run in burst_modes.sp beside this deck.
 vdd     vdd   0            pwl(0 0 5n {vdd})
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 760n {vdd} 760.1n 0 1000n 0 1000.1n {vdd}
-+                          1600n {vdd} 1600.1n 0 1640n 0 1640.1n {vdd})
+ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 760n {vdd} 760.1n 0 1000n 0 1000.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0 1280n 0 1280.1n {vdd} 1920n {vdd} 1920.1n 0 2070n 0 2070.1n {vdd})
+vgsel   gsel_drive 0       pwl(0 {vdd} 610n {vdd} 610.1n 0)
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       pwl(0 0 1380n 0 1380.1n {vdd} 1500n {vdd} 1500.1n 0 1620n 0 1620.1n {vdd})
+vgmid   gmid_drive 0       0
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
@@ -47,7 +42,7 @@ rload   rfout 0            50
 * their flattened names (xcascode_casc, xbias_fast), which are labelled.
 .save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
 * 13 points a period of the tone, which the lock-in of the post resolves
-.tran 10p 2170n 0 10p
+.tran 10p 1280n 0 10p
 
 .control
 set wr_singlescale

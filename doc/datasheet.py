@@ -200,17 +200,20 @@ def plots(run, folder):
     fig.savefig(folder / "noise.png", dpi=80)
     plt.close(fig)
 
-    # burst envelope
-    tab = read_wrdata(run.spec / "burst" / "tt" / "tran.dat", min_rows=4)
-    t_env, env = settle.tone_envelope(tab["time"], real_column(tab, "v(rfout)"), 7.7e9, 0.0,
-                                      float(tab["time"][-1]), samples_per_period=13)
-    step = max(1, len(t_env) // 4000)
-    fig, ax = plt.subplots(figsize=(8, 2.8))
-    ax.plot(t_env[::step] * 1e9, 1e3 * env[::step], color="k")
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("RFOUT tone (mV peak)")
-    ax.set_title("burst at tt: wakes in every gain mode and the changes between them", fontsize=9)
-    ax.grid(True, alpha=0.3)
+    # burst envelopes
+    fig, axes = plt.subplots(2, 1, figsize=(8, 5))
+    for ax, bench, title in zip(axes, ("burst", "burst_modes"),
+                                ("burst at tt: the specification's wakes and the change to low gain",
+                                 "burst_modes at tt: every other change of gain mode and the mid-gain wake")):
+        tab = read_wrdata(run.spec / bench / "tt" / "tran.dat", min_rows=4)
+        t_env, env = settle.tone_envelope(tab["time"], real_column(tab, "v(rfout)"), 7.7e9, 0.0,
+                                          float(tab["time"][-1]), samples_per_period=13)
+        step = max(1, len(t_env) // 4000)
+        ax.plot(t_env[::step] * 1e9, 1e3 * env[::step], color="k")
+        ax.set_xlabel("time (ns)")
+        ax.set_ylabel("RFOUT tone (mV peak)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(folder / "burst.png", dpi=80)
     plt.close(fig)
@@ -388,7 +391,8 @@ def main():
         left_out = absent(mode)
         if left_out:
             out += [f"The swing, supply, linearity and burst benches do not run {name}, so its NF, IIP3 "
-                    "and wake-up come from the transistor runs of the model bench, and the rows below "
+                    "and wake-up come from the transistor runs of the model bench (burst_modes wakes the "
+                    "whole circuit once in mid gain, section 7 of the design notes), and the rows below "
                     "are not given:", ""] + [f"* {label}" for label in left_out] + [""]
         number_of += 1
 
@@ -474,7 +478,7 @@ def main():
             "(run A, sparam benches):", "", ".. image:: sparam.png", "",
             "NF of the extracted core, high gain from noise_hg and mid and low gain from the",
             "model bench's transistor run (run A):", "", ".. image:: noise.png", "",
-            "Tone at RFOUT through the burst at tt (extracted core, run A, burst):", "",
+            "Tone at RFOUT through the burst benches at tt (extracted core, run A, burst and burst_modes):", "",
             ".. image:: burst.png", ""]
 
     target = Path(args.out)

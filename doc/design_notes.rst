@@ -357,4 +357,4 @@ The figures below are the worst over the five corners of the sign-off run of com
      - 0.051 dB
      - ss_hot
 
-In the environment bench, mid gain's least mu is 1.0029 and its greatest S11 -10.28 dB (ss_hot). The burst bench raises GMID in high gain, lowers it again, wakes once in mid gain and changes from mid to low gain and back, after the wakes of the specification: the mid-gain wake takes 124 to 210 ns, like the others, the slowest change of mode settles in 81 ns (high to low gain at ss_hot), and the least Vce of Q1 through every change is 0.485 V at ss_cold.
+In the environment bench, mid gain's least mu is 1.0029 and its greatest S11 -10.28 dB (ss_hot). Beside the specification's burst, the ``burst_modes`` bench wakes the whole circuit cold in high gain, raises GMID and lowers it again, goes to low gain and back, wakes once in mid gain after a 40 ns power-down in which GMID rises, and changes from mid to low gain and back (failure note 74). The mid-gain wake takes 124 to 210 ns, like the others, the slowest change of mode settles in 81 ns (high to low gain at ss_hot, in the burst), and the least Vce of Q1 through every change is 0.486 V at ss_cold (project rows ``wake_up_modes`` and ``vce_q1_modes``).

@@ -24,7 +24,7 @@ d2728d2, which renamed the ground node to vss. Note 36 comes from the
 model bench in the ``.ci/run`` of a fresh clone of commit ce4db19. Notes 47 to
 54 come from ``signoff sim`` runs of the benches that each names on the
 extracted core with the RFIN diodes in place, on the commit or on copies of
-the commit that each names, and note 52 from the schematic. Notes 55 to 73
+the commit that each names, and note 52 from the schematic. Notes 55 to 74
 name their own runs.
 
 1 Bench reference current three times too high
@@ -1152,3 +1152,19 @@ and the patched core's collector was shorted to VSS. The block now sits
 beyond the output block; on a patched copy of commit 22a33f2, LVS and DRC
 pass and the environment bench gives a high-gain mu of -1.04 at tt against
 its row's 1.
+
+74 The burst with every change of mode ran past the time-out
+============================================================
+
+With the mode changes and the mid-gain wake added after the specification's
+burst, the one deck simulated 2170 ns, and a corner took 13 to 14 minutes of
+one core on a shared machine. In the run ``make datasheet REV=22a33f2``,
+made beside the model records and the crossings, ss_hot had not finished
+after the sign-off's 30 minutes, so the wake-up, function and Vce rows had no
+value there. The changes now run in a deck of their own, ``burst_modes``
+(1340 ns, a cold high-gain wake, every change of mode that the burst does not
+make, and the mid-gain wake), beside the burst (1280 ns). ``signoff sim
+signoff/lna.toml burst burst_modes --corner tt,ss_hot,ss_cold -j 6`` took
+11.3 minutes for all six runs, and every row held: the longest wake was
+210.3 ns at ss_hot in either deck, and the least Vce of Q1 0.486 V at
+ss_cold in the change from mid to high gain.
