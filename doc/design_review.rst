@@ -32,9 +32,9 @@ their last column. Rows DR-34 to DR-42 come from the review of the design in
 its environment, on copies of the extracted decks of commit 5ae7cc3, and from
 a second review of the protected input and the modes that it proposed. Rows
 DR-43 to DR-46 were found while the protected input was built, with figures
-from the runs named in ``doc/failures.rst``, notes 47 to 59. DR-47 to DR-50
+from the runs named in ``doc/failures.rst``, notes 47 to 59. DR-47 to DR-51
 were found while the mid-gain mode and the drawn RF path were built, with
-figures from the runs named in ``doc/failures.rst``, notes 61 to 71.
+figures from the runs named in ``doc/failures.rst``, notes 61 to 74.
 
 .. list-table::
    :header-rows: 1
@@ -506,6 +506,16 @@ figures from the runs named in ``doc/failures.rst``, notes 61 to 71.
        resistor bodies leave 5.9 fF from RFIN to VSS in the extraction.
      - ``env_mu`` in every mode, with the RF path's returns under their own
        inductances.
+   * - DR-51
+     - medium
+     - The burst with every change of mode and the mid-gain wake simulated
+       2170 ns in one deck, and at ss_hot on a loaded machine it ran past
+       the sign-off's 30-minute time-out, which leaves the wake-up rows
+       without a value (failure note 74).
+     - The specification's burst and a ``burst_modes`` deck with the other
+       changes and the mid-gain wake run side by side.
+     - ``wake_up``, ``function``, ``vce_q1_burst``, ``wake_up_modes`` and
+       ``vce_q1_modes`` at every corner.
 
 2 Budgets
 =========

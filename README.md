@@ -109,4 +109,4 @@ On a fresh clone of commit 459f80e with an empty HOME, `.ci/run` took 20.5 minut
 
 ## 5 Files
 
-`circuits/` holds one block a file (`lna_core.spice` is the drawn core, `rfpath.spice` the RF path inside it, `lna.spice` the top level with the coils and the RFIN diodes, `protection.spice` the RFIN diodes), `layout/lna_core.py` draws the core, `benches/` holds the decks and the model, environment and density benches, `lamband/` the measurement code, `model/` the Verilog-A model, `design/input_match.py` the trade study, `signoff/` the two configurations and `pending`, `crossings/` the crossing corners, `tests/` the pytest cases and the planted faults, and `doc/` the datasheet, design notes, design review, failures and records.
+`circuits/` holds one block a file (`lna_core.spice` is the drawn core, `rfpath.spice` the RF path inside it, `lna.spice` the top level with the coils and the RFIN diodes, `protection.spice` the RFIN diodes), `layout/lna_core.py` draws the core and writes its LEF abstract (`build/gds/lna_core.lef`, which the sign-off's LEF check reads), `benches/` holds the decks and the model, environment and density benches, `lamband/` the measurement code, `model/` the Verilog-A model, `design/input_match.py` the trade study, `signoff/` the two configurations and `pending`, `crossings/` the crossing corners, `tests/` the pytest cases and the planted faults, and `doc/` the datasheet, design notes, design review, failures and records.
