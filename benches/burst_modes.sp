@@ -8,20 +8,21 @@
 * ============================================================================
 * Sequence
 * ============================================================================
-* Supply up with Cdec empty and a cold high-gain wake at 20 ns, then mid gain
-* at 300 ns, high gain at 420 ns, low gain at 520 ns and high gain at 670 ns,
-* a 40 ns power-down from 770 ns in which GMID rises, a mid-gain wake at
-* 810 ns, low gain at 1090 ns and mid gain at 1240 ns. A change to low gain
-* settles up to 81 ns after its edge (ss_hot), so it is held 150 ns, and
-* every other change 100 ns or more. The specification's burst runs in
-* burst.sp beside this deck.
-vdd     vdd   0            pwl(0 0 5n {vdd})
+* From the low-gain operating point with GMID high: mid gain at 20 ns, low
+* gain at 120 ns, high gain at 280 ns (GMID falls 10 ns before), mid gain at
+* 380 ns, high gain at 500 ns, then a 40 ns power-down from 600 ns in which
+* GMID rises, and a mid-gain wake at 640 ns. A change to low gain settles up
+* to 81 ns after its edge (ss_hot), so it is held 150 ns, a change to mid
+* gain up to 68 ns, so 120 ns, and every other change 100 ns. The
+* specification's burst, with its cold and warm wakes and the change from
+* high to low gain, runs in burst.sp beside this deck.
+vdd     vdd   0            {vdd}
 xiref   iref               bench_iref
-ven     en_drive   0       pwl(0 0 20n 0 20.1n {vdd} 770n {vdd} 770.1n 0 810n 0 810.1n {vdd})
+ven     en_drive   0       pwl(0 {vdd} 600n {vdd} 600.1n 0 640n 0 640.1n {vdd})
 ren     en_drive   en      1k
-vgsel   gsel_drive 0       pwl(0 {vdd} 520n {vdd} 520.1n 0 670n 0 670.1n {vdd} 1090n {vdd} 1090.1n 0 1240n 0 1240.1n {vdd})
+vgsel   gsel_drive 0       pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0 280n 0 280.1n {vdd})
 rgsel   gsel_drive gsel    1k
-vgmid   gmid_drive 0       pwl(0 0 300n 0 300.1n {vdd} 420n {vdd} 420.1n 0 790n 0 790.1n {vdd})
+vgmid   gmid_drive 0       pwl(0 {vdd} 270n {vdd} 270.1n 0 380n 0 380.1n {vdd} 500n {vdd} 500.1n 0 620n 0 620.1n {vdd})
 rgmid   gmid_drive gmid    1k
 
 * ============================================================================
@@ -37,7 +38,7 @@ rload   rfout 0            50
 * their flattened names (xcascode_casc, xbias_fast), which are labelled.
 .save v(rfout) i(vdd) v(xdut.xcore.xcascode_casc) v(xdut.emit) v(xdut.xcore.xbias_fast) @l.xdut.xlout.lcoil[i]
 * 13 points a period of the tone, which the lock-in of the post resolves
-.tran 10p 1340n 0 10p
+.tran 10p 920n 0 10p
 
 .control
 set wr_singlescale

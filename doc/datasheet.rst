@@ -9,11 +9,13 @@ lamband UWB low-noise amplifier
 1 Description
 =============
 
-lamband is a duty-cycled low-noise amplifier with two gain modes for the
+lamband is a duty-cycled low-noise amplifier with three gain modes for the
 UWB receiver of an automotive digital key, covering 7.125 to 8.4 GHz on IHP
 SG13G2. An npn13G2 cascode with inductive emitter degeneration sets the
 noise and the 50 ohm input match. A current-steering pair, 2 against 9
-emitter units, gives the gain step. A diode-connected reference fed from
+emitter units, gives the gain step of low gain. Three of the nine steering
+units have a base of their own, which GMID ties to the cascode base in high
+gain for a mid-gain step of about 6.5 dB. A diode-connected reference fed from
 IREF biases the input device through an rppd resistor, which a self-timed
 fast-charge path bypasses at enable. Power-down switches cut the bias and
 hold the DC-blocked nodes. The kit's 2 kV HBM diodes protect RFIN and return
@@ -22,29 +24,31 @@ the input device holds the high-gain match, and a shunt at RFIN switched in
 by GSEL holds the low-gain match.
 
 Figures of the extracted core come from run A. The drawn core is simulated
-from its layout with capacitance extracted, and the coils, Cin, the feedback,
-the low-gain shunt, the RFIN diodes and the output tap around it are the
-schematic's lumped parts. Model
+from its layout with capacitance extracted, and the coils and the RFIN diodes
+around it are the schematic's lumped parts. Model
 figures come from the Verilog-A model, fitted by the model bench at each
 corner of run A, and the longer model records from run C.
 
 ::
 
- 50 ohm   Lb 0.62 nH   bond wire   pad            Cin 1.4 pF   +--------------------------- lna_core ---------------------------+
- port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN ---||---- | Q1 3 x Nx=10 --- Q2 2 x Nx=10 --------------------------------+|-- Lout 0.97 nH -- VDD
-                                            |                  |  | emitter        Q3 9 x Nx=10, takes the current in low gain ||     C1 634 fF -- RFOUT
-                                            | RFIN diodes      |  Le 215 pH                                                     |     C2 152 fF, 10/500 ohm
-                                            | 5 kohm to VSSIO  | base of Q1 <- 70 fF, 1.2 kohm <- Q2 collector (feedback)       |
-                                            | 280 ohm to VSSIO | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)              |
-                                            |  in low gain     | base of Q3: 9 x (0.49 pF, 17 ohm)                              |
-                                                               | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                   |
-                                                               | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm        |
-                                                               | Rb 17 kohm <- VREF <- Qref <- IREF                             |
-                                                               | one-shot bypass, Cdec 14.7 pF                                  |
-                                                               | power-down and gain-select switches                            |
-                                                               +----------------------------------------------------------------+
+ 50 ohm   Lb 0.62 nH   bond wire   pad             +------------------------------ lna_core ------------------------------+
+ port ---- (Q 40) ----- 500 pH ---- 60 fF --+-- RFIN --| Cin 1.4 pF to the base of Q1 3 x Nx=10                              |-- COLL -- Lout 0.97 nH -- VDD
+                                            |          | 5 kohm to VSSIO, 280 ohm in low gain, 490 ohm in mid gain          |-- EMIT -- Le 215 pH -- VSS
+                                            | RFIN     | Q2 2 x Nx=10 on Q1, Q3 9 x Nx=10: 2 take the current in mid gain,  |-- RFOUT
+                                            | diodes   |   all 9 in low gain                                                |
+                                                       | feedback: Q2 collector, 1.2 kohm, 70 fF, base of Q1                |
+                                                       | output tap: C1 437 fF from the collector, C2 137 fF to VSS,        |
+                                                       |   10 ohm to RFOUT, 500 ohm from RFOUT to VSS                       |
+                                                       | base of Q2: 500 ohm to VDD, 2 x (0.98 pF, 10 ohm)                  |
+                                                       | base of Q3: 9 x (0.49 pF, 17 ohm)                                  |
+                                                       | collectors of Q3: 9 x 0.98 pF, 14 ohm to VDD                       |
+                                                       | local VDD decoupling: 8.4 pF, and 8.4 pF through 10 ohm            |
+                                                       | Rb 17 kohm <- VREF <- Qref <- IREF                                 |
+                                                       | one-shot bypass, Cdec 14.7 pF                                      |
+                                                       | power-down and gain-select switches                                |
+                                                       +--------------------------------------------------------------------+
 
-Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=fbe9d73`` in the export of commit fbe9d73 (fbe9d73cdfd4043c93ef191c04547e2d6767b1b4). Folders are those of the export. Each table names the run and the bench of its figures.
+Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=42581e3`` in the export of commit 42581e3 (42581e39cb34b8dfc3b39ddb3efccee51e5e8e3c). Folders are those of the export. Each table names the run and the bench of its figures.
 
 .. list-table::
    :header-rows: 1
@@ -57,26 +61,26 @@ Every figure of this datasheet comes from one of the runs below, made by ``make 
    * - A
      - ``signoff run signoff/lna.toml``
      - ``build/signoff/lna``
-     - PASS
+     - OPEN
    * - B
      - ``signoff run signoff/lna_core.toml``
      - ``build/signoff/lna_core``
      - PASS
    * - C
-     - make records, signoff sim signoff/lna.toml model_full and model/records.py at commit c07229a
+     - make records, signoff sim signoff/lna.toml model_full and model/records.py at commit 22a33f2
      - ``doc/model_records.csv``
-     - 2 failures
+     - 1 failures
    * - D
      - ``make gds``
      - ``build/gds/lna_core.gds``
      - GDS and rule figures
 
-The model records of run C were made on commit c07229a (c07229a810086dca4db1c2618f36181973923621), not on commit fbe9d73.
+The model records of run C were made on commit 22a33f2 (22a33f2fec7564e42a68fa3eb04bb0b0ff4ba26a), not on commit 42581e3.
 
 2 Pins
 ======
 
-The IP has eight pins. Logic levels are 0 V and VDD.
+The IP has nine pins. Logic levels are 0 V and VDD.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +112,37 @@ The IP has eight pins. Logic levels are 0 V and VDD.
      - 1 is active, 0 is power-down
    * - GSEL
      - input
-     - 1 is high gain, 0 is low gain
+     - 1 is high or mid gain, 0 is low gain
+   * - GMID
+     - input
+     - With GSEL high, 1 is mid gain and 0 is high gain
+
+The gain mode follows EN, GSEL and GMID as listed below. Tied low, GMID leaves the two modes of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 50
+
+   * - EN
+     - GSEL
+     - GMID
+     - Mode
+   * - 0
+     - x
+     - x
+     - power-down
+   * - 1
+     - 1
+     - 0
+     - high gain
+   * - 1
+     - 1
+     - 1
+     - mid gain, about 6.5 dB below high gain
+   * - 1
+     - 0
+     - x
+     - low gain, 12 to 18 dB below high gain
 
 3 Operating conditions
 ======================
@@ -180,7 +214,7 @@ mu is 0.965 at 17.0 GHz at ff_cold (failure note 47). The diodes' leakage is cou
 current of section 6, and their DC current at the swing bench's highest level, leakage and
 rectification together, in sections 4 and 5.
 
-The amplifier holds the rows of section 7 in the environment below, which the benches of the other sections leave ideal.
+The amplifier holds the rows of section 8 in the environment below, which the benches of the other sections leave ideal.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +234,7 @@ The amplifier holds the rows of section 7 in the environment below, which the be
 Above 40 pH in VSS the least mu falls below 1: 0.993 at 17.0 GHz in high gain at
 ff_cold with 45 pH in VSS and 40 pH in VSSIO (``python3 benches/environment/ground.py
 --values 40,45,50,60 -j 8``, the command of ``make ground``, on the extracted core of
-commit 8f7237b). With 40 pH in VSS every row of section 7 held at every corner with 10 to 1000 pH
+commit 8f7237b). With 40 pH in VSS every row of section 8 held at every corner with 10 to 1000 pH
 in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold (``signoff sim
 signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same
 commit); the sign-off runs VSSIO at 40 and 500 pH. Wires and vias that carry bias
@@ -242,43 +276,43 @@ The high gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - 15.15
-     - 15.73
-     - 13.07
-     - 15.64
-     - 14.37
+     - 15.54
+     - 15.90
+     - 12.95
+     - 15.98
+     - 14.71
      - extracted core, run A, sparam_hg
    * - S21 at 7.7 GHz
      - dB
-     - 15.47
-     - 16.01
-     - 13.60
-     - 16.08
-     - 14.71
+     - 15.94
+     - 16.42
+     - 13.89
+     - 16.62
+     - 15.18
      - extracted core, run A, sparam_hg
    * - NF, greatest in the band
      - dB
-     - 1.59
-     - 1.35
-     - 2.59
-     - 1.09
-     - 1.99
+     - 1.69
+     - 1.44
+     - 2.75
+     - 1.15
+     - 2.10
      - extracted core, run A, noise_hg
    * - S11, greatest in the band
      - dB
-     - -16.61
-     - -13.98
-     - -10.62
-     - -17.04
-     - -18.70
+     - -13.88
+     - -11.91
+     - -9.64
+     - -13.45
+     - -15.87
      - extracted core, run A, sparam_hg
    * - S22, greatest in the band
      - dB
-     - -7.95
-     - -6.64
-     - -6.30
-     - -9.73
-     - -9.49
+     - -8.29
+     - -6.74
+     - -6.26
+     - -10.75
+     - -10.38
      - extracted core, run A, sparam_hg
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -290,23 +324,23 @@ The high gain figures at each corner are listed below.
      - extracted core, run A, sparam_hg
    * - Input 1 dB compression
      - dBm
-     - -14.7
-     - -15.3
-     - -16.0
-     - -12.9
-     - -13.6
+     - -15.0
+     - -15.5
+     - -16.1
+     - -13.4
+     - -14.1
      - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - -1.2
-     - -2.3
-     - -1.0
-     - -0.8
-     - -0.3
+     - -1.8
+     - -2.7
+     - -1.7
+     - -1.6
+     - -1.7
      - extracted core, run A, model_full
    * - IIP3, tones 10 MHz apart at -30 dBm
      - dBm
-     - -4.2
+     - -4.6
      - 
      - 
      - 
@@ -314,46 +348,137 @@ The high gain figures at each corner are listed below.
      - extracted core, run A, linearity
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 153
-     - 184
-     - 207
+     - 169
+     - 202
+     - 210
      - 124
-     - 129
+     - 143
      - extracted core, run A, burst
    * - Active power, IREF included
      - mW
-     - 9.03
-     - 8.55
-     - 7.25
-     - 9.46
-     - 9.66
+     - 9.02
+     - 8.54
+     - 7.24
+     - 9.43
+     - 9.65
      - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
-     - 1.24
-     - 1.30
+     - 1.31
+     - 1.37
      - 1.08
-     - 1.46
-     - 1.15
+     - 1.56
+     - 1.23
      - extracted core, run A, swing
    * - RFIN peak at -11 dBm
      - V
-     - 0.160
      - 0.161
-     - 0.155
+     - 0.162
+     - 0.154
+     - 0.162
      - 0.159
-     - 0.158
      - extracted core, run A, swing
    * - Greater DC current of the two RFIN diodes at -11 dBm
      - pA
      - 1.500
      - 1.425
-     - 113.218
+     - 113.012
      - 1.575
-     - 116.824
+     - 117.942
      - extracted core, run A, swing
 
-5 Low gain
+5 Mid gain
+==========
+
+The mid gain figures at each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 6 8 8 8 8 8 22
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source and bench
+   * - S21, least in the band
+     - dB
+     - 8.10
+     - 8.27
+     - 6.04
+     - 9.04
+     - 7.68
+     - extracted core, run A, sparam_mg
+   * - S21 at 7.7 GHz
+     - dB
+     - 9.08
+     - 9.39
+     - 7.29
+     - 9.79
+     - 8.53
+     - extracted core, run A, sparam_mg
+   * - NF, greatest in the band
+     - dB
+     - 5.79
+     - 5.71
+     - 6.53
+     - 5.38
+     - 6.12
+     - extracted core, run A, model_full
+   * - S11, greatest in the band
+     - dB
+     - -13.46
+     - -12.00
+     - -9.55
+     - -16.64
+     - -14.34
+     - extracted core, run A, sparam_mg
+   * - S22, greatest in the band
+     - dB
+     - -8.05
+     - -7.16
+     - -6.55
+     - -9.94
+     - -9.15
+     - extracted core, run A, sparam_mg
+   * - mu, least from 0.1 to 30 GHz
+     - 
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - extracted core, run A, sparam_mg
+   * - IIP3, tones 350 MHz apart at -25 dBm
+     - dBm
+     - -0.7
+     - -1.1
+     - -0.9
+     - -0.7
+     - 0.3
+     - extracted core, run A, model_full
+   * - Wake-up, -40 dBm tone within 1 dB
+     - ns
+     - 168
+     - 199
+     - 210
+     - 124
+     - 144
+     - extracted core, run A, model_full
+
+The swing, supply, linearity and burst benches do not run mid gain, so its NF, IIP3 and wake-up come from the transistor runs of the model bench (burst_modes wakes the whole circuit once in mid gain, section 7 of the design notes), and the rows below are not given:
+
+* Input 1 dB compression
+* IIP3, tones 10 MHz apart at -30 dBm
+* Active power, IREF included
+* Greatest HBT Vce at input compression
+* RFIN peak at -11 dBm
+* Greater DC current of the two RFIN diodes at -11 dBm
+
+6 Low gain
 ==========
 
 The low gain figures at each corner are listed below.
@@ -372,43 +497,43 @@ The low gain figures at each corner are listed below.
      - Source and bench
    * - S21, least in the band
      - dB
-     - -0.75
-     - -0.51
-     - -2.74
-     - 0.18
-     - -1.21
+     - -0.98
+     - -0.78
+     - -3.07
+     - 0.02
+     - -1.43
      - extracted core, run A, sparam_lg
    * - S21 at 7.7 GHz
      - dB
-     - 0.10
-     - 0.47
-     - -1.73
-     - 0.90
-     - -0.49
+     - 0.30
+     - 0.61
+     - -1.64
+     - 1.18
+     - -0.24
      - extracted core, run A, sparam_lg
    * - NF, greatest in the band
      - dB
-     - 9.55
-     - 9.54
-     - 10.47
-     - 9.05
-     - 9.96
+     - 9.70
+     - 9.68
+     - 10.64
+     - 9.23
+     - 10.15
      - extracted core, run A, model_full
    * - S11, greatest in the band
      - dB
-     - -12.72
-     - -11.66
-     - -9.31
-     - -16.34
-     - -13.28
+     - -11.96
+     - -11.03
+     - -8.97
+     - -14.94
+     - -12.47
      - extracted core, run A, sparam_lg
    * - S22, greatest in the band
      - dB
-     - -7.24
-     - -6.62
-     - -6.26
-     - -8.35
-     - -7.97
+     - -6.86
+     - -6.30
+     - -6.00
+     - -7.85
+     - -7.55
      - extracted core, run A, sparam_lg
    * - mu, least from 0.1 to 30 GHz
      - 
@@ -420,35 +545,35 @@ The low gain figures at each corner are listed below.
      - extracted core, run A, sparam_lg
    * - Input 1 dB compression
      - dBm
-     - -14.3
-     - -14.6
-     - -15.4
+     - -14.2
+     - -14.5
+     - -15.2
      - -13.0
-     - -13.6
+     - -13.4
      - extracted core, run A, swing
    * - IIP3, tones 350 MHz apart at -25 dBm
      - dBm
-     - 0.2
-     - -0.7
-     - 0.3
-     - 0.2
-     - 1.8
+     - -0.2
+     - -1.0
+     - -0.0
+     - -0.1
+     - 1.3
      - extracted core, run A, model_full
    * - Wake-up, -40 dBm tone within 1 dB
      - ns
-     - 153
-     - 184
-     - 207
-     - 123
-     - 129
+     - 168
+     - 199
+     - 210
+     - 124
+     - 144
      - extracted core, run A, burst
    * - Active power, IREF included
      - mW
-     - 9.52
-     - 9.09
-     - 7.41
-     - 10.15
-     - 10.27
+     - 9.16
+     - 8.70
+     - 7.28
+     - 9.77
+     - 9.82
      - extracted core, run A, supply
    * - Greatest HBT Vce at input compression
      - V
@@ -460,25 +585,29 @@ The low gain figures at each corner are listed below.
      - extracted core, run A, swing
    * - RFIN peak at -11 dBm
      - V
-     - 0.149
-     - 0.150
-     - 0.141
-     - 0.153
      - 0.148
+     - 0.149
+     - 0.140
+     - 0.153
+     - 0.147
      - extracted core, run A, swing
    * - Greater DC current of the two RFIN diodes at -11 dBm
      - pA
      - 1.500
      - 1.425
-     - 90.155
+     - 89.903
      - 1.575
-     - 102.101
+     - 101.740
      - extracted core, run A, swing
 
-6 Gain step, power-down and mismatch
-====================================
+The swing, supply, linearity and burst benches do not run low gain, so its NF, IIP3 and wake-up come from the transistor runs of the model bench (burst_modes wakes the whole circuit once in mid gain, section 7 of the design notes), and the rows below are not given:
 
-The gain step and the power-down current do not depend on the mode.
+* IIP3, tones 10 MHz apart at -30 dBm
+
+7 Gain steps, power-down and mismatch
+=====================================
+
+The gain steps and the power-down current at each corner are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -492,26 +621,34 @@ The gain step and the power-down current do not depend on the mode.
      - ff_cold
      - ff_hot
      - Source and bench
-   * - Gain step at 7.7 GHz
+   * - Gain step at 7.7 GHz, high less low gain
      - dB
-     - 15.37
-     - 15.54
-     - 15.32
-     - 15.18
-     - 15.19
+     - 15.64
+     - 15.81
+     - 15.53
+     - 15.44
+     - 15.42
+     - extracted core, run A, gain_step
+   * - Mid-gain step at 7.7 GHz, high less mid gain
+     - dB
+     - 6.86
+     - 7.03
+     - 6.60
+     - 6.83
+     - 6.65
      - extracted core, run A, gain_step
    * - Power-down current, IREF included
      - uA
-     - 0.014
-     - 0.007
-     - 0.065
-     - 0.025
-     - 0.354
+     - 0.018
+     - 0.008
+     - 0.070
+     - 0.034
+     - 0.460
      - extracted core, run A, supply
 
-Over 20 fixed-seed mismatch samples at tt the gain step lies between 14.53 and 16.21 dB (extracted core, run A, gain_step).
+Over 20 fixed-seed mismatch samples at tt the gain step lies between 15.03 and 16.88 dB (extracted core, run A, gain_step).
 
-7 Environment and current density
+8 Environment and current density
 =================================
 
 With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the worse of the two) and twice the estimated inductance of each on-chip AC-ground connection (at least 30 pH), the figures at each corner are listed below, with the greatest ratio of current to the corner's rating over every wire and via group that carries bias current.
@@ -528,7 +665,7 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the wor
      - ff_cold
      - ff_hot
      - Source and bench
-   * - High-gain mu, least from 0.1 to 100 GHz
+   * - High gain mu, least from 0.1 to 100 GHz
      - 
      - 1.005
      - 1.005
@@ -536,7 +673,15 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the wor
      - 1.005
      - 1.005
      - extracted core, run A, environment
-   * - Low-gain mu, least from 0.1 to 100 GHz
+   * - Mid gain mu, least from 0.1 to 100 GHz
+     - 
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.005
+     - extracted core, run A, environment
+   * - Low gain mu, least from 0.1 to 100 GHz
      - 
      - 1.005
      - 1.005
@@ -546,35 +691,51 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the wor
      - extracted core, run A, environment
    * - High-gain S21, least in the band
      - dB
-     - 14.50
-     - 15.05
-     - 12.56
-     - 14.97
-     - 13.77
+     - 14.86
+     - 15.22
+     - 12.47
+     - 15.28
+     - 14.09
      - extracted core, run A, environment
-   * - High-gain S11, greatest in the band
+   * - High gain S11, greatest in the band
      - dB
-     - -16.75
-     - -13.92
-     - -11.60
-     - -14.30
-     - -20.02
+     - -14.25
+     - -12.15
+     - -10.81
+     - -11.85
+     - -16.80
      - extracted core, run A, environment
-   * - Low-gain S11, greatest in the band
+   * - Mid gain S11, greatest in the band
      - dB
-     - -13.10
-     - -12.00
-     - -9.50
-     - -17.02
-     - -13.66
+     - -14.75
+     - -12.97
+     - -10.28
+     - -17.86
+     - -15.88
      - extracted core, run A, environment
-   * - Gain step at 7.7 GHz
+   * - Low gain S11, greatest in the band
      - dB
-     - 14.94
+     - -12.35
+     - -11.38
+     - -9.15
+     - -15.60
+     - -12.87
+     - extracted core, run A, environment
+   * - Gain step at 7.7 GHz, high less low gain
+     - dB
+     - 15.06
+     - 15.17
      - 15.03
-     - 14.93
-     - 14.80
-     - 14.87
+     - 14.89
+     - 14.96
+     - extracted core, run A, environment
+   * - Mid-gain step at 7.7 GHz, high less mid gain
+     - dB
+     - 6.54
+     - 6.67
+     - 6.34
+     - 6.52
+     - 6.41
      - extracted core, run A, environment
    * - Current against rating, high gain
      - 
@@ -593,16 +754,17 @@ With VDD through 1 nH and 0.5 ohm, 40 pH in VSS, 40 and 500 pH in VSSIO (the wor
      - 0.865
      - extracted core, run A, density
 
-8 Behavioural model
+9 Behavioural model
 ===================
 
 The Verilog-A model ``model/lna.va`` is compiled by OpenVAF. At each corner the
 model bench fits its input network, transconductance, output tank, reverse
 coupling, three noise sources, tanh limit and wake-up time constant to short
-runs of the extracted core, then runs the model in the same decks. The
+runs of the extracted core in each gain mode, then runs the model in the same
+decks. GSEL and GMID select the mode's parameters as the pins select the mode. The
 two-tone runs use tones 350 MHz apart and an 8 ns record, read by a fit that
 lets the tones drift while the base bias moves. The model's IIP3 against tone
-spacing is given in section 9, and the extracted core's with tones 10 MHz
+spacing is given in section 10, and the extracted core's with tones 10 MHz
 apart at tt in section 4. The model has a single pole of wake-up,
 while the circuit is held low for the fast-charge pulse and then rises, so
 only the time to within 1 dB is matched.
@@ -622,91 +784,147 @@ Model figures of the model bench of run A are listed below, with the extracted c
      - ff_hot
    * - S21 at 7.7 GHz, high gain
      - dB
-     - 15.58 (15.47)
-     - 16.16 (16.01)
-     - 13.68 (13.60)
-     - 16.11 (16.08)
-     - 14.74 (14.71)
+     - 16.03 (15.94)
+     - 16.59 (16.43)
+     - 14.03 (13.89)
+     - 16.63 (16.62)
+     - 15.20 (15.18)
    * - NF, greatest in the band, high gain
      - dB
-     - 1.58 (1.59)
-     - 1.34 (1.35)
-     - 2.58 (2.59)
-     - 1.08 (1.09)
-     - 1.98 (1.99)
+     - 1.68 (1.68)
+     - 1.43 (1.44)
+     - 2.74 (2.74)
+     - 1.14 (1.15)
+     - 2.09 (2.09)
    * - S11, greatest in the band, high gain
      - dB
-     - -15.48 (-16.61)
-     - -12.95 (-13.98)
-     - -10.59 (-10.62)
-     - -14.08 (-17.04)
-     - -18.38 (-18.70)
+     - -12.90 (-13.87)
+     - -10.90 (-11.90)
+     - -9.46 (-9.64)
+     - -11.85 (-13.45)
+     - -15.23 (-15.86)
    * - IIP3, tones 350 MHz apart, high gain
      - dBm
-     - -1.2 (-1.2)
-     - -2.3 (-2.3)
-     - -1.1 (-1.0)
-     - -0.8 (-0.8)
-     - -0.3 (-0.3)
-   * - S21 at 7.7 GHz, low gain
+     - -1.8 (-1.8)
+     - -2.7 (-2.7)
+     - -1.7 (-1.7)
+     - -1.6 (-1.6)
+     - -1.7 (-1.7)
+   * - S21 at 7.7 GHz, mid gain
      - dB
-     - 0.08 (0.10)
-     - 0.44 (0.47)
-     - -1.75 (-1.73)
-     - 0.91 (0.90)
-     - -0.48 (-0.49)
-   * - NF, greatest in the band, low gain
+     - 9.11 (9.08)
+     - 9.43 (9.39)
+     - 7.34 (7.29)
+     - 9.81 (9.79)
+     - 8.55 (8.53)
+   * - NF, greatest in the band, mid gain
      - dB
-     - 9.39 (9.55)
-     - 9.43 (9.54)
-     - 10.49 (10.47)
-     - 9.04 (9.05)
-     - 9.84 (9.96)
-   * - S11, greatest in the band, low gain
+     - 5.79 (5.79)
+     - 5.70 (5.71)
+     - 6.53 (6.53)
+     - 5.37 (5.38)
+     - 6.11 (6.12)
+   * - S11, greatest in the band, mid gain
      - dB
-     - -12.62 (-12.72)
-     - -11.63 (-11.66)
-     - -9.26 (-9.32)
-     - -16.38 (-16.34)
-     - -13.13 (-13.28)
-   * - IIP3, tones 350 MHz apart, low gain
+     - -13.48 (-13.45)
+     - -11.95 (-11.99)
+     - -9.59 (-9.55)
+     - -16.48 (-16.64)
+     - -14.52 (-14.34)
+   * - IIP3, tones 350 MHz apart, mid gain
      - dBm
-     - 0.2 (0.2)
+     - -0.7 (-0.7)
+     - -1.1 (-1.1)
+     - -0.9 (-0.9)
      - -0.7 (-0.7)
      - 0.3 (0.3)
-     - 0.2 (0.2)
-     - 1.8 (1.8)
-   * - Gain step at 7.7 GHz
+   * - S21 at 7.7 GHz, low gain
      - dB
-     - 15.49
+     - 0.31 (0.30)
+     - 0.62 (0.61)
+     - -1.66 (-1.64)
+     - 1.20 (1.18)
+     - -0.23 (-0.24)
+   * - NF, greatest in the band, low gain
+     - dB
+     - 9.71 (9.70)
+     - 9.68 (9.68)
+     - 10.50 (10.64)
+     - 9.23 (9.23)
+     - 10.16 (10.15)
+   * - S11, greatest in the band, low gain
+     - dB
+     - -11.97 (-11.96)
+     - -11.01 (-11.03)
+     - -8.92 (-8.97)
+     - -14.94 (-14.94)
+     - -12.53 (-12.47)
+   * - IIP3, tones 350 MHz apart, low gain
+     - dBm
+     - -0.2 (-0.2)
+     - -1.0 (-1.0)
+     - -0.0 (-0.0)
+     - -0.1 (-0.1)
+     - 1.3 (1.3)
+   * - Gain step at 7.7 GHz, high less low gain
+     - dB
      - 15.72
-     - 15.42
-     - 15.21
-     - 15.23
-   * - Wake-up time constant
-     - ns
-     - 72.9
-     - 95.9
-     - 120.9
-     - 56.6
-     - 59.5
-   * - Wake-up, -40 dBm tone within 1 dB
-     - ns
-     - 150 (153)
-     - 183 (184)
-     - 206 (207)
-     - 117 (124)
-     - 124 (129)
-   * - S21 error at 7.7 GHz, worse mode
+     - 15.96
+     - 15.68
+     - 15.44
+     - 15.44
+   * - Mid-gain step at 7.7 GHz, high less mid gain
      - dB
-     - 0.107
-     - 0.150
-     - 0.081
-     - 0.034
-     - 0.038
+     - 6.92
+     - 7.16
+     - 6.69
+     - 6.83
+     - 6.66
+   * - Wake-up time constant, high gain
+     - ns
+     - 84.6
+     - 115.9
+     - 126.0
+     - 57.1
+     - 68.1
+   * - Wake-up, -40 dBm tone within 1 dB, high gain
+     - ns
+     - 170 (171)
+     - 205 (203)
+     - 212 (210)
+     - 119 (124)
+     - 142 (145)
+   * - Wake-up time constant, mid gain
+     - ns
+     - 83.0
+     - 110.4
+     - 125.5
+     - 57.0
+     - 67.6
+   * - Wake-up, -40 dBm tone within 1 dB, mid gain
+     - ns
+     - 168 (168)
+     - 199 (199)
+     - 210 (210)
+     - 123 (124)
+     - 143 (144)
+   * - S21 error at 7.7 GHz, worse of high and low gain
+     - dB
+     - 0.098
+     - 0.162
+     - 0.137
+     - 0.013
+     - 0.026
+   * - S21 error at 7.7 GHz, mid gain
+     - dB
+     - 0.032
+     - 0.036
+     - 0.051
+     - 0.019
+     - 0.024
 
-9 Model records
-===============
+10 Model records
+================
 
 Records too long for CI come from the model at each corner (run C). Compression is read from one tone at 7.7 GHz. IIP3 against level comes from two tones 350 MHz apart, and IIP3 against spacing from tones at 7.7 GHz and 7.7 GHz plus the spacing, read over two periods of the spacing after 20 ns.
 
@@ -723,177 +941,260 @@ Records too long for CI come from the model at each corner (run C). Compression 
      - ff_hot
    * - S21 at 6 GHz, high gain
      - dB
-     - 13.89
-     - 14.59
+     - 13.60
+     - 14.36
      - missing
-     - 14.23
-     - missing
+     - 13.84
+     - 12.58
    * - S21 at 7.125 GHz, high gain
      - dB
-     - 15.18
-     - 15.84
+     - 15.53
+     - 16.20
      - missing
-     - 15.59
-     - missing
+     - 15.90
+     - 14.63
    * - S21 at 8.4 GHz, high gain
      - dB
-     - 15.63
-     - 16.02
+     - 15.84
+     - 16.13
      - missing
-     - 16.53
-     - missing
+     - 16.98
+     - 15.20
    * - S21 at 9.5 GHz, high gain
      - dB
-     - 14.29
-     - 14.18
+     - 13.45
+     - 13.29
      - missing
-     - 16.14
-     - missing
+     - 15.54
+     - 13.21
    * - NF at 6 GHz, high gain
      - dB
-     - 1.31
-     - 1.10
+     - 1.35
+     - 1.13
      - missing
-     - 0.91
-     - missing
+     - 0.93
+     - 1.72
    * - NF at 9.5 GHz, high gain
      - dB
-     - 1.91
-     - 1.64
+     - 2.06
+     - 1.79
      - missing
-     - 1.29
-     - missing
+     - 1.40
+     - 2.53
    * - Input 1 dB compression, high gain
      - dBm
-     - -14.7
      - -15.2
+     - -15.1
      - missing
-     - -14.3
-     - missing
+     - -14.7
+     - -14.7
    * - IIP3, tones 350 MHz apart at -30 dBm, high gain
      - dBm
-     - -1.4
-     - -2.7
+     - -2.2
+     - -2.8
      - missing
-     - -1.1
-     - missing
+     - -2.0
+     - -2.0
    * - IIP3, tones 350 MHz apart at -15 dBm, high gain
      - dBm
-     - -6.2
-     - -6.6
+     - -6.7
+     - -6.1
      - missing
-     - -6.8
-     - missing
+     - -7.0
+     - -6.7
    * - IIP3, tones 10 MHz apart at -30 dBm, high gain
      - dBm
-     - -4.6
-     - -4.4
+     - -4.0
+     - -6.0
      - missing
-     - -1.4
-     - missing
+     - -1.3
+     - -2.4
    * - IIP3, tones 40 MHz apart at -30 dBm, high gain
      - dBm
-     - -2.7
-     - -3.1
+     - -2.6
+     - -4.1
      - missing
-     - -1.0
-     - missing
+     - -1.4
+     - -1.7
    * - IIP3, tones 350 MHz apart at -30 dBm, high gain
      - dBm
-     - -1.4
-     - -2.7
+     - -2.2
+     - -3.0
      - missing
+     - -2.0
+     - -2.0
+   * - S21 at 6 GHz, mid gain
+     - dB
+     - 8.13
+     - 8.87
+     - missing
+     - 8.44
+     - 7.08
+   * - S21 at 7.125 GHz, mid gain
+     - dB
+     - 9.35
+     - 9.81
+     - missing
+     - 9.87
+     - 8.63
+   * - S21 at 8.4 GHz, mid gain
+     - dB
+     - 8.06
+     - 8.20
+     - missing
+     - 9.00
+     - 7.66
+   * - S21 at 9.5 GHz, mid gain
+     - dB
+     - 5.33
+     - 5.28
+     - missing
+     - 6.61
+     - 5.10
+   * - NF at 6 GHz, mid gain
+     - dB
+     - 4.68
+     - 4.45
+     - missing
+     - 4.42
+     - 5.16
+   * - NF at 9.5 GHz, mid gain
+     - dB
+     - 6.70
+     - 6.69
+     - missing
+     - 6.17
+     - 6.98
+   * - Input 1 dB compression, mid gain
+     - dBm
+     - -13.3
+     - -13.4
+     - missing
+     - -12.8
+     - -12.8
+   * - IIP3, tones 350 MHz apart at -30 dBm, mid gain
+     - dBm
+     - -0.7
      - -1.1
      - missing
+     - -0.8
+     - 0.2
+   * - IIP3, tones 350 MHz apart at -15 dBm, mid gain
+     - dBm
+     - -4.2
+     - -4.6
+     - missing
+     - -5.0
+     - -4.5
+   * - IIP3, tones 10 MHz apart at -30 dBm, mid gain
+     - dBm
+     - -5.5
+     - -5.4
+     - missing
+     - -2.9
+     - -3.9
+   * - IIP3, tones 40 MHz apart at -30 dBm, mid gain
+     - dBm
+     - -3.2
+     - -3.2
+     - missing
+     - -1.7
+     - -1.8
+   * - IIP3, tones 350 MHz apart at -30 dBm, mid gain
+     - dBm
+     - -0.8
+     - -1.2
+     - missing
+     - -0.9
+     - 0.2
    * - S21 at 6 GHz, low gain
      - dB
-     - -1.40
-     - -0.59
+     - -0.22
+     - 0.51
      - missing
-     - 0.47
-     - missing
+     - 0.29
+     - -1.39
    * - S21 at 7.125 GHz, low gain
      - dB
-     - 0.06
-     - 0.58
+     - 0.82
+     - 1.26
      - missing
-     - 1.15
-     - missing
+     - 1.58
+     - 0.11
    * - S21 at 8.4 GHz, low gain
      - dB
-     - -0.47
-     - -0.32
+     - -1.05
+     - -0.85
      - missing
-     - 0.10
-     - missing
+     - -0.04
+     - -1.47
    * - S21 at 9.5 GHz, low gain
      - dB
-     - -2.29
-     - -2.44
+     - -3.98
+     - -3.89
      - missing
-     - -1.99
-     - missing
+     - -2.82
+     - -4.27
    * - NF at 6 GHz, low gain
      - dB
-     - 8.53
-     - 8.21
+     - 8.27
+     - 8.05
      - missing
-     - 7.78
-     - missing
+     - 7.92
+     - 8.91
    * - NF at 9.5 GHz, low gain
      - dB
-     - 10.31
-     - 10.50
+     - 10.82
+     - 10.89
      - missing
-     - 9.99
-     - missing
+     - 10.22
+     - 11.18
    * - Input 1 dB compression, low gain
      - dBm
      - -11.4
-     - -11.4
+     - -11.5
      - missing
-     - -10.4
-     - missing
+     - -10.5
+     - -11.0
    * - IIP3, tones 350 MHz apart at -30 dBm, low gain
      - dBm
-     - 0.1
-     - -0.7
-     - missing
-     - 0.1
-     - missing
-   * - IIP3, tones 350 MHz apart at -15 dBm, low gain
-     - dBm
-     - 0.5
-     - -0.1
-     - missing
-     - -1.0
-     - missing
-   * - IIP3, tones 10 MHz apart at -30 dBm, low gain
-     - dBm
-     - -5.1
-     - -5.2
-     - missing
-     - -2.5
-     - missing
-   * - IIP3, tones 40 MHz apart at -30 dBm, low gain
-     - dBm
-     - -2.8
-     - -3.0
-     - missing
+     - -0.3
      - -1.1
      - missing
+     - -0.2
+     - 1.3
+   * - IIP3, tones 350 MHz apart at -15 dBm, low gain
+     - dBm
+     - 1.1
+     - 0.2
+     - missing
+     - -0.5
+     - -0.4
+   * - IIP3, tones 10 MHz apart at -30 dBm, low gain
+     - dBm
+     - -5.2
+     - -5.4
+     - missing
+     - -3.0
+     - -3.7
+   * - IIP3, tones 40 MHz apart at -30 dBm, low gain
+     - dBm
+     - -2.9
+     - -3.2
+     - missing
+     - -1.3
+     - -1.4
    * - IIP3, tones 350 MHz apart at -30 dBm, low gain
      - dBm
-     - 0.1
-     - -0.8
+     - -0.3
+     - -1.2
      - missing
-     - 0.1
-     - missing
+     - -0.2
+     - 1.2
 
 The records list these failures:
 
 * ss_hot: tone_hg: ngspice exit 1, Error: incomplete or empty netlist
-* ff_hot: tone_lg: ngspice exit 1, Error: incomplete or empty netlist
 
 Tone gain of the model against input level (run C):
 
@@ -903,7 +1204,7 @@ IIP3 of the model against tone spacing (run C):
 
 .. image:: model_iip3.png
 
-10 Layout
+11 Layout
 =========
 
 The drawn core and the two kit rules measured on it by ``lamband.rules`` are listed below.
@@ -916,13 +1217,13 @@ The drawn core and the two kit rules measured on it by ``lamband.rules`` are lis
      - Value
      - Rule
    * - Core area
-     - 109,467 um2
+     - 137,991 um2
      - 
    * - Extracted wiring capacitance
-     - 2,072 fF
+     - 2,585 fF
      - 
    * - LU.b, farthest N+ point from a substrate tie
-     - 18.590 um
+     - 19.490 um
      - 20 um or less
    * - Least space beside a wide Metal1 line
      - 1.150 um
@@ -938,19 +1239,19 @@ The area and wiring come from run B, and the rule figures from the GDS of run D.
 
 .. image:: lna_core.png
 
-11 Curves
+12 Curves
 =========
 
-S21 and S11 of the extracted core across the band in both modes at every corner
+S21 and S11 of the extracted core across the band in every mode at every corner
 (run A, sparam benches):
 
 .. image:: sparam.png
 
-NF of the extracted core, high gain from noise_hg and low gain from the model
-bench's transistor run (run A):
+NF of the extracted core, high gain from noise_hg and mid and low gain from the
+model bench's transistor run (run A):
 
 .. image:: noise.png
 
-Tone at RFOUT through the burst at tt (extracted core, run A, burst):
+Tone at RFOUT through the burst benches at tt (extracted core, run A, burst and burst_modes):
 
 .. image:: burst.png

@@ -1167,4 +1167,12 @@ make, and the mid-gain wake), beside the burst (1280 ns). ``signoff sim
 signoff/lna.toml burst burst_modes --corner tt,ss_hot,ss_cold -j 6`` took
 11.3 minutes for all six runs, and every row held: the longest wake was
 210.3 ns at ss_hot in either deck, and the least Vce of Q1 0.486 V at
-ss_cold in the change from mid to high gain.
+ss_cold in the change from mid to high gain. The fresh-clone ``.ci/run`` of
+commit 42581e3 then took 32.8 minutes, because ``burst_modes`` started once
+the locked rows' benches had started and ran 585 to 684 s a corner. It now
+starts from the low-gain operating point with GMID high instead of a cold
+wake and runs the five changes and the mid-gain wake in 920 ns (``signoff
+sim signoff/lna.toml burst_modes -j 5``: the mid-gain wake 123.8 to 211.6 ns,
+the least Vce of Q1 0.485 V at ss_cold), its rows come first among the
+project rows, and ``make check`` measures the kit rules without the density
+corner table, whose figure the sign-off's own row holds.

@@ -56,40 +56,48 @@ A positive discharge at RFIN goes into VDD, from which a VDD-to-VSS clamp that t
 
 ## 3 Results
 
-The table gives the worst figure of each row over the five corners and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from `signoff run signoff/lna.toml` and `signoff/lna_core.toml`, made by `make datasheet REV=fbe9d73` in an export of commit fbe9d73, both SIGNOFF PASS (an export has no `../shared`, so the lock is compared by `.ci/run`). Every bench simulates the core from its extracted layout (capacitance only) with the parts around it as lumped parts. The datasheet, `doc/datasheet.rst`, gives both modes at every corner from the same runs. `python3 doc/tables.py modes signoff/lna.toml build/signoff/lna` prints the figures of high, mid and low gain at every corner from a run folder, and fails on a figure that the run did not print.
+The table gives the worst figure of each row over the five corners and, where the row asks for it, over 20 fixed-seed mismatch samples at tt. It was printed by `python3 doc/tables.py readme CONFIG build/signoff/NAME/spec/values.csv` from `signoff run signoff/lna.toml` and `signoff/lna_core.toml` in the `.ci/run` of a fresh clone of commit 42581e3 with the lock compared: `signoff/lna_core.toml` ended SIGNOFF PASS and `signoff/lna.toml` SIGNOFF OPEN, because its one missed row, `model_iip3_close`, stands in `signoff/pending`. Every bench simulates the core, with the RF path drawn in it, from its extracted layout (capacitance only), with the coils and the RFIN diodes as lumped parts. The datasheet, `doc/datasheet.rst`, gives every mode at every corner from the same runs.
 
 | Row | Limit | Worst figure | Where | Source | Typical |
 |-----|-------|--------------|-------|--------|---------|
-| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 13.072 dB | ss_hot | extracted core | 15.146 |
-| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.5903 dB | ss_hot | extracted core | 1.5878 |
-| High-gain S11, greatest across the band | -8 dB or less | -10.616 dB | ss_hot | extracted core | -16.605 |
-| Low-gain S11, greatest across the band | -8 dB or less | -9.3148 dB | ss_hot | extracted core | -12.721 |
-| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 15.541 dB | ss_cold | extracted core | 15.37 |
+| High-gain S21, least across 7.125 to 8.4 GHz | 12 dB or more | 12.95 dB | ss_hot | extracted core | 15.535 |
+| High-gain NF from .noise, 50 ohm source at 290 K, greatest across the band | 4 dB or less | 2.7452 dB | ss_hot | extracted core | 1.6859 |
+| High-gain S11, greatest across the band | -8 dB or less | -9.6388 dB | ss_hot | extracted core | -13.881 |
+| Low-gain S11, greatest across the band | -8 dB or less | -8.971 dB | ss_hot | extracted core | -11.958 |
+| High-gain S21 less low-gain S21 at 7.7 GHz | 12 to 18 dB | 15.815 dB | ss_cold | extracted core | 15.637 |
 | High-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.005  | ss_cold | extracted core | 1.005 |
 | Low-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.0051  | ss_cold | extracted core | 1.0051 |
-| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 207.06 ns | ss_hot | extracted core | 153.06 |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 15.149 dB | tt | extracted core |  |
-| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 13.232 dB | ss_hot | extracted core | 15.149 |
-| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.5199 mW | tt | extracted core |  |
-| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.4575 V | ff_cold | extracted core | 1.2352 |
-| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 16.207 dB | tt sample 2 | extracted core |  |
-| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 14.974 dB | tt sample 2 | extracted core |  |
-| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.15034 dB | ss_cold | model, fitted to the extracted core | 0.10701 |
-| Supply current with enable low (stretch) | 1 uA or less | 0.3536 uA | ff_hot | extracted core |  |
-| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -4.1897 dBm | tt | extracted core |  |
-| Model IIP3 against the transistors, tones 40 MHz apart at -30 dBm, both modes | 1 dB or less | 0.81814 dB | tt | model, fitted to the extracted core |  |
-| Model IIP3 against the transistors, tones 350 MHz apart at -25 dBm, both modes, at each corner | 0.5 dB or less | 0.029923 dB | ss_hot | model, fitted to the extracted core | 0.0083019 |
-| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.51225 V | ss_cold | extracted core | 0.65962 |
-| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.43376 V | ss_cold | extracted core | 0.5719 |
-| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 3.178 mV | ss_cold | extracted core | 2.4895 |
-| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 7.9873 % | ss_cold | extracted core | 6.5049 |
-| Gain step of the behavioural model at 7.7 GHz, fitted at each corner, against the target of 14.8 +/- 1.5 dB | 13.3 to 16.3 dB | 15.717 dB | ss_cold | model, fitted to the extracted core | 15.491 |
-| Greatest current against the process rating over wires and vias that carry bias current, both modes, rating halved at 125 C | 1 or less | 0.86476  | ff_hot | extracted core | 0.42472 |
-| Stability factor mu, least from 0.1 to 100 GHz in both modes, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 1 or more | 1.0025  | tt | extracted core | 1.0025 |
-| High-gain S21, least across 7.125 to 8.4 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 dB or more | 12.503 dB | ss_hot | extracted core | 14.493 |
-| S11 in both modes, greatest across the band, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | -8 dB or less | -9.5029 dB | ss_hot | extracted core | -13.103 |
-| High-gain S21 less low-gain S21 at 7.7 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 to 18 dB | 14.622 dB | ff_cold | extracted core | 14.779 |
-| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.5903 dB | ss_hot | extracted core | 1.5878 |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, every wake of the burst | 300 ns or less | 210.29 ns | ss_hot | extracted core | 169.01 |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, typical corner | 12 dB or more | 15.545 dB | tt | extracted core |  |
+| Transient tone gain at 7.7 GHz in high gain, whole circuit from enable, every corner | 12 dB or more | 13.418 dB | ss_hot | extracted core | 15.545 |
+| Active supply power with the bias reference current included, both modes | 16 mW or less | 9.1637 mW | tt | extracted core |  |
+| Greatest collector-emitter voltage of any HBT with signal swing, both modes | 1.6 V or less | 1.5611 V | ff_cold | extracted core | 1.3115 |
+| Gain step over 20 fixed-seed mismatch samples at the typical corner | 12 to 18 dB | 16.881 dB | tt sample 13 | extracted core |  |
+| High-gain S21 over 20 fixed-seed mismatch samples at the typical corner | 12 dB or more | 15.427 dB | tt sample 10 | extracted core |  |
+| Model S21 at 7.7 GHz against the transistors, both modes, at each corner | 0.5 dB or less | 0.16172 dB | ss_cold | model, fitted to the extracted core | 0.097682 |
+| Supply current with enable low (stretch) | 1 uA or less | 0.46043 uA | ff_hot | extracted core |  |
+| High-gain input third-order intercept from a two-tone transient (stretch) | -12 dBm or more | -4.5611 dBm | tt | extracted core |  |
+| From a 100 ps enable edge until a -40 dBm 7.7 GHz tone is within 1 dB of its settled output, the mid-gain wake of the mode-change burst | 300 ns or less | 210.07 ns | ss_hot | extracted core | 169.01 |
+| Least collector-emitter voltage of Q1 through every change of gain mode, the model's floor | 0.4 V or more | 0.48553 V | ss_cold | extracted core | 0.61882 |
+| Model IIP3 against the transistors, tones 40 MHz apart at -30 dBm, both modes | 1 dB or less | 1.0507 dB | tt | model, fitted to the extracted core |  |
+| Model IIP3 against the transistors, tones 350 MHz apart at -25 dBm, high, mid and low gain, at each corner | 0.5 dB or less | 0.012257 dB | tt | model, fitted to the extracted core | 0.012257 |
+| Least collector-emitter voltage of Q1 through the burst, the model's floor | 0.4 V or more | 0.50813 V | ss_cold | extracted core | 0.65564 |
+| Least collector-emitter voltage of Q1 at input compression, both modes | 0.4 V or more | 0.43459 V | ss_cold | extracted core | 0.57318 |
+| Change of the swing Vce figures between the last two 4 ns windows of any level, both modes | 10 mV or less | 3.0644 mV | ss_cold | extracted core | 2.1717 |
+| Emitter current of Q1 against N times IREF, both modes | 20 % or less | 4.9773 % | ss_hot | extracted core | 2.2775 |
+| Gain step of the behavioural model at 7.7 GHz, fitted at each corner, against the target of 14.8 +/- 1.5 dB | 13.3 to 16.3 dB | 15.963 dB | ss_cold | model, fitted to the extracted core | 15.721 |
+| Model mid-gain S21 at 7.7 GHz against the transistors, at each corner | 0.5 dB or less | 0.050721 dB | ss_hot | model, fitted to the extracted core | 0.032347 |
+| High-gain S21 less mid-gain S21 at 7.7 GHz | 4 to 8 dB | 7.0329 dB | ss_cold | extracted core | 6.8558 |
+| Mid-gain step over 20 fixed-seed mismatch samples at the typical corner | 4 to 8 dB | 7.5424 dB | tt sample 13 | extracted core |  |
+| Mid-gain S11, greatest across the band | -8 dB or less | -9.5468 dB | ss_hot | extracted core | -13.456 |
+| Mid-gain stability factor mu, least from 0.1 to 30 GHz | 1 or more | 1.005  | ss_cold | extracted core | 1.0051 |
+| Greatest current against the process rating over wires and vias that carry bias current, every gain mode, rating halved at 125 C | 1 or less | 0.86476  | ff_hot | extracted core | 0.42472 |
+| Stability factor mu, least from 0.1 to 100 GHz in every gain mode, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 1 or more | 1.0022  | ff_cold | extracted core | 1.0023 |
+| High-gain S21, least across 7.125 to 8.4 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 dB or more | 12.434 dB | ss_hot | extracted core | 14.855 |
+| S11 in every gain mode, greatest across the band, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | -8 dB or less | -9.1533 dB | ss_hot | extracted core | -12.346 |
+| High-gain S21 less low-gain S21 at 7.7 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 12 to 18 dB | 14.779 dB | ff_cold | extracted core | 15.063 |
+| High-gain S21 less mid-gain S21 at 7.7 GHz, in the environment bench: VDD through 1 nH and 0.5 ohm, the stated VSS and VSSIO inductances, AC grounds at twice their estimate | 4 to 8 dB | 6.6655 dB | ss_cold | extracted core | 6.5378 |
+| High-gain NF of the extracted core with its coils, greatest across 7.125 to 8.4 GHz | 4 dB or less | 2.7452 dB | ss_hot | extracted core | 1.6859 |
 
 The input was chosen for a worst NF of 2.3 dB with S11 of -10 dB in every mode and S21 of 14 dB. It gives 2.75 dB at ss_hot, 0.45 dB over that aim, with S11 of -9.64, -9.55 and -8.97 dB in high, mid and low gain and S21 of 12.95 dB, all at ss_hot, and every row of the specification holds. The diodes, pad and wire put about 135 fF at RFIN, where only Lb is off chip, and every element that holds the match over the corners costs noise: the trade table of the lumped input is `doc/input_match.txt` (`make circles` on commit 35f06e2, design notes section 1), which gave 2.59 dB. Drawing the RF path into the core cost 0.02 dB (failure note 68), and the mid-gain shunt's switch, off in high gain, 0.14 dB (failure note 71). Mid gain is about 6.6 to 7.0 dB below high gain at every corner and 6.3 to 7.5 dB over mismatch (design notes, section 7). At the crossing corners the worst NF is 2.74 dB (`make crossings` on commit 5959ebb, `doc/crossings.rst`). S22 is no row, because the output drives the on-chip second stage (datasheet). `signoff/pending` holds one project row, `model_iip3_close`: with the RF path drawn the model's low-gain fit lands on another solution and its IIP3 with tones 40 MHz apart is 1.05 dB off the transistors at tt, against 1 dB (failure note 70).
 
