@@ -213,7 +213,7 @@ The ``density`` command bench (``benches/density/density.py``) takes the operati
 
 ``layout/lna_core.py`` (``make gds``) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 M Q2 Q3 Q2 M Q3 Q3 Q3, where M is a unit of the mid group (section 7); above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows.
 
-The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measures 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector.
+The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measured 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector. With the mid group's controls and the mid-gain shunt it measures 351.3 um by 392.8 um, 137,990 um² (the same figure in the ``.ci/run`` of commit 42581e3).
 
 Before the RF path was drawn, the core measured 340.7 um by 321.3 um, 109,467 um² (``make gds`` and the ``lna_core.area_um2`` figure of ``signoff run signoff/lna_core.toml`` in the ce4db19 run), and its wiring adds 2.07 pF, of which 176 fF sit on the cascode node and 55 fF on the base of Q1 (the ``lna_core.wiring_fF`` figure, and the capacitors on each net of ``build/signoff/lna_core/netlists/lna_core.spice`` of that run). The GDS is built into ``build/`` and never committed.
 
@@ -312,6 +312,8 @@ The script also writes the core's LEF abstract, ``build/gds/lna_core.lef``, whic
 6 Run times
 ===========
 
+On a fresh clone of commit 21aa19a, with mid gain and the RF path drawn, ``.ci/run`` with an empty HOME took 26.9 minutes on 8 cores with nothing else running and ended with exit status 0, over the 25 minutes aimed at: ``signoff run signoff/lna.toml`` ended SIGNOFF OPEN with the lock compared, its one missed row ``model_iip3_close`` on the pending list, its benches in 1334 s and its faults check in 246 s, and ``signoff/lna_core.toml`` SIGNOFF PASS with its LEF check. The commit before, 42581e3, took 32.8 minutes, because its ``burst_modes`` deck ran 1340 ns from a cold wake and started late (failure note 74). The whole circuit's transients dominate: the burst takes 480 to 660 s a corner, ``burst_modes`` about 400 s, and the swing 335 to 525 s.
+
 On a fresh clone of commit 459f80e, with the protected input, ``.ci/run`` with an empty HOME took 20.5 minutes on 8 cores with nothing else running and ended with exit status 0: ``signoff run signoff/lna.toml`` ended SIGNOFF PASS with the lock compared, its benches in 956 s and its faults check in 207 s, and ``signoff/lna_core.toml`` SIGNOFF PASS. The earlier runs are described below.
 
 ``make sim`` and the last three run at most ``JOBS`` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. ``.ci/run`` checks that the tools and the kit are there, prints ``signoff/pending`` and runs ``make check``. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of ``signoff run signoff/lna.toml``, 32 s for its faults check, under 30 s for ``signoff/lna_core.toml``, and the rest for pytest, the layout and ``make rules``. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in ``signoff sim`` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. ``make sim`` runs every bench of ``signoff/lna.toml`` in one ``signoff sim`` call. On a fresh clone of commit a63754c with an empty HOME it took 8.5 minutes on 8 cores, package install and layout included, and printed every bench's figures at tt.
@@ -323,7 +325,7 @@ Mid gain splits the steering device. Two of Q3's nine units (xq3h and xq3i) take
 
 Two units give 20 log(4/2) = 6.0 dB without feedback. The feedback from the tank compresses every step, because its loop gain falls with the tank's share, and the extraction raises both steps by about 0.7 dB, so three units, chosen on the schematic, took the extracted mid step beyond 8 dB over mismatch and two are kept (failure notes 61 and 65). For the same reason the feedback holds the mid-gain match less well than the high-gain one, and mid gain has a shunt of its own at RFIN: a second rppd of 2 by 0.6 um and a 6 um NMOS switch to VSSIO, driven by midb, hang on the low-gain shunt's inner node, so the branch is about 465 ohm at tt and 515 ohm at ss_hot. Off in high gain, the switch's capacitance hangs on RFIN through 280 ohm and costs 0.14 dB of high-gain NF at ss_hot (failure note 71).
 
-The figures below are the worst over the five corners of the sign-off run of commit 22a33f2 (``make datasheet REV=22a33f2``), on the extracted core; the mismatch figures come from 20 fixed-seed samples at tt.
+The figures below are the worst over the five corners of ``signoff run signoff/lna.toml`` in the ``.ci/run`` of a fresh clone of commit 42581e3, on the extracted core; the mismatch figures come from 20 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -357,4 +359,4 @@ The figures below are the worst over the five corners of the sign-off run of com
      - 0.051 dB
      - ss_hot
 
-In the environment bench, mid gain's least mu is 1.0029 and its greatest S11 -10.28 dB (ss_hot). Beside the specification's burst, the ``burst_modes`` bench wakes the whole circuit cold in high gain, raises GMID and lowers it again, goes to low gain and back, wakes once in mid gain after a 40 ns power-down in which GMID rises, and changes from mid to low gain and back (failure note 74). The mid-gain wake takes 124 to 210 ns, like the others, the slowest change of mode settles in 81 ns (high to low gain at ss_hot, in the burst), and the least Vce of Q1 through every change is 0.486 V at ss_cold (project rows ``wake_up_modes`` and ``vce_q1_modes``).
+In the environment bench, mid gain's least mu is 1.0029 and its greatest S11 -10.28 dB (ss_hot). Beside the specification's burst, the ``burst_modes`` bench starts from the low-gain operating point with GMID high, changes to mid gain, to low gain, to high gain (GMID falls in low gain), to mid gain and back to high gain, and wakes once in mid gain after a 40 ns power-down in which GMID rises (failure note 74). On commit 21aa19a (``signoff sim signoff/lna.toml burst_modes -j 5``) the mid-gain wake took 123.8 to 211.6 ns, like the others, the slowest change settled in 78.5 ns (mid to low gain at ss_hot), and the least Vce of Q1 through every change was 0.485 V at ss_cold (project rows ``wake_up_modes`` and ``vce_q1_modes``).

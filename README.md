@@ -113,7 +113,7 @@ The commands run with the kit under `$PDK_ROOT` and need `signoff`, the sign-off
 | `make circles`, `make crossings`, `make ground` | the input trade study (it stops since the match is drawn into the core), the crossing corners and the VSS inductance sweep, outside CI |
 | `make records`, `make linearity-check`, `make datasheet` | model records, the 10 MHz two-tone check and the datasheet of an exported commit (`REV=commit`) |
 
-On a fresh clone of commit 459f80e with an empty HOME, `.ci/run` took 20.5 minutes on 8 cores and both configurations ended SIGNOFF PASS with the lock compared (design notes, section 6).
+On a fresh clone of commit 21aa19a with an empty HOME, `.ci/run` took 26.9 minutes on 8 cores, over the 25 minutes aimed at; `signoff/lna_core.toml` ended SIGNOFF PASS and `signoff/lna.toml` SIGNOFF OPEN with the lock compared, its one missed row on the pending list (design notes, section 6).
 
 ## 5 Files
 
