@@ -124,13 +124,15 @@ linearity-check: deps revision
 	exit $$status
 
 # Datasheet tables and plots from the sign-off runs of the revision and its
-# committed records; a run is made when the export has none
+# committed records; a run is made when the export has none. The generator
+# and its measurement code are this checkout's; the runs, records and GDS are
+# the revision's.
 datasheet: deps revision
 	@cd $(EXPORT) && for config in lna lna_core; do \
 	  test -f build/signoff/$$config/report.json || \
 	    signoff run signoff/$$config.toml -j $(JOBS) --out build/signoff/$$config; \
 	done; \
-	$(PYTHON) doc/datasheet.py --commit $(COMMIT) --out $(CURDIR)/doc
+	$(PYTHON) $(CURDIR)/doc/datasheet.py --export . --commit $(COMMIT) --out $(CURDIR)/doc
 
 clean:
 	rm -rf build

@@ -51,10 +51,10 @@ class Run(Export):
         self.report = json.loads((folder / "report.json").read_text())
 
 
-def relative(path):
+def relative(path, export):
     """``path`` relative to the export's root, which it must lie in."""
     try:
-        return str(Path(path).resolve().relative_to(ROOT))
+        return str(Path(path).resolve().relative_to(export))
     except ValueError:
         raise SystemExit(f"{path} is not inside the export of the commit") from None
 
@@ -225,6 +225,9 @@ def plots(run, folder):
 def main():
     parser = argparse.ArgumentParser(description="doc/datasheet.rst from the runs of an exported commit.")
     parser.add_argument("--commit", required=True, help="full hash of the exported commit")
+    parser.add_argument("--export", default=str(ROOT),
+                        help="export of the commit in build/revision, whose runs are read; the words "
+                             "are this script's")
     parser.add_argument("--run", default="build/signoff/lna", help="run of signoff/lna.toml")
     parser.add_argument("--core", default="build/signoff/lna_core", help="run of signoff/lna_core.toml")
     parser.add_argument("--records", default="doc/model_records.csv")
@@ -232,23 +235,24 @@ def main():
     parser.add_argument("--out", required=True, help="folder of datasheet.rst and its plots")
     args = parser.parse_args()
 
-    problem = records.export_problem(str(ROOT), args.commit)
+    export = Path(args.export).resolve()
+    problem = records.export_problem(str(export), args.commit)
     if problem:
         raise SystemExit(f"datasheet: {problem}, so the datasheet would name no commit "
                          "(make datasheet REV=...)")
     short = args.commit[:7]
-    run = Run(ROOT / args.run)
-    if not (ROOT / args.core / "report.json").is_file():
+    run = Run(export / args.run)
+    if not (export / args.core / "report.json").is_file():
         raise SystemExit(f"{args.core}: no report.json, the run did not finish")
-    core = json.loads((ROOT / args.core / "report.json").read_text())
-    record_commit, record_failures, record_data = read_records(ROOT / args.records)
-    rules, _ = measure_file(str(ROOT / args.gds), "lna_core")
+    core = json.loads((export / args.core / "report.json").read_text())
+    record_commit, record_failures, record_data = read_records(export / args.records)
+    rules, _ = measure_file(str(export / args.gds), "lna_core")
     rule = {line.split()[0]: line.split()[1] for line in rules[1:-1]}
     outcome = {"A": f"{run.report['verdict']}", "B": f"{core['verdict']}",
                "C": f"{len(record_failures)} failures" if record_failures else "no failure",
                "D": "GDS and rule figures"}
-    folder = {"A": relative(ROOT / args.run), "B": relative(ROOT / args.core),
-              "C": relative(ROOT / args.records), "D": relative(ROOT / args.gds)}
+    folder = {key: relative(export / path, export)
+              for key, path in (("A", args.run), ("B", args.core), ("C", args.records), ("D", args.gds))}
     what = dict(RUNS, C=f"{RUNS['C']} at commit {record_commit[:7]}")
 
     out = [
@@ -305,7 +309,8 @@ def main():
     ]
     out += table(f"Every figure of this datasheet comes from one of the runs below, made by ``make "
                  f"datasheet REV={short}`` in the export of commit {short} ({args.commit}). Folders are "
-                 "those of the export. Each table names the run and the bench of its figures.",
+                 "those of the export. Each table names the run and the bench of its figures. The words "
+                 "are written by ``doc/datasheet.py`` of the commit that holds this file.",
                  ["Run", "Command", "Output", "Outcome"],
                  [[key, f"``{what[key]}``" if key != "C" else what[key], f"``{folder[key]}``", outcome[key]]
                   for key in RUNS], [6, 44, 30, 20])
@@ -319,7 +324,8 @@ def main():
                   ["RFOUT", "RF out", "Capacitive tap of the output tank, 50 ohm"],
                   ["VDD", "supply", "1.425 to 1.575 V"],
                   ["VSS", "ground", "Substrate and emitter return (GND of the specification)"],
-                  ["VSSIO", "ground", "Return of the RFIN diodes and of everything at RFIN, bonded apart from VSS"],
+                  ["VSSIO", "ground", "Return of the RFIN diodes, the DC path and the input shunts, "
+                   "bonded apart from VSS"],
                   ["IREF", "bias", "200 uA into the pin from a PMOS mirror"],
                   ["EN", "input", "1 is active, 0 is power-down"],
                   ["GSEL", "input", "1 is high or mid gain, 0 is low gain"],
@@ -339,8 +345,11 @@ def main():
                   ["ff_cold", "ff", "1.575", "-40", "bcs"],
                   ["ff_hot", "ff", "1.575", "125", "bcs"]])
     out += ["The source is a 50 ohm port through Lb (0.62 nH, Q of 40), a 500 pH bond wire",
-            "and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror",
-            "on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.", ""]
+            "and a 60 fF pad, whose capacitance returns to the board's ground. The load is a",
+            "50 ohm port. IREF comes from a PMOS mirror on its own 1.5 V supply, set for",
+            "200 uA. At ss_hot, where the pin sits highest, the mirror runs short of headroom",
+            "and delivers less, and the ss_hot figures are at that current. The band is 7.125",
+            "to 8.4 GHz.", ""]
     ground_ph = run.figure("environment", "tt", "l_ground_ph")
     vssio_ph = [run.figure("environment", "tt", "l_vssio_ph", pick=pick) for pick in (min, max)]
     out += table("RFIN is protected by the kit's ESD cells below, placed beside the pad and outside the drawn "
@@ -349,8 +358,8 @@ def main():
                  [["diodevdd_2kv", "RFIN to VDD", "2 kV HBM", "positive, into VDD"],
                   ["diodevss_2kv", "VSSIO to RFIN", "2 kV HBM", "negative, from VSSIO"]], [16, 16, 12, 30])
     out += ["A positive discharge reaches VSS only through a VDD-to-VSS clamp, which the chip's",
-            "supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the",
-            "low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that",
+            "supply pads must provide. The diodes, the 5 kohm DC path and the low-gain and mid-gain",
+            "shunts return to VSSIO, because capacitance from RFIN into the ground that",
             "Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,",
             "mu is 0.965 at 17.0 GHz at ff_cold (failure note 47). The diodes' leakage is counted in the power-down",
             "current of section 6, and their DC current at the swing bench's highest level, leakage and",
@@ -358,14 +367,18 @@ def main():
     out += table("The amplifier holds the rows of section "
                  f"{ENV_SECTION} in the environment below, which the benches of the other sections "
                  "leave ideal.", ["Condition", "Value"],
-                 [["Supply impedance at the VDD pin", "1 nH in series with 0.5 ohm, or less"],
+                 [["Supply impedance at the VDD pin", "1 nH in series with 0.5 ohm"],
                   ["Shared inductance in series with the VSS pin", f"{ground_ph:g} pH or less"],
                   ["Inductance in series with the VSSIO pin", f"{vssio_ph[0]:g} to {vssio_ph[1]:g} pH"],
                   ["Each on-chip AC-ground connection (base decaps, local decoupling, "
                    "Q3's collector return)", "twice the layout script's estimate, at least 30 pH"]],
                  [50, 40])
-    out += ["Above 40 pH in VSS the least mu falls below 1: 0.993 at 17.0 GHz in high gain at",
-            "ff_cold with 45 pH in VSS and 40 pH in VSSIO (``python3 benches/environment/ground.py",
+    out += ["With the pad's capacitance on VSSIO and a VSSIO bond wire of its own, or on VSS,",
+            "high gain was seen to lose unconditional stability at ff_cold. A supply connection",
+            "much stiffer than the table's, with 40 pH in VSS, was seen to lose high gain's match",
+            "and unconditional stability. Above 40 pH in VSS the least mu falls below 1: 0.993",
+            "at 17.0 GHz in high gain at ff_cold with 45 pH in VSS and 40 pH in VSSIO",
+            "(``python3 benches/environment/ground.py",
             "--values 40,45,50,60 -j 8``, the command of ``make ground``, on the extracted core of",
             "commit 8f7237b). With 40 pH in VSS every row of section "
             f"{ENV_SECTION} held at every corner with 10 to 1000 pH",

@@ -48,7 +48,7 @@ corner of run A, and the longer model records from run C.
                                                        | power-down and gain-select switches                                |
                                                        +--------------------------------------------------------------------+
 
-Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=42581e3`` in the export of commit 42581e3 (42581e39cb34b8dfc3b39ddb3efccee51e5e8e3c). Folders are those of the export. Each table names the run and the bench of its figures.
+Every figure of this datasheet comes from one of the runs below, made by ``make datasheet REV=42581e3`` in the export of commit 42581e3 (42581e39cb34b8dfc3b39ddb3efccee51e5e8e3c). Folders are those of the export. Each table names the run and the bench of its figures. The words are written by ``doc/datasheet.py`` of the commit that holds this file.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ The IP has nine pins. Logic levels are 0 V and VDD.
      - Substrate and emitter return (GND of the specification)
    * - VSSIO
      - ground
-     - Return of the RFIN diodes and of everything at RFIN, bonded apart from VSS
+     - Return of the RFIN diodes, the DC path and the input shunts, bonded apart from VSS
    * - IREF
      - bias
      - 200 uA into the pin from a PMOS mirror
@@ -184,8 +184,11 @@ Every figure holds for the conditions below. The five corners move the MOS proce
      - bcs
 
 The source is a 50 ohm port through Lb (0.62 nH, Q of 40), a 500 pH bond wire
-and a 60 fF pad. The load is a 50 ohm port. IREF is 200 uA from a PMOS mirror
-on its own 1.5 V supply. The band is 7.125 to 8.4 GHz.
+and a 60 fF pad, whose capacitance returns to the board's ground. The load is a
+50 ohm port. IREF comes from a PMOS mirror on its own 1.5 V supply, set for
+200 uA. At ss_hot, where the pin sits highest, the mirror runs short of headroom
+and delivers less, and the ss_hot figures are at that current. The band is 7.125
+to 8.4 GHz.
 
 RFIN is protected by the kit's ESD cells below, placed beside the pad and outside the drawn core. Their rating is the one that the kit's names give them. No discharge is simulated.
 
@@ -207,8 +210,8 @@ RFIN is protected by the kit's ESD cells below, placed beside the pad and outsid
      - negative, from VSSIO
 
 A positive discharge reaches VSS only through a VDD-to-VSS clamp, which the chip's
-supply pads must provide. Everything at RFIN (the diodes, the 5 kohm DC path and the
-low-gain shunt) returns to VSSIO, because capacitance from RFIN into the ground that
+supply pads must provide. The diodes, the 5 kohm DC path and the low-gain and mid-gain
+shunts return to VSSIO, because capacitance from RFIN into the ground that
 Le's return shares makes high gain unstable: with the diodes on VSS and 40 pH in it,
 mu is 0.965 at 17.0 GHz at ff_cold (failure note 47). The diodes' leakage is counted in the power-down
 current of section 6, and their DC current at the swing bench's highest level, leakage and
@@ -223,7 +226,7 @@ The amplifier holds the rows of section 8 in the environment below, which the be
    * - Condition
      - Value
    * - Supply impedance at the VDD pin
-     - 1 nH in series with 0.5 ohm, or less
+     - 1 nH in series with 0.5 ohm
    * - Shared inductance in series with the VSS pin
      - 40 pH or less
    * - Inductance in series with the VSSIO pin
@@ -231,8 +234,12 @@ The amplifier holds the rows of section 8 in the environment below, which the be
    * - Each on-chip AC-ground connection (base decaps, local decoupling, Q3's collector return)
      - twice the layout script's estimate, at least 30 pH
 
-Above 40 pH in VSS the least mu falls below 1: 0.993 at 17.0 GHz in high gain at
-ff_cold with 45 pH in VSS and 40 pH in VSSIO (``python3 benches/environment/ground.py
+With the pad's capacitance on VSSIO and a VSSIO bond wire of its own, or on VSS,
+high gain was seen to lose unconditional stability at ff_cold. A supply connection
+much stiffer than the table's, with 40 pH in VSS, was seen to lose high gain's match
+and unconditional stability. Above 40 pH in VSS the least mu falls below 1: 0.993
+at 17.0 GHz in high gain at ff_cold with 45 pH in VSS and 40 pH in VSSIO
+(``python3 benches/environment/ground.py
 --values 40,45,50,60 -j 8``, the command of ``make ground``, on the extracted core of
 commit 8f7237b). With 40 pH in VSS every row of section 8 held at every corner with 10 to 1000 pH
 in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold (``signoff sim

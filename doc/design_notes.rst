@@ -9,8 +9,8 @@ Design notes
 1 Input network
 ===============
 
-RFIN carries the pad's 60 fF and the two RFIN diodes' 60 fF at 0 V, both to
-VSSIO, ahead of Cin and Q1, and about 8 fF of its own drawn wiring. Only Lb is off chip, so this
+RFIN carries the pad's 60 fF to the board's ground, the two RFIN diodes' 60 fF
+at 0 V to VSSIO and about 8 fF of its own drawn wiring, ahead of Cin and Q1. Only Lb is off chip, so this
 capacitance bounds the real part that the port can see, and the signed-off
 610 ohm shunt, which added its noise in full, no longer held the match with
 the diodes in place (failure notes 47 and 49). The built input holds it in
@@ -199,7 +199,7 @@ Mid gain has a parameter set of its own (prefix ``mg_``), fitted at each corner 
 3 Environment
 =============
 
-The sign-off extracts capacitance only and feeds the core from an ideal supply and ground, so the ``environment`` command bench (``benches/environment/environment.py``) copies the extracted core of each corner, puts an inductor in series with every decap of each on-chip AC-ground connection, and sweeps S-parameters from 0.1 to 100 GHz in both modes with VDD fed through 1 nH and 0.5 ohm and ``ground_ph`` of ``signoff/lna.toml`` in the IP's ground. Each inductor is twice the layout script's estimate for its net, and no less than 30 pH, the MIM's and the via stack's own inductance: 30 pH on each unit of the cascode base (estimate 11.1 pH), of Q3's base (11.1 pH) and of Q3's collector return (10.6 pH), and 42.46 pH on each half of the local decoupling (estimate 21.2 pH). The four ``env_`` rows of the table are its figures. With the RF path drawn in the core, the bench also puts an inductor in the return of each of its connections: 30 pH under C2 and under RFOUT's 500 ohm shunt to VSS, and 30 pH under Rdc and 79.26 pH under the low-gain switch's source to VSSIO, so the VSSIO returns see both their own and the pin's inductance. On commit 18e75e3, ``signoff sim signoff/lna.toml environment --corner tt,ss_hot,ff_cold --samples 0`` held every row, with a least mu of 1.0022 at ff_cold, least high-gain S21 of 12.65 dB and greatest S11 of -9.20 dB, both at ss_hot. With the RFIN diodes, everything at RFIN returns to VSSIO, which the bench feeds through ``vssio_ph`` of its own (40 and 500 pH, each a run), beside ``ground_ph`` (40 pH) in VSS. On the extracted core of commit 8f7237b, ``python3 benches/environment/ground.py --values 40,45,50,60 -j 8`` (the command of ``make ground``) held every row at 40 pH in VSS, with a least mu of 1.0025, and at 45 pH the least mu was 0.993 at 17.0 GHz in high gain at ff_cold, so the datasheet states 40 pH as the largest VSS inductance; the design before the protected input held 40 pH with 1.0045 (commit ce4db19, where 45 pH gave 0.979). With 40 pH in VSS, ``signoff sim signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same commit held every row from 10 to 1000 pH in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold. With the diodes on VSS, high gain was unstable at ff_cold (failure note 47). The same bench on the design as signed off before the repairs (commit d2728d2, only the 30 pH floor on its two base decaps) gave a least high-gain mu of -1.14, high-gain S21 of 7.39 dB and a gain step of -0.15 dB at ss_hot (failure note 27).
+The sign-off extracts capacitance only and feeds the core from an ideal supply and ground, so the ``environment`` command bench (``benches/environment/environment.py``) copies the extracted core of each corner, puts an inductor in series with every decap of each on-chip AC-ground connection, and sweeps S-parameters from 0.1 to 100 GHz in both modes with VDD fed through 1 nH and 0.5 ohm and ``ground_ph`` of ``signoff/lna.toml`` in the IP's ground. Each inductor is twice the layout script's estimate for its net, and no less than 30 pH, the MIM's and the via stack's own inductance: 30 pH on each unit of the cascode base (estimate 11.1 pH), of Q3's base (11.1 pH) and of Q3's collector return (10.6 pH), and 42.46 pH on each half of the local decoupling (estimate 21.2 pH). The four ``env_`` rows of the table are its figures. With the RF path drawn in the core, the bench also puts an inductor in the return of each of its connections: 30 pH under C2 and under RFOUT's 500 ohm shunt to VSS, and 30 pH under Rdc and 79.26 pH under the low-gain switch's source to VSSIO, so the VSSIO returns see both their own and the pin's inductance. On commit 18e75e3, ``signoff sim signoff/lna.toml environment --corner tt,ss_hot,ff_cold --samples 0`` held every row, with a least mu of 1.0022 at ff_cold, least high-gain S21 of 12.65 dB and greatest S11 of -9.20 dB, both at ss_hot. The RFIN diodes, the DC path and the input shunts return to VSSIO, which the bench feeds through ``vssio_ph`` of its own (40 and 500 pH, each a run), beside ``ground_ph`` (40 pH) in VSS. On the extracted core of commit 8f7237b, ``python3 benches/environment/ground.py --values 40,45,50,60 -j 8`` (the command of ``make ground``) held every row at 40 pH in VSS, with a least mu of 1.0025, and at 45 pH the least mu was 0.993 at 17.0 GHz in high gain at ff_cold, so the datasheet states 40 pH as the largest VSS inductance; the design before the protected input held 40 pH with 1.0045 (commit ce4db19, where 45 pH gave 0.979). With 40 pH in VSS, ``signoff sim signoff/lna.toml environment -D vssio_ph=10,20,40,100,200,500,1000,2000`` on the same commit held every row from 10 to 1000 pH in VSSIO, and with 2000 pH the least mu was 0.939 at 17.8 GHz at ff_cold. With the diodes on VSS, high gain was unstable at ff_cold (failure note 47). The same bench on the design as signed off before the repairs (commit d2728d2, only the 30 pH floor on its two base decaps) gave a least high-gain mu of -1.14, high-gain S21 of 7.39 dB and a gain step of -0.15 dB at ss_hot (failure note 27).
 
 The planted case ``tests/cases/faults/cb_decap_block.patch`` draws the cascode base's decap again as one undamped 1.96 pF block beyond the end of the Q2 and Q3 row, in the schematic and the layout script; the layout script estimates 170.1 pH for it, and in the ce4db19 run the faults check caught it by ``env_mu``, -1.04 at ff_hot.
 
@@ -213,7 +213,7 @@ The ``density`` command bench (``benches/density/density.py``) takes the operati
 
 ``layout/lna_core.py`` (``make gds``) places the kit's PCells in rows and wires them to horizontal Metal3 tracks in the channels between the rows, with Metal4 trunks in a gutter on the left for nets that reach several channels. Q1's three instances share a row with Qref between them at the same orientation. Q2 and Q3 are one row in the common-centroid order Q3 Q3 Q3 M Q2 Q3 Q2 M Q3 Q3 Q3, where M is a unit of the mid group (section 7); above each device sits its own base decap unit with its damping rppd, and above each Q3 its collector decap, so each AC-ground connection is about 21 to 23 um long. Rb, the 30 compensation units and the beta-correction units form one rppd array with a shorted dummy at each end, and the two bypass transmission gates sit side by side, each gate of the Rb bypass drawn as four fingers. Cdec and the two 75 by 75 um MIMs of the local VDD decoupling form the top row, tapped down into the last channel. Substrate ties ring both HBT rows.
 
-The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and everything at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measured 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector. With the mid group's controls and the mid-gain shunt it measures 351.3 um by 392.8 um, 137,990 um² (the same figure in the ``.ci/run`` of commit 42581e3).
+The RF path is drawn in two places of its own. Cin, Cfb, Rfb, the low-gain shunt with its switch and inverter, and Rdc form an input band under channel 0, below Q1's row, over a channel of their own (channel 5); Cin's bottom plate and Cfb's top plate reach the base track of channel 0 on one 0.3 um stub each. RFIN is Cin's top plate and a TopMetal1 stub over a Metal4 plate on VSSIO, and every drawn part at RFIN returns to the VSSIO track of channel 5, which taps no substrate: the switch's body and the rppd bodies sit in the core's one p-substrate on VSS. Rlg sits against the switch's drain, because each fF on lgmid hangs on RFIN through 280 ohm (failure note 68). The mid-gain shunt's R2 and switch sit right of Rlg, the switch's source on the VSSIO plate under RFIN; its gate, midb, is taken over the low-gain switch on Metal3 and down to channel 5 on Metal4, because the way down on the right passes RFIN (failure note 71). C1, C2, Rser and Rsh form an output block beside band 2 at the end of the coll track of channel 2, which C1's bottom plate meets through a Metal4 plate as wide as the capacitor; the feedback leaves that plate on Metal4 down the right edge of the core and reaches Rfb on a track of channel 5. RFIN and the tap are labelled on TopMetal1, RFOUT on Metal3. With the RF path the core measured 351.3 um by 381.1 um, 133,880 um² (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml`` on commit 18e75e3), and the extraction puts 35 fF from the base to VSS and 192 fF on the collector. With the mid group's controls and the mid-gain shunt it measures 351.3 um by 392.8 um, 137,990 um² (the same figure in the ``.ci/run`` of commit 42581e3).
 
 Before the RF path was drawn, the core measured 340.7 um by 321.3 um, 109,467 um² (``make gds`` and the ``lna_core.area_um2`` figure of ``signoff run signoff/lna_core.toml`` in the ce4db19 run), and its wiring adds 2.07 pF, of which 176 fF sit on the cascode node and 55 fF on the base of Q1 (the ``lna_core.wiring_fF`` figure, and the capacitors on each net of ``build/signoff/lna_core/netlists/lna_core.spice`` of that run). The GDS is built into ``build/`` and never committed.
 

@@ -400,8 +400,9 @@ figures from the runs named in ``doc/failures.rst``, notes 61 to 74.
      - The diodes on the IP's ground with 40 pH in it made high gain
        unstable at ff_cold (mu 0.937 at 16.6 GHz; 0.965 at 17.0 GHz with
        the shunt already on its own return).
-     - Everything at RFIN returns to VSSIO, a ground pin of its own. The
-       environment bench puts 40 pH in VSS and runs VSSIO at 40 and 500 pH.
+     - The diodes and the input's parts at RFIN return to VSSIO, a ground
+       pin of its own. The environment bench puts 40 pH in VSS and runs
+       VSSIO at 40 and 500 pH.
      - ``environment`` rows in both modes at every corner.
    * - DR-40
      - medium
@@ -516,6 +517,13 @@ figures from the runs named in ``doc/failures.rst``, notes 61 to 74.
        changes and the mid-gain wake run side by side.
      - ``wake_up``, ``function``, ``vce_q1_burst``, ``wake_up_modes`` and
        ``vce_q1_modes`` at every corner.
+   * - DR-52
+     - medium
+     - The documents claimed conditions that the benches never ran: the
+       pad's capacitance on VSSIO, a stiffer supply, 200 uA of IREF at
+       ss_hot.
+     - The datasheet, README and design notes state them as run.
+     - No bench; datasheet section 3.
 
 2 Budgets
 =========

@@ -673,8 +673,8 @@ diodes, the shunt and RFIN's wire load on VSSIO through 40 pH, the least mu of
 the environment bench was 1.0024. With the diodes alone moved back onto VSS
 (40 pH), high gain became unstable at ff_cold: mu 0.965 at 17.0 GHz with 40 pH
 in VSSIO and 0.977 with 500 pH (the environment bench on a copy of commit
-48d6996). Everything at RFIN returns to VSSIO, and the input was chosen again
-with the diodes in place (notes 49 to 53).
+48d6996). The diodes, the shunt and RFIN's wiring return to VSSIO, and the
+input was chosen again with the diodes in place (notes 49 to 53).
 
 48 Environment bench lost its operating point with the diodes
 =============================================================

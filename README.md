@@ -52,7 +52,7 @@ The modes follow from the three control pins, which are static during a burst.
 | 1  | 1    | 1    | mid gain, about 6 dB below high gain |
 | 1  | 0    | x    | low gain, about 15 dB below high gain |
 
-A positive discharge at RFIN goes into VDD, from which a VDD-to-VSS clamp that the chip must provide returns it; a negative one comes from VSSIO. No ESD event is simulated. The design holds its rows with VDD through 1 nH and 0.5 ohm, up to 40 pH in VSS and 10 to 1000 pH in VSSIO (datasheet, section 3; the sign-off runs VSSIO at 40 and 500 pH).
+A positive discharge at RFIN goes into VDD, from which a VDD-to-VSS clamp that the chip must provide returns it; a negative one comes from VSSIO. No ESD event is simulated. The design holds its rows with VDD through 1 nH and 0.5 ohm, up to 40 pH in VSS and 10 to 1000 pH in VSSIO, with the pad's capacitance on the board's ground (datasheet, section 3; the sign-off runs VSSIO at 40 and 500 pH).
 
 ## 3 Results
 
