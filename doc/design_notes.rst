@@ -316,7 +316,7 @@ On a fresh clone of commit 21aa19a, with mid gain and the RF path drawn, ``.ci/r
 
 On a fresh clone of commit 459f80e, with the protected input, ``.ci/run`` with an empty HOME took 20.5 minutes on 8 cores with nothing else running and ended with exit status 0: ``signoff run signoff/lna.toml`` ended SIGNOFF PASS with the lock compared, its benches in 956 s and its faults check in 207 s, and ``signoff/lna_core.toml`` SIGNOFF PASS. The earlier runs are described below.
 
-``make sim`` and the last three run at most ``JOBS`` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. ``.ci/run`` checks that the tools and the kit are there, prints ``signoff/pending`` and runs ``make check``. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of ``signoff run signoff/lna.toml``, 32 s for its faults check, under 30 s for ``signoff/lna_core.toml``, and the rest for pytest, the layout and ``make rules``. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in ``signoff sim`` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. ``make sim`` runs every bench of ``signoff/lna.toml`` in one ``signoff sim`` call. On a fresh clone of commit a63754c with an empty HOME it took 8.5 minutes on 8 cores, package install and layout included, and printed every bench's figures at tt.
+``make sim`` and the last three run at most ``JOBS`` ngspice runs at once (8 by default). Each first installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) with pip. ``.ci/run`` checks that the tools and the kit are there, makes a virtual environment of the run outside the checkout for the Python packages, prints ``signoff/pending`` and runs ``make check``. On a fresh clone of commit f1d710b with an empty HOME it took 18.7 minutes on 8 cores with nothing else running: 17.1 minutes for the benches of ``signoff run signoff/lna.toml``, 32 s for its faults check, under 30 s for ``signoff/lna_core.toml``, and the rest for pytest, the layout and ``make rules``. Signoff starts the benches in the order of the rows that read them, locked rows first, so the linearity bench, whose row is the last locked one, ends the run. The fresh-clone run of ce4db19 had taken 24.1 minutes. The burst and the swing were then shortened (failure notes 41 and 42): the burst took 513 to 588 s of one core at each corner at commit e68b250, against 579 to 691 s at commit f962f9e, and the swing 356 to 425 s against 475 to 649 s, in ``signoff sim`` runs three at a time on a shared machine. The model bench was split and runs its independent decks at once, because the faults check gives the steering case two cores and reruns its bench at five corners (failure note 44). The linearity bench took 474 s at tt at commit f962f9e; a reltol of 1e-5 in place of 1e-6 ran it in 288 s but moved IIP3 from -7.49 to -7.10 dBm, so its deck is unchanged. ``make sim`` runs every bench of ``signoff/lna.toml`` in one ``signoff sim`` call. On a fresh clone of commit a63754c with an empty HOME it took 8.5 minutes on 8 cores, package install and layout included, and printed every bench's figures at tt.
 
 7 Mid gain
 ==========

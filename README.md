@@ -107,11 +107,11 @@ The commands run with the kit under `$PDK_ROOT` and need `signoff`, the sign-off
 
 | Command | What it does |
 |---------|--------------|
-| `.ci/run` | checks the tools and the kit, prints `signoff/pending`, runs `make check` (pytest, layout, kit rules, `signoff run` of both configurations) |
+| `.ci/run` | checks the tools and the kit, makes a virtual environment of the run for the Python packages, prints `signoff/pending`, runs `make check` (pytest, layout, kit rules, `signoff run` of both configurations) |
 | `make sim` | every bench at one corner (`CORNER=tt`) and the results table |
 | `make gds`, `make rules` | the drawn core and its LEF abstract, its kit-rule figures, AC-ground inductances and current density |
 | `make circles`, `make crossings`, `make ground` | the input trade study (it stops since the match is drawn into the core), the crossing corners and the VSS inductance sweep, outside CI |
-| `make records`, `make linearity-check`, `make datasheet` | model records, the 10 MHz two-tone check and the datasheet of an exported commit (`REV=commit`) |
+| `make records`, `make linearity-check`, `make datasheet` | model records, the 10 MHz two-tone check of an exported commit (`REV=commit`), and the datasheet from its runs in this checkout's words |
 
 On a fresh clone of commit 21aa19a with an empty HOME, `.ci/run` took 26.9 minutes on 8 cores, over the 25 minutes aimed at; `signoff/lna_core.toml` ended SIGNOFF PASS and `signoff/lna.toml` SIGNOFF OPEN with the lock compared, its one missed row on the pending list (design notes, section 6).
 
